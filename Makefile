@@ -1,0 +1,74 @@
+# epsilon-rail: full-custom SKY130 slices. Generators write build/views/; `make views` copies
+# them to the committed layout/ cdl/ lef/ verilog/; `make test` is what CI runs (.ci/run);
+# signoff judges. Magic finds the kit through $(PDK_ROOT), which the machine sets.
+
+PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+export PYTHONPATH := src
+
+CONFIG  := signoff/slices.toml
+PENDING := signoff/pending
+
+# The rows of signoff/pending that each unbuilt target stands under, by the start of their key
+# (signoff ignores brief: and next: keys).
+ROW_sim    := brief:figure:study_benches
+ROW_lib    := brief:figure:liberty
+ROW_column := brief:cell:er_piccolo_col_
+
+.PHONY: views build-views layout test study extract signoff sim lib column clean
+
+# Every view into build/views/, then copied to the committed folders.
+views:
+	$(PY) -m epsilon_rail.views --commit
+
+build-views:
+	$(PY) -m epsilon_rail.views
+
+# Placement and routing only (.mag and build/place/NAME.json).
+layout:
+	$(PY) -m epsilon_rail.views --place-only
+
+# pytest, the views, then signoff; only PASS or OPEN (all that fails is pending) gets through.
+# pytest exits 5 when it collects no tests: make stops on that as on any failure. tee hides
+# signoff's exit status, so its verdict is read from its last line.
+test:
+	$(PY) -m pytest -q
+	$(MAKE) build-views
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.out
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	  { echo "make test: signoff's last line is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+
+# The study (architecture, section 8) is not built yet: say so and list its open rows.
+study: build-views
+	@echo "make study: the study figures are not built yet; their rows in $(PENDING):"
+	@test -f $(PENDING) || { echo "make study: no $(PENDING)" >&2; exit 1; }
+	@grep '^brief:figure:' $(PENDING) || \
+	  { echo "make study: and $(PENDING) has no brief:figure: row for them" >&2; exit 1; }
+	@echo "make study: built the layouts and views only; no study figure exists yet"
+
+extract: build-views
+	signoff extract $(CONFIG)
+
+signoff: build-views
+	signoff run $(CONFIG)
+
+# $(1): the target; $(2): what it will build. Prints its pending row and exits 2.
+define not_built
+	@echo "make $(1): not built yet: $(2)"
+	@echo "make $(1): its rows in $(PENDING):"
+	@grep '^$(ROW_$(1))' $(PENDING) || \
+	  echo "make $(1): no $(ROW_$(1)) row in $(PENDING) either" >&2
+	@exit 2
+endef
+
+sim:
+	$(call not_built,sim,one ngspice session per corner on the extracted netlists (section 6))
+
+lib:
+	$(call not_built,lib,Liberty from characterisation at both corners (section 6))
+
+column:
+	$(call not_built,column,the Piccolo S-box columns of four abutted F slices (section 7))
+
+clean:
+	rm -rf build

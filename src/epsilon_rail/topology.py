@@ -1,0 +1,320 @@
+"""Topology descriptions, cells/NAME.toml (architecture, section 4), and their logic check.
+
+load() reads and checks a description against the rule table; every error names the file,
+and the device and field where there is one. switch_level() and check_function() show, before
+any layout exists, that the device list computes the stated function (R7).
+"""
+
+from __future__ import annotations
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+from . import function as fn
+from . import rules as rules_mod
+
+STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter")
+ROWS = ("P", "N1", "N2")
+REQUIRED = ("name", "style", "drive", "ports", "inputs", "outputs", "nets", "function",
+            "devices", "pairs", "critical")
+OPTIONAL = ("rails", "clock", "dpdn_nodes")
+FIELDS = ("name", "type", "d", "g", "s", "b", "W", "L", "row")
+
+
+class TopologyError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float          # um, as written
+    l: float          # um
+    row: str
+    w_u: int          # W in grid units (exact)
+
+    @property
+    def pfet(self) -> bool:
+        return self.type.startswith("pfet")
+
+
+@dataclass
+class Cell:
+    name: str
+    style: str
+    drive: int
+    ports: list[str]
+    inputs: list[str]         # logical inputs; a dual-rail pin's rails are in `rails`
+    outputs: list[str]        # logical outputs, the keys of `function`
+    nets: list[str]           # internal nets
+    function: dict[str, str]
+    devices: list[Device]
+    pairs: list[list[str]]
+    critical: dict[str, float]
+    rails: dict[str, list[str]] = field(default_factory=dict)
+    clock: str | None = None
+    dpdn_nodes: list[str] = field(default_factory=list)
+    path: Path | None = None
+
+
+_NUMBER = re.compile(r"\d+(\.\d+)?$")      # W and L: plain decimals in um
+
+
+def _strings(raw, key, where) -> list[str]:
+    v = raw[key]
+    if not (isinstance(v, list) and all(isinstance(x, str) and x for x in v)):
+        raise TopologyError(f"{where}: {key} is not a list of names")
+    if len(set(v)) != len(v):
+        raise TopologyError(f"{where}: {key} names a net twice")
+    return v
+
+
+def _device(line, r, known, where) -> Device:
+    f = line.split() if isinstance(line, str) else []
+    if len(f) != len(FIELDS):
+        raise TopologyError(f"{where}: device line {line!r} has {len(f)} fields, "
+                            f"not {len(FIELDS)} ({' '.join(FIELDS)})")
+    at = f"{where}: device {f[0]}"
+    if f[1] not in r.get("devices.types"):
+        raise TopologyError(f"{at}: type {f[1]} is not one of {', '.join(r.get('devices.types'))}")
+    for k, net in zip("dgsb", f[2:6]):
+        if net not in known:
+            raise TopologyError(f"{at}: {k} net {net} is neither a port nor an internal net")
+    for k, v in (("W", f[6]), ("L", f[7])):
+        if not _NUMBER.match(v):
+            raise TopologyError(f"{at}: {k} {v!r} is not a number in um")
+    try:
+        w_u = rules_mod.check_width(r, f[6], f"{at}, field W")
+    except rules_mod.RulesError as e:
+        raise TopologyError(str(e)) from None
+    if Fraction(f[7]) != Fraction(str(r.get("devices.l"))):
+        raise TopologyError(f"{at}: L {f[7]} um is not {r.get('devices.l')} um (R3)")
+    dev = Device(f[0], f[1], f[2], f[3], f[4], f[5], float(f[6]), float(f[7]), f[8], w_u)
+    if dev.row not in ROWS:
+        raise TopologyError(f"{at}: row {dev.row} is not one of {', '.join(ROWS)}")
+    if dev.pfet != (dev.row == "P"):
+        raise TopologyError(f"{at}: row {dev.row} for a {dev.type} (pfets in P, nfets in N1, N2)")
+    if dev.b != ("VDD" if dev.pfet else "VSS"):
+        raise TopologyError(f"{at}: b net {dev.b}; a {dev.type}'s body is "
+                            f"{'VDD' if dev.pfet else 'VSS'}")
+    if dev.d == dev.s:
+        raise TopologyError(f"{at}: d and s are both {dev.d}")
+    return dev
+
+
+def load(path, rules=None) -> Cell:
+    path = Path(path)
+    r = rules or rules_mod.load()
+    where = str(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TopologyError(f"{where}: no such topology description") from None
+    except tomllib.TOMLDecodeError as e:
+        raise TopologyError(f"{where}: not valid TOML: {e}") from None
+    for k in REQUIRED:
+        if k not in raw:
+            raise TopologyError(f"{where}: missing key {k}")
+    extra = set(raw) - set(REQUIRED) - set(OPTIONAL)
+    if extra:
+        raise TopologyError(f"{where}: unknown key(s) {', '.join(sorted(extra))}")
+    # the name is the file's stem, so that cdl and the views can say where a cell came from
+    if raw["name"] != path.stem or not raw["name"].startswith("er_"):
+        raise TopologyError(f"{where}: name {raw['name']!r} is not er_... and the file's stem")
+    if raw["style"] not in STYLES:
+        raise TopologyError(f"{where}: style {raw['style']!r} is not one of {', '.join(STYLES)}")
+    if not (type(raw["drive"]) is int and raw["drive"] > 0):
+        raise TopologyError(f"{where}: drive {raw['drive']!r} is not a positive integer")
+    ports, nets = _strings(raw, "ports", where), _strings(raw, "nets", where)
+    inputs, outputs = _strings(raw, "inputs", where), _strings(raw, "outputs", where)
+    for rail in ("VDD", "VSS"):
+        if rail not in ports:
+            raise TopologyError(f"{where}: ports lack {rail}")
+    if set(ports) & set(nets):
+        both = " ".join(sorted(set(ports) & set(nets)))
+        raise TopologyError(f"{where}: {both} both port and internal net")
+    known = set(ports) | set(nets)
+
+    def check(names, what, among=known, kind="a port or an internal net"):
+        if not isinstance(names, (list, dict)):
+            raise TopologyError(f"{where}: {what} is not a list of names")
+        for n in names:
+            if n not in among:
+                raise TopologyError(f"{where}: {what} net {n} is not {kind}")
+
+    # dual-rail pins: logical pin -> [true rail, false rail], both ports
+    rails = raw.get("rails", {})
+    if not isinstance(rails, dict):
+        raise TopologyError(f"{where}: rails is not a table of pin = [true rail, false rail]")
+    check(rails, "rails", set(inputs) | set(outputs), "a logical input or output")
+    for pin, pair in rails.items():
+        if not (isinstance(pair, list) and len(pair) == 2 and pair[0] != pair[1]
+                and all(isinstance(x, str) for x in pair)):
+            raise TopologyError(f"{where}: rails.{pin} is not [true rail, false rail]")
+        check(pair, f"rails.{pin}", set(ports), "a port")
+    clock = raw.get("clock")
+    if clock is not None:
+        check([clock], "clock", set(ports), "a port")
+    for pin in inputs + outputs:
+        if pin not in ports and pin not in rails:
+            raise TopologyError(f"{where}: pin {pin} is neither a port nor a pin with rails")
+
+    func = raw["function"]
+    if not isinstance(func, dict) or set(func) != set(outputs):
+        got = sorted(func) if isinstance(func, dict) else func
+        raise TopologyError(f"{where}: function outputs {got} are not outputs {outputs}")
+    names = list(dict.fromkeys(inputs + ([clock] if clock else [])))
+    for out, expr in func.items():
+        try:
+            fn.parse(expr, names)
+        except fn.FunctionError as e:
+            raise TopologyError(f"{where}: function.{out}: {e}") from None
+
+    if not isinstance(raw["devices"], list) or not raw["devices"]:
+        raise TopologyError(f"{where}: devices is not a list of device lines")
+    devices = [_device(line, r, known, where) for line in raw["devices"]]
+    seen = set()
+    for d in devices:
+        if d.name in seen:
+            raise TopologyError(f"{where}: device {d.name} named twice")
+        seen.add(d.name)
+    used = {n for d in devices for n in (d.d, d.g, d.s, d.b)}
+    for n in ports + nets:
+        if n not in used:
+            raise TopologyError(f"{where}: net {n} touches no device")
+
+    pairs = raw["pairs"]
+    if not (isinstance(pairs, list) and all(isinstance(p, list) and len(p) == 2 for p in pairs)):
+        raise TopologyError(f"{where}: pairs is not a list of [net, net]")
+    for p in pairs:
+        check(p, "pairs")
+    critical = raw["critical"]
+    if not isinstance(critical, dict):
+        raise TopologyError(f"{where}: critical is not a table of net = weight")
+    check(critical, "critical")
+    for n, wt in critical.items():
+        if isinstance(wt, bool) or not isinstance(wt, (int, float)) or wt <= 0:
+            raise TopologyError(f"{where}: critical.{n} weight {wt!r} is not a positive number")
+    dpdn = raw.get("dpdn_nodes", [])
+    check(dpdn, "dpdn_nodes", set(nets), "an internal net")
+    return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
+                devices, pairs, critical, rails, clock, dpdn, path)
+
+
+# --- switch-level logic check ---------------------------------------------------------------
+
+def _reach(cell, fixed, state, net, definite) -> set:
+    """Values of the driven nets (rails, inputs) that net reaches through conducting channels;
+    with definite=False a device whose gate is unknown counts as conducting."""
+    seen, todo, found = {net}, [net], set()
+    while todo:
+        n = todo.pop()
+        for d in cell.devices:
+            if n not in (d.d, d.s):
+                continue
+            g = fixed.get(d.g, state.get(d.g))
+            if not (g == (0 if d.pfet else 1) or (g is None and not definite)):
+                continue
+            m = d.s if n == d.d else d.d
+            if m in fixed:
+                found.add(fixed[m])      # a driven net ends the path: never pass through a rail
+            elif m not in seen:
+                seen.add(m)
+                todo.append(m)
+    return found
+
+
+def _step(cell, fixed, state) -> dict:
+    new = {}
+    for n in state:
+        sure, maybe = _reach(cell, fixed, state, n, True), _reach(cell, fixed, state, n, False)
+        if not maybe:
+            new[n] = state[n]            # floating: a dynamic node keeps its charge
+        elif len(maybe) == 1 and sure == maybe:
+            new[n] = next(iter(sure))
+        else:
+            new[n] = None                # fighting, or hanging on an unknown gate
+    return new
+
+
+def switch_level(cell: Cell, vector: dict, init: dict | None = None) -> dict:
+    """Net -> 0, 1 or None with the driven ports at vector (VDD = 1, VSS = 0).
+
+    A node driven by both rails, or by none, is None; with init (the previous state of a
+    dynamic cell) a node driven by none keeps its value from init. Ternary simulation
+    (Eichelberger): first every node that would change goes to None, then the nodes settle,
+    so the result doesn't depend on the order of evaluation and a race shows as None.
+    """
+    stray = set(vector) - set(cell.ports) | {n for n in ("VDD", "VSS") if n in vector}
+    if stray:
+        raise TopologyError(f"{cell.name}: vector drives {' '.join(sorted(stray))}, "
+                            "not input ports")
+    fixed = {"VDD": 1, "VSS": 0, **vector}
+    state = {n: (init or {}).get(n) for n in cell.ports + cell.nets if n not in fixed}
+    for phase in (0, 1):
+        for _ in range(4 * len(state) + 4):
+            new = _step(cell, fixed, state)
+            if phase == 0:
+                new = {n: (v if v == state[n] else None) for n, v in new.items()}
+            if new == state:
+                break
+            state = new
+        else:
+            raise AssertionError("ternary simulation always settles")
+    return {**state, **fixed}
+
+
+def _ports(cell, values: dict, precharge: bool) -> dict:
+    """Port values for logical values: complementary rails, or (0, 0) in precharge."""
+    out = {}
+    for pin, v in values.items():
+        if pin in cell.rails:
+            t, f = cell.rails[pin]
+            out[t], out[f] = (0, 0) if precharge else (v, 1 - v)
+        else:
+            out[pin] = v
+    return out
+
+
+def check_function(cell: Cell) -> list[str]:
+    """One line per input vector and output where the network differs from the function.
+
+    Dual-rail pins get only legal vectors: complementary rails in evaluation, all rails 0 in
+    precharge, where every output rail must be 0. A clocked cell precharges with the clock at
+    0 and evaluates with it at 1, starting from the precharged state (its dynamic nodes hold
+    their charge); a dual-rail cell without a clock (WDDL) precharges through its inputs.
+    """
+    logic = [p for p in cell.inputs if p != cell.clock]
+    trees = {o: fn.parse(e) for o, e in cell.function.items()}
+    errors = []
+
+    def compare(phase, env, got, want):
+        for o in cell.outputs:
+            rails = cell.rails.get(o, [o])
+            exp = [0] * len(rails) if want is None else [want[o], 1 - want[o]][:len(rails)]
+            seen = [got[n] for n in rails]
+            if seen != exp:
+                line = (f"{cell.name}: {phase} {' '.join(f'{k}={v}' for k, v in env.items())}: "
+                        f"{' '.join(rails)} = {' '.join(map(str, seen))}, expected "
+                        f"{' '.join(map(str, exp))}")
+                if line not in errors:       # precharge vectors repeat across evaluations
+                    errors.append(line)
+
+    for values in fn.vectors(logic):
+        pre = None
+        if cell.rails or cell.clock:
+            env = {**values, **({cell.clock: 0} if cell.clock else {})}
+            pre = switch_level(cell, _ports(cell, env, True))
+            compare("precharge", _ports(cell, env, True), pre, None)
+        env = {**values, **({cell.clock: 1} if cell.clock else {})}
+        got = switch_level(cell, _ports(cell, env, False), pre if cell.clock else None)
+        compare("evaluate", env, got, {o: fn.evaluate(trees[o], env) for o in cell.outputs})
+    return errors

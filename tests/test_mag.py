@@ -1,0 +1,49 @@
+"""mag.py and tcl/views.tcl: Magic reads the written slice back in batch and writes its LEF; a
+garbled or missing .mag is VIEWS ERROR, never a LEF of whatever Magic made of it."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import ROOT, draw, mag, place, rules, topology, views
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def folders(tmp_path):
+    dirs = [tmp_path / d for d in ("layout", "lef", "gds")]
+    for d in dirs:
+        d.mkdir()
+    return dirs
+
+
+def test_inverter_reads_back_and_gives_its_lef(tmp_path):
+    magdir, lefdir, gdsdir = folders(tmp_path)
+    cell = topology.load(ROOT / "cells" / "er_inv_x1.toml")
+    M, s, report = place.solve(cell, rules.load(), conflicts=10_000)
+    mag.write(draw.layout(M, s, report), magdir / "er_inv_x1.mag", "cells/er_inv_x1.toml")
+    log = tmp_path / "magic.log"
+    count, why = views.run_magic("er_inv_x1", magdir, lefdir, gdsdir, log=log)
+    assert "VIEWS DONE er_inv_x1" in log.read_text().splitlines()
+    assert count == 0, why                          # generation feedback: the slice is clean
+    lef = (lefdir / "er_inv_x1.lef").read_text()
+    assert "MACRO er_inv_x1" in lef
+    assert re.search(r"^  SIZE \d+\.\d+ BY 5\.440 ;$", lef, re.M)    # the 5.44 um slice pitch
+
+
+@pytest.mark.parametrize("case, says", [("garbled", "line 8"), ("missing", "no readable")])
+def test_bad_mag_is_views_error(tmp_path, case, says):
+    magdir, lefdir, gdsdir = folders(tmp_path)
+    if case == "garbled":
+        shutil.copy(FIXTURES / "er_garbled.mag", magdir / "er_garbled.mag")
+    with pytest.raises(views.ViewsError, match=f"VIEWS ERROR er_garbled: .*{says}"):
+        views.run_magic("er_garbled", magdir, lefdir, gdsdir)
+    assert not (lefdir / "er_garbled.lef").exists()
+
+
+def test_no_pdk_root_fails_plainly(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(views.ViewsError, match="PDK_ROOT is not set"):
+        views.run_magic("er_inv_x1", *folders(tmp_path))

@@ -1,0 +1,139 @@
+"""topology.py: every check of a description fails just past its limit; the switch-level
+check passes the real cells and fails a wrong network."""
+
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import ROOT, topology
+from epsilon_rail.topology import TopologyError, check_function, load, switch_level
+
+FIXTURES = Path(__file__).parent / "fixtures"
+INV = ROOT / "cells" / "er_inv_x1.toml"
+XORNOR = ROOT / "cells" / "er_xornor_static_x1.toml"
+MN = '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15  N1"'
+MP = '"MP  pfet_01v8  Y  A  VDD  VDD  1.00  0.15  P"'
+
+
+def variant(tmp_path, old, new, src=INV):
+    """A copy of a description (same file name) with one piece of text replaced."""
+    text = src.read_text()
+    assert old in text
+    path = tmp_path / src.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15"', "8 fields"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  wide  0.15  N1"', "MN: W 'wide'"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15u  N1"', "MN: L '0.15u'"),
+    (MN, '"MN  nfet_01v8  Y  Q  VSS  VSS  0.65  0.15  N1"', "MN: g net Q"),
+    (MN, '"MN  nokit_nfet_01v8  Y  A  VSS  VSS  0.65  0.15  N1"', "MN: type nokit_nfet_01v8"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.41  0.15  N1"', "MN, field W: W 0.41 um is below"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.655  0.15  N1"', "W 0.655 um is not a multiple"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.16  N1"', "MN: L 0.16"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15  N3"', "MN: row N3"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15  P"', "MN: row P for a nfet"),
+    (MP, '"MP  pfet_01v8  Y  A  VDD  VDD  1.00  0.15  N1"', "MP: row N1 for a pfet"),
+    (MN, '"MN  nfet_01v8  Y  A  VSS  VDD  0.65  0.15  N1"', "MN: b net VDD"),
+    (MN, '"MP  nfet_01v8  Y  A  VSS  VSS  0.65  0.15  N1"', "device MP named twice"),
+    ('"VDD", "VSS"]', '"VDD"]', "ports lack VSS"),
+    ('Y = "!A"', 'Z = "!A"', "function outputs"),
+    ('Y = "!A"', 'Y = "!A &"', "function.Y"),
+    ('Y = "!A"', 'Y = "!B"', "unknown identifier 'B'"),
+    ("A = 1", "Q = 1", "critical net Q"),
+    ("pairs = []", 'pairs = [["Y", "Q"]]', "pairs net Q"),
+    ('style = "static"', 'style = "domino"', "style"),
+    ('drive = 1', '', "missing key drive"),
+    ('nets = []', 'nets = [', "not valid TOML"),
+    ('name = "er_inv_x1"', 'name = "er_inv_x2"', "stem"),
+])
+def test_bad_description_fails(tmp_path, old, new, match):
+    with pytest.raises(TopologyError, match=match) as e:
+        load(variant(tmp_path, old, new))
+    assert "er_inv_x1.toml" in str(e.value)              # the error names the file
+
+
+def test_w_at_the_minimum_passes(tmp_path):
+    path = variant(tmp_path, MN, '"MN  nfet_01v8  Y  A  VSS  VSS  0.42  0.15  N1"')
+    assert load(path).devices[1].w_u == 84               # 0.42 um in 0.005 um units
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TopologyError, match="no such"):
+        load(tmp_path / "er_none_x1.toml")
+
+
+def test_cells_load_with_their_fields():
+    cell = load(XORNOR)
+    assert (cell.name, cell.style, len(cell.devices), cell.pairs) == (
+        "er_xornor_static_x1", "static", 14, [])
+    mp = load(INV).devices[0]
+    assert (mp.name, mp.type, mp.d, mp.g, mp.s, mp.b, mp.w, mp.l, mp.row, mp.w_u) == (
+        "MP", "pfet_01v8", "Y", "A", "VDD", "VDD", 1.0, 0.15, "P", 200)
+
+
+@pytest.mark.parametrize("path", [INV, XORNOR])
+def test_real_cells_compute_their_function(path):
+    assert check_function(load(path)) == []
+
+
+def test_switch_level_xornor_node_values():
+    net = switch_level(load(XORNOR), {"A": 0, "B": 0, "D": 1})
+    assert (net["nab"], net["ndn"], net["Y"]) == (1, 0, 0)
+
+
+def test_switch_level_undriven_or_fighting_node_is_none():
+    inv = load(INV)
+    assert switch_level(inv, {})["Y"] is None            # A floats: neither rail for sure
+    with pytest.raises(TopologyError, match="not input ports"):
+        switch_level(inv, {"Q": 1})
+
+
+def test_wrong_network_fails():
+    errors = check_function(load(FIXTURES / "er_xornor_wrong.toml"))
+    assert errors and all("evaluate" in e and " D=1" in e for e in errors)
+
+
+@pytest.mark.parametrize("name", ["er_and_wddl_fixture", "er_s2d_fixture"])
+def test_dual_rail_fixtures_pass(name):
+    assert check_function(load(FIXTURES / f"{name}.toml")) == []
+
+
+def test_dual_rail_wrong_rail_fails(tmp_path):
+    # the false rail's NOR2 pull-up on A instead of A_N: evaluation breaks
+    src = FIXTURES / "er_and_wddl_fixture.toml"
+    errors = check_function(load(variant(tmp_path, "pu   A_N  VDD", "pu   A    VDD", src)))
+    assert errors and all(e.startswith("er_and_wddl_fixture: evaluate") for e in errors)
+
+
+def test_dual_rail_precharge_fails(tmp_path):
+    # Y_N's inverter on A instead of nf: with every rail 0, Y_N rises in precharge
+    src = FIXTURES / "er_and_wddl_fixture.toml"
+    errors = check_function(load(variant(tmp_path, "Y_N  nf ", "Y_N  A  ", src)))
+    assert "er_and_wddl_fixture: precharge A=0 A_N=0 B=0 B_N=0: Y Y_N = 0 1, expected 0 0" in errors
+
+
+def test_clocked_precharge_fails_without_the_clocked_foot(tmp_path):
+    # Y's NAND2 foot always on: with D = 1 and CLK = 0 nt fights its pull-up, Y is unknown
+    src = FIXTURES / "er_s2d_fixture.toml"
+    errors = check_function(load(variant(tmp_path, "pt   CLK  VSS", "pt   VDD  VSS", src)))
+    assert errors == ["er_s2d_fixture: precharge D=1 CLK=0: Y Y_N = None 0, expected 0 0"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('rails = { A = ["A", "A_N"]', 'rails = { A = ["A", "Q_N"]', "rails.A net Q_N"),
+    ('rails = { A = ["A", "A_N"]', 'rails = { Q = ["A", "A_N"]', "rails net Q"),
+])
+def test_bad_rails_fail(tmp_path, old, new, match):
+    with pytest.raises(TopologyError, match=match):
+        load(variant(tmp_path, old, new, FIXTURES / "er_and_wddl_fixture.toml"))
+
+
+def test_bad_clock_and_dpdn_fail(tmp_path):
+    src = FIXTURES / "er_s2d_fixture.toml"
+    with pytest.raises(TopologyError, match="clock net CLQ"):
+        load(variant(tmp_path, 'clock = "CLK"', 'clock = "CLQ"', src))
+    with pytest.raises(TopologyError, match="dpdn_nodes net D"):
+        load(variant(tmp_path, 'clock = "CLK"', 'clock = "CLK"\ndpdn_nodes = ["D"]', src))

@@ -1,0 +1,72 @@
+# epsilon-rail
+
+A library of pitch-matched full-custom SKY130 slices for one hiding-logic question: which
+topology of F = D xor NOR(A,B), one output bit of the Piccolo 4-bit S-box, leaks least in its
+supply current, and at what cost in area, delay and energy, judged on extracted netlists at
+tt and ss. Python describes each cell's transistors (cells/*.toml), places and routes them with
+OR-Tools CP-SAT, writes Magic .mag layouts and CDL; Magic gives the LEF; `signoff` judges.
+The plan is the architecture document (requirements R1-R17) and its design review (DR1-DR12).
+
+Status: the first two slices, er_inv_x1 and er_xornor_static_x1 (static CMOS, X1), pass
+signoff's drc, lvs, pex, lef and original checks. Everything of the plan not built yet is a row
+of signoff/pending, which CI prints whole.
+
+## Set-up and use on a fresh machine
+
+    make study     # the main job: builds the layouts and views; says which study figures are not built yet
+    make test      # what CI runs (.ci/run installs first): pytest, the views, then signoff
+
+`.ci/run` makes a venv inside the clone, installs the package with its pinned dependencies
+(pyproject.toml), installs Magic, Netgen, ngspice and Icarus Verilog from Debian if they are
+missing, and runs `make test`. Other targets: `make views` (rebuild and copy the views into the
+committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`, `make signoff`,
+`make clean`; `make sim`, `make lib` and `make column` say they are not built yet.
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command, is the project's sign-off: DRC (KLayout deck and
+  Magic), LVS (Magic and Netgen), extraction, LEF, originality and the rebuilt views, over
+  signoff/slices.toml. Only a last line of **SIGNOFF PASS** is signed off. `make test` lets CI
+  through on SIGNOFF PASS or SIGNOFF OPEN (everything that fails is on signoff/pending); it
+  is not a sign-off.
+- Magic 8.3 with the sky130A tech from `$PDK_ROOT`, for the LEF and GDS views (tcl/views.tcl).
+- Python 3.11 or newer with OR-Tools CP-SAT, z3, numpy and pytest (pinned in pyproject.toml).
+- Icarus Verilog for the functional-model test; KLayout's Python module (`$PYTHON_EXE`) for the
+  layout pictures (src/epsilon_rail/picture.py).
+
+## Layout
+
+```
+rules/slice.toml        the rule table (architecture section 3); docs/rules.md renders it
+cells/*.toml            topology descriptions (section 4); cells/arrays/abut.toml: abutted arrays
+src/epsilon_rail/       rules topology function cdl place route draw layout mag stack verilog views picture
+tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
+layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
+signoff/                slices.toml (the configuration), pending (every open item)
+docs/                   rules.md, review.md (the project's review table)
+tests/                  pytest, fixtures
+```
+
+## Measured
+
+Each figure names the run that made it. Machine: this workplace's `chip` machine, 8 cores
+(the plan's budgets are for 2); every solver and Magic run uses one core.
+
+| what | figure | budget (section 12, 2 cores) | run |
+|---|---|---|---|
+| CP-SAT, er_inv_x1 (placement and routing) | 1.3 s | under 2 min a slice | `python -m epsilon_rail.views`, build/views/times.json, 2026-12-20 |
+| CP-SAT, er_xornor_static_x1 | 27 s | under 2 min a slice | same run |
+| signoff drc, lvs, pex, lef, original, both cells | about 15 s | part of 75 min | `signoff run ... --only drc,lvs,pex,lef,original`, 2026-12-20 |
+
+| cell | area (signoff CELL.area_um2) | the kit's | ratio | run |
+|---|---|---|---|---|
+| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | signoff run of 2026-12-20, figures line |
+| er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run |
+
+The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
+hd row's width costs twice its area; er_inv_x1 is exactly the kit's inverter width. The
+static F slice is 12 sites wide where the kit's two cells are 7: the router draws li1 only
+vertically and met1 only horizontally, which leaves fewer ways through the channel between the
+rows than the kit's hand layouts use. Its widths are NMOS 0.50 um and PMOS 0.75 um (the kit's
+X1 is 0.65 / 1.00 um): at the kit's widths no layout was found at 11 to 14 sites
+(signoff/pending `brief:figure:static_x1_widths`).

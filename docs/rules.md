@@ -1,0 +1,321 @@
+# The slice rule table
+
+Written by hand from `rules/slice.toml`; it is **not generated**. `rules/slice.toml` is the
+source: every generator and test reads it through `epsilon_rail.rules`, which rejects a missing
+entry, a value of the wrong kind and a length off the grid (tests/test_rules.py). If this page
+and the TOML disagree, the TOML wins and this page is out of date.
+
+Lengths in um, each a whole number of 0.005 um grid units. Rule names (poly.2, licon.8, ...)
+are the SKY130 design rules; R*n* are the requirements; DR*n* the design review's findings
+(architecture section 3).
+
+![er_inv_x1 as written to GDS](img/er_inv_x1.png)
+
+*er_inv_x1 (PMOS W 1.00 um, NMOS W 0.65 um), 1.38 x 5.44 um (3 sites): VSS rail (met1) at the
+bottom with the ptap stripe, VDD rail at the top with the ntap stripe, nwell (grey hatch) from
+y 2.83 um to the top, PMOS above it, NMOS below. The met1 trunks of Y (track 7, y 2.55 um) and
+A (track 5, y 1.87 um) are 0.14 um thin and widen only under an mcon pad (0.29 x 0.23 um) and a
+via1 pad (0.32 x 0.26 um); pins A and Y leave as met2 bars to the east edge. Made by
+`make views` (Magic 8.3.629 batch via tcl/views.tcl), which wrote build/gds/er_inv_x1.gds
+(GDS access time 2026-12-20 17:51:57; placed and routed at 3 sites on the first attempt), then
+`PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/er_inv_x1.gds docs/img/er_inv_x1.png`
+(KLayout 0.30.12, headless LayoutView).*
+
+![er_xornor_static_x1 as written to GDS](img/er_xornor_static_x1.png)
+
+*er_xornor_static_x1 (Y = D xor NOR(A, B), 14 devices; NMOS W 0.50 um, PMOS W 0.75 um),
+5.52 x 5.44 um (12 sites): same rails, taps and nwell; NMOS row below, PMOS row above, met1
+trunks on tracks 3 - 11, each 0.14 um thin with its mcon and via1 pads; pins A, D, B and Y as
+met2 bars to the east edge on tracks 10, 8, 6 and 3 (y 3.57, 2.89, 2.21 and 1.19 um). Made by
+the same `make views` (Magic 8.3.629 batch via tcl/views.tcl), which wrote
+build/gds/er_xornor_static_x1.gds (GDS access time 2026-12-20 17:51:59; the placer found 11
+sites infeasible and placed and routed at 12 sites on the first attempt), then
+`PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/er_xornor_static_x1.gds docs/img/er_xornor_static_x1.png`
+(KLayout 0.30.12, headless LayoutView).*
+
+## Numbers changed from the architecture's defaults, or settled by the table
+
+| entry | value | architecture | why, and what settled it |
+|---|---|---|---|
+| rails.inside | 0.30 um | 0.24 um | Second review, case 3: the rail mcons of a flipped pair must be 0.19 um apart (mcon.2). With mcon centres 0.18 um from the edge they are 0.36 - 0.17 = 0.19 um apart, and each mcon reaches 0.18 + 0.085 = 0.265 um from the edge: a 0.24 um rail does not cover it, a 0.30 um rail encloses it by 0.035 >= 0.03 um (met1.4). Abutted slices share a 0.60 um rail. |
+| taps.ptap_y, ptap_inset_x | 0.18 - 0.48 um, 0.14 um inside the west and east edges | full width | Not full width: 0.14 um is half of 0.27 um (diff/tap.3) rounded up, so the stripes of two abutted slices are 0.28 um apart, and psdm (grown 0.125 um) stays inside the box (0.015 um in, seen in the GDS below). |
+| taps.ntap_y, ntap_inset_x | 4.96 - 5.26 um, 0.18 um inside the west, east and north edges | 0.18 inside the nwell's edges | DR7: a full-width ntap failed diff/tap.10 on a lone slice (0 um against 0.18 um). 5.44 - 5.26 = 0.18 um. |
+| tracks.trunk_h | 0.14 um | not given | A thin trunk, the met1 minimum width (met1.1), widened only where a pad sits on it. mcon pad 0.29 x 0.23 um: the 0.17 um cut plus 0.06 um each side along the trunk (met1.5) and 0.03 um each side across it (met1.4). via1 pad 0.32 x 0.26 um: the 0.15 um cut plus 0.085 um each side along the trunk (via.5a) and 0.055 um each side across it (via.4a). Seen in build/gds/er_inv_x1.gds of the run above: trunks 0.14 um high, mcon pads 0.29 x 0.23 um, via1 pads 0.32 x 0.26 um. |
+
+A pad overlaps its own trunk by design, so the router (src/epsilon_rail/route.py) cannot put
+every met1 box in one NoOverlap2D. Each box is grown by half the met1 spacing (0.07 um) and
+met1 has three: all trunks with the rails; all pads (of every net) with the rails; and, for
+each net, its own pads with every other net's trunks and the rails. A net's pads never share a
+NoOverlap2D with its own trunk.
+
+Consequence of rails.inside and trunk_h for tracks 1 and 14. A trunk on track 1 (y 0.51 um,
+drawn 0.44 - 0.58 um) is 0.51 - 0.07 - 0.30 = 0.14 um from the 0.30 um VSS rail, exactly the
+met1 spacing (met1.2); in the model its grown box touches the rail's without overlapping, so a
+bare trunk fits. A pad does not: an mcon pad there (y 0.395 - 0.625 um) is
+0.51 - 0.115 - 0.30 = 0.095 um from the rail, a via1 pad (y 0.38 - 0.64 um) 0.08 um, both under
+0.14 um. Track 14 (y 4.93 um, trunk 4.86 - 5.00 um) mirrors this against the VDD rail at
+5.14 um: 0.14 um for the trunk, 0.095 um for an mcon pad, 0.08 um for a via1 pad. So a trunk
+on track 1 or 14 can carry no contact. Pins use tracks 2 - 13 (pins.first, pins.last).
+
+## Numbers still defaults, waiting for a run
+
+| entry | value | settled by | status |
+|---|---|---|---|
+| nwell.y_nw | 2.83 um | the first SABL X1 DRC run (two NMOS rows under the nwell, DR8) | not built yet |
+| bounds.solver_balance_pct (b) | 2.0 % | 2 % minus the model error recorded against Magic on the first dual-rail cell (DR1) | not built yet |
+
+## Implant edges of a written GDS
+
+Implants are not drawn (implants.drawn = false); Magic derives nsdm/psdm from the diffusion
+types when it writes GDS (sky130A.tech, cifoutput style gdsii: `bloat-or allnactivetap * 125 ...`,
+`grow 125`, distances in nm under `scalefactor 10 nanometers`). Run: build/gds/er_inv_x1.gds from
+`make views` (Magic 8.3.629 batch via tcl/views.tcl, GDS access time 2026-12-20 17:51:57; the
+1.38 x 5.44 um slice pictured above), read with klayout.db 0.30.12:
+
+    $PYTHON_EXE -c 'import klayout.db as db; l=db.Layout(); l.read("build/gds/er_inv_x1.gds"); [print(n, p.bbox().to_dtype(l.dbu)) for n,a,b in (("nsdm",93,44),("psdm",94,20)) for p in db.Region(l.top_cell().begin_shapes_rec(l.layer(a,b))).merged().each()]'
+
+| implant (GDS) | around | drawn y (um) | implant y (um) | implant x (um) |
+|---|---|---|---|---|
+| psdm 94/20 | ptap stripe | 0.18 - 0.48 | 0.055 - 0.605 | 0.015 - 1.365 |
+| nsdm 93/44 | NMOS diffusion (N1) | 0.75 - 1.40 | 0.625 - 1.525 | 0.21 - 1.17 |
+| psdm 94/20 | PMOS diffusion (P) | 3.69 - 4.69 | 3.565 - 4.815 | 0.21 - 1.17 |
+| nsdm 93/44 | ntap stripe | 4.96 - 5.26 | 4.835 - 5.385 | 0.055 - 1.325 |
+
+Every edge is the diffusion or tap edge grown by 0.125 um (implants.grow): diffusion x
+0.335 - 1.045 um, ptap x 0.14 - 1.24 um, ntap x 0.18 - 1.20 um. Opposite implants do not
+overlap: 0.02 um between the ptap's psdm and the NMOS nsdm, and between the PMOS psdm and the
+ntap's nsdm. All four lie inside the 1.38 x 5.44 um box, the ptap's psdm 0.015 um inside its
+west and east edges.
+
+## [grid]
+
+| entry | value | why |
+|---|---|---|
+| unit_um | 0.005 um | Magic's internal unit of the sky130A tech (magscale 1 2); every length is a whole number of these |
+
+## [slice]
+
+| entry | value | why |
+|---|---|---|
+| pitch | 5.44 um | slice height: two sky130_fd_sc_hd rows; room for one PMOS row, two NMOS rows and 12 pin tracks |
+| width_grid | 0.46 um | the hd site width; every slice width is a multiple |
+| max_sites | 24 sites | widest slice the placer may try (11.04 um) |
+
+## [gate]
+
+| entry | value | why |
+|---|---|---|
+| pitch | 0.46 um | one gate a site: gate centre at the site centre |
+| length | 0.15 um | L of every device (R3) |
+| contact_x | "site boundary" | diffusion contacts on site boundaries, gates on site centres |
+| endcap | 0.13 um | poly past diffusion (poly.8) |
+| pad_w | 0.27 um | poly pad around a poly contact: 0.05 um each side in x (licon.8) |
+| pad_h | 0.33 um | and 0.08 um each side in y (licon.8a) |
+| pad_offsets | -1, 0, +1 half sites | pad centre at the gate, or half a site west or east (poly jog) |
+| pad_min_from_diff | 0.19 um | poly contact to diffusion (licon.14) |
+| pad_min_from_pdiff | 0.235 um | poly contact to p diffusion (licon.9 + psdm.5a) |
+
+Staggered poly contacts: two pads on neighbouring gates (0.46 um apart) leave
+0.46 - 0.27 = 0.19 um < 0.21 um (poly.2) when they face each other, so the placer keeps them at
+least two tracks apart in y (DR8). This is not a separate entry: it follows from poly's spacing
+in the no-overlap model.
+
+## [rails]
+
+| entry | value | why |
+|---|---|---|
+| layer | met1 | |
+| inside | 0.30 um | rail width inside the box; abutted slices share 0.60 um (changed from 0.24 um, see above) |
+| mcon_centre_from_edge | 0.18 um | mcons of a flipped pair 0.19 um apart (mcon.2) |
+| vss_edge | south | |
+| vdd_edge | north | |
+
+Nothing drawn lies outside the slice box: a lone slice is a clean block, a flipped neighbour
+merges rails and wells.
+
+## [stacking]
+
+| entry | value | why |
+|---|---|---|
+| flip | x | a column flips every second slice about the x axis, so VSS-VSS and VDD-VDD edges meet and share rails |
+
+## [tracks]
+
+| entry | value | why |
+|---|---|---|
+| y0 | 0.17 um | track k at y = y0 + pitch x k |
+| pitch | 0.34 um | 16 tracks in 5.44 um; pins and met1 share the grid so vias land (DR6) |
+| first, last | 1, 14 | k = 0 and 15 lie in the rails |
+| layers | li1, met1 | met2 and above stay free for pins and blocks |
+| trunk_layer | met1 | horizontal trunks on met1 only; li1 carries the vertical drops |
+| trunk_h | 0.14 um | met1.1: a thin trunk, widened only where an mcon pad (0.29 x 0.23 um; met1.5, met1.4) or a via1 pad (0.32 x 0.26 um; via.5a, via.4a) sits on it (see above) |
+| drop_w | 0.17 um | li1 drop width (li.1) |
+
+## [pins]
+
+| entry | value | why |
+|---|---|---|
+| layer | met2 | the column's channel reaches every pin at the east edge |
+| first, last | 2, 13 | y = 0.85 ... 4.59 um |
+| via_w | 0.15 um | via1 cut |
+| pad_w | 0.32 um | met1 and met2 pad around via1 in x: 0.085 um each side (via.5a / met2.5) |
+| pad_h | 0.26 um | in y: 0.055 um each side (via.4a / met2.4) |
+| bar_h | 0.14 um | met2 bar from the pad to the east edge (met2.1) |
+| min_area | 0.0676 um^2 | met2.6 (DR8: short pins failed it) |
+
+## [nwell]
+
+| entry | value | why |
+|---|---|---|
+| y_nw | 2.83 um | nwell from y_nw to the north, west and east edges exactly; two NMOS rows fit below it (DR8). Architecture default, pending the first SABL X1 DRC run |
+
+## [implants]
+
+| entry | value | why |
+|---|---|---|
+| drawn | false | Magic derives nsdm/psdm from diffusion types when it writes GDS: one source of truth |
+| grow | 0.125 um | Magic's cif rule: implant = diffusion grown by 0.125 um (edges of a written GDS above) |
+
+## [taps]
+
+| entry | value | why |
+|---|---|---|
+| ptap_y | 0.18 - 0.48 um | ptap stripe along VSS |
+| ptap_inset_x | 0.14 um | half of 0.27 um (diff/tap.3) rounded up; keeps psdm inside the box |
+| ntap_y | 4.96 - 5.26 um | ntap stripe along VDD, 0.18 um inside nwell's north edge (diff/tap.10) |
+| ntap_inset_x | 0.18 um | and 0.18 um inside its west and east edges (DR7) |
+| licon_y_vss | 0.245 - 0.415 um | tap contacts of the ptap stripe |
+| licon_y_vdd | 5.025 - 5.195 um | tap contacts of the ntap stripe |
+| li_y_vss | 0.095 - 0.415 um | li1 tying the ptap to the VSS rail |
+| li_y_vdd | 5.025 - 5.345 um | li1 tying the ntap to the VDD rail |
+| li_inset_x | 0.085 um | half of li1 spacing (0.17 um, li.3) |
+| tap_licon_margin | 0.12 um | tap past a tap contact in x (licon.7) |
+| contact_pitch | 0.46 um | tap licons on site centres, rail mcons on site boundaries |
+
+No tap cells: the kit's 15 um tap distance holds in any slice (DR7).
+
+## [rows]
+
+| entry | value | why |
+|---|---|---|
+| n1_bottom | 0.75 um | ptap top 0.48 + 0.27 um (diff/tap.3) |
+| p_top | 4.69 um | ntap bottom 4.96 - 0.27 um |
+| nwell_to_ndiff | 0.34 um | diff/tap.9 |
+| nwell_over_pdiff | 0.18 um | diff/tap.8 |
+
+N2, the second NMOS row of SABL, comes with the first SABL slice.
+
+## [devices]
+
+| entry | value | why |
+|---|---|---|
+| types | pfet_01v8, nfet_01v8, nfet_01v8_lvt | R3 |
+| model_prefix | sky130_fd_pr__ | the kit's model names |
+| magic | pfet_01v8 = pmos, nfet_01v8 = nmos, nfet_01v8_lvt = nmoslvt | Magic device types of the sky130A tech |
+| l | 0.15 um | R3; any other L is rejected |
+| w_min | 0.42 um | R3; a smaller w_min in the table is rejected |
+| w_grid | 0.01 um | R3: W is a multiple of 0.01 um (0.425 um is rejected) |
+
+## [contacts]
+
+| entry | value | why |
+|---|---|---|
+| licon | 0.17 um | licon size |
+| licon_space | 0.17 um | licon.2 |
+| licon_diff_enc | 0.06 um | licon.5c (0.04 um all round, 0.06 um in one direction; 0.06 um used in y) |
+| licon_end_enc | 0.04 um | licon.5a, in x at a diffusion end |
+| licon_gate_space | 0.055 um | licon.11 |
+| li_over_licon | 0.08 um | li.5 |
+| mcon | 0.17 um | mcon size |
+| mcon_space | 0.19 um | mcon.2 |
+| met1_over_mcon | 0.03 um | met1.4 (0.06 um in one direction, met1.5) |
+
+## [spacing]
+
+Each rectangle of the no-overlap model grows by half of these on every side.
+
+| entry | value | why |
+|---|---|---|
+| diff | 0.27 um | diff/tap.3 |
+| poly | 0.21 um | poly.2 |
+| li1 | 0.17 um | li.3 |
+| met1 | 0.14 um | met1.2 |
+| met2 | 0.14 um | met2.2 |
+| poly_diff | 0.075 um | poly.4 |
+
+## [min_area]
+
+| entry | value | why |
+|---|---|---|
+| li1 | 0.0561 um^2 | li.6 |
+| met1 | 0.083 um^2 | met1.6 |
+| met2 | 0.0676 um^2 | met2.6 |
+
+## [capacitance]
+
+Copied from the extract section (`style ngspice`, `units microns`) of the kit's Magic tech
+file, `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, as exact integers: area caps in
+aF/um^2 x 100, perimeter and sidewall caps in aF/um x 100, sidewall offsets in grid units. In
+grid units (0.005 um) a shape's capacitance is C = area_u x area + 200 x perim x perim_u, in
+units of unit_aF = 2.5e-7 aF; no rounding anywhere, so the CP-SAT estimate and the z3 proof use
+the same numbers (DR1, DR11). A float here is rejected (36.99 for 3699).
+
+| entry | value | tech-file line |
+|---|---|---|
+| unit_aF | 2.5e-7 aF | (0.005 um)^2 x 0.01 aF/um^2 |
+| poly_area | 10613 (106.13 aF/um^2) | `defaultareacap *poly active 106.13` |
+| poly_perim | 5527 (55.27 aF/um) | `defaultsideoverlap *poly active nwell,pwell well 55.27` |
+| poly_side | 1600 (16.0 aF/um) | `defaultsidewall *poly active 16.0` |
+| li1_area | 3699 (36.99 aF/um^2) | `defaultareacap allli locali 36.99` |
+| li1_perim | 4070 (40.70 aF/um) | `defaultsideoverlap allli locali nwell,pwell well 40.70` |
+| li1_side | 2550 (25.5 aF/um) | `defaultsidewall allli locali 25.5 0.14` |
+| li1_side_offset | 28 units (0.14 um) | same line |
+| li1_over_diff | 5530 (55.3 aF/um^2) | `defaultoverlap allli locali allactivenonfet active 55.3` |
+| li1_over_poly | 9416 (94.16 aF/um^2) | `defaultoverlap allli locali allpolynonres active 94.16` |
+| met1_area | 2578 (25.78 aF/um^2) | `defaultareacap allm1 metal1 25.78` |
+| met1_perim | 4057 (40.57 aF/um) | `defaultsideoverlap allm1 metal1 nwell,pwell well 40.57` |
+| met1_side | 4400 (44 aF/um) | `defaultsidewall allm1 metal1 44 0.25` |
+| met1_side_offset | 50 units (0.25 um) | same line |
+| met1_over_li1 | 11420 (114.20 aF/um^2) | `defaultoverlap allm1 metal1 allli locali 114.20` |
+| met1_over_poly | 4481 (44.81 aF/um^2) | `defaultoverlap allm1 metal1 allpolynonres active 44.81` |
+| met1_over_diff | 3360 (33.6 aF/um^2) | `defaultoverlap allm1 metal1 allactivenonfet active 33.6` |
+| met2_area | 1750 (17.5 aF/um^2) | `defaultareacap allm2 metal2 17.5` |
+| met2_perim | 3776 (37.76 aF/um) | `defaultsideoverlap allm2 metal2 nwell,pwell well 37.76` |
+| met2_side | 5000 (50 aF/um) | `defaultsidewall allm2 metal2 50 0.3` |
+| met2_side_offset | 60 units (0.30 um) | same line |
+| met2_over_met1 | 13386 (133.86 aF/um^2) | `defaultoverlap allm2 metal2 allm1 metal1 133.86` |
+| met2_over_li1 | 3756 (37.56 aF/um^2) | `defaultoverlap allm2 metal2 allli locali 37.56` |
+
+## [bounds]
+
+| entry | value | why |
+|---|---|---|
+| rail_balance_pct | 2.0 % | extracted abs(C_T - C_F) over the smaller, each output pair, from signoff's extraction of the slice alone, coupling kept (R7) |
+| solver_balance_pct | 2.0 % | b: set to 2 minus the model error on the first dual-rail cell (R8, DR1). Pending, see above |
+| proof_tolerance_pct | 20 % | the solver's inequality must hold for every unit capacitance within +-20 % of the table's value |
+
+## [clock]
+
+| entry | value | why |
+|---|---|---|
+| tclk_ns | 4.0 ns | 250 MHz |
+| precharge_ns | 2.0 ns | CLK = 0 |
+| evaluate_ns | 2.0 ns | CLK = 1 |
+
+## [study]
+
+| entry | value | why |
+|---|---|---|
+| edge_ns | 0.05 ns | input transition by the Liberty's 20-80 % thresholds: one edge for the study, the Verilog delays and the Liberty (DR10) |
+| ramp_ns | 0.083 ns | the same edge as a straight ramp from 0 to VDD (0.05 / 0.6) |
+| load | the matching input pin of a second copy of the cell | pin-capacitance imbalance between rails shows in the measured current (DR9) |
+| drivers | dual = er_s2d_x1, static = er_inv_x1 | each input rail driven by the project's own driver slice on a separately measured supply (DR9) |
+
+## [solver]
+
+| entry | value | why |
+|---|---|---|
+| seed | 1 | reproducible CP-SAT runs |
+| workers | 1 | one worker: the same search every run |
+| max_conflicts | 200000 conflicts | the work limit, a count rather than a time |
+| placements_per_width | 6 placements | placements tried a width before the next width: a placement the router cannot route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the place report (build/place/CELL.json) |
