@@ -54,13 +54,16 @@ Each figure names the run that made it. Machine: this workplace's `chip` machine
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| CP-SAT, er_inv_x1 (placement and routing) | 1.3 s | under 2 min a slice | `python -m epsilon_rail.views`, build/views/times.json, 2026-12-20 |
-| CP-SAT, er_xornor_static_x1 | 27 s | under 2 min a slice | same run |
-| signoff drc, lvs, pex, lef, original, both cells | about 15 s | part of 75 min | `signoff run ... --only drc,lvs,pex,lef,original`, 2026-12-20 |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, pytest, views, signoff | 1 min 53 s | 75 min | clean clone of commit f5d85a1, 2026-12-20 |
+| pytest (195 tests) | 6.6 s | part of 75 min | same run |
+| CP-SAT, er_inv_x1 (placement and routing) | 1.1 s | under 2 min a slice | same run, build/views/times.json |
+| CP-SAT, er_xornor_static_x1 | 31 s | under 2 min a slice | same run |
+| Magic views (DRC count, LEF, GDS), each cell | 2.0 to 2.2 s | part of 75 min | same run |
+| signoff run, all checks, three cells | about 45 s (drc 10 s, logic 19 s) | part of 75 min | same run |
 
 | cell | area (signoff CELL.area_um2) | the kit's | ratio | run |
 |---|---|---|---|---|
-| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | signoff run of 2026-12-20, figures line |
+| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | the same CI run, signoff's figures line |
 | er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run |
 
 The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
