@@ -74,9 +74,24 @@ def test_cells_load_with_their_fields():
         "MP", "pfet_01v8", "Y", "A", "VDD", "VDD", 1.0, 0.15, "P", 200)
 
 
-@pytest.mark.parametrize("path", [INV, XORNOR])
+@pytest.mark.parametrize("path", [INV, XORNOR, ROOT / "cells" / "er_s2d_x1.toml",
+                                  ROOT / "cells" / "er_xornor_wddl_x1.toml"])
 def test_real_cells_compute_their_function(path):
+    # dual-rail and clocked cells: every legal vector in evaluation, and all outputs 0 in
+    # precharge (all input rails 0, or CLK = 0)
     assert check_function(load(path)) == []
+
+
+def test_wddl_precharge_gives_both_rails_zero():
+    net = switch_level(load(ROOT / "cells" / "er_xornor_wddl_x1.toml"),
+                       {p: 0 for p in ("A", "A_N", "B", "B_N", "D", "D_N")})
+    assert (net["Y"], net["Y_N"]) == (0, 0)
+
+
+def test_s2d_rails():
+    s2d = load(ROOT / "cells" / "er_s2d_x1.toml")
+    assert [(switch_level(s2d, {"D": d, "CLK": c})["Y"], switch_level(s2d, {"D": d, "CLK": c})["Y_N"])
+            for d, c in ((0, 0), (1, 0), (0, 1), (1, 1))] == [(0, 0), (0, 0), (0, 1), (1, 0)]
 
 
 def test_switch_level_xornor_node_values():

@@ -37,7 +37,10 @@ def plane_rects(layout: Layout, types: list[str], cut: list[str]) -> dict[str, l
     xi = {v: i for i, v in enumerate(xs)}
     yi = {v: i for i, v in enumerate(ys)}
     grid = [[None] * (len(xs) - 1) for _ in range(len(ys) - 1)]
-    order = types + ["-cut-"]
+    # Contact images are cut before the plane's own contact types are painted, so that an
+    # mcon stacked on a poly contact keeps its place on the locali plane (Magic lists both).
+    own_cuts = [t for t in types if t in ("mcon", "via1")]
+    order = [t for t in types if t not in own_cuts] + ["-cut-"] + own_cuts
     for name in order:
         for r in shapes:
             if (name == "-cut-" and r.layer in cut) or r.layer == name:

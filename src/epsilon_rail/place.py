@@ -376,7 +376,7 @@ def _placement_objective(M):
     return sum(terms)
 
 
-def solve(cell, R=None, conflicts=None, widths=None, attempts=None):
+def solve(cell, R=None, conflicts=None, widths=None, attempts=None, log=None):
     """For each width from the least that holds every row, in turn: CP-SAT places the devices
     (most shared gate columns and straight output strips), then routes that placement at the
     least critical capacitance (route.py). A placement that can't be routed is excluded and
@@ -405,6 +405,8 @@ def solve(cell, R=None, conflicts=None, widths=None, attempts=None):
             report["solves"].append({"sites": NS, "what": "placement", "attempt": attempt,
                                      "status": STATUS.get(st, str(st)),
                                      "conflicts": sp.NumConflicts()})
+            if log:
+                log(report["solves"][-1])
             if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 break
             fixed = {d.name: (int(sp.Value(P.site_of[d.name])), int(sp.Value(P.f[d.name])))
@@ -420,6 +422,8 @@ def solve(cell, R=None, conflicts=None, widths=None, attempts=None):
                                      "status": STATUS.get(st2, str(st2)),
                                      "conflicts": sr.NumConflicts(), "objective": obj,
                                      "bound": bound})
+            if log:
+                log(report["solves"][-1])
             if ok:
                 report.update(width_sites=NS, placement=fixed, status=STATUS[st2],
                               objective=obj, bound=bound,

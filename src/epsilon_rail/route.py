@@ -182,7 +182,8 @@ class Router:
             self.piece(kind, s, n)
 
         # Each net: trunk 0 holds a terminal; trunk 1, if there, holds one and is joined to
-        # trunk 0 by a riser.
+        # trunk 0 by a riser: a terminal whose li1 reaches both, with an mcon on each.
+        half = g.site // 2
         for n in self.routed:
             on0 = [l[0] for _, l in self.terms[n]]
             m.AddBoolOr(on0)
@@ -196,7 +197,6 @@ class Router:
 
         # Pins: via1 on a half-site of trunk 0, not over one of the net's own mcons there
         # (the two would overlap on Magic's metal1 plane); a met2 pad and a bar to the east.
-        half = g.site // 2
         self.via = {}
         for n in self.pins:
             iv = m.NewIntVar(1, 2 * self.NS, f"via_{n}")
@@ -317,9 +317,9 @@ class Router:
         if kind in ("P", "S"):
             self.box("poly", xg - g.half_l, xg + g.half_l, yp + gap, prow.y1 + g.endcap, f"plp_{tag}")
             self.cost(n, poly_cost, prow.y0 - yp - g.pad_hh)
+        # An mcon on the trunk at the pad's own track sits on the poly contact (a stacked
+        # contact, which Magic and the kit allow); on another track li1 runs from pad to mcon.
         lits = self.terminal(n, (xg, o), f"g{tag}")
-        for k, lit in lits.items():
-            m.Add(self.t[n, k] != kp).OnlyEnforceIf(lit)   # no mcon on the poly contact
         ya = self.reach(n, lits, -1, yp - g.li_pad_hh, f"ya_{tag}")
         yb = self.reach(n, lits, +1, yp + g.li_pad_hh, f"yb_{tag}")
         self.box("li1", xp - g.drop_hw, xp + g.drop_hw, ya, yb, f"gli_{tag}")

@@ -23,6 +23,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 import traceback
 from pathlib import Path
 
@@ -182,7 +183,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m epsilon_rail.views",
                                  description=__doc__.split("\n")[0])
     ap.add_argument("--cells", nargs="+", metavar="NAME",
-                    help="cells by name or cells/NAME.toml (default: every cells/er_*.toml)")
+                    help="cells by name or cells/NAME.toml (default: the cells signoff/slices.toml lists)")
     ap.add_argument("--place-only", action="store_true", help="place only (make layout)")
     ap.add_argument("--commit", action="store_true",
                     help="copy build/views/* to layout/ cdl/ lef/ verilog/ (make views)")
@@ -193,11 +194,13 @@ def main(argv=None) -> int:
     if args.cells:
         names = [Path(c).stem for c in args.cells]
     else:
-        # descriptions only: a description's name is er_... and its file's stem (topology.py);
-        # cells/arrays.toml describes arrays of slices, which stack.py builds
-        names = sorted(p.stem for p in (ROOT / "cells").glob("er_*.toml"))
+        # The library is what signoff judges: the cells signoff/slices.toml lists that have a
+        # description (arrays of slices come from cells/arrays/, which stack.py builds). A
+        # description not listed there yet (a cell the router can't lay out yet) is not built.
+        listed = tomllib.loads((ROOT / "signoff" / "slices.toml").read_text())["library"]["cells"]
+        names = sorted(n for n in listed if (ROOT / "cells" / f"{n}.toml").exists())
     if not names:
-        print("views: no cells/er_*.toml", file=sys.stderr)
+        print("views: no cell to build (signoff/slices.toml lists none with a description)", file=sys.stderr)
         return 1
     tomls = {n: f"cells/{n}.toml" for n in names}
     failed: dict[str, str] = {}
