@@ -315,6 +315,13 @@ class Model:
                         if n != n2 and ("N1", n) in gsite and ("P", n2) in gsite:
                             m.AddBoolOr([gsite["N1", n].Not(), gsite["P", n2].Not()])
         self._pad_room(sites)
+        # Pairs: each row holds as many contacts of the true rail as of the false one, so
+        # that their diffusion and drops can match (second review, case 2).
+        for t, f in cell.pairs:
+            for r in self.rows:
+                ct = [self.bn[r, b, t] for b in range(NS) if (r, b, t) in self.bn]
+                cf = [self.bn[r, b, f] for b in range(NS) if (r, b, f) in self.bn]
+                m.Add(sum(ct) == sum(cf))
         if self.fixed is not None:
             for d in cell.devices:
                 site, flip = self.fixed[d.name]
@@ -363,10 +370,12 @@ STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",
 
 
 def _placement_objective(M):
-    """More is better: gate columns the two rows share (one poly pad, no second pad in the
-    channel); less is better: boundaries where both rows hold one routed net, whose straight
-    li1 strip would cross the whole channel and block the gate pads beside it."""
-    terms = [v for s in M.shared.values() for v in s.values()]
+    """Less is better: boundaries where both rows hold one routed net, whose straight li1
+    strip would cross the whole channel and block the gate pads beside it. (Rewarding gate
+    columns shared by the two rows was tried and left out: a shared column's poly crosses the
+    whole channel too, and blocked its neighbours' pad jogs; er_s2d_x1 routed only without it,
+    runs of 2026-12-20.)"""
+    terms = []
     for b in range(1, M.NS):
         for n in M.routed:
             if ("N1", b, n) in M.bn and ("P", b, n) in M.bn:
@@ -378,7 +387,7 @@ def _placement_objective(M):
 
 def solve(cell, R=None, conflicts=None, widths=None, attempts=None, log=None):
     """For each width from the least that holds every row, in turn: CP-SAT places the devices
-    (most shared gate columns and straight output strips), then routes that placement at the
+    (fewest channel-crossing output strips), then routes that placement at the
     least critical capacitance (route.py). A placement that can't be routed is excluded and
     the next one tried, up to `attempts` a width. Every solve has the conflict limit; the
     report lists every solve with its status, so a width left UNKNOWN is never claimed

@@ -7,9 +7,11 @@ tt and ss. Python describes each cell's transistors (cells/*.toml), places and r
 OR-Tools CP-SAT, writes Magic .mag layouts and CDL; Magic gives the LEF; `signoff` judges.
 The plan is the architecture document (requirements R1-R17) and its design review (DR1-DR12).
 
-Status: the first two slices, er_inv_x1 and er_xornor_static_x1 (static CMOS, X1), pass
-signoff's drc, lvs, pex, lef and original checks. Everything of the plan not built yet is a row
-of signoff/pending, which CI prints whole.
+Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1) and the single-to-dual-rail
+converter er_s2d_x1 pass signoff's drc, lvs, pex, lef, original and logic checks (logic against
+their functional Verilog at tt and ss), and an abutted column of slices passes the same. The
+converter's rails are not balanced yet (its railcap row is open). Everything of the plan not
+built or not met yet is a row of signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
 
@@ -65,6 +67,7 @@ Each figure names the run that made it. Machine: this workplace's `chip` machine
 |---|---|---|---|---|
 | er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | the same CI run, signoff's figures line |
 | er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run |
+| er_s2d_x1 | 37.536 um2 (6.90 x 5.44 um) | no single kit cell: it holds two NOR2 and three inverters | | `make test`, 2026-12-20, signoff's figures line |
 
 The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
 hd row's width costs twice its area; er_inv_x1 is exactly the kit's inverter width. The

@@ -9,7 +9,7 @@ handled only where the named test or run covers it in full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | not yet: the pair constraint, the overlap and sidewall terms and the model error come with the first dual-rail cell | signoff/pending `brief:figure:pair_constraint`, `brief:figure:cap_model_overlap`, `brief:figure:solver_bound_b` |
+| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | partly: capmodel.py has the overlap and sidewall terms (and Magic's fringe shielding) and prove.py proves over the +-20 % box; the router has no pair constraint yet, so the first dual-rail cell, er_s2d_x1, measures 37.8 % in signoff's railcap row; the limits file is written and not locked | tests/test_capmodel.py, tests/test_prove.py; signoff/pending `slices:spec:railcap_er_s2d_x1`, `brief:figure:pair_constraint`, `brief:figure:solver_bound_b` |
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
 | DR4 | cut_discharge re-ran the whole study | not yet: no fully connected cell | `brief:fault:cut_discharge`, `brief:figure:fcsabl` |
@@ -27,5 +27,5 @@ handled only where the named test or run covers it in full.
 | id | case, in short | status | shown by |
 |---|---|---|---|
 | S1 | the converters' own data-dependent current swamps the leakage being ranked; nsd_ratio could never reach 0.5 | not built yet (no converter, no study bench). The rule is written into the plan's rows: two er_inv_x1 in series on every rail between converter and cell, whose supply is the input drivers' current; the converters' supply is left out | signoff/pending `brief:figure:driver_current`, `brief:cell:er_s2d_x1` |
-| S2 | the rail-balance row counts only capacitors, so unequal output drains (AD/PD) pass | not built yet (no dual-rail cell). A second check at the same 2.0 % bound on wire plus junction capacitance, and matched diffusion sharing of paired output devices in the solver | `brief:figure:railcap_junction` |
+| S2 | the rail-balance row counts only capacitors, so unequal output drains (AD/PD) pass | partly: the placer gives the two rails of a pair as many contacts in each row; the junction check at the same 2.0 % bound is not built | `brief:figure:railcap_junction` |
 | S3 | rail mcons of two flipped slices 0.08 um apart against mcon.2's 0.19 um | fixed: rails 0.30 um inside the box, rail mcons centred 0.18 um from the edge (0.19 um apart across the junction), li1 tap stripes end 0.415 um from the edge so track 1 carries no li1 beside them. Magic's full DRC of the old rail on a flipped pair of er_inv_x1 showed the mcon.2 errors; of the new rail, none | run in docs/stacking.md; `brief:figure:column_abutment` until signoff's DRC judges a column |
