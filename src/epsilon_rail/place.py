@@ -164,6 +164,15 @@ class Model:
     def lit(self, name):
         return self.m.NewBoolVar(name)
 
+    def any_of(self, lits, name):
+        """A literal true exactly when one of lits is (false for none)."""
+        v = self.lit(name)
+        if lits:
+            self.m.AddMaxEquality(v, lits)
+        else:
+            self.m.Add(v == 0)
+        return v
+
     def _pad_room(self, sites):
         """Each gate needs a column for its pad's li1. On its own site that column is 0.23 um
         from the contacts on both sides; if one row brings a net's drop up from below and the
@@ -173,24 +182,12 @@ class Model:
         m, cell = self.m, self.cell
         if len(self.rows) < 2:
             return
-        routed_here = {}
-        for b in range(0, self.NS):
-            lits = [self.bn[r, b, n] for r in self.rows for n in self.routed if (r, b, n) in self.bn]
-            v = self.lit(f"rc_{b}")
-            if lits:
-                m.AddMaxEquality(v, lits)
-            else:
-                m.Add(v == 0)
-            routed_here[b] = v
-        occupied = {}
-        for s in range(0, self.NS):
-            lits = [self.x[d.name][s] for d in cell.devices if s in self.x[d.name]]
-            v = self.lit(f"occ_site_{s}")
-            if lits:
-                m.AddMaxEquality(v, lits)
-            else:
-                m.Add(v == 0)
-            occupied[s] = v
+        routed_here = {b: self.any_of([self.bn[r, b, n] for r in self.rows for n in self.routed
+                                       if (r, b, n) in self.bn], f"rc_{b}")
+                       for b in range(0, self.NS)}
+        occupied = {s: self.any_of([self.x[d.name][s] for d in cell.devices if s in self.x[d.name]],
+                                   f"occ_site_{s}")
+                    for s in range(0, self.NS)}
         for s in sites:
             blocked = []
             for n in self.routed:

@@ -56,23 +56,31 @@ Each figure names the run that made it. Machine: this workplace's `chip` machine
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, pytest, views, signoff | 1 min 53 s | 75 min | clean clone of commit f5d85a1, 2026-12-20 |
-| pytest (195 tests) | 6.6 s | part of 75 min | same run |
-| CP-SAT, er_inv_x1 (placement and routing) | 1.1 s | under 2 min a slice | same run, build/views/times.json |
-| CP-SAT, er_xornor_static_x1 | 31 s | under 2 min a slice | same run |
-| Magic views (DRC count, LEF, GDS), each cell | 2.0 to 2.2 s | part of 75 min | same run |
-| signoff run, all checks, three cells | about 45 s (drc 10 s, logic 19 s) | part of 75 min | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, pytest, views, signoff | 3 min 30 s | 75 min | clean clone of commit b3f289a, 2026-12-20 |
+| pytest (224 tests) | 10.9 s | part of 75 min | same run |
+| CP-SAT, er_inv_x1 (placement and routing) | 2.0 s | under 2 min a slice | same run, build/views/times.json |
+| CP-SAT, er_xornor_static_x1 | 22 s | under 2 min a slice | same run |
+| CP-SAT, er_s2d_x1 (30 solves: placements at 13 to 15 sites, each routed) | 71 s | under 2 min a slice | same run |
+| Magic views (DRC count, LEF, GDS), each cell | about 2 s | part of 75 min | same run |
+| signoff run, all checks, four cells | about 75 s (logic 34 s, drc 24 s) | part of 75 min | same run |
+
+Every solve is limited by a count of conflicts (rules/slice.toml [solver]), never by seconds:
+the times above are what those counts took on this machine.
 
 | cell | area (signoff CELL.area_um2) | the kit's | ratio | run |
 |---|---|---|---|---|
-| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | the same CI run, signoff's figures line |
-| er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run |
-| er_s2d_x1 | 37.536 um2 (6.90 x 5.44 um) | no single kit cell: it holds two NOR2 and three inverters | | `make test`, 2026-12-20, signoff's figures line |
+| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | CI run of commit f5d85a1, signoff's figures line |
+| er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run, and again in the CI run of b3f289a |
+| er_s2d_x1 | 37.536 um2 (6.90 x 5.44 um) | no single kit cell: it holds two NOR2 and three inverters | | CI run of b3f289a, signoff's figures line |
 
 The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
 hd row's width costs twice its area; er_inv_x1 is exactly the kit's inverter width. The
 static F slice is 12 sites wide where the kit's two cells are 7: the router draws li1 only
 vertically and met1 only horizontally, which leaves fewer ways through the channel between the
 rows than the kit's hand layouts use. Its widths are NMOS 0.50 um and PMOS 0.75 um (the kit's
-X1 is 0.65 / 1.00 um): at the kit's widths no layout was found at 11 to 14 sites
+X1 is 0.65 / 1.00 um): at the kit's widths a trial run routed it only at 15 sites, 37.5 um2
 (signoff/pending `brief:figure:static_x1_widths`).
+
+| cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
+|---|---|---|---|---|
+| er_s2d_x1 | C(Y) 1.61 fF, C(Y_N) 2.22 fF | 37.8 % | 2.0 %: open | CI run of b3f289a, `railcap_er_s2d_x1` |
