@@ -27,12 +27,13 @@ build-views:
 layout:
 	$(PY) -m epsilon_rail.views --place-only
 
-# pytest, the views, then signoff; only PASS or OPEN (all that fails is pending) gets through.
+# The views, pytest (some tests read the built views, proofs and layouts), then signoff; only
+# PASS or OPEN (all that fails is pending) gets through.
 # pytest exits 5 when it collects no tests: make stops on that as on any failure. tee hides
 # signoff's exit status, so its verdict is read from its last line.
 test:
-	$(PY) -m pytest -q
 	$(MAKE) build-views
+	$(PY) -m pytest -q
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || \

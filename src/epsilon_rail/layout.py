@@ -87,3 +87,18 @@ def spacing_violations(layout: Layout) -> list[str]:
                     out.append(f"{name}: {a.net} {a} and {b.net} {b} are {gap(a, b) / 200:.3f} um "
                                f"apart, under {space / 200:.3f} um")
     return out
+
+
+def to_json(layout: Layout) -> dict:
+    """The layout's shapes and labels, for tests and measurements that need nets by shape
+    (the .mag keeps only the ports' names)."""
+    return {"cell": layout.cell, "width": layout.width, "height": layout.height,
+            "rects": [[r.layer, r.x0, r.y0, r.x1, r.y1, r.net] for r in layout.rects]}
+
+
+def from_json(data: dict) -> Layout:
+    try:
+        rects = [Rect(*row) for row in data["rects"]]
+        return Layout(data["cell"], int(data["width"]), int(data["height"]), rects, [])
+    except (KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"not a layout: {e}") from None

@@ -27,7 +27,7 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 from . import ROOT, rules as rules_mod, topology
-from .layout import Label, Layout
+from . import layout as layout_mod
 
 POWER = {"VDD", "VSS"}
 ROWS = ("N1", "P")
@@ -449,17 +449,30 @@ def main(argv=None):
     ap.add_argument("--out", default="build/views/layout")
     ap.add_argument("--report", default="build/place")
     args = ap.parse_args(argv)
-    from . import draw, mag
+    from . import draw, mag, prove, trim
     R = rules_mod.load()
     for path in args.cells:
         cell = topology.load(path, R)
         M, s, report = solve(cell, R)
         lay = draw.layout(M, s, report)
+        pairs = trim.routed_pairs(lay, cell.pairs)
+        if pairs:
+            # Rail balance: trim metal on the lighter rail, then the proof over the box.
+            report["trim"] = trim.trim(lay, cell.pairs, R)
+            result = prove.prove(lay, pairs, R, R.get("bounds.solver_balance_pct"),
+                                 R.get("bounds.proof_tolerance_pct"))
+            prove.write(result)
+            report["proof"] = result["result"]
+            print(f"{cell.name}: trim on {report['trim']['trimmed']}, model mismatch "
+                  f"{report['trim']['mismatch_before_pct']:.2f} % -> "
+                  f"{report['trim']['mismatch_after_pct']:.2f} %; proof {result['result']}")
         Path(args.out).mkdir(parents=True, exist_ok=True)
         Path(args.report).mkdir(parents=True, exist_ok=True)
         source = f"cells/{cell.name}.toml"      # named as in the repository, never by machine path
         (Path(args.out) / f"{cell.name}.mag").write_text(mag.text(lay, source))
         (Path(args.report) / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
+        (Path(args.report) / f"{cell.name}.layout.json").write_text(
+            json.dumps(layout_mod.to_json(lay)) + "\n")
         print(f"{cell.name}: {report['width_sites']} sites, routing {report['status']}, "
               f"gap {report['gap']:.3f}")
     return 0

@@ -9,7 +9,7 @@ handled only where the named test or run covers it in full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | partly: capmodel.py has the overlap and sidewall terms (and Magic's fringe shielding) and prove.py proves over the +-20 % box; the router has no pair constraint yet, so the first dual-rail cell, er_s2d_x1, measures 37.8 % in signoff's railcap row; the limits file is written and not locked | tests/test_capmodel.py, tests/test_prove.py; signoff/pending `slices:spec:railcap_er_s2d_x1`, `brief:figure:pair_constraint`, `brief:figure:solver_bound_b` |
+| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | partly: capmodel.py has the overlap and sidewall terms (and Magic's fringe shielding); trim.py balances the first dual-rail cell's rails on that model after routing, and signoff's extraction gives 0.057 % on er_s2d_x1; the model error (1.045 points) set b = 0.95 %; z3 refutes the balance over the +-20 % box; drop_balance (the trim left out) is caught at 37.8 %. The router's own pair constraint (mirrors) is not built | tests/test_balance.py, tests/test_capmodel.py, tests/test_prove.py; signoff spec `railcap_er_s2d_x1` and fault `drop_balance` in `make test`; signoff/pending `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
 | DR4 | cut_discharge re-ran the whole study | not yet: no fully connected cell | `brief:fault:cut_discharge`, `brief:figure:fcsabl` |

@@ -62,7 +62,21 @@ on track 1 or 14 can carry no contact. Pins use tracks 2 - 13 (pins.first, pins.
 | entry | value | settled by | status |
 |---|---|---|---|
 | nwell.y_nw | 2.83 um | the first SABL X1 DRC run (two NMOS rows under the nwell, DR8) | not built yet |
-| bounds.solver_balance_pct (b) | 2.0 % | 2 % minus the model error recorded against Magic on the first dual-rail cell (DR1) | not built yet |
+
+## The balance bound b, from the model error
+
+b = 2 % minus the model's error on the rail mismatch, at least 0.5 % (DR1), recorded on the
+first dual-rail slice, er_s2d_x1, after its trim (trim.py):
+
+| figure | C(Y) | C(Y_N) | mismatch | run |
+|---|---|---|---|---|
+| capacitance model (capmodel.py), table values | 1.8836 fF | 1.9044 fF | 1.102 % | `make views`, build/place/er_s2d_x1.layout.json, 2026-12-20 |
+| signoff's extraction (`signoff extract`, railcap bench) | 2.2367 fF | 2.2380 fF | 0.057 % | same layout |
+| model error | | | 1.045 points | |
+| b (bounds.solver_balance_pct) | | | 0.95 % (<= 0.955) | tests/test_balance.py checks it on every `make test` |
+
+The model is 0.34 fF under Magic on each rail (it has no fringe between layers), but the
+difference between the rails is close: 0.021 fF in the model, 0.001 fF extracted.
 
 ## Implant edges of a written GDS
 
@@ -291,7 +305,7 @@ the same numbers (DR1, DR11). A float here is rejected (36.99 for 3699).
 | entry | value | why |
 |---|---|---|
 | rail_balance_pct | 2.0 % | extracted abs(C_T - C_F) over the smaller, each output pair, from signoff's extraction of the slice alone, coupling kept (R7) |
-| solver_balance_pct | 2.0 % | b: set to 2 minus the model error on the first dual-rail cell (R8, DR1). Pending, see above |
+| solver_balance_pct | 0.95 % | b: 2 minus the model error (1.045 points) on er_s2d_x1, the first dual-rail cell (R8, DR1); see above |
 | proof_tolerance_pct | 20 % | the solver's inequality must hold for every unit capacitance within +-20 % of the table's value |
 
 ## [clock]
