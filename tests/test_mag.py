@@ -47,3 +47,11 @@ def test_no_pdk_root_fails_plainly(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(views.ViewsError, match="PDK_ROOT is not set"):
         views.run_magic("er_inv_x1", *folders(tmp_path))
+
+
+@pytest.mark.parametrize("name", sorted(p.stem for p in (ROOT / "layout").glob("*.mag")))
+def test_every_committed_slice_reads_back_and_gives_its_lef(tmp_path, name):
+    _, lefdir, gdsdir = folders(tmp_path)
+    count, why = views.run_magic(name, ROOT / "layout", lefdir, gdsdir)
+    assert count == 0, why                          # generation feedback: every slice is clean
+    assert f"MACRO {name}" in (lefdir / f"{name}.lef").read_text()
