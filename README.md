@@ -11,7 +11,9 @@ Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1) and the single-to-dual-
 converter er_s2d_x1 pass signoff's drc, lvs, pex, lef, original and logic checks (logic against
 their functional Verilog at tt and ss), and an abutted column of slices passes the same. The
 converter's output rails meet the 2.0 % balance row after extraction (0.057 %), by trim metal
-sized on the capacitance model; the planted drop_balance fault is caught. Everything of the plan not
+sized on the capacitance model; the planted drop_balance fault is caught; and its invariant
+bench (every vector through precharge and evaluation on the extracted netlist) counts no
+violation at tt or ss. Everything of the plan not
 built or not met yet is a row of signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
@@ -86,6 +88,10 @@ X1 is 0.65 / 1.00 um): at the kit's widths a trial run routed it only at 15 site
 |---|---|---|---|---|
 | er_s2d_x1, untrimmed (as routed) | C(Y) 1.61 fF, C(Y_N) 2.22 fF | 37.8 % | 2.0 %: fails | CI run of b3f289a; again as the drop_balance fault's catch |
 | er_s2d_x1, trimmed (trim.py: 4.14 um of met1 on Y) | C(Y) 2.2367 fF, C(Y_N) 2.2380 fF | 0.057 % | 2.0 %: met | `make test`, 2026-12-20, `railcap_er_s2d_x1` |
+
+| cell | invariant violations (R7), tt_025C_1v80 | ss_100C_1v60 | bound | run |
+|---|---|---|---|---|
+| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | `make test`, 2026-12-20, `invariants_er_s2d_x1` |
 
 The trim balances the rails at the table's unit capacitances; z3 refutes the balance over the
 plan's +-20 % box at b = 0.95 % (build/proof/er_s2d_x1.json; signoff/pending
