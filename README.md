@@ -7,8 +7,8 @@ tt and ss. Python describes each cell's transistors (cells/*.toml), places and r
 OR-Tools CP-SAT, writes Magic .mag layouts and CDL; Magic gives the LEF; `signoff` judges.
 The plan is the architecture document (requirements R1-R17) and its design review (DR1-DR12).
 
-Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1) and the single-to-dual-rail
-converter er_s2d_x1 pass signoff's drc, lvs, pex, lef, original and logic checks (logic against
+Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1), the single-to-dual-rail converter
+er_s2d_x1 and the precharge clock buffer er_pcbuf_x4 pass signoff's drc, lvs, pex, lef, original and logic checks (logic against
 their functional Verilog at tt and ss), and an abutted column of slices passes the same. The
 converter's output rails meet the 2.0 % balance row after extraction (0.057 %), by trim metal
 sized on the capacitance model; the planted drop_balance fault is caught; and its invariant
@@ -75,6 +75,7 @@ the times above are what those counts took on this machine.
 | er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | CI run of commit f5d85a1, signoff's figures line |
 | er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run, and again in the CI run of b3f289a |
 | er_s2d_x1 | 37.536 um2 (6.90 x 5.44 um) | no single kit cell: it holds two NOR2 and three inverters | | CI run of b3f289a, signoff's figures line |
+| er_pcbuf_x4 | 27.526 um2 (5.06 x 5.44 um) | sky130_fd_sc_hd__buf_4: 7.51 um2 (2.76 x 2.72 um, the kit's LEF) | 3.67 | `signoff run ... --only drc,lvs,pex,lef,original,logic`, 2026-12-20 |
 
 The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
 hd row's width costs twice its area; er_inv_x1 is exactly the kit's inverter width. The
