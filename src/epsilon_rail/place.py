@@ -1,19 +1,21 @@
-"""CP-SAT placement and in-slice routing of one slice (architecture, section 5).
+"""CP-SAT placement of one slice (architecture, section 5); routing is route.py.
 
 The slice is a row of sites 0.46 um wide: a gate on each site centre, diffusion contacts on site
-boundaries. The model chooses each device's site and orientation, the net on every contacted
-boundary, each gate's poly pad (track and a jog of half a site), and each net's met1 trunk
-track, extent and (for a pin) via1 site. li1 carries only vertical drops, met1 only horizontal
-trunks, met2 only pins. Every rectangle of every net is an optional box in AddNoOverlap2D on
-its layer, grown by half the layer's spacing; rails, taps and their contacts are fixed boxes.
-Shapes of one net are boxes of their own as well, so the model never lets two of them overlap:
-it is stricter than DRC, never looser. Where a drawn shape must touch another of its own net
-(a drop meeting a tap stripe, a poly line meeting its pad, a met2 bar leaving its pad), its box
-stops short by the spacing: the grown boxes still cover every point of the drawn shape.
+boundaries, one PMOS row and one NMOS row (N1; the second NMOS row of SABL is not built). The
+placement model chooses each device's site and orientation and so the net on every boundary:
+neighbours in a row share diffusion when their facing terminals are one net, and two devices
+with an empty site between them need a second empty site (diff/tap.3). Series nodes (two
+diffusion terminals of one row and nothing else) are shared, never contacted. Placement rules
+that the router needs: both rows' gates on one site are one net; a gate whose two sides bring
+one net's li1 from both rows must have a free side to jog its pad to; the two rails of a pair
+have as many contacts in each row. Objective: the fewest channel-crossing output strips.
 
-Numbers are grid units (0.005 um) and integer capacitances (units of 2.5e-7 aF) from the rule
-table; solver: one worker, fixed seed, a conflict limit. Phase 1 finds the least width, phase 2
-the least weighted wire capacitance of the critical nets at that width.
+solve() tries each width from the least that holds every row (lower_bound_sites), and at each
+width up to placements_per_width placements, excluding each that route.py can't route. Every
+solve has the rule table's conflict limit, one worker and its fixed seed, never seconds; the
+report lists every solve with its status, so a width left UNKNOWN is never claimed infeasible.
+main() then balances the rail pairs (trim.py), proves the balance (prove.py) and writes the
+.mag, the report and the drawn shapes (build/place/NAME.json, NAME.layout.json).
 """
 
 from __future__ import annotations

@@ -1,9 +1,10 @@
 """CP-SAT routing of one placed slice (architecture, section 5).
 
 With the devices placed, every contact, gate column and pin is known; the model chooses each
-net's met1 trunk (track, extent), each gate's poly pad (track, and a jog of half a site west or
-east), and each pin's via1 site. li1 carries vertical drops only, met1 horizontal trunks only,
-met2 pins only.
+net's met1 trunks (one, or two on two tracks joined by a terminal whose li1 reaches both), each
+gate's poly pad (track, and a jog of half a site west or east), which trunks each terminal's
+mcon lands on (an mcon may sit on a poly contact), and each pin's via1 site. li1 carries
+vertical drops only, met1 horizontal trunks only, met2 pins only.
 
 Every rectangle of every net is a box in AddNoOverlap2D on its layer, grown by half the layer's
 spacing; rails and tap stripes are fixed boxes. On poly and li1 a net's own shapes are boxes of
@@ -14,8 +15,9 @@ point of the drawn shape. On met1 each contact pad overlaps its own trunk, so th
 share a NoOverlap2D with the other nets' trunks and with all pads, never with their own trunk.
 
 Objective: least weighted wire capacitance of the critical nets, by the area and perimeter
-terms of the rule table's capacitance model in exact integers (units of 2.5e-7 aF). The
-overlap and sidewall terms come with the pair constraint of the first dual-rail cell.
+terms of the rule table's capacitance model in exact integers (units of 2.5e-7 aF). The router
+has no pair constraint (signoff/pending): trim.py balances the pairs after it, on the full
+model of capmodel.py.
 """
 
 from __future__ import annotations

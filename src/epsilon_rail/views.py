@@ -35,7 +35,7 @@ from . import verilog as verilog_mod
 
 # The package's files that shape a layout: a change to any of them places every cell again.
 LAYOUT_SOURCES = ("place.py", "route.py", "draw.py", "mag.py", "layout.py", "topology.py",
-                  "rules.py")
+                  "function.py", "rules.py", "trim.py", "capmodel.py", "prove.py")
 RULES = "rules/slice.toml"
 VIEWS = {"layout": ".mag", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}   # folder: suffix
 BUILD = "build/views"
@@ -68,7 +68,8 @@ def is_current(name: str, sha: str, root: Path = ROOT) -> bool:
     """The recorded place report has these inputs and the layout it wrote is still there."""
     report = root / PLACE_REPORTS / f"{name}.json"
     mag = root / BUILD / "layout" / f"{name}.mag"
-    if not (report.exists() and mag.exists()):
+    shapes = root / PLACE_REPORTS / f"{name}.layout.json"
+    if not (report.exists() and mag.exists() and shapes.exists()):
         return False
     try:
         return json.loads(report.read_text()).get("inputs_sha256") == sha
