@@ -20,6 +20,7 @@ def record(tmp_path, sha):
     (tmp_path / views.PLACE_REPORTS / "er_x.json").write_text(json.dumps({"inputs_sha256": sha}))
     (tmp_path / views.BUILD / "layout").mkdir(parents=True, exist_ok=True)
     (tmp_path / views.BUILD / "layout" / "er_x.mag").write_text("magic\n")
+    (tmp_path / views.PLACE_REPORTS / "er_x.layout.json").write_text("{}\n")
 
 
 def test_content_not_time_decides(tmp_path):
@@ -39,6 +40,9 @@ def test_missing_layout_or_garbled_report_is_stale(tmp_path):
     assert not views.is_current("er_x", sha, tmp_path)           # never placed
     record(tmp_path, sha)
     (tmp_path / views.BUILD / "layout" / "er_x.mag").unlink()
+    assert not views.is_current("er_x", sha, tmp_path)
+    record(tmp_path, sha)
+    (tmp_path / views.PLACE_REPORTS / "er_x.layout.json").unlink()    # no drawn shapes
     assert not views.is_current("er_x", sha, tmp_path)
     record(tmp_path, sha)
     (tmp_path / views.PLACE_REPORTS / "er_x.json").write_text("{garbled")
