@@ -59,13 +59,14 @@ Each figure names the run that made it. Machine: this workplace's `chip` machine
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, pytest, views, signoff | 3 min 30 s | 75 min | clean clone of commit b3f289a, 2026-12-20 |
-| pytest (224 tests) | 10.9 s | part of 75 min | same run |
-| CP-SAT, er_inv_x1 (placement and routing) | 2.0 s | under 2 min a slice | same run, build/views/times.json |
-| CP-SAT, er_xornor_static_x1 | 22 s | under 2 min a slice | same run |
-| CP-SAT, er_s2d_x1 (30 solves: placements at 13 to 15 sites, each routed) | 71 s | under 2 min a slice | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, views, pytest, signoff with its fault | 4 min 34 s | 75 min | clean clone of commit 8d065c7, 2026-12-20 |
+| pytest (256 tests) | 23.9 s | part of 75 min | same run |
+| CP-SAT, er_inv_x1 (placement and routing) | 1.2 s | under 2 min a slice | same run, build/views/times.json |
+| CP-SAT, er_xornor_static_x1 | 17 s | under 2 min a slice | same run |
+| CP-SAT, er_s2d_x1 (placements at 13 to 15 sites, each routed; then trim and proof) | 71 s | under 2 min a slice | same run |
+| CP-SAT, er_pcbuf_x4 | 2.6 s | under 2 min a slice | same run |
 | Magic views (DRC count, LEF, GDS), each cell | about 2 s | part of 75 min | same run |
-| signoff run, all checks, four cells | about 75 s (logic 34 s, drc 24 s) | part of 75 min | same run |
+| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 75 s | part of 75 min; a fault under 5 min | same run |
 
 Every solve is limited by a count of conflicts (rules/slice.toml [solver]), never by seconds:
 the times above are what those counts took on this machine.
