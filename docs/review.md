@@ -19,7 +19,7 @@ handled only where the named test or run covers it in full.
 | DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | partly: staggered poly pads follow from poly spacing in the no-overlap model; via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. y_nw stays 2.83 until the SABL X1 DRC run | signoff drc on both cells; `brief:figure:y_nw`, `brief:figure:row_n2` |
 | DR9 | equal loads and ideal sources hid the input charge | not yet: no study bench | `brief:figure:driver_current` |
 | DR10 | two different edges under one name | partly: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), and the invariant bench's decks use that ramp; no Liberty or Verilog delays yet | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py (the committed deck is what the generator writes) |
-| DR11 | rounded unit caps; UNKNOWN left no layout | partly: the capacitance constants are exact integers from the tech file, and the placer stops with the cell's name on INFEASIBLE or UNKNOWN (the report lists every solve); the proof is not built | tests/test_place.py (the infeasible fixture is a named PlaceError); `brief:figure:z3_proof` |
+| DR11 | rounded unit caps; UNKNOWN left no layout | partly: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the placer stops with the cell's name on INFEASIBLE or UNKNOWN and its report lists every solve; the trim balances on the same exact numbers the proof reads. The router's own estimate (area and perimeter only) is not the proof's model | tests/test_prove.py, tests/test_trim.py, tests/test_place.py; `brief:figure:pair_constraint` |
 | DR12 | budgets added up past the plan | partly: each stage's time on this machine is in the README against section 12 | README, "Measured" |
 
 ## Second review of the plan (issue 6: cases S1-S3)
