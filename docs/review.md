@@ -28,4 +28,4 @@ handled only where the named test or run covers it in full.
 |---|---|---|---|
 | S1 | the converters' own data-dependent current swamps the leakage being ranked; nsd_ratio could never reach 0.5 | not built yet (no converter, no study bench). The rule is written into the plan's rows: two er_inv_x1 in series on every rail between converter and cell, whose supply is the input drivers' current; the converters' supply is left out | signoff/pending `brief:figure:driver_current`, `brief:cell:er_s2d_x1` |
 | S2 | the rail-balance row counts only capacitors, so unequal output drains (AD/PD) pass | partly: the placer gives the two rails of a pair as many contacts in each row; the junction check at the same 2.0 % bound is not built | `brief:figure:railcap_junction` |
-| S3 | rail mcons of two flipped slices 0.08 um apart against mcon.2's 0.19 um | fixed: rails 0.30 um inside the box, rail mcons centred 0.18 um from the edge (0.19 um apart across the junction), li1 tap stripes end 0.415 um from the edge so track 1 carries no li1 beside them. Magic's full DRC of the old rail on a flipped pair of er_inv_x1 showed the mcon.2 errors; of the new rail, none | run in docs/stacking.md; `brief:figure:column_abutment` until signoff's DRC judges a column |
+| S3 | rail mcons of two flipped slices 0.08 um apart against mcon.2's 0.19 um | fixed: rails 0.30 um inside the box, rail mcons centred 0.18 um from the edge (0.19 um apart across the junction), li1 tap stripes end 0.415 um from the edge so track 1 carries no li1 beside them. Magic's full DRC of the old rail on three flipped er_inv_x1 showed the mcon.2 errors; of the new rail, none | runs in docs/stacking.md; signoff's drc, lvs and logic on er_abut_column (two er_xornor_static_x1 and two er_inv_x1, flipped alternately) in every `make test` |
