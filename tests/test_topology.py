@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from epsilon_rail import ROOT, topology
+from epsilon_rail import ROOT
 from epsilon_rail.topology import TopologyError, check_function, load, switch_level
 
 FIXTURES = Path(__file__).parent / "fixtures"

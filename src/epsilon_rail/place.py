@@ -28,7 +28,7 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from . import ROOT, rules as rules_mod, topology
+from . import rules as rules_mod, topology
 from . import layout as layout_mod
 
 POWER = {"VDD", "VSS"}
@@ -285,9 +285,8 @@ class Model:
                     if (r, b, "VDD") in self.bn:
                         m.Add(self.bn[r, b, "VDD"] == 0)
 
-        # Which gate net each row has on each site, and where the two rows could share one
-        # poly column (the placement's objective counts those).
-        self.gsite, self.shared = {}, {}
+        # Which gate net each row has on each site.
+        self.gsite = {}
         gate_nets = sorted({d.g for d in cell.devices})
         for s in sites:
             gsite = {}
@@ -298,14 +297,7 @@ class Model:
                         lit = self.lit(f"g_{r}_{s}_{n}")
                         m.Add(lit == sum(v))
                         gsite[r, n] = lit
-            shared = {}
-            for n in gate_nets:
-                if ("N1", n) in gsite and ("P", n) in gsite:
-                    sh = self.lit(f"sh_{s}_{n}")
-                    m.AddImplication(sh, gsite["N1", n])
-                    m.AddImplication(sh, gsite["P", n])
-                    shared[n] = sh
-            self.gsite[s], self.shared[s] = gsite, shared
+            self.gsite[s] = gsite
             # Gates of both rows on one site are one column of one net: two poly pieces of
             # two nets would need two pads in one column of the channel.
             if len(self.rows) == 2:
@@ -384,7 +376,7 @@ def _placement_objective(M):
     return sum(terms)
 
 
-def solve(cell, R=None, conflicts=None, widths=None, attempts=None, log=None):
+def solve(cell, R=None, conflicts=None, widths=None, attempts=None):
     """For each width from the least that holds every row, in turn: CP-SAT places the devices
     (fewest channel-crossing output strips), then routes that placement at the
     least critical capacitance (route.py). A placement that can't be routed is excluded and
@@ -413,8 +405,6 @@ def solve(cell, R=None, conflicts=None, widths=None, attempts=None, log=None):
             report["solves"].append({"sites": NS, "what": "placement", "attempt": attempt,
                                      "status": STATUS.get(st, str(st)),
                                      "conflicts": sp.NumConflicts()})
-            if log:
-                log(report["solves"][-1])
             if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 break
             fixed = {d.name: (int(sp.Value(P.site_of[d.name])), int(sp.Value(P.f[d.name])))
@@ -430,8 +420,6 @@ def solve(cell, R=None, conflicts=None, widths=None, attempts=None, log=None):
                                      "status": STATUS.get(st2, str(st2)),
                                      "conflicts": sr.NumConflicts(), "objective": obj,
                                      "bound": bound})
-            if log:
-                log(report["solves"][-1])
             if ok:
                 report.update(width_sites=NS, placement=fixed, status=STATUS[st2],
                               objective=obj, bound=bound,

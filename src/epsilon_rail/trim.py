@@ -39,6 +39,12 @@ def _trunks(layout: Layout, net: str, trunk_h: int) -> list[int]:
             if r.net == net and r.layer == "metal1" and r.y1 - r.y0 == trunk_h and r.x1 - r.x0 > trunk_h]
 
 
+def _extended(r: Rect, side: int, length: int) -> Rect:
+    """r lengthened by `length` at its east (side +1) or west (-1) end."""
+    return Rect(r.layer, r.x0 - (length if side < 0 else 0), r.y0,
+                r.x1 + (length if side > 0 else 0), r.y1, r.net)
+
+
 def _clean(layout: Layout, i: int, rect: Rect, margin: int) -> bool:
     if rect.x0 < margin or rect.x1 > layout.width - margin:
         return False
@@ -68,9 +74,7 @@ def trim(layout: Layout, pairs, R) -> dict:
                 mid = (lo + hi) // 2 // STEP * STEP
                 if mid == lo:
                     break
-                ext = Rect(r0.layer, r0.x0 - (mid if side < 0 else 0), r0.y0,
-                           r0.x1 + (mid if side > 0 else 0), r0.y1, r0.net)
-                if _clean(layout, i, ext, margin):
+                if _clean(layout, i, _extended(r0, side, mid), margin):
                     lo = mid
                 else:
                     hi = mid
@@ -78,9 +82,7 @@ def trim(layout: Layout, pairs, R) -> dict:
             a, b = 0, lo
             while b - a > STEP:        # capacitance grows with the length: bisect to the balance
                 mid = (a + b) // 2 // STEP * STEP
-                ext = Rect(r0.layer, r0.x0 - (mid if side < 0 else 0), r0.y0,
-                           r0.x1 + (mid if side > 0 else 0), r0.y1, r0.net)
-                layout.rects[i] = ext
+                layout.rects[i] = _extended(r0, side, mid)
                 every = capmodel.all_terms(layout, R)
                 c_light = capmodel.dot(every[light], R)
                 c_other = capmodel.dot(every[f if light == t else t], R)
@@ -91,8 +93,7 @@ def trim(layout: Layout, pairs, R) -> dict:
                 else:
                     b = mid
             if best:
-                layout.rects[i] = Rect(r0.layer, r0.x0 - (best if side < 0 else 0), r0.y0,
-                                       r0.x1 + (best if side > 0 else 0), r0.y1, r0.net)
+                layout.rects[i] = _extended(r0, side, best)
                 added += best
     ct2, cf2, after = mismatch(layout, t, f, R)
     return {"trimmed": light, "pair": [t, f], "added_um": added / 200,
