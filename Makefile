@@ -1,8 +1,11 @@
 # epsilon-rail: full-custom SKY130 slices. Generators write build/views/; `make views` copies
 # them to the committed layout/ cdl/ lef/ verilog/; `make test` is what CI runs (.ci/run);
-# signoff judges. Magic finds the kit through $(PDK_ROOT), which the machine sets.
+# signoff judges. Magic finds the kit through $(PDK_ROOT), which the machine sets. Every target
+# that runs Python first makes the set-up (tools/setup.sh: Debian tools where missing, .venv
+# with the pinned packages), so `make study` and `make test` work on a fresh clone.
 
-PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PY := .venv/bin/python
+SETUP := .venv/setup.done
 export PYTHONPATH := src
 
 CONFIG  := signoff/slices.toml
@@ -14,24 +17,36 @@ ROW_sim    := brief:figure:study_benches
 ROW_lib    := brief:figure:liberty
 ROW_column := brief:cell:er_piccolo_col_
 
-.PHONY: views build-views layout test study extract signoff sim lib column clean
+.PHONY: setup search views build-views layout test study extract signoff sim lib column clean
 
-# Every view into build/views/, then copied to the committed folders.
-views:
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml tools/setup.sh
+	bash tools/setup.sh
+
+# Outside CI: settle each slice's width and placement on one budget of CP-SAT work, and record
+# them in cells/NAME.toml (CELLS= names some; default: every cell signoff/slices.toml lists).
+CELLS ?=
+search: $(SETUP)
+	$(PY) -m epsilon_rail.search $(CELLS)
+
+# Every view into build/views/ (each layout from its recorded placement, one routing solve),
+# then copied to the committed folders.
+views: $(SETUP)
 	$(PY) -m epsilon_rail.views --commit
 
-build-views:
+build-views: $(SETUP)
 	$(PY) -m epsilon_rail.views
 
-# Placement and routing only (.mag and build/place/NAME.json).
-layout:
+# The layouts only (.mag and build/place/NAME.json).
+layout: $(SETUP)
 	$(PY) -m epsilon_rail.views --place-only
 
 # The views, pytest (some tests read the built views, proofs and layouts), then signoff; only
 # PASS or OPEN (all that fails is pending) gets through.
 # pytest exits 5 when it collects no tests: make stops on that as on any failure. tee hides
 # signoff's exit status, so its verdict is read from its last line.
-test:
+test: $(SETUP)
 	$(MAKE) build-views
 	$(PY) -m pytest -q
 	mkdir -p build

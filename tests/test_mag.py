@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from epsilon_rail import ROOT, draw, mag, place, rules, topology, views
+from epsilon_rail import ROOT, build, mag, rules, topology, views
 
 FIXTURES = Path(__file__).parent / "fixtures"
 
@@ -21,9 +21,9 @@ def folders(tmp_path):
 
 def test_inverter_reads_back_and_gives_its_lef(tmp_path):
     magdir, lefdir, gdsdir = folders(tmp_path)
-    cell = topology.load(ROOT / "cells" / "er_inv_x1.toml")
-    M, s, report = place.solve(cell, rules.load(), conflicts=10_000)
-    mag.write(draw.layout(M, s, report), magdir / "er_inv_x1.mag", "cells/er_inv_x1.toml")
+    R = rules.load()
+    cell = topology.load(ROOT / "cells" / "er_inv_x1.toml", R)
+    mag.write(build.build(cell, R)[0], magdir / "er_inv_x1.mag", "cells/er_inv_x1.toml")
     log = tmp_path / "magic.log"
     count, why = views.run_magic("er_inv_x1", magdir, lefdir, gdsdir, log=log)
     assert "VIEWS DONE er_inv_x1" in log.read_text().splitlines()

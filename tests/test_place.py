@@ -1,58 +1,44 @@
-"""place.py: the same inputs give the same .mag; the drawn slice keeps spacing between nets;
-an impossible slice is a named PlaceError. er_inv_x1 routes in under a second."""
+"""place.py: the least width each row needs; an impossible slice is a named failure of the
+search, which lists its solves; a placement once excluded is not offered again."""
 
 from pathlib import Path
 
 import pytest
 
-from epsilon_rail import ROOT, draw, mag, place, rules, topology
-from epsilon_rail.layout import Layout, spacing_violations
+from epsilon_rail import ROOT, place, rules, search, topology
+from epsilon_rail.route import solver
 
 FIXTURES = Path(__file__).parent / "fixtures"
-INV = "cells/er_inv_x1.toml"
-CONFLICTS = 10_000        # er_inv_x1 needs a handful; a small limit keeps a regression short
+R = rules.load()
 
 
-def inv_layout():
-    cell = topology.load(ROOT / INV)
-    M, s, report = place.solve(cell, rules.load(), conflicts=CONFLICTS)
-    return draw.layout(M, s, report)
+@pytest.mark.parametrize("path, least", [
+    (ROOT / "cells" / "er_inv_x1.toml", 3), (ROOT / "cells" / "er_pcbuf_x4.toml", 7),
+    # the P row's two chains (odd nets nab, ndn, pu3, Y) set it: 7 + 2 + 2; N needs 9
+    (ROOT / "cells" / "er_xornor_static_x1.toml", 11),
+    (ROOT / "cells" / "er_s2d_x1.toml", 13),
+    # here the N row sets it: two chains of two, 4 + 2 + 2; P needs 7
+    (FIXTURES / "er_unroutable_fixture.toml", 8)])
+def test_lower_bound_sites(path, least):
+    assert place.lower_bound_sites(topology.load(path, R)) == least
 
 
-def test_same_inputs_same_mag():
-    first, second = mag.text(inv_layout(), INV), mag.text(inv_layout(), INV)
-    assert first == second
-    assert "timestamp 0" in first and str(ROOT) not in first
+def test_infeasible_slice_is_a_named_failure():
+    cell = topology.load(FIXTURES / "er_infeasible.toml", R)
+    with pytest.raises(search.SearchError) as e:
+        search.search(cell, R, widths=[3], attempts=1)
+    assert "er_infeasible" in str(e.value) and "3/placement/INFEASIBLE" in str(e.value)
+    assert e.value.report["solves"][0]["status"] == "INFEASIBLE"
 
 
-def test_inverter_keeps_spacing():
-    lay = inv_layout()
-    assert lay.rects and spacing_violations(lay) == []
-
-
-def two_met1_nets(gap_units: int) -> Layout:
-    """Two nets' met1 bars, gap_units grid units (0.005 um) apart."""
-    lay = Layout("er_spacing_probe", 400, 400)
-    lay.add("metal1", 0, 0, 200, 28, "a")
-    lay.add("metal1", 0, 28 + gap_units, 200, 56 + gap_units, "b")
-    return lay
-
-
-def test_met1_spacing_just_past_the_rule_fails():
-    bad = spacing_violations(two_met1_nets(26))          # 0.13 um, under met1.2's 0.14 um
-    assert len(bad) == 1 and "met1" in bad[0] and "0.130 um" in bad[0]
-    assert spacing_violations(two_met1_nets(28)) == []    # 0.14 um: on the rule, legal
-
-
-def test_one_nets_shapes_may_touch():
-    lay = Layout("er_touch_probe", 400, 400)
-    lay.add("metal1", 0, 0, 200, 28, "a")
-    lay.add("metal1", 0, 30, 200, 58, "a")                # 0.01 um apart, one net
-    assert spacing_violations(lay) == []
-
-
-def test_infeasible_slice_is_a_named_place_error():
-    cell = topology.load(FIXTURES / "er_infeasible.toml")
-    with pytest.raises(place.PlaceError) as e:
-        place.solve(cell, rules.load(), conflicts=CONFLICTS, widths=[3], attempts=1)
-    assert "er_infeasible" in str(e.value) and "INFEASIBLE" in str(e.value)
+def test_excluded_placement_is_not_offered_again():
+    cell = topology.load(ROOT / "cells" / "er_inv_x1.toml", R)
+    P = place.Model(cell, R, 4)
+    seen = []
+    for _ in range(3):
+        s = solver(R, R.get("solver.place_work"))
+        assert s.StatusName(s.Solve(P.m)) in ("OPTIMAL", "FEASIBLE")
+        got = P.value(s)
+        assert got not in seen
+        seen.append(got)
+        P.exclude(got)

@@ -8,7 +8,7 @@ from epsilon_rail import capmodel, prove, rules, trim
 from epsilon_rail.layout import Layout, spacing_violations
 
 R = rules.load()
-TRUNK = R.u("tracks.trunk_h")     # 28 grid units, 0.14 um
+TRUNK = R.u("tracks.met1_w")      # 28 grid units, 0.14 um
 
 
 def two_rails(len_t, len_f, blocker=None):

@@ -1,8 +1,9 @@
 """The Layout object: shapes by net and Magic type, in grid units (0.005 um).
 
-The CP-SAT placer builds it, mag.py writes it, and the spacing check below reads it. Shapes of
-one net may touch or overlap; shapes of two nets on one conducting layer must be at least that
-layer's spacing apart (DR6).
+draw.py builds it from a routed slice, mag.py writes it, and the spacing check below reads it.
+Shapes of one net may touch or overlap, and a gap between them must be filled by others of the
+net; shapes of two nets on one conducting layer must be at least that layer's spacing apart
+(DR6), measured as Magic's square corner checks do.
 """
 
 from __future__ import annotations
@@ -62,15 +63,48 @@ CHECKED = {
 }
 
 
-def gap(a: Rect, b: Rect) -> float:
-    """Euclidean distance between two rectangles (0 when they touch or overlap)."""
-    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
-    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
-    return (dx * dx + dy * dy) ** 0.5
+def gap(a: Rect, b: Rect) -> int:
+    """Chebyshev distance between two rectangles, the stricter of the two corner measures
+    (Magic's corner checks are square): 0 when they touch or overlap."""
+    return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1, 0)
+
+
+def touch(a: Rect, b: Rect) -> bool:
+    """Overlap, or a shared edge of some length (two corners meeting at a point don't)."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1)
+    return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
+
+
+def _filled(a: Rect, b: Rect, mine: list[Rect]) -> bool:
+    """The gap between a and b lies wholly in the union of one net's shapes (so the merged
+    shape has no notch there). A gap of zero width is widened by a unit each side."""
+    def span(a0, a1, b0, b1):
+        if a1 <= b0:
+            return a1, b0
+        if b1 <= a0:
+            return b1, a0
+        return max(a0, b0), min(a1, b1)
+    x0, x1 = span(a.x0, a.x1, b.x0, b.x1)
+    y0, y1 = span(a.y0, a.y1, b.y0, b.y1)
+    if x0 == x1:
+        x0, x1 = x0 - 1, x1 + 1
+    if y0 == y1:
+        y0, y1 = y0 - 1, y1 + 1
+    inside = [r for r in mine if r.x0 < x1 and r.x1 > x0 and r.y0 < y1 and r.y1 > y0]
+    xs = sorted({x0, x1} | {v for r in inside for v in (r.x0, r.x1) if x0 < v < x1})
+    ys = sorted({y0, y1} | {v for r in inside for v in (r.y0, r.y1) if y0 < v < y1})
+    for i in range(len(xs) - 1):
+        for j in range(len(ys) - 1):
+            cx, cy = xs[i] + xs[i + 1], ys[j] + ys[j + 1]        # twice the cell's centre
+            if not any(2 * r.x0 <= cx <= 2 * r.x1 and 2 * r.y0 <= cy <= 2 * r.y1 for r in inside):
+                return False
+    return True
 
 
 def spacing_violations(layout: Layout) -> list[str]:
-    """Every pair of shapes of two different nets on one layer closer than its spacing.
+    """Every pair of shapes on one layer closer than its spacing: of two nets, touching too
+    (a short); of one net, a gap that the net's other shapes don't fill (a notch).
 
     A shape with no net on a checked layer is an error of its own: the check can't judge it.
     """
@@ -81,11 +115,25 @@ def spacing_violations(layout: Layout) -> list[str]:
             if r.net is None:
                 out.append(f"{name}: {r} has no net")
         shapes = [r for r in shapes if r.net is not None]
+        by_net = {}
+        for r in shapes:
+            by_net.setdefault(r.net, []).append(r)
+        # A shape inside another of its net (a contact in its strip) has no edge of its own.
+        inner = {id(r) for r in shapes for o in by_net[r.net] if o is not r and r != o
+                 and o.x0 <= r.x0 and o.y0 <= r.y0 and o.x1 >= r.x1 and o.y1 >= r.y1}
         for i, a in enumerate(shapes):
             for b in shapes[i + 1:]:
-                if a.net != b.net and gap(a, b) < space:
-                    out.append(f"{name}: {a.net} {a} and {b.net} {b} are {gap(a, b) / 200:.3f} um "
+                d = gap(a, b)
+                if d >= space:
+                    continue
+                if a.net == b.net and (id(a) in inner or id(b) in inner):
+                    continue
+                if a.net != b.net:
+                    out.append(f"{name}: {a.net} {a} and {b.net} {b} are {d / 200:.3f} um "
                                f"apart, under {space / 200:.3f} um")
+                elif not touch(a, b) and (name == "mcon" or not _filled(a, b, by_net[a.net])):
+                    out.append(f"{name}: {a.net} {a} and {b} leave a notch of {d / 200:.3f} um, "
+                               f"under {space / 200:.3f} um")
     return out
 
 

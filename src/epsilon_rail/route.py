@@ -1,329 +1,415 @@
-"""CP-SAT routing of one placed slice (architecture, section 5).
+"""CP-SAT routing of one placed slice on its grid graph (architecture, section 5).
 
-With the devices placed, every contact, gate column and pin is known; the model chooses each
-net's met1 trunks (one, or two on two tracks joined by a terminal whose li1 reaches both), each
-gate's poly pad (track, and a jog of half a site west or east), which trunks each terminal's
-mcon lands on (an mcon may sit on a poly contact), and each pin's via1 site. li1 carries
-vertical drops only, met1 horizontal trunks only, met2 pins only.
+The grid (grid.py) gives the pieces each net may use, the terminals and the relations between
+pieces; this is the model over them:
 
-Every rectangle of every net is a box in AddNoOverlap2D on its layer, grown by half the layer's
-spacing; rails and tap stripes are fixed boxes. On poly and li1 a net's own shapes are boxes of
-their own too, so the model is stricter there than DRC, never looser. Where a drawn shape must
-touch another of its own net (a drop meeting a tap stripe, a poly line meeting its pad, a met2
-bar leaving its pad), its box stops short by the spacing, and the grown boxes still cover every
-point of the drawn shape. On met1 each contact pad overlaps its own trunk, so the pads of a net
-share a NoOverlap2D with the other nets' trunks and with all pads, never with their own trunk.
+  u[n, p]   piece p carries net n (one net a piece at most); a gate's pad and a pin's position
+            are pieces of their own net, exactly one of each terminal's.
+  owners    a grid vertex belongs to one net at most: every piece that covers its wire square
+            takes it for its net, so pieces meeting at a vertex are one net.
+  flows     each net is a flow from one terminal to each of the others (the multi-commodity
+            form of the SMT-based cell generators): commodity i carries one unit from the
+            source terminal to terminal i along pieces the net uses, in either direction. A
+            used wire carries some commodity, and a piece of a net that ends at a vertex goes
+            on there in another piece of the net unless the vertex is on its contact strip:
+            nothing is drawn that connects nothing.
+  relations touch or near (not at a shared vertex): one net if both are used; near: a used
+            piece fills the gap, or never both; cut rules: never both; one pin a track.
 
-Objective: least weighted wire capacitance of the critical nets, by the area and perimeter
-terms of the rule table's capacitance model in exact integers (units of 2.5e-7 aF). The router
-has no pair constraint (signoff/pending): trim.py balances the pairs after it, on the full
-model of capmodel.py.
+Objective: least weighted capacitance of the `critical` nets by the rule table's capacitance
+model, in its integers (units of 2.5e-7 aF): each piece's area and perimeter, its overlap of
+fixed shapes of other nets (li1 over diffusion and gates, met1 over li1, met2 over met1), and,
+between two routed pieces, met1 over another net's li1, met2 pin bars over another net's met1
+and the sidewall of parallel wires of two nets on neighbouring tracks or columns. Perimeter is
+counted along a wire's two long sides and area from vertex to vertex; sidewall coefficients are
+rounded to the unit, the only rounding. Each used piece adds 1 unit (2.5e-7 aF) more, so that
+among equal routes the fewest pieces win. It is an estimate for the solver; the proof
+(prove.py) reads the drawn layout's exact terms (capmodel.py).
+
+The search starts from a hint: maze.py's route on the same pieces and relations, completed here
+into a value for every variable (hint()). One worker, the table's seed, a limit of CP-SAT's
+deterministic time (a count of its work, not seconds); the result is OPTIMAL or FEASIBLE with
+its gap, or None with the status (UNKNOWN, INFEASIBLE) for the caller to name.
 """
 
 from __future__ import annotations
 
+from collections import defaultdict, deque
+from fractions import Fraction
+
 from ortools.sat.python import cp_model
 
-from .place import POWER, Geometry, PlaceError, net_roles
+from .geometry import POWER, PlaceError
+from .grid import Grid
+from .layout import Rect
+
+CAP_LAYER = {"locali": "li1", "metal1": "met1", "metal2": "met2", "poly": "poly"}
+STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",
+          cp_model.INFEASIBLE: "INFEASIBLE", cp_model.UNKNOWN: "UNKNOWN",
+          cp_model.MODEL_INVALID: "MODEL_INVALID"}
+SIDE_OFFSET = {"li1": "li1_side_offset", "met1": "met1_side_offset"}
+
+
+def overlap(a: Rect, b: Rect) -> int:
+    w = min(a.x1, b.x1) - max(a.x0, b.x0)
+    h = min(a.y1, b.y1) - max(a.y0, b.y0)
+    return w * h if w > 0 and h > 0 else 0
+
+
+def solver(R, dtime: float) -> cp_model.CpSolver:
+    """One worker, the table's seed, and a limit of deterministic time (a count of work)."""
+    s = cp_model.CpSolver()
+    s.parameters.num_workers = R.get("solver.workers")
+    s.parameters.random_seed = R.get("solver.seed")
+    s.parameters.max_deterministic_time = dtime
+    return s
+
+
+def work(s: cp_model.CpSolver) -> float:
+    """The deterministic time a finished solve took."""
+    return s.ResponseProto().deterministic_time
 
 
 class Router:
-    def __init__(self, cell, R, sites: int, placement: dict, rows: dict):
-        self.cell, self.R, self.g = cell, R, Geometry(R)
-        self.NS, self.placement, self.rows = sites, placement, rows
-        self.W = sites * self.g.site
+    """The CP-SAT model of one placed slice; solve() routes it."""
+
+    def __init__(self, grid: Grid):
+        self.G, self.R = grid, grid.R
         self.m = cp_model.CpModel()
-        self.series, self.routed = net_roles(cell)
-        self.pins = [p for p in cell.ports if p not in POWER]
-        self.boxes = {"poly": [], "li1": [], "met1": [], "met2": []}
-        self.pads = []            # met1 pads: (net, interval x, interval y)
-        self.cost_terms = []
-        self.drops = {}           # (row, boundary) -> (y0, y1) of a contact's li1
-        self._derive()
-        self._build()
+        self.weight = {n: round(100 * float(w)) for n, w in grid.cell.critical.items()
+                       if n not in POWER}
+        self.objective = []            # (coefficient, literal)
+        self.aux = []                  # (literal, all of, none of, any of): its defining terms
+        self._pieces()
+        self._relations()
+        self._terminals()
+        self._flows()
+        self._costs()
+        self.m.Minimize(sum(c * lit for c, lit in self.objective))
 
-    # -- what the placement fixes ------------------------------------------
-    def _derive(self):
-        """Boundary nets, contacts, through strips and gate pieces of the placement."""
-        self.bnet = {}
-        gates = {}
-        for d in self.cell.devices:
-            site, flip = self.placement[d.name]
-            left, right = (d.d, d.s) if flip else (d.s, d.d)
-            for b, n in ((site, left), (site + 1, right)):
-                old = self.bnet.setdefault((d.row, b), n)
-                if old != n:
-                    raise PlaceError(f"{self.cell.name}: boundary {b} of row {d.row} holds "
-                                     f"{old} and {n}")
-            gates[d.row, site] = d.g
-        self.contacts = sorted((r, b, n) for (r, b), n in self.bnet.items() if n not in self.series)
-        self.through = sorted(b for (r, b, n) in self.contacts if r == "N1" and n not in POWER
-                              and self.bnet.get(("P", b)) == n)
-        self.pieces = []
-        for s in range(1, self.NS - 1):
-            gn, gp = gates.get(("N1", s)), gates.get(("P", s))
-            if gn is not None and gn == gp:
-                self.pieces.append(("S", s, gn))
+    # -- variables -------------------------------------------------------------------
+    def _pieces(self):
+        m, G = self.m, self.G
+        self.u, self.occ = {}, {}
+        self.live = {p.id: p for p in G.live()}
+        for p in self.live.values():
+            lits = []
+            for n in G.allowed[p.id]:
+                lit = m.NewBoolVar(f"u_{n}_{p.id}")
+                self.u[n, p.id] = lit
+                lits.append(lit)
+            if len(lits) == 1:
+                self.occ[p.id] = lits[0]
             else:
-                if gn is not None:
-                    self.pieces.append(("N1", s, gn))
-                if gp is not None:
-                    self.pieces.append(("P", s, gp))
+                occ = m.NewBoolVar(f"occ_{p.id}")
+                m.Add(sum(lits) == occ)
+                self.occ[p.id] = occ
+            self.objective.append((1, self.occ[p.id]))     # 1 unit a used piece
+        self.owners = defaultdict(dict)
+        for p in self.live.values():
+            for v in p.claims:
+                for n in G.allowed[p.id]:
+                    if n not in self.owners[v]:
+                        self.owners[v][n] = m.NewBoolVar(f"own_{n}_{v[0]}_{v[1]}_{v[2]}")
+                    m.AddImplication(self.u[n, p.id], self.owners[v][n])
+        for v, lits in self.owners.items():
+            if len(lits) > 1:
+                m.AddAtMostOne(lits.values())
 
-    # -- helpers -------------------------------------------------------------
-    def interval(self, layer, a, b, name):
-        """The interval [a - h, b + h] of a drawn extent [a, b] grown by half the spacing."""
-        h = self.g.half_space[layer]
-        m = self.m
-        if isinstance(a, int) and isinstance(b, int):
-            return m.NewFixedSizeIntervalVar(a - h, b - a + 2 * h, name)
-        start = m.NewIntVar(-10 ** 5, 10 ** 5, name + "s")
-        end = m.NewIntVar(-10 ** 5, 10 ** 5, name + "e")
-        size = m.NewIntVar(1, 10 ** 5, name + "z")
-        m.Add(start == a - h)
-        m.Add(end == b + h)
-        return m.NewIntervalVar(start, size, end, name)
-
-    def box(self, layer, x0, x1, y0, y1, name):
-        ix = self.interval(layer, x0, x1, name + "x")
-        iy = self.interval(layer, y0, y1, name + "y")
-        self.boxes[layer].append((ix, iy))
-        return ix, iy
-
-    def track_var(self, allowed, name):
-        g, m = self.g, self.m
-        t = m.NewIntVarFromDomain(cp_model.Domain.FromValues(allowed), name)
-        y = m.NewIntVar(0, g.height, name + "y")
-        m.Add(y == g.track_y(0) + (g.track_y(1) - g.track_y(0)) * t)
-        return t, y
-
-    def cost(self, net, coef, expr):
-        w = self.cell.critical.get(net, 0)
-        if w:
-            self.cost_terms.append(w * coef * expr)
-
-    # -- the model -----------------------------------------------------------
-    def _build(self):
-        m, g, R = self.m, self.g, self.R
-        hc = g.hc
-        self.li_cost = R.cap("li1_area") * 2 * g.drop_hw + 400 * R.cap("li1_perim")
-
-        # Trunks: each net has trunk 0 and may have trunk 1 on another track; thin met1
-        # (met1.1) over every terminal that lands on it. Two trunks are joined by a riser: a
-        # terminal whose li1 reaches both, with an mcon on each.
-        self.t, self.y, self.xl, self.xr, self.tp = {}, {}, {}, {}, {}
-        self.trunk_boxes = []          # (net, interval x, interval y)
-        self.terms = {n: [] for n in self.routed}   # net -> [(x or expr, {k: literal})]
-        self.term_list = []            # (net, x, {trunk: literal}) of every mcon site
-        for n in self.routed:
-            for k in (0, 1):
-                allowed = g.pin_tracks if (n in self.pins and k == 0) else g.tracks
-                t, y = self.track_var(allowed, f"t{k}_{n}")
-                xl = m.NewIntVar(0, self.W, f"xl{k}_{n}")
-                xr = m.NewIntVar(0, self.W, f"xr{k}_{n}")
-                present = m.NewConstant(1) if k == 0 else m.NewBoolVar(f"tp1_{n}")
-                m.Add(xr - xl >= g.trunk_min_len)
-                m.Add(xr <= self.W - g.half_space["met1"])
-                m.Add(xl >= g.half_space["met1"])
-                self.t[n, k], self.y[n, k], self.xl[n, k], self.xr[n, k] = t, y, xl, xr
-                self.tp[n, k] = present
-                h = g.half_space["met1"]
-                ix = self.opt_interval(xl - h, xr + h, present, f"tx{k}_{n}")
-                iy = self.opt_interval(y - g.trunk_hh - h, y + g.trunk_hh + h, present, f"ty{k}_{n}")
-                self.trunk_boxes.append((n, ix, iy))
-                length = m.NewIntVar(0, self.W, f"len{k}_{n}")
-                m.Add(length == xr - xl).OnlyEnforceIf(present)
-                m.Add(length == 0).OnlyEnforceIf(present.Not())
-                self.cost(n, R.cap("met1_area") * 2 * g.trunk_hh + 400 * R.cap("met1_perim"), length)
-            m.Add(self.t[n, 1] > self.t[n, 0])      # one order of the two, no mirror twins
-
-        # Diffusion contacts: li1 drops to mcons on the net's trunks, or to the tap stripe.
-        for (r, b, n) in self.contacts:
-            rg = self.rows[r]
-            xb = g.bound_x(b)
-            x0, x1 = xb - g.drop_hw, xb + g.drop_hw
-            if n in POWER:
-                if (r == "N1") != (n == "VSS"):
-                    raise PlaceError(f"{self.cell.name}: {n} contact in row {r}")
-                if r == "N1":
-                    y0, y1 = g.li_vss[1] + 2 * g.half_space["li1"], rg.li1
-                else:
-                    y0, y1 = rg.li0, g.li_vdd[0] - 2 * g.half_space["li1"]
-                self.box("li1", x0, x1, y0, y1, f"pw_{r}_{b}")
+    def _relations(self):
+        m, G, occ, u = self.m, self.G, self.occ, self.u
+        live = self.live
+        for a, b in G.same:
+            if a not in live or b not in live:
                 continue
-            if b in self.through and r == "P":
-                continue              # the N row's terminal carries the through strip
-            tag = f"{r}_{b}"
-            lits = self.terminal(n, xb, tag)
-            if b in self.through:
-                lo, hi = self.rows["N1"].licons[-1][1] + hc, self.rows["P"].licons[0][0] - hc
-                for k, lit in lits.items():
-                    m.Add(self.y[n, k] >= lo).OnlyEnforceIf(lit)
-                    m.Add(self.y[n, k] <= hi).OnlyEnforceIf(lit)
-                self.box("li1", x0, x1, rg.li0, self.rows["P"].li1, f"through_{b}")
-                self.drops[r, b] = (rg.li0, self.rows["P"].li1)
+            na, nb = G.allowed[a], G.allowed[b]
+            if len(na) == 1 and na == nb:
                 continue
-            if rg.side > 0:
-                for k, lit in lits.items():
-                    m.Add(self.y[n, k] >= rg.licons[-1][1] + hc).OnlyEnforceIf(lit)
-                top = self.reach(n, lits, +1, rg.li1, f"reach_{tag}")
-                self.box("li1", x0, x1, rg.li0, top, f"drop_{tag}")
-                self.drops[r, b] = (rg.li0, top)
-                self.cost(n, self.li_cost, top - rg.li0)
-            else:
-                for k, lit in lits.items():
-                    m.Add(self.y[n, k] <= rg.licons[0][0] - hc).OnlyEnforceIf(lit)
-                bot = self.reach(n, lits, -1, rg.li0, f"reach_{tag}")
-                self.box("li1", x0, x1, bot, rg.li1, f"drop_{tag}")
-                self.drops[r, b] = (bot, rg.li1)
-                self.cost(n, self.li_cost, rg.li1 - bot)
+            for n in na:                       # a of n with b of another net: never
+                for k in nb:
+                    if k != n:
+                        m.AddBoolOr([u[n, a].Not(), u[k, b].Not()])
+        for a, b, covers in G.fill:
+            if a not in live or b not in live:
+                continue
+            m.AddBoolOr([occ[a].Not(), occ[b].Not()] + [occ[c] for c in covers if c in occ])
+        for a, b in G.never:
+            if a not in live or b not in live:
+                continue
+            m.AddBoolOr([occ[a].Not(), occ[b].Not()])
+        for p, covers in G.frame_fill:
+            if p in occ:
+                m.AddBoolOr([occ[p].Not()] + [occ[c] for c in covers if c in occ])
+        for track, pins in G.pin_tracks.items():
+            m.AddAtMostOne(occ[p] for p in pins if p in live)
 
-        # Gate pieces.
-        self.piece_vars = []
-        for kind, s, n in self.pieces:
-            self.piece(kind, s, n)
+    def _terminals(self):
+        for t in self.G.terminals:
+            if t.kind != "contact":
+                self.m.AddExactlyOne(self.occ[c] for c in t.candidates)
 
-        # Each net: trunk 0 holds a terminal; trunk 1, if there, holds one and is joined to
-        # trunk 0 by a riser: a terminal whose li1 reaches both, with an mcon on each.
-        half = g.site // 2
-        for n in self.routed:
-            on0 = [l[0] for _, l in self.terms[n]]
-            m.AddBoolOr(on0)
-            risers = []
-            for i, (_, l) in enumerate(self.terms[n]):
-                rz = m.NewBoolVar(f"riser_{n}_{i}")
-                m.AddImplication(rz, l[0])
-                m.AddImplication(rz, l[1])
-                risers.append(rz)
-            m.AddBoolOr(risers).OnlyEnforceIf(self.tp[n, 1])
+    # -- the flows ---------------------------------------------------------------------
+    def terminal_order(self, terms):
+        """The source first: the contact (else gate) in the middle of the net by column, so
+        that each commodity's path stays short; the others by id."""
+        def cols(t):
+            return [v[1] for v in t.access] or [self.G.pieces[c].cols[0] for c in t.candidates]
+        firsts = [t for t in terms if t.kind == "contact"] or [t for t in terms if t.kind == "gate"] or terms
+        firsts = sorted(firsts, key=lambda t: (sum(cols(t)) / len(cols(t)), t.id))
+        src = firsts[len(firsts) // 2]
+        return [src] + sorted((t for t in terms if t is not src), key=lambda t: t.id)
 
-        # Pins: via1 on a half-site of trunk 0, not over one of the net's own mcons there
-        # (the two would overlap on Magic's metal1 plane); a met2 pad and a bar to the east.
-        self.via = {}
-        for n in self.pins:
-            iv = m.NewIntVar(1, 2 * self.NS, f"via_{n}")
-            self.via[n] = iv
-            xv = half * iv
-            for x, lits in self.terms[n]:
-                if isinstance(x, int):
-                    m.Add(iv != x // half).OnlyEnforceIf(lits[0])
-                else:
-                    xg, o = x
-                    m.Add(iv - o != xg // half).OnlyEnforceIf(lits[0])
-            y = self.y[n, 0]
-            m.Add(self.xl[n, 0] <= xv - g.via_hw)
-            m.Add(self.xr[n, 0] >= xv + g.via_hw)
-            ix = self.interval("met1", xv - g.via_hw, xv + g.via_hw, f"vp1_{n}x")
-            iy = self.interval("met1", y - g.via_pad_hh, y + g.via_pad_hh, f"vp1_{n}y")
-            self.pads.append((n, ix, iy))
-            self.box("met2", xv - g.via_hw, xv + g.via_hw, y - g.via_pad_hh, y + g.via_pad_hh,
-                     f"vp2_{n}")
-            bar0 = xv + g.via_hw + 2 * g.half_space["met2"]
-            m.Add(bar0 + 2 <= self.W)
-            self.box("met2", bar0, self.W, y - g.bar_hh, y + g.bar_hh, f"bar_{n}")
+    def _flows(self):
+        m, G = self.m, self.G
+        self.arcs, self.flow, self.terms = {}, {}, {}
+        by_net = defaultdict(list)
+        for t in G.terminals:
+            by_net[t.net].append(t)
+        for n in G.routed:
+            if len(by_net[n]) < 2:
+                raise PlaceError(f"{G.cell.name}: net {n} has {len(by_net[n])} terminal(s)")
+            terms = self.terminal_order(by_net[n])
+            self.terms[n] = terms
+            # arcs: (vertex, vertex, piece id or None for a contact strip's access)
+            arcs = [(p.ends[0], p.ends[1], pid) for pid, p in self.live.items()
+                    if p.kind in ("edge", "mcon", "pad", "pin") and (n, pid) in self.u]
+            for t in terms:
+                arcs += [(("T", t.id), v, None) for v in t.access]
+            self.arcs[n] = arcs
+            access = {v for t in terms for v in t.access}
+            at = defaultdict(list)             # no dangling end
+            for a, b, pid in arcs:
+                if pid is not None:
+                    for v in (a, b):
+                        if v[0] != "T" and v not in access:
+                            at[v].append(self.u[n, pid])
+            for v, lits in at.items():
+                for i, lit in enumerate(lits):
+                    m.AddBoolOr([lit.Not()] + lits[:i] + lits[i + 1:])
+            src = ("T", terms[0].id)
+            carried = defaultdict(list)
+            for i, t in enumerate(terms[1:], start=1):
+                dst = ("T", t.id)
+                bal = defaultdict(list)
+                for ai, (a, b, pid) in enumerate(arcs):
+                    fwd = m.NewBoolVar(f"f_{n}_{i}_{ai}")
+                    bwd = m.NewBoolVar(f"b_{n}_{i}_{ai}")
+                    self.flow[n, i, ai] = (fwd, bwd)
+                    if pid is not None:
+                        m.AddImplication(fwd, self.u[n, pid])
+                        m.AddImplication(bwd, self.u[n, pid])
+                        carried[pid] += [fwd, bwd]
+                    m.AddBoolOr([fwd.Not(), bwd.Not()])
+                    bal[b] += [(fwd, 1), (bwd, -1)]
+                    bal[a] += [(fwd, -1), (bwd, 1)]
+                if src not in bal or dst not in bal:
+                    raise PlaceError(f"{G.cell.name}: a terminal of {n} ({t.where}) has no way "
+                                     "into the grid")
+                for v, terms_v in bal.items():
+                    want = 1 if v == dst else -1 if v == src else 0
+                    m.Add(sum(c * f for f, c in terms_v) == want)
+            for pid, fl in carried.items():
+                if self.live[pid].kind in ("edge", "mcon"):
+                    m.AddBoolOr([self.u[n, pid].Not()] + fl)
 
-        # Fixed keep-outs: rails on met1, tap stripes on li1.
-        rx = self.interval("met1", 0, self.W, "railx")
-        rails = [(rx, self.interval("met1", 0, g.rail, "vssy")),
-                 (rx, self.interval("met1", g.height - g.rail, g.height, "vddy"))]
-        self.box("li1", g.li_inset, self.W - g.li_inset, *g.li_vss, "vss_li")
-        self.box("li1", g.li_inset, self.W - g.li_inset, *g.li_vdd, "vdd_li")
+    # -- the objective ---------------------------------------------------------------------
+    def _costs(self):
+        """estimate[n, p]: the piece's own capacitance terms for net n; the weighted ones go
+        into the objective."""
+        G, R = self.G, self.R
+        below = defaultdict(list)       # layer -> [(Rect, net)] of fixed shapes
+        for p in G.frame():
+            for r in p.rects:
+                if r.layer == "locali":
+                    below["li1"].append((r, p.net))
+                elif r.layer == "metal1":
+                    below["met1"].append((r, p.net))
+                elif r.layer in ("poly", "nmos", "pmos", "nmoslvt"):
+                    below["poly"].append((r, p.net))
+        below["diff"] = list(G.diff_nets)
+        over = {"li1": (("diff", "li1_over_diff"), ("poly", "li1_over_poly")),
+                "met1": (("li1", "met1_over_li1"),),
+                "met2": (("met1", "met2_over_met1"),)}
+        self.estimate = {}
+        for (n, pid), lit in self.u.items():
+            p = self.live[pid]
+            c = 0
+            for r in p.own:
+                layer = CAP_LAYER.get(r.layer)
+                if layer is None:
+                    continue
+                c += R.cap(f"{layer}_area") * (r.x1 - r.x0) * (r.y1 - r.y0)
+                c += 200 * R.cap(f"{layer}_perim") * self._perimeter(p, r)
+                for lower, key in over.get(layer, ()):
+                    c += sum(R.cap(key) * overlap(r, s) for s, other in below[lower] if other != n)
+            if p.kind == "pin":
+                bar = p.bar
+                c += R.cap("met2_area") * (bar.x1 - bar.x0) * (bar.y1 - bar.y0)
+                c += 200 * R.cap("met2_perim") * 2 * (bar.x1 - bar.x0)
+                c += sum(R.cap("met2_over_met1") * overlap(bar, s) for s, other in below["met1"]
+                         if other != n)
+            self.estimate[n, pid] = c
+            w = self.weight.get(n, 0)
+            if w:
+                self.objective.append((w * c, lit))
+        self._pairs()
 
-        for layer in ("poly", "li1", "met2"):
-            bs = self.boxes[layer]
-            if bs:
-                m.AddNoOverlap2D([b[0] for b in bs], [b[1] for b in bs])
-        # met1: all trunks and the rails; all pads and the rails; each net's pads with every
-        # other net's trunks and the rails. A pad overlaps its own trunk by design.
-        trunks = [(ix, iy) for _, ix, iy in self.trunk_boxes] + rails
-        m.AddNoOverlap2D([b[0] for b in trunks], [b[1] for b in trunks])
-        pads = [(ix, iy) for _, ix, iy in self.pads] + rails
-        m.AddNoOverlap2D([b[0] for b in pads], [b[1] for b in pads])
-        for n in self.routed:
-            bs = [(ix, iy) for k, ix, iy in self.pads if k == n]
-            bs += [(ix, iy) for k, ix, iy in self.trunk_boxes if k != n] + rails
-            m.AddNoOverlap2D([b[0] for b in bs], [b[1] for b in bs])
+    @staticmethod
+    def _perimeter(p, r) -> int:
+        """The length of r's sides that face empty space, as the estimate counts it: a wire's
+        two long sides (its ends meet other wires or pads), every side of anything else."""
+        w, h = r.x1 - r.x0, r.y1 - r.y0
+        return 2 * max(w, h) if p.kind == "edge" else 2 * (w + h)
 
-    def opt_interval(self, start, end, present, name):
+    def _pairs(self):
+        """Capacitance between two routed pieces of two nets: sidewall of parallel wires on
+        neighbouring tracks or columns, met1 over li1, met2 bars over met1."""
+        G, R, m, u = self.G, self.R, self.m, self.u
+        g = G.g
+        edges = {p.ends: pid for pid, p in self.live.items() if p.kind == "edge"}
+        pairs = []                                      # (a, b, coefficient)
+        for (v0, v1), a in edges.items():
+            layer, j, k = v0
+            if v1[2] == k:                              # east: the edge a track up
+                b = edges.get(((layer, j, k + 1), (layer, j + 1, k + 1)))
+                gap = g.track_y(k + 1) - g.track_y(k)
+                length = g.col_x(j + 1) - g.col_x(j)
+            else:                                       # north: the edge a column east
+                b = edges.get(((layer, j + 1, k), (layer, j + 1, k + 1)))
+                gap = g.col_x(j + 1) - g.col_x(j)
+                length = g.track_y(k + 1) - g.track_y(k)
+            if b is not None:
+                hw = g.li_hw if layer == "li1" else g.m1_hw
+                coef = round(R.cap(f"{layer}_side") * Fraction(
+                    200 * 200 * (length + 2 * hw), gap - 2 * hw + R.cap(SIDE_OFFSET[layer])))
+                pairs.append((a, b, coef))
+            if layer == "met1":                         # met1 over the li1 edge under it
+                lo = edges.get((("li1",) + v0[1:], ("li1",) + v1[1:]))
+                if lo is not None:
+                    area = overlap(self.live[a].own[0], self.live[lo].own[0])
+                    pairs.append((a, lo, R.cap("met1_over_li1") * area))
+        for a, b, coef in pairs:
+            for x, y in ((a, b), (b, a)):
+                for n in G.allowed[x]:
+                    w = self.weight.get(n, 0)
+                    if not w or not coef:
+                        continue
+                    z = m.NewBoolVar(f"c_{n}_{x}_{y}")
+                    if (n, y) in u:              # x of n beside y of another net
+                        m.Add(z >= u[n, x] + self.occ[y] - u[n, y] - 1)
+                        self.aux.append((z, [u[n, x], self.occ[y]], [u[n, y]], []))
+                    else:
+                        m.Add(z >= u[n, x] + self.occ[y] - 1)
+                        self.aux.append((z, [u[n, x], self.occ[y]], [], []))
+                    self.objective.append((w * coef, z))
+        # met2 bars over met1 of another net: a pin on track k at column c covers the met1
+        # edges of track k east of c.
+        pins = defaultdict(list)
+        for track, ids in G.pin_tracks.items():
+            pins[track] = [(self.live[q].cols[0], q, self.live[q].net) for q in ids
+                           if q in self.live]
+        for (v0, v1), pid in edges.items():
+            layer, j, k = v0
+            if layer != "met1" or v1[2] != k or k not in pins:
+                continue
+            bar = Rect("metal2", g.col_x(j), g.track_y(k) - g.bar_hh, g.col_x(j + 1),
+                       g.track_y(k) + g.bar_hh)
+            coef = R.cap("met2_over_met1") * overlap(bar, self.live[pid].own[0])
+            for n in G.allowed[pid]:
+                w = self.weight.get(n, 0)
+                others = [self.occ[q] for c, q, net in pins[k] if c < j and net != n]
+                if not w or not others:
+                    continue
+                z = m.NewBoolVar(f"bar_{n}_{pid}")
+                m.Add(z >= u[n, pid] + sum(others) - 1)
+                self.aux.append((z, [u[n, pid]], [], others))
+                self.objective.append((w * coef, z))
+
+    # -- a starting point ------------------------------------------------------------------
+    def hint(self, nets: dict):
+        """Hint every variable from a route {piece: net} (maze.py's): pieces, owners, each
+        commodity's path through the net's pieces, and the objective's pair terms."""
         m = self.m
-        s = m.NewIntVar(-10 ** 5, 10 ** 5, name + "s")
-        e = m.NewIntVar(-10 ** 5, 10 ** 5, name + "e")
-        z = m.NewIntVar(1, 10 ** 5, name + "z")
-        m.Add(s == start)
-        m.Add(e == end)
-        return m.NewOptionalIntervalVar(s, z, e, present, name)
+        for (n, pid), lit in self.u.items():
+            m.AddHint(lit, nets.get(pid) == n)
+        for pid, occ in self.occ.items():
+            if len(self.G.allowed[pid]) > 1:        # else occ is the one net's literal
+                m.AddHint(occ, pid in nets)
+        for v, lits in self.owners.items():
+            held = {nets[pid] for pid, p in self.live.items() if pid in nets and v in p.claims}
+            for n, lit in lits.items():
+                m.AddHint(lit, n in held)
+        for n, arcs in self.arcs.items():
+            on = defaultdict(list)                 # vertex -> [(arc index, other vertex)]
+            for ai, (a, b, pid) in enumerate(arcs):
+                if pid is None or nets.get(pid) == n:
+                    on[a].append((ai, b))
+                    on[b].append((ai, a))
+            src = ("T", self.terms[n][0].id)
+            prev = {src: None}                     # breadth-first tree from the source
+            todo = deque([src])
+            while todo:
+                v = todo.popleft()
+                for ai, w in on[v]:
+                    if w not in prev:
+                        prev[w] = (ai, v)
+                        todo.append(w)
+            for i, t in enumerate(self.terms[n][1:], start=1):
+                used = {}
+                v = ("T", t.id)
+                while prev.get(v) is not None:
+                    ai, w = prev[v]
+                    used[ai] = arcs[ai][1] == v    # travelled a -> b: forward
+                    v = w
+                for ai in range(len(arcs)):
+                    fwd, bwd = self.flow[n, i, ai]
+                    m.AddHint(fwd, used.get(ai) is True)
+                    m.AddHint(bwd, used.get(ai) is False)
+        value = {}
+        for (n, pid), lit in self.u.items():
+            value[lit.Index()] = nets.get(pid) == n
+        for pid, occ in self.occ.items():
+            value[occ.Index()] = pid in nets
+        for z, all_of, none_of, any_of in self.aux:
+            m.AddHint(z, all(value[x.Index()] for x in all_of)
+                      and not any(value[x.Index()] for x in none_of)
+                      and (not any_of or any(value[x.Index()] for x in any_of)))
 
-    def terminal(self, n, x, tag):
-        """A terminal of net n at x (an int, or (gate x, jog) for a pad): literals for an mcon
-        on trunk 0 and on trunk 1, their met1 pads, and the trunks' cover of them."""
-        g, m = self.g, self.m
-        lits = {k: m.NewBoolVar(f"on{k}_{tag}") for k in (0, 1)}
-        m.AddBoolOr([lits[0], lits[1]])
-        m.AddImplication(lits[1], self.tp[n, 1])
-        xe = x if isinstance(x, int) else x[0] + (g.site // 2) * x[1]
-        for k, lit in lits.items():
-            m.Add(self.xl[n, k] <= xe - g.mcon_pad_hw).OnlyEnforceIf(lit)
-            m.Add(self.xr[n, k] >= xe + g.mcon_pad_hw).OnlyEnforceIf(lit)
-            ix = self.opt_interval(xe - g.mcon_pad_hw - g.half_space["met1"],
-                                   xe + g.mcon_pad_hw + g.half_space["met1"], lit, f"px{k}_{tag}")
-            iy = self.opt_interval(self.y[n, k] - g.mcon_pad_hh - g.half_space["met1"],
-                                   self.y[n, k] + g.mcon_pad_hh + g.half_space["met1"], lit,
-                                   f"py{k}_{tag}")
-            self.pads.append((n, ix, iy))
-        self.terms[n].append((x, lits))
-        self.term_list.append((n, xe, lits))
-        return lits
+    # -- solving -------------------------------------------------------------------------
+    def solve(self, dtime: float, **params):
+        s = solver(self.R, dtime)
+        for k, v in params.items():
+            setattr(s.parameters, k, v)
+        st = s.Solve(self.m)
+        ok = st in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+        obj = s.ObjectiveValue() if ok else None
+        bound = s.BestObjectiveBound()
+        report = {"status": STATUS.get(st, str(st)), "conflicts": s.NumConflicts(),
+                  "work": round(work(s), 3), "objective": obj, "bound": bound,
+                  "gap": ((obj - bound) / obj if obj else 0.0) if ok else None,
+                  "seconds": round(s.WallTime(), 3),
+                  "model": {"pieces": len(self.live), "variables": len(self.m.Proto().variables),
+                            "constraints": len(self.m.Proto().constraints)}}
+        if not ok:
+            return None, report
+        return Solution(self.G, {pid: n for (n, pid), lit in self.u.items() if s.Value(lit)}), report
 
-    def reach(self, n, lits, side, floor, name):
-        """How far a drop must reach: past the mcon on each trunk it lands on (side +1: up
-        from the N row; -1: down from the P row); never short of its own strip (floor)."""
-        g, m = self.g, self.m
-        parts = [floor]
-        for k, lit in lits.items():
-            v = m.NewIntVar(0, g.height, f"{name}{k}")
-            m.Add(v == self.y[n, k] + side * g.hc).OnlyEnforceIf(lit)
-            m.Add(v == floor).OnlyEnforceIf(lit.Not())
-            parts.append(v)
-        r = m.NewIntVar(0, g.height, name)
-        (m.AddMaxEquality if side > 0 else m.AddMinEquality)(r, parts)
-        return r
 
-    def piece(self, kind, s, n):
-        """A gate's poly: kind N1 (up from the N row to its pad), P (down from the P row), S
-        (one column from the N row to the P row); a pad with a poly contact on a track, jogged
-        half a site west or east or not at all; li1 from the pad to mcons on the trunks."""
-        m, g, R = self.m, self.g, self.R
-        xg = g.gate_x(s)
-        nrow, prow = self.rows.get("N1"), self.rows.get("P")
-        lo = (nrow.y1 if nrow else g.y_nw) + g.pad_from_diff + g.hc
-        hi = (prow.y0 if prow else g.y_nw) - g.pad_from_pdiff - g.hc
-        ks = [k for k in g.tracks if lo <= g.track_y(k) <= hi]
-        if not ks:
-            raise PlaceError(f"{self.cell.name}: no track for a poly pad between the rows")
-        tag = f"{kind}_{s}"
-        kp, yp = self.track_var(ks, f"kp_{tag}")
-        o = m.NewIntVar(-1, 1, f"o_{tag}")
-        om, op = m.NewBoolVar(f"om_{tag}"), m.NewBoolVar(f"op_{tag}")
-        m.Add(o == op - om)
-        m.AddBoolOr([om.Not(), op.Not()])
-        half = g.site // 2
-        xp = xg + half * o
-        x0 = xg - g.pad_hw - half * om + (g.pad_hw - g.half_l) * op
-        x1 = xg + g.pad_hw + half * op - (g.pad_hw - g.half_l) * om
-        self.box("poly", x0, x1, yp - g.pad_hh, yp + g.pad_hh, f"pad_{tag}")
-        gap = g.pad_hh + 2 * g.half_space["poly"]
-        poly_cost = R.cap("poly_area") * 2 * g.half_l + 400 * R.cap("poly_perim")
-        if kind in ("N1", "S"):
-            self.box("poly", xg - g.half_l, xg + g.half_l, nrow.y0 - g.endcap, yp - gap, f"pln_{tag}")
-            self.cost(n, poly_cost, yp - g.pad_hh - nrow.y1)
-        if kind in ("P", "S"):
-            self.box("poly", xg - g.half_l, xg + g.half_l, yp + gap, prow.y1 + g.endcap, f"plp_{tag}")
-            self.cost(n, poly_cost, prow.y0 - yp - g.pad_hh)
-        # An mcon on the trunk at the pad's own track sits on the poly contact (a stacked
-        # contact, which Magic and the kit allow); on another track li1 runs from pad to mcon.
-        lits = self.terminal(n, (xg, o), f"g{tag}")
-        ya = self.reach(n, lits, -1, yp - g.li_pad_hh, f"ya_{tag}")
-        yb = self.reach(n, lits, +1, yp + g.li_pad_hh, f"yb_{tag}")
-        self.box("li1", xp - g.drop_hw, xp + g.drop_hw, ya, yb, f"gli_{tag}")
-        self.cost(n, self.li_cost, yb - ya)
-        self.piece_vars.append(dict(kind=kind, s=s, net=n, kp=kp, o=o, lits=lits, ya=ya, yb=yb))
+class Solution:
+    """A routed slice: the net of every used piece."""
+
+    def __init__(self, grid: Grid, nets: dict):
+        self.grid, self.nets = grid, nets
+
+
+def route(grid: Grid, work_limit: float):
+    """Route a placed slice: the model, maze.py's route as its hint, one solve. Returns
+    (Solution or None, report); the report says whether the maze route was found."""
+    from .maze import Maze
+    router = Router(grid)
+    seed, log = Maze(router).route()
+    if seed is not None:
+        router.hint(seed)
+    sol, report = router.solve(work_limit)
+    report["hint"] = {"from": "maze route" if seed is not None else "none", "rounds": log}
+    return sol, report

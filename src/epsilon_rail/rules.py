@@ -32,7 +32,8 @@ REQUIRED = {
     "rails.layer": "str", "rails.inside": "len", "rails.mcon_centre_from_edge": "len",
     "stacking.flip": "str",
     "tracks.y0": "len", "tracks.pitch": "len", "tracks.first": "int", "tracks.last": "int",
-    "tracks.trunk_layer": "str", "tracks.trunk_h": "len", "tracks.drop_w": "len",
+    "tracks.li1_w": "len", "tracks.met1_w": "len",
+    "router.column_pitch": "len", "router.window_columns": "int",
     "pins.layer": "str", "pins.first": "int", "pins.last": "int", "pins.via_w": "len",
     "pins.pad_w": "len", "pins.pad_h": "len", "pins.bar_h": "len", "pins.min_area": "num",
     "nwell.y_nw": "len",
@@ -57,7 +58,8 @@ REQUIRED = {
     "bounds.proof_tolerance_pct": "num",
     "clock.tclk_ns": "num", "clock.precharge_ns": "num", "clock.evaluate_ns": "num",
     "study.edge_ns": "num", "study.ramp_ns": "num", "study.drivers": "table",
-    "solver.seed": "int", "solver.workers": "int", "solver.max_conflicts": "int",
+    "solver.seed": "int", "solver.workers": "int", "solver.search_work": "num",
+    "solver.place_work": "num", "solver.route_work": "num",
     "solver.placements_per_width": "int",
 }
 CAP_KEYS = [

@@ -20,7 +20,7 @@ STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter")
 ROWS = ("P", "N1", "N2")
 REQUIRED = ("name", "style", "drive", "ports", "inputs", "outputs", "nets", "function",
             "devices", "pairs", "critical")
-OPTIONAL = ("rails", "clock", "dpdn_nodes")
+OPTIONAL = ("rails", "clock", "dpdn_nodes", "placement")
 FIELDS = ("name", "type", "d", "g", "s", "b", "W", "L", "row")
 
 
@@ -63,6 +63,7 @@ class Cell:
     clock: str | None = None
     dpdn_nodes: list[str] = field(default_factory=list)
     path: Path | None = None
+    placement: dict | None = None   # [placement] as `make search` recorded it
 
 
 _NUMBER = re.compile(r"\d+(\.\d+)?$")      # W and L: plain decimals in um
@@ -205,8 +206,31 @@ def load(path, rules=None) -> Cell:
             raise TopologyError(f"{where}: critical.{n} weight {wt!r} is not a positive number")
     dpdn = raw.get("dpdn_nodes", [])
     check(dpdn, "dpdn_nodes", set(nets), "an internal net")
+    placement = _placement(raw.get("placement"), where)
     return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
-                devices, pairs, critical, rails, clock, dpdn, path)
+                devices, pairs, critical, rails, clock, dpdn, path, placement)
+
+
+def _placement(rec, where):
+    """[placement]: sites (an integer), devices (name = [site, flipped]) and run (what made
+    it). Only the form is checked here; place.check_record checks it against the devices."""
+    if rec is None:
+        return None
+    if not isinstance(rec, dict) or set(rec) != {"sites", "devices", "run"}:
+        raise TopologyError(f"{where}: placement is not a table of sites, devices and run")
+    if type(rec["sites"]) is not int or rec["sites"] < 3:
+        raise TopologyError(f"{where}: placement.sites {rec['sites']!r} is not a whole number >= 3")
+    if not isinstance(rec["run"], str) or not rec["run"]:
+        raise TopologyError(f"{where}: placement.run does not say which run made it")
+    devs = rec["devices"]
+    if not isinstance(devs, dict):
+        raise TopologyError(f"{where}: placement.devices is not a table of name = [site, flipped]")
+    for name, v in devs.items():
+        if not (isinstance(v, list) and len(v) == 2 and type(v[0]) is int and v[1] in (0, 1)
+                and type(v[1]) is int):
+            raise TopologyError(f"{where}: placement.devices.{name} {v!r} is not [site, 0 or 1]")
+    return {"sites": rec["sites"], "devices": {k: (v[0], v[1]) for k, v in devs.items()},
+            "run": rec["run"]}
 
 
 # --- switch-level logic check ---------------------------------------------------------------

@@ -62,7 +62,7 @@ def trim(layout: Layout, pairs, R) -> dict:
     t, f = todo[0]
     ct, cf, before = mismatch(layout, t, f, R)
     light = t if ct < cf else f
-    trunk_h = R.u("tracks.trunk_h")
+    trunk_h = R.u("tracks.met1_w")
     margin = R.u("spacing.met1") // 2
     added = 0
     for i in _trunks(layout, light, trunk_h):

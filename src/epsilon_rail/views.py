@@ -1,7 +1,8 @@
 """Build every cell's views into build/views/ (layout, cdl, lef, verilog); --commit copies them
 to the committed folders layout/ cdl/ lef/ verilog/ (architecture, section 5; `make views`).
 
-Stages, each over every cell in turn: place (python -m epsilon_rail.place), cdl, verilog, then Magic on
+Stages, each over every cell in turn: place (python -m epsilon_rail.build: the recorded
+placement, routed once), cdl, verilog, then Magic on
 tcl/views.tcl (one process a cell), which prints the DRC count as generation feedback and
 writes the LEF. A cell is placed again only when the sha256 of its inputs differs from the one
 recorded in build/place/NAME.json, or its .mag is gone: staleness by content, never by file
@@ -34,8 +35,9 @@ from . import topology
 from . import verilog as verilog_mod
 
 # The package's files that shape a layout: a change to any of them places every cell again.
-LAYOUT_SOURCES = ("place.py", "route.py", "draw.py", "mag.py", "layout.py", "topology.py",
-                  "function.py", "rules.py", "trim.py", "capmodel.py", "prove.py")
+LAYOUT_SOURCES = ("geometry.py", "place.py", "grid.py", "route.py", "maze.py", "draw.py",
+                  "build.py", "mag.py", "layout.py", "topology.py", "function.py", "rules.py",
+                  "trim.py", "capmodel.py", "prove.py")
 RULES = "rules/slice.toml"
 VIEWS = {"layout": ".mag", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}   # folder: suffix
 BUILD = "build/views"
@@ -95,7 +97,7 @@ def place(cell_toml: str, name: str, root: Path = ROOT) -> bool:
     env = {**os.environ, "PYTHONPATH": os.pathsep.join(
         [str(root / "src")] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])}
     # The description is named relative to the root, so the .mag header names no machine path.
-    run = subprocess.run([sys.executable, "-m", "epsilon_rail.place", cell_toml,
+    run = subprocess.run([sys.executable, "-m", "epsilon_rail.build", cell_toml,
                           "--out", f"{BUILD}/layout", "--report", PLACE_REPORTS],
                          cwd=root, env=env, stdin=subprocess.DEVNULL,
                          capture_output=True, text=True)
@@ -104,18 +106,26 @@ def place(cell_toml: str, name: str, root: Path = ROOT) -> bool:
     if run.returncode != 0:
         mag.unlink(missing_ok=True)
         report.unlink(missing_ok=True)
-        raise ViewsError(f"place exited {run.returncode}: {_last_line(run.stderr)}")
+        raise ViewsError(f"build exited {run.returncode}: {_last_line(run.stderr)}")
     if not mag.exists():
-        raise ViewsError(f"place wrote no {BUILD}/layout/{name}.mag")
+        raise ViewsError(f"build wrote no {BUILD}/layout/{name}.mag")
     try:
         data = json.loads(report.read_text())
     except (FileNotFoundError, json.JSONDecodeError) as e:
         mag.unlink(missing_ok=True)
-        raise ViewsError(f"place wrote no readable {PLACE_REPORTS}/{name}.json: {e}") from None
+        raise ViewsError(f"build wrote no readable {PLACE_REPORTS}/{name}.json: {e}") from None
     data["inputs"] = each
     data["inputs_sha256"] = sha
     report.write_text(json.dumps(data, indent=1) + "\n")
     return False
+
+
+def library_cells(root: Path = ROOT) -> list[str]:
+    """The cells signoff/slices.toml lists that have a description (arrays of slices come from
+    cells/arrays/, which stack.py builds). A description not listed there yet (a cell the
+    router can't lay out yet) is not built."""
+    listed = tomllib.loads((root / "signoff" / "slices.toml").read_text())["library"]["cells"]
+    return sorted(n for n in listed if (root / "cells" / f"{n}.toml").exists())
 
 
 def run_magic(name: str, magdir, lefdir, gdsdir, root: Path = ROOT, log: Path | None = None):
@@ -195,11 +205,7 @@ def main(argv=None) -> int:
     if args.cells:
         names = [Path(c).stem for c in args.cells]
     else:
-        # The library is what signoff judges: the cells signoff/slices.toml lists that have a
-        # description (arrays of slices come from cells/arrays/, which stack.py builds). A
-        # description not listed there yet (a cell the router can't lay out yet) is not built.
-        listed = tomllib.loads((ROOT / "signoff" / "slices.toml").read_text())["library"]["cells"]
-        names = sorted(n for n in listed if (ROOT / "cells" / f"{n}.toml").exists())
+        names = library_cells()
     if not names:
         print("views: no cell to build (signoff/slices.toml lists none with a description)", file=sys.stderr)
         return 1

@@ -1,0 +1,532 @@
+"""The routing grid of one placed slice (architecture section 5): what route.py solves on.
+
+With the devices placed, the slice is a frame of fixed shapes (rails, taps, diffusion, gates,
+contact strips) and a graph to route on:
+
+  vertices  ("li1", j, k) and ("met1", j, k): column j (the site boundary at x = j * 0.46 um,
+            where diffusion contacts sit) crossing track k; ("T", i): terminal i, a virtual
+            vertex joined to the grid by its access arcs.
+  pieces    an edge (a wire between neighbouring vertices of one layer, in either direction),
+            an mcon (li1 vertex to met1 vertex, with its met1 pad), a gate pad (poly pad, poly
+            contact and li1 over it, joining a gate terminal to an li1 vertex), a pin (via1,
+            met1 and met2 pads and a met2 bar to the east edge, joining a pin terminal to a
+            met1 vertex).
+  terminals a diffusion contact (its li1 strip, fixed, covers the li1 vertices of its column
+            inside the row: access arcs to each), a gate (one pad among its candidates: a track
+            between the rows; the pad jogged in poly onto the boundary west or east of the gate,
+            or kept on the gate with its li1 along the track over both boundaries), a pin.
+
+Columns one site apart keep two nets' wires on neighbouring columns legal on li1 (0.46 - 0.17 =
+0.29 um >= 0.17 um) and met1 (0.32 >= 0.14); tracks 0.34 um apart are the li1 pitch.
+
+Each design rule is a local relation between two pieces, found here from their drawn shapes
+and the rule table's spacings (Chebyshev distance, the stricter of the two corner measures):
+  touch  shapes on one conducting layer overlap or share an edge: if both are used, one net;
+  near   closer than the layer's spacing without touching: if both are used, one net, and a
+         third used piece fills the gap between them (it contains the gap and touches both),
+         else the two would leave a notch; where no piece can, never both;
+  cut    two mcon cuts closer than mcon.2, or a via1 on an mcon: never both, whatever the net.
+Pins on one track exclude each other (a bar runs to the east edge over the other's pad).
+Pieces that a fixed shape rules out are dropped; pieces beside a fixed shape of a net may carry
+only that net (and need a fill if they are near it).
+"""
+
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from .geometry import POWER, Geometry, PlaceError, net_roles, row_geoms
+from .layout import CHECKED, Rect
+
+COND = ("poly", "li1", "met1", "met2")          # conducting layers of the exclusion model
+LICONS = ("ndc", "pdc", "psc", "nsc")           # diffusion and tap contacts (no mcon over them)
+BUCKET = 140                                    # grid units (0.7 um) of the spatial index
+TYPES = {layer: set(CHECKED[layer][0]) for layer in COND}
+
+
+@dataclass
+class Piece:
+    id: int
+    kind: str                 # frame, edge, mcon, pad, pin
+    rects: list               # Rect as drawn (net left None; the solution gives it)
+    net: str | None = None    # the one net it may carry (frame, pad, pin); None: any routed net
+    ends: tuple = ()          # edge, mcon, pad, pin: (vertex, vertex)
+    cols: tuple = (0, 0)      # least and greatest column it spans
+    term: int | None = None   # pad, pin: the terminal it belongs to
+    own: list = field(default_factory=list)   # rects for the cost estimate
+    track: int | None = None  # pin: its track
+    bar: Rect | None = None   # pin: its met2 bar to the east edge
+    layers: dict = field(default_factory=dict)   # conducting layer -> its rects there
+    claims: tuple = ()        # the grid vertices whose wire square its shapes cover
+
+    def on(self, layer):
+        return self.layers.get(layer, ())
+
+
+@dataclass
+class Terminal:
+    id: int
+    net: str
+    kind: str                 # contact, gate, pin
+    where: str                # for messages: row and boundary, gate and site, or "pin"
+    access: list = field(default_factory=list)      # contact: li1 vertices its strip covers
+    candidates: list = field(default_factory=list)  # gate, pin: piece ids
+
+
+def relation(a: Rect, b: Rect):
+    """('touch', 0) when the rectangles overlap or share an edge; else ('gap', d), d the
+    Chebyshev distance (0 for two corners that meet at a point)."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1)
+    if (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0):
+        return "touch", 0
+    return "gap", max(dx, dy)
+
+
+def gap_rect(a: Rect, b: Rect) -> tuple:
+    """The region between two rectangles that don't touch: (x0, y0, x1, y1)."""
+    def span(a0, a1, b0, b1):
+        if a1 <= b0:
+            return a1, b0
+        if b1 <= a0:
+            return b1, a0
+        return max(a0, b0), min(a1, b1)
+    x0, x1 = span(a.x0, a.x1, b.x0, b.x1)
+    y0, y1 = span(a.y0, a.y1, b.y0, b.y1)
+    return x0, y0, x1, y1
+
+
+def contains(r: Rect, g: tuple) -> bool:
+    """r holds the gap g; a gap of zero width (two corners that meet) must be held with room on
+    both sides, so that the filled shape has no point-wide neck."""
+    x0, y0, x1, y1 = g
+    if x0 == x1:
+        x0, x1 = x0 - 1, x1 + 1
+    if y0 == y1:
+        y0, y1 = y0 - 1, y1 + 1
+    return r.x0 <= x0 and r.y0 <= y0 and r.x1 >= x1 and r.y1 >= y1
+
+
+class Grid:
+    """The frame, the pieces, the terminals and the relations of one placed slice."""
+
+    def __init__(self, cell, R, sites: int, placement: dict):
+        self.cell, self.R, self.g = cell, R, Geometry(R)
+        self.NS, self.placement = sites, placement
+        self.W, self.H = sites * self.g.site, self.g.height
+        self.rows = row_geoms(cell, self.g)
+        self.series, self.routed = net_roles(cell)
+        self.pins = [p for p in cell.ports if p not in POWER]
+        self.cols = list(range(1, sites))
+        self.pieces: list[Piece] = []
+        self.terminals: list[Terminal] = []
+        self.frame_other: list[Rect] = []      # drawn shapes off the routing layers (well,
+        # diffusion, fets' diffusion, taps' diffusion) and contact cuts
+        self.diff_nets: list[tuple] = []       # (Rect, net) of diffusion, for the cost estimate
+        self._derive()
+        self._frame()
+        self._grid()
+        self._terminals()
+        self._bucket = self._index(self.pieces)
+        self._prune()
+        self._windows()
+        self._relations()
+
+    # -- what the placement fixes --------------------------------------------
+    def _derive(self):
+        self.bnet, self.gates = {}, {}
+        for d in self.cell.devices:
+            if d.name not in self.placement:
+                raise PlaceError(f"{self.cell.name}: the placement has no site for {d.name}")
+            site, flip = self.placement[d.name]
+            if not 1 <= site <= self.NS - 2:
+                raise PlaceError(f"{self.cell.name}: {d.name} at site {site} of {self.NS}: the "
+                                 "first and last sites stay empty")
+            left, right = (d.d, d.s) if flip else (d.s, d.d)
+            for b, n in ((site, left), (site + 1, right)):
+                old = self.bnet.setdefault((d.row, b), n)
+                if old != n:
+                    raise PlaceError(f"{self.cell.name}: boundary {b} of row {d.row} holds "
+                                     f"{old} and {n}")
+            if (d.row, site) in self.gates:
+                raise PlaceError(f"{self.cell.name}: two devices on site {site} of row {d.row}")
+            self.gates[d.row, site] = d
+        self.contacts = sorted((r, b, n) for (r, b), n in self.bnet.items() if n not in self.series)
+        self.gate_pieces = []        # (kind, site, net): S spans both rows in one poly column
+        for s in range(1, self.NS - 1):
+            dn, dp = self.gates.get(("N1", s)), self.gates.get(("P", s))
+            if dn and dp and dn.g == dp.g:
+                self.gate_pieces.append(("S", s, dn.g))
+            else:
+                if dn:
+                    self.gate_pieces.append(("N1", s, dn.g))
+                if dp:
+                    self.gate_pieces.append(("P", s, dp.g))
+
+    def add(self, kind, rects, **kw) -> Piece:
+        p = Piece(len(self.pieces), kind, rects, **kw)
+        if not p.claims:
+            p.claims = tuple(v for v in p.ends if v[0] != "T")
+        if not p.own:
+            p.own = list(rects)
+        for layer in COND:
+            on = [r for r in rects if r.layer in TYPES[layer]]
+            if on:
+                p.layers[layer] = on
+        self.pieces.append(p)
+        return p
+
+    # -- the fixed frame ------------------------------------------------------
+    def _frame(self):
+        g, W, H, R = self.g, self.W, self.H, Rect
+        self.add("frame", [R("metal1", 0, 0, W, g.rail)], net="VSS")
+        self.add("frame", [R("metal1", 0, H - g.rail, W, H)], net="VDD")
+        self.frame_other.append(R("nwell", 0, g.y_nw, W, H))
+        for net, tap, diff, cont, li, mc, inset, lc in (
+                ("VSS", g.ptap, "psd", "psc", g.li_vss, g.mcon_vss, g.ptap_inset, g.licon_vss),
+                ("VDD", g.ntap, "nsd", "nsc", g.li_vdd, g.mcon_vdd, g.ntap_inset, g.licon_vdd)):
+            self.frame_other.append(R(diff, inset, tap[0], W - inset, tap[1]))
+            self.add("frame", [R("locali", g.li_inset, li[0], W - g.li_inset, li[1])], net=net)
+            for j in range(self.NS):
+                xc = g.gate_x(j)
+                if xc - g.hc - g.tap_licon_margin >= inset and xc + g.hc + g.tap_licon_margin <= W - inset:
+                    self.frame_other.append(R(cont, xc - g.hc, lc[0], xc + g.hc, lc[1], net))
+            for b in range(1, self.NS):
+                xb = g.bound_x(b)
+                self.add("frame", [R("mcon", xb - g.hc, mc[0], xb + g.hc, mc[1])], net=net)
+        # Devices: diffusion and channel; the gate's poly past the far side of its row.
+        magic = self.R.get("devices.magic")
+        for d in self.cell.devices:
+            rg = self.rows[d.row]
+            site, _ = self.placement[d.name]
+            diff = "pdiff" if d.row == "P" else "ndiff"
+            self.frame_other.append(R(diff, g.bound_x(site) - g.diff_past, rg.y0,
+                                      g.bound_x(site + 1) + g.diff_past, rg.y1))
+            xg = g.gate_x(site)
+            self.add("frame", [R(magic[d.type], xg - g.half_l, rg.y0, xg + g.half_l, rg.y1)], net=d.g)
+            if rg.side > 0:
+                far = R("poly", xg - g.half_l, rg.y0 - g.endcap, xg + g.half_l, rg.y0)
+            else:
+                far = R("poly", xg - g.half_l, rg.y1, xg + g.half_l, rg.y1 + g.endcap)
+            self.add("frame", [far], net=d.g)
+        for kind, s, n in self.gate_pieces:
+            if kind == "S":          # one poly column across the channel, whatever its pad
+                xg = g.gate_x(s)
+                self.add("frame", [R("poly", xg - g.half_l, self.rows["N1"].y1, xg + g.half_l,
+                                     self.rows["P"].y0)], net=n)
+        # Diffusion by net, for the cost estimate: the diffusion around each boundary.
+        for (r, b), n in self.bnet.items():
+            rg = self.rows[r]
+            xb = g.bound_x(b)
+            inner = g.site // 2 - g.half_l
+            x0 = xb - inner if (r, b - 1) in self.gates else xb - g.diff_past
+            x1 = xb + inner if (r, b) in self.gates else xb + g.diff_past
+            self.diff_nets.append((R("ndiff", x0, rg.y0, x1, rg.y1), n))
+        # Contacts: cuts, and the li1 strip: to the tap stripe for a rail's, else over the cuts
+        # and every track of the row (the access vertices of its terminal).
+        self.strip_tracks = {}
+        for (r, b, n) in self.contacts:
+            rg = self.rows[r]
+            xb = g.bound_x(b)
+            cont = "pdc" if r == "P" else "ndc"
+            for (c0, c1) in rg.licons:
+                self.frame_other.append(R(cont, xb - g.hc, c0, xb + g.hc, c1, n))
+            ks = [k for k in g.tracks if rg.y0 <= g.track_y(k) <= rg.y1]
+            if n in POWER:
+                if (r == "N1") != (n == "VSS"):
+                    raise PlaceError(f"{self.cell.name}: {n} contact in row {r}")
+                y0, y1 = (g.li_vss[1], rg.li1) if r == "N1" else (rg.li0, g.li_vdd[0])
+            else:
+                if not ks:
+                    raise PlaceError(f"{self.cell.name}: no track crosses row {r}")
+                y0 = min(rg.li0, g.track_y(ks[0]) - g.li_hw)
+                y1 = max(rg.li1, g.track_y(ks[-1]) + g.li_hw)
+                self.strip_tracks[r, b] = ks
+            self.add("frame", [R("locali", xb - g.li_hw, y0, xb + g.li_hw, y1)], net=n)
+
+    # -- the graph ------------------------------------------------------------
+    def _grid(self):
+        g, cols, tracks = self.g, self.cols, self.g.tracks
+        for layer, hw, t in (("li1", g.li_hw, "locali"), ("met1", g.m1_hw, "metal1")):
+            for j in cols:
+                for k in tracks:
+                    x, y = g.col_x(j), g.track_y(k)
+                    if j + 1 in cols:       # east
+                        x1 = g.col_x(j + 1)
+                        self.add("edge", [Rect(t, x - hw, y - hw, x1 + hw, y + hw)],
+                                 ends=((layer, j, k), (layer, j + 1, k)), cols=(j, j + 1),
+                                 own=[Rect(t, x, y - hw, x1, y + hw)])
+                    if k + 1 in tracks:     # north
+                        y1 = g.track_y(k + 1)
+                        self.add("edge", [Rect(t, x - hw, y - hw, x + hw, y1 + hw)],
+                                 ends=((layer, j, k), (layer, j, k + 1)), cols=(j, j),
+                                 own=[Rect(t, x - hw, y, x + hw, y1)])
+        for j in cols:
+            for k in tracks:
+                x, y = g.col_x(j), g.track_y(k)
+                self.add("mcon", [Rect("mcon", x - g.hc, y - g.hc, x + g.hc, y + g.hc),
+                                  Rect("metal1", x - g.mcon_pad_hw, y - g.mcon_pad_hh,
+                                       x + g.mcon_pad_hw, y + g.mcon_pad_hh)],
+                         ends=(("li1", j, k), ("met1", j, k)), cols=(j, j),
+                         own=[Rect("metal1", x - g.mcon_pad_hw, y - g.mcon_pad_hh,
+                                   x + g.mcon_pad_hw, y + g.mcon_pad_hh)])
+
+    def _pad(self, kind, s, k, mode) -> tuple[list, int]:
+        """A gate pad's shapes and the column it joins. Mode W or E jogs the pad in poly onto
+        the boundary west or east of the gate; mode C keeps it on the gate, and its li1 runs
+        along the track over both boundaries beside it (it joins the west one; the east one is
+        an li1 edge away). The li1 over the poly contact runs along the track: 0.35 um long
+        (li.5's 0.08 um each side of the cut, and li.6's area), one track high, so it leaves
+        the tracks above and below free."""
+        g, R = self.g, Rect
+        xg, yp = g.gate_x(s), g.track_y(k)
+        j = {"W": s, "E": s + 1, "C": s}[mode]
+        xp = xg if mode == "C" else g.col_x(j)
+        rects = [R("poly", min(xg - g.half_l, xp - g.pad_hw), yp - g.pad_hh,
+                   max(xg + g.half_l, xp + g.pad_hw), yp + g.pad_hh),
+                 R("pc", xp - g.hc, yp - g.hc, xp + g.hc, yp + g.hc)]
+        if mode == "C":
+            rects.append(R("locali", g.col_x(s) - g.li_hw, yp - g.li_hw,
+                           g.col_x(s + 1) + g.li_hw, yp + g.li_hw))
+        else:
+            rects.append(R("locali", xp - g.li_pad_hh, yp - g.li_hw, xp + g.li_pad_hh, yp + g.li_hw))
+        if kind == "N1":
+            rects.append(R("poly", xg - g.half_l, self.rows["N1"].y1, xg + g.half_l, yp))
+        elif kind == "P":
+            rects.append(R("poly", xg - g.half_l, yp, xg + g.half_l, self.rows["P"].y0))
+        return rects, j
+
+    def _terminals(self):
+        g, R = self.g, Rect
+        for (r, b, n) in self.contacts:
+            if n in POWER:
+                continue
+            t = Terminal(len(self.terminals), n, "contact", f"row {r} boundary {b}")
+            t.access = [("li1", b, k) for k in self.strip_tracks[r, b]]
+            self.terminals.append(t)
+        pad_ks = g.pad_tracks(self.rows)
+        if not pad_ks and self.gate_pieces:
+            raise PlaceError(f"{self.cell.name}: no track for a poly pad between the rows")
+        for kind, s, n in self.gate_pieces:
+            t = Terminal(len(self.terminals), n, "gate", f"{kind} gate on site {s}")
+            self.terminals.append(t)
+            for k in pad_ks:
+                for mode in "WEC":
+                    rects, j = self._pad(kind, s, k, mode)
+                    if j not in self.cols or (mode == "C" and j + 1 not in self.cols):
+                        continue
+                    claims = [("li1", j, k)] + ([("li1", j + 1, k)] if mode == "C" else [])
+                    p = self.add("pad", rects, net=n, ends=(("T", t.id), ("li1", j, k)),
+                                 cols=(j, j + (mode == "C")), term=t.id, claims=tuple(claims))
+                    t.candidates.append(p.id)
+        hv = g.via_pad_hh                 # Magic draws via1 as the 0.26 um square its cut needs
+        for n in self.pins:
+            t = Terminal(len(self.terminals), n, "pin", "pin")
+            self.terminals.append(t)
+            for j in self.cols:
+                x = g.col_x(j)
+                if x - g.via_hw < g.space["met2"] // 2 or x + g.via_hw + g.space["met2"] + 2 > self.W:
+                    continue
+                for k in g.pin_tracks:
+                    y = g.track_y(k)
+                    rects = [R("via1", x - hv, y - hv, x + hv, y + hv),
+                             R("metal1", x - g.via_hw, y - g.via_pad_hh, x + g.via_hw, y + g.via_pad_hh),
+                             R("metal2", x - g.via_hw, y - g.via_pad_hh, x + g.via_hw, y + g.via_pad_hh)]
+                    bar = R("metal2", x + g.via_hw, y - g.bar_hh, self.W, y + g.bar_hh)
+                    p = self.add("pin", rects, net=n, ends=(("T", t.id), ("met1", j, k)),
+                                 cols=(j, j), term=t.id, track=k, bar=bar)
+                    t.candidates.append(p.id)
+        nets = {t.net for t in self.terminals}
+        for n in self.routed:
+            if n not in nets:
+                raise PlaceError(f"{self.cell.name}: net {n} has no terminal to route")
+
+    # -- relations ------------------------------------------------------------
+    def _index(self, pieces):
+        """Buckets of 0.7 um, each holding the pieces whose shapes come within the widest
+        spacing of it."""
+        reach = max(self.g.space.values())
+        buckets = defaultdict(set)
+        for p in pieces:
+            for r in p.rects:
+                for bx in range((r.x0 - reach) // BUCKET, (r.x1 + reach) // BUCKET + 1):
+                    for by in range((r.y0 - reach) // BUCKET, (r.y1 + reach) // BUCKET + 1):
+                        buckets[bx, by].add(p.id)
+        return buckets
+
+    def _pairs(self, keep):
+        """Every pair (a, b), a < b, of pieces that keep() accepts and that share a bucket."""
+        seen = set()
+        for ids in self._bucket.values():
+            ids = sorted(i for i in ids if keep(i))
+            for i, a in enumerate(ids):
+                for b in ids[i + 1:]:
+                    if (a, b) not in seen:
+                        seen.add((a, b))
+                        yield self.pieces[a], self.pieces[b]
+
+    def layer_relation(self, a: Piece, b: Piece, layer: str):
+        """None, ('touch',), or ('near', [gap rects]) on one conducting layer."""
+        ra, rb = a.on(layer), b.on(layer)
+        if not ra or not rb:
+            return None
+        space = self.g.space[layer]
+        near = []
+        for x in ra:
+            for y in rb:
+                kind, d = relation(x, y)
+                if kind == "touch":
+                    return ("touch",)
+                if d < space:
+                    near.append(gap_rect(x, y))
+        return ("near", near) if near else None
+
+    def _prune(self):
+        """Drop the pieces a fixed shape rules out; note the one net a fixed shape beside a
+        piece leaves it, and the fills a piece near a fixed shape needs (frame_fill)."""
+        self.only, dead, needs = {}, set(), []
+        mcon_space = self.g.space["mcon"]
+        for f, p in self._pairs(lambda i: True):
+            if (f.kind == "frame") == (p.kind == "frame"):
+                continue
+            if p.kind == "frame":
+                f, p = p, f
+            for layer in COND:
+                rel = self.layer_relation(f, p, layer)
+                if rel is None:
+                    continue
+                if (f.net not in self.routed or (p.net is not None and p.net != f.net)
+                        or self.only.setdefault(p.id, f.net) != f.net):
+                    dead.add(p.id)
+                elif rel[0] == "near":
+                    needs.append((f, p, layer, rel[1]))
+            for x in (r for r in f.rects if r.layer == "mcon"):       # mcon.2 from the rails'
+                for y in (r for r in p.rects if r.layer == "mcon"):
+                    kind, d = relation(x, y)
+                    if kind == "touch" or d < mcon_space:
+                        dead.add(p.id)
+        licons = [r for r in self.frame_other if r.layer in LICONS]
+        for p in self.pieces:            # no mcon over a diffusion or tap contact
+            if p.kind == "mcon" and any(relation(p.rects[0], r)[0] == "touch" for r in licons):
+                dead.add(p.id)
+        self.frame_fill = []
+        for f, p, layer, gaps in needs:
+            if p.id in dead:
+                continue
+            covers = self._covers(f, p, gaps, layer)
+            if covers is True:
+                continue
+            if covers:
+                self.frame_fill.append((p.id, covers))
+            else:
+                dead.add(p.id)
+        self.dead = dead
+
+    def _covers(self, a: Piece, b: Piece, gaps, layer):
+        """Pieces that fill every gap between a and b on the layer: each contains every gap
+        rect and touches both there. True if a fixed shape does."""
+        out = []
+        ids = set()
+        for (x0, y0, _, _) in gaps:      # a piece that contains a gap contains its corner
+            ids |= self._bucket.get((x0 // BUCKET, y0 // BUCKET), set())
+        for c in (self.pieces[i] for i in sorted(ids)):
+            if c.id in (a.id, b.id):
+                continue
+            rc = c.on(layer)
+            if not rc or not all(any(contains(r, gp) for r in rc) for gp in gaps):
+                continue
+            if (self.layer_relation(c, a, layer) == ("touch",)
+                    and self.layer_relation(c, b, layer) == ("touch",)):
+                if c.kind == "frame":
+                    return True
+                out.append(c.id)
+        return out
+
+    def _windows(self):
+        """Each routed net's columns: its terminals' and window_columns more on each side."""
+        lo, hi = {}, {}
+        for t in self.terminals:
+            if t.kind == "pin":
+                continue
+            cs = [v[1] for v in t.access] + [self.pieces[c].cols[0] for c in t.candidates]
+            lo[t.net] = min([lo.get(t.net, 10 ** 6)] + cs)
+            hi[t.net] = max([hi.get(t.net, -1)] + cs)
+        w = self.g.window
+        self.window = {n: (lo[n] - w, hi[n] + w) for n in lo}
+        for n in self.routed:
+            if n not in self.window:          # a net of pins only
+                self.window[n] = (self.cols[0], self.cols[-1])
+        self.allowed = {}
+        for p in self.pieces:
+            if p.kind == "frame" or p.id in self.dead:
+                continue
+            if p.net is not None:
+                nets = [p.net]
+            elif p.id in self.only:
+                nets = [self.only[p.id]]
+            else:
+                nets = self.routed
+            nets = [n for n in nets if self.window[n][0] <= p.cols[0] and p.cols[1] <= self.window[n][1]]
+            if nets:
+                self.allowed[p.id] = nets
+        for t in self.terminals:
+            t.candidates = [c for c in t.candidates if c in self.allowed]
+            if t.kind != "contact" and not t.candidates:
+                raise PlaceError(f"{self.cell.name}: {t.kind} of {t.net} ({t.where}) has no "
+                                 "pad or pin position the fixed shapes leave free")
+
+    def _relations(self):
+        """Pairs of live pieces: same (touch or near: one net if both used), fill (near: a
+        third piece between them), never (no fill possible, or a cut rule)."""
+        self.same, self.fill, never = [], [], set()
+        mcon_space = self.g.space["mcon"]
+        for pa, pb in self._pairs(lambda i: i in self.allowed):
+            a, b = pa.id, pb.id
+            if pa.term is not None and pa.term == pb.term:
+                continue               # candidates of one terminal: one of them is used
+            near, related = [], False
+            for layer in COND:
+                r = self.layer_relation(pa, pb, layer)
+                if r is not None:
+                    related = True
+                    if r[0] == "near":
+                        near.append((layer, r[1]))
+            if related:
+                if not set(self.allowed[a]) & set(self.allowed[b]):
+                    never.add((a, b))
+                else:
+                    if not set(pa.claims) & set(pb.claims):   # else one owner of the vertex
+                        self.same.append((a, b))
+                    for layer, gaps in near:
+                        covers = self._covers(pa, pb, gaps, layer)
+                        if covers is True:
+                            continue
+                        covers = [c for c in covers if c in self.allowed]
+                        if covers:
+                            self.fill.append((a, b, covers))
+                        else:
+                            never.add((a, b))
+            for x in pa.rects:                  # cut rules, whatever the nets
+                if x.layer not in ("mcon", "via1"):
+                    continue
+                for y in pb.rects:
+                    if y.layer not in ("mcon", "via1"):
+                        continue
+                    kind, d = relation(x, y)
+                    if x.layer == y.layer == "mcon" and (kind == "touch" or d < mcon_space):
+                        never.add((a, b))
+                    elif x.layer != y.layer and kind == "touch":
+                        never.add((a, b))       # via1 on an mcon: one Magic plane
+        self.never = sorted(never)
+        self.pin_tracks = defaultdict(list)     # one pin a track
+        for pid in self.allowed:
+            if self.pieces[pid].kind == "pin":
+                self.pin_tracks[self.pieces[pid].track].append(pid)
+
+    # -- for the router and the drawing -----------------------------------------
+    def live(self):
+        return [p for p in self.pieces if p.id in self.allowed]
+
+    def frame(self):
+        return [p for p in self.pieces if p.kind == "frame"]

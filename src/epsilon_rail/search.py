@@ -1,0 +1,161 @@
+"""`make search`: settle a slice's width and placement, and record them in its description
+(architecture section 5; T3). Outside CI.
+
+For each width from the least that holds every row (place.lower_bound_sites), CP-SAT places the
+devices (place.py), then routes the placement on the grid graph (route.route); a placement that
+doesn't route is excluded and the next is tried, up to solver.placements_per_width a width.
+One budget a slice: every solve, placement or routing, at every width, takes its work (CP-SAT's
+deterministic time, a count) from solver.search_work; a placement solve may take at most
+solver.place_work of it, and each routing solve is given exactly solver.route_work, the build's
+limit, so that the build repeats the search's solve; when less than that is left, the search
+stops. The first placement that routes is written to cells/NAME.toml as its [placement] table,
+with the run that settled it; `make views` builds from that record with one routing solve
+(build.py).
+
+    python -m epsilon_rail.search [cells/NAME.toml ...] [--widths 11 12] [--dry-run]
+(default: every cell signoff/slices.toml lists that has a description)
+"""
+
+from __future__ import annotations
+
+import argparse
+import datetime
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from ortools.sat.python import cp_model
+
+from . import ROOT, rules as rules_mod, topology
+from .geometry import PlaceError
+from .grid import Grid
+from .place import Model, lower_bound_sites
+from .route import STATUS, route, solver, work
+
+REPORTS = "build/search"
+
+
+def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
+    """The search's report: every solve with its status and work; on success also sites,
+    placement and the routing solve that settled them. Raises SearchError (a PlaceError) when
+    no placement routes within the budget, naming the cell and listing the solves."""
+    budget = R.get("solver.search_work") if budget is None else budget
+    route_work = R.get("solver.route_work")
+    attempts = attempts or R.get("solver.placements_per_width")
+    if widths is None:
+        widths = range(lower_bound_sites(cell), R.get("slice.max_sites") + 1)
+    report = {"cell": cell.name, "seed": R.get("solver.seed"), "workers": R.get("solver.workers"),
+              "budget": budget, "route_work": route_work, "solves": []}
+    left = budget
+    t0 = time.perf_counter()
+
+    def done(**kw):
+        report.update(work_used=round(budget - left, 3),
+                      seconds=round(time.perf_counter() - t0, 3), **kw)
+
+    for NS in widths:
+        P = Model(cell, R, NS)
+        P.m.Minimize(P.objective())
+        for attempt in range(attempts):
+            if left < route_work:
+                break
+            sp = solver(R, min(left, R.get("solver.place_work")))
+            st = sp.Solve(P.m)
+            left -= work(sp)
+            report["solves"].append({"sites": NS, "what": "placement", "attempt": attempt,
+                                     "status": STATUS.get(st, str(st)), "work": round(work(sp), 3),
+                                     "seconds": round(sp.WallTime(), 3)})
+            if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or left < route_work:
+                break
+            placement = P.value(sp)
+            try:
+                grid = Grid(cell, R, NS, placement)
+                sol, rep = route(grid, route_work)
+            except PlaceError as e:
+                report["solves"].append({"sites": NS, "what": "routing", "attempt": attempt,
+                                         "status": "NO_MODEL", "why": str(e), "work": 0})
+                P.exclude(placement)
+                continue
+            left -= rep["work"]
+            report["solves"].append({"sites": NS, "what": "routing", "attempt": attempt, **rep})
+            if sol is not None:
+                done(sites=NS, placement=placement, routing=rep)
+                return report
+            P.exclude(placement)
+        if left < route_work:
+            break
+    done()
+    raise SearchError(report, f"{cell.name}: no placement routed within the slice's budget of "
+                      f"{budget} units of work (used {budget - left:.1f}): "
+                      + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}" for x in report["solves"]))
+
+
+class SearchError(PlaceError):
+    def __init__(self, report, message):
+        super().__init__(message)
+        self.report = report
+
+
+BLOCK = re.compile(r"\n*# -- placement, recorded by `make search`.*\Z", re.S)
+
+
+def record_text(report: dict, when: str) -> str:
+    """The [placement] table for the description, with the run that settled it."""
+    rt = report["routing"]
+    run = (f"make search of {when}: {report['sites']} sites, routing {rt['status']} "
+           f"(gap {rt['gap']:.3f}), {report['work_used']} of the slice's {report['budget']} "
+           f"units of work")
+    lines = ["", "# -- placement, recorded by `make search` (epsilon_rail.search); do not edit by",
+             "# hand: run `make search` again when the devices or the rule table change.",
+             "[placement]", f"sites = {report['sites']}", f"run = \"{run}\"",
+             "# device = [site, flipped]", "[placement.devices]"]
+    lines += [f"{d} = [{s}, {f}]" for d, (s, f) in sorted(report["placement"].items())]
+    return "\n".join(lines) + "\n"
+
+
+def write_record(path: Path, report: dict, when: str) -> None:
+    """Replace (or add) the record at the end of the description."""
+    text = BLOCK.sub("", path.read_text().rstrip("\n") + "\n").rstrip("\n") + "\n"
+    if "[placement]" in text:
+        raise PlaceError(f"{path.name}: a [placement] table outside the recorded block")
+    path.write_text(text + record_text(report, when))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.search",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--widths", nargs="+", type=int, help="sites to try (default: from the least)")
+    ap.add_argument("--dry-run", action="store_true", help="report only; leave the description")
+    args = ap.parse_args(argv)
+    R = rules_mod.load()
+    when = datetime.date.today().isoformat()
+    if not args.cells:
+        from .views import library_cells
+        args.cells = [f"cells/{n}.toml" for n in library_cells()]
+    failed = 0
+    Path(ROOT / REPORTS).mkdir(parents=True, exist_ok=True)
+    for c in args.cells:
+        path = Path(c) if Path(c).is_absolute() else ROOT / c
+        cell = topology.load(path, R)
+        out = ROOT / REPORTS / f"{cell.name}.json"
+        try:
+            report = search(cell, R, widths=args.widths)
+        except SearchError as e:
+            out.write_text(json.dumps(e.report, indent=1) + "\n")
+            print(f"search: {e}", file=sys.stderr)
+            failed += 1
+            continue
+        out.write_text(json.dumps(report, indent=1) + "\n")
+        rt = report["routing"]
+        print(f"search: {cell.name}: {report['sites']} sites, routing {rt['status']} gap "
+              f"{rt['gap']:.3f}, {report['work_used']} units of work, {report['seconds']} s")
+        if not args.dry_run:
+            write_record(path, report, when)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

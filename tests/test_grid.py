@@ -1,0 +1,131 @@
+"""grid.py and the drawn-layout check (layout.spacing_violations): spacing between two nets
+just past and on each layer's rule, measured square at corners; a notch of one net; the
+relations the grid finds between its own pieces; one pin a track."""
+
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import rules, topology
+from epsilon_rail.grid import Grid, contains, gap_rect, relation
+from epsilon_rail.layout import Layout, Rect, spacing_violations
+from epsilon_rail.place import check_record
+
+FIXTURES = Path(__file__).parent / "fixtures"
+R = rules.load()
+LI, M1 = R.u("tracks.li1_w"), R.u("tracks.met1_w")      # 34 and 28 grid units
+
+
+def two_wires(layer, width, gap_units, nets=("a", "b")):
+    """Two horizontal wires of one layer's width, gap_units (0.005 um) apart, as the grid draws
+    them on two tracks."""
+    lay = Layout("er_spacing_probe", 800, 800)
+    lay.add(layer, 0, 100, 400, 100 + width, nets[0])
+    lay.add(layer, 0, 100 + width + gap_units, 400, 100 + 2 * width + gap_units, nets[1])
+    return lay
+
+
+@pytest.mark.parametrize("layer, width, bad, good", [
+    ("locali", LI, 32, 34),      # li1: 0.16 um fails, 0.17 um (li.3) passes
+    ("metal1", M1, 26, 28),      # met1: 0.13 um fails, 0.14 um (met1.2) passes
+])
+def test_spacing_just_past_the_rule_fails(layer, width, bad, good):
+    found = spacing_violations(two_wires(layer, width, bad))
+    assert len(found) == 1 and f"{bad / 200:.3f} um apart" in found[0]
+    assert spacing_violations(two_wires(layer, width, good)) == []
+
+
+@pytest.mark.parametrize("space, bad, good", [(34, 32, 34), (28, 26, 28)])
+def test_grid_relation_just_past_the_rule(space, bad, good):
+    a = Rect("locali", 0, 0, 100, 34)
+    assert relation(a, Rect("locali", 0, 34 + bad, 100, 68 + bad)) == ("gap", bad)
+    assert bad < space <= relation(a, Rect("locali", 0, 34 + good, 100, 68 + good))[1]
+
+
+def test_corners_are_measured_square():
+    # 0.12 um apart in x and in y: 0.17 um diagonally, which a Euclidean check would pass;
+    # Magic's square corner check, and this one, find 0.12 < 0.14 um
+    lay = Layout("er_corner_probe", 800, 800)
+    lay.add("metal1", 0, 0, 100, 28, "a")
+    lay.add("metal1", 124, 52, 224, 80, "b")
+    assert len(spacing_violations(lay)) == 1
+
+
+def test_touching_and_overlap_and_corner_point():
+    a = Rect("metal1", 0, 0, 100, 28)
+    assert relation(a, Rect("metal1", 100, 0, 200, 28)) == ("touch", 0)      # a shared edge
+    assert relation(a, Rect("metal1", 50, 10, 150, 40)) == ("touch", 0)      # overlap
+    assert relation(a, Rect("metal1", 100, 28, 200, 56)) == ("gap", 0)       # corners meet
+
+
+def test_notch_of_one_net_fails_and_a_filled_one_passes():
+    lay = two_wires("metal1", M1, 2, nets=("a", "a"))                       # 0.01 um apart
+    found = spacing_violations(lay)
+    assert len(found) == 1 and "notch of 0.010 um" in found[0]
+    lay.add("metal1", 0, 100, 400, 100 + 2 * M1 + 2, "a")                   # filled
+    assert spacing_violations(lay) == []
+
+
+def test_one_nets_shapes_may_touch():
+    lay = Layout("er_touch_probe", 400, 400)
+    lay.add("metal1", 0, 0, 200, 28, "a")
+    lay.add("metal1", 0, 28, 200, 56, "a")
+    assert spacing_violations(lay) == []
+
+
+def test_a_contact_inside_its_strip_leaves_no_notch():
+    lay = Layout("er_strip_probe", 400, 400)
+    lay.add("locali", 0, 0, 300, 64, "a")          # a tap stripe
+    lay.add("psc", 100, 30, 134, 64, "a")          # its contact, flush with its top
+    lay.add("locali", 146, 64, 180, 200, "a")      # a strip rising from the stripe
+    assert spacing_violations(lay) == []
+
+
+def test_gap_rect_and_contains():
+    a, b = Rect("metal1", 0, 0, 100, 28), Rect("metal1", 110, 0, 200, 28)
+    assert gap_rect(a, b) == (100, 0, 110, 28)
+    assert contains(Rect("metal1", 90, 0, 120, 28), gap_rect(a, b))
+    assert not contains(Rect("metal1", 90, 0, 120, 20), gap_rect(a, b))
+    corner = gap_rect(a, Rect("metal1", 100, 28, 200, 56))      # corners meet: zero width
+    assert corner == (100, 28, 100, 28)
+    assert not contains(Rect("metal1", 100, 0, 110, 56), corner)   # needs room on both sides
+
+
+def lroute():
+    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    return Grid(cell, R, *check_record(cell, R))
+
+
+def test_grid_pieces_keep_their_spacing_to_other_nets():
+    g = lroute()
+    # every pair of pieces the grid leaves free of any relation is legal whatever the nets
+    never = set(g.never)
+    free = set()
+    for pa, pb in g._pairs(lambda i: i in g.allowed):
+        if (pa.id, pb.id) not in never and not any(
+                g.layer_relation(pa, pb, layer) for layer in ("poly", "li1", "met1", "met2")):
+            free.add((pa.id, pb.id))
+    assert free
+    for a, b in sorted(free)[:400]:
+        lay = Layout("er_pair", g.W, g.H)
+        for r in g.pieces[a].rects:
+            lay.add(r.layer, r.x0, r.y0, r.x1, r.y1, "a")
+        for r in g.pieces[b].rects:
+            lay.add(r.layer, r.x0, r.y0, r.x1, r.y1, "b")
+        assert spacing_violations(lay) == [], (a, b)
+
+
+def test_one_pin_a_track():
+    g = lroute()
+    for track, pins in g.pin_tracks.items():
+        nets = {g.pieces[p].net for p in pins}
+        assert len(nets) >= 2 and {g.pieces[p].track for p in pins} == {track}
+
+
+def test_no_mcon_on_a_diffusion_contact():
+    g = lroute()
+    cuts = [r for r in g.frame_other if r.layer in ("ndc", "pdc")]
+    for pid in g.allowed:
+        p = g.pieces[pid]
+        if p.kind == "mcon":
+            assert all(relation(p.rects[0], c)[0] != "touch" for c in cuts)

@@ -1,0 +1,52 @@
+"""maze.py: its route of the fixture breaks no relation, and check() finds each kind of broken
+relation in a route that does; the same inputs give the same route."""
+
+from pathlib import Path
+
+from epsilon_rail import maze, rules, topology
+from epsilon_rail.grid import Grid
+from epsilon_rail.place import check_record
+from epsilon_rail.route import Router
+
+FIXTURES = Path(__file__).parent / "fixtures"
+R = rules.load()
+
+
+def router():
+    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    return Router(Grid(cell, R, *check_record(cell, R)))
+
+
+def test_route_is_legal_and_repeats():
+    rt = router()
+    first, log = maze.Maze(rt).route()
+    assert first is not None and maze.check(rt.G, first) == [], log
+    again, _ = maze.Maze(router()).route()
+    assert again == first
+
+
+def test_check_finds_each_broken_relation():
+    rt = router()
+    G = rt.G
+    good, _ = maze.Maze(rt).route()
+    # two nets on a pair of pieces that touch
+    a, b = next((a, b) for a, b in G.same if len(G.allowed[a]) > 1 and len(G.allowed[b]) > 1)
+    n, m = G.allowed[a][0], next(x for x in G.allowed[b] if x != G.allowed[a][0])
+    assert any("touch or near" in p for p in maze.check(G, {**good, a: n, b: m}))
+    # a never pair
+    a, b = G.never[0]
+    assert any("never both" in p for p in maze.check(G, {**good, a: G.allowed[a][0],
+                                                           b: G.allowed[b][0]}))
+    # two pins on one track
+    track, pins = next((t, ps) for t, ps in G.pin_tracks.items() if len(ps) > 1)
+    extra = next(p for p in pins if p not in good)
+    assert any(f"track {track}: two pins" in p or "not one position" in p
+               for p in maze.check(G, {**good, extra: G.pieces[extra].net}))
+    # a gate with no pad
+    gate = next(t for t in G.terminals if t.kind == "gate")
+    without = {p: n for p, n in good.items() if p not in gate.candidates}
+    assert any("not one position" in p for p in maze.check(G, without))
+    # a piece given a net it may not carry
+    pid = next(p for p in G.allowed if p not in good and len(G.allowed[p]) == 1)
+    other = next(n for n in G.routed if n not in G.allowed[pid])
+    assert any("may not carry" in p for p in maze.check(G, {**good, pid: other}))

@@ -1,0 +1,158 @@
+"""The grid router (route.py, maze.py) and the build from a record (build.py): the same inputs
+give the same layout twice; a net whose terminals share no column and no track routes on li1
+alone with a corner, and on met1 alone with a jog between tracks; an unroutable fixture and a
+record that no longer fits are named failures that say to run `make search`."""
+
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import ROOT, build, draw, mag, maze, rules, topology
+from epsilon_rail.geometry import PlaceError
+from epsilon_rail.grid import Grid
+from epsilon_rail.layout import spacing_violations
+from epsilon_rail.place import check_record
+from epsilon_rail.route import Router, route
+
+FIXTURES = Path(__file__).parent / "fixtures"
+R = rules.load()
+INV = ROOT / "cells" / "er_inv_x1.toml"
+WORK = 3.0          # units of CP-SAT work: these fixtures are small; the table gives a slice 10
+
+
+def test_same_inputs_same_layout():
+    cell = topology.load(INV, R)
+    first = mag.text(build.build(cell, R)[0], "cells/er_inv_x1.toml")
+    second = mag.text(build.build(cell, R)[0], "cells/er_inv_x1.toml")
+    assert first == second
+    assert "timestamp 0" in first and str(ROOT) not in first
+
+
+def lroute_grid():
+    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    sites, placement = check_record(cell, R)
+    return Grid(cell, R, sites, placement)
+
+
+def pieces_of(grid, sol, net):
+    return [grid.pieces[p] for p, n in sol.nets.items() if n == net]
+
+
+def without(grid, net, kinds):
+    """The grid with net barred from pieces that test() picks (a test's restriction of the
+    pieces, not a switch of the router)."""
+    for pid, p in enumerate(grid.pieces):
+        if pid in grid.allowed and kinds(p) and net in grid.allowed[pid]:
+            grid.allowed[pid] = [n for n in grid.allowed[pid] if n != net]
+            if not grid.allowed[pid]:
+                del grid.allowed[pid]
+    for t in grid.terminals:
+        t.candidates = [c for c in t.candidates if c in grid.allowed]
+    return grid
+
+
+def on_layer(p, layer):
+    return p.kind == "edge" and p.ends[0][0] == layer
+
+
+def directions(ps):
+    """{'h', 'v'}: which ways the edges run."""
+    return {"h" if p.ends[0][2] == p.ends[1][2] else "v" for p in ps}
+
+
+def test_terminals_share_no_column_and_no_track():
+    g = lroute_grid()
+    a, b = [t for t in g.terminals if t.net == "X"]
+    assert {v[1] for v in a.access}.isdisjoint({v[1] for v in b.access})
+    assert {v[2] for v in a.access}.isdisjoint({v[2] for v in b.access})
+
+
+def test_l_shaped_li1_route():
+    g = without(lroute_grid(), "X", lambda p: p.kind == "mcon" or on_layer(p, "met1"))
+    sol, rep = route(g, WORK)
+    assert sol is not None, rep
+    xs = pieces_of(g, sol, "X")
+    assert xs and all(on_layer(p, "li1") for p in xs)
+    assert directions(xs) == {"h", "v"}                 # a corner on li1
+    assert spacing_violations(draw.layout(sol, {})) == []
+
+
+def test_met1_jog_between_tracks():
+    # X keeps only the li1 steps off its contact strips (no mcon fits on a strip of these
+    # rows: the cuts are in the way), so its two terminals meet on met1, on two tracks
+    g = lroute_grid()
+    strips = {v for t in g.terminals if t.net == "X" for v in t.access}
+    g = without(g, "X", lambda p: on_layer(p, "li1") and not strips & set(p.ends))
+    sol, rep = route(g, WORK)
+    assert sol is not None, rep
+    xs = pieces_of(g, sol, "X")
+    met1 = [p for p in xs if on_layer(p, "met1")]
+    assert [p.kind for p in xs].count("mcon") == 2
+    assert directions(met1) == {"h", "v"}                # the jog between two tracks
+    assert spacing_violations(draw.layout(sol, {})) == []
+
+
+def test_unroutable_fixture_is_a_named_failure():
+    cell = topology.load(FIXTURES / "er_unroutable_fixture.toml", R)
+    with pytest.raises(PlaceError, match=r"^er_unroutable_fixture: the recorded placement no "
+                                         r"longer routes \(INFEASIBLE.*run `make search`"):
+        build.build(cell, R)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("MN = [1, 1]", "MX = [1, 1]", r"records MX, lacks MN"),
+    ("MN = [1, 1]", "MN = [5, 1]", r"MN at site 5 lies outside sites 1 to 1 of 3"),
+    ("MP = [1, 1]", "MP = [1, 1]\nMQ = [2, 0]", r"records MQ, lacks none"),
+])
+def test_record_that_no_longer_fits_is_a_named_failure(tmp_path, old, new, says):
+    text = INV.read_text()
+    assert old in text
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(text.replace(old, new))
+    cell = topology.load(path, R)
+    with pytest.raises(PlaceError, match=rf"^er_inv_x1: .*{says}"):
+        build.build(cell, R)
+
+
+def test_record_the_model_refuses_is_a_named_failure(tmp_path):
+    # MN's source moved to VDD: the recorded sites and flips name the right devices, but an
+    # N row may not hold VDD, so no placement fits the description any more
+    bad = tmp_path / "er_inv_x1.toml"
+    bad.write_text(INV.read_text().replace('"MN  nfet_01v8  Y  A  VSS  VSS',
+                                           '"MN  nfet_01v8  Y  A  VDD  VSS'))
+    with pytest.raises(PlaceError, match=r"^er_inv_x1: the recorded placement no longer fits "
+                                         r"the description \(the placement model says "
+                                         r"INFEASIBLE\).*make search"):
+        check_record(topology.load(bad, R), R)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("sites = 3", "sites = 2", r"placement.sites 2 is not a whole number >= 3"),
+    ("MN = [1, 1]", "MN = [1, 2]", r"placement.devices.MN \[1, 2\] is not \[site, 0 or 1\]"),
+    ('run = "make search', 'rn = "make search', r"placement is not a table of sites, devices and run"),
+])
+def test_garbled_record_fails_to_load(tmp_path, old, new, says):
+    text = INV.read_text()
+    assert old in text
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(topology.TopologyError, match=says):
+        topology.load(path, R)
+
+
+def test_no_record_is_a_named_failure(tmp_path):
+    text = INV.read_text()
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(text[:text.index("# -- placement, recorded")])
+    with pytest.raises(PlaceError, match=r"er_inv_x1: no recorded placement: run `make search`"):
+        build.build(topology.load(path, R), R)
+
+
+def test_hint_is_a_legal_route_and_is_taken():
+    g = lroute_grid()
+    rt = Router(g)
+    seed, log = maze.Maze(rt).route()
+    assert seed is not None and maze.check(g, seed) == [], log
+    rt.hint(seed)
+    sol, rep = rt.solve(WORK)
+    assert rep["status"] in ("OPTIMAL", "FEASIBLE")

@@ -1,0 +1,55 @@
+"""search.py: the record it writes into a description replaces the last one and loads back;
+one budget a slice: the search stops before a routing solve that the work left can't pay for,
+and names the cell."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import ROOT, rules, search, topology
+
+R = rules.load()
+INV = ROOT / "cells" / "er_inv_x1.toml"
+
+
+def report(sites=3):
+    return {"sites": sites, "placement": {"MN": (1, 1), "MP": (1, 0)}, "budget": 600.0,
+            "work_used": 12.5, "routing": {"status": "OPTIMAL", "gap": 0.0}}
+
+
+def test_record_replaces_the_last_and_loads(tmp_path):
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(INV.read_text())
+    search.write_record(path, report(4), "2026-12-20")
+    search.write_record(path, report(3), "2026-12-21")
+    text = path.read_text()
+    assert text.count("[placement]") == 1 and "make search of 2026-12-21" in text
+    cell = topology.load(path, R)
+    assert cell.placement["sites"] == 3 and cell.placement["devices"]["MP"] == (1, 0)
+
+
+def test_a_placement_table_written_by_hand_is_refused(tmp_path):
+    path = tmp_path / "er_inv_x1.toml"
+    text = INV.read_text()
+    path.write_text(text[:text.index("# -- placement, recorded")] + "[placement]\nsites = 3\n")
+    with pytest.raises(search.PlaceError, match="a \\[placement\\] table outside the recorded block"):
+        search.write_record(path, report(), "2026-12-20")
+
+
+def test_budget_too_small_for_a_routing_solve_stops_with_the_cells_name():
+    cell = topology.load(INV, R)
+    small = R.get("solver.route_work") - 0.5
+    with pytest.raises(search.SearchError, match=r"^er_inv_x1: no placement routed within the "
+                                                 r"slice's budget") as e:
+        search.search(cell, R, budget=small)
+    assert e.value.report["solves"] == []          # not even a placement: no routing could follow
+
+
+def test_every_solve_takes_from_one_budget():
+    cell = topology.load(INV, R)
+    rep = search.search(cell, R, budget=R.get("solver.route_work") + 5)
+    spent = sum(s["work"] for s in rep["solves"])
+    assert rep["work_used"] == pytest.approx(spent, abs=1e-2)
+    assert rep["work_used"] <= rep["budget"] + R.get("solver.route_work")
+    json.dumps(rep)                                  # the report is written as JSON
