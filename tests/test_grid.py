@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from epsilon_rail import rules, topology
-from epsilon_rail.grid import Grid, contains, gap_rect, relation
-from epsilon_rail.layout import Layout, Rect, spacing_violations
+from epsilon_rail.grid import Grid, contains
+from epsilon_rail.layout import Layout, Rect, gap_rect, relation, spacing_violations
 from epsilon_rail.place import check_record
 
 FIXTURES = Path(__file__).parent / "fixtures"

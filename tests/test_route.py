@@ -3,6 +3,7 @@ give the same layout twice; a net whose terminals share no column and no track r
 alone with a corner, and on met1 alone with a jog between tracks; an unroutable fixture and a
 record that no longer fits are named failures that say to run `make search`."""
 
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,15 @@ FIXTURES = Path(__file__).parent / "fixtures"
 R = rules.load()
 INV = ROOT / "cells" / "er_inv_x1.toml"
 WORK = 3.0          # units of CP-SAT work: these fixtures are small; the table gives a slice 10
+
+
+def inverter_with(tmp_path, old, new):
+    """A copy of er_inv_x1's description (same file name) with one piece of text replaced."""
+    text = INV.read_text()
+    assert old in text
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def test_same_inputs_same_layout():
@@ -105,11 +115,7 @@ def test_unroutable_fixture_is_a_named_failure():
     ("MP = [1, 1]", "MP = [1, 1]\nMQ = [2, 0]", r"records MQ, lacks none"),
 ])
 def test_record_that_no_longer_fits_is_a_named_failure(tmp_path, old, new, says):
-    text = INV.read_text()
-    assert old in text
-    path = tmp_path / "er_inv_x1.toml"
-    path.write_text(text.replace(old, new))
-    cell = topology.load(path, R)
+    cell = topology.load(inverter_with(tmp_path, old, new), R)
     with pytest.raises(PlaceError, match=rf"^er_inv_x1: .*{says}"):
         build.build(cell, R)
 
@@ -117,9 +123,7 @@ def test_record_that_no_longer_fits_is_a_named_failure(tmp_path, old, new, says)
 def test_record_the_model_refuses_is_a_named_failure(tmp_path):
     # MN's source moved to VDD: the recorded sites and flips name the right devices, but an
     # N row may not hold VDD, so no placement fits the description any more
-    bad = tmp_path / "er_inv_x1.toml"
-    bad.write_text(INV.read_text().replace('"MN  nfet_01v8  Y  A  VSS  VSS',
-                                           '"MN  nfet_01v8  Y  A  VDD  VSS'))
+    bad = inverter_with(tmp_path, '"MN  nfet_01v8  Y  A  VSS  VSS', '"MN  nfet_01v8  Y  A  VDD  VSS')
     with pytest.raises(PlaceError, match=r"^er_inv_x1: the recorded placement no longer fits "
                                          r"the description \(the placement model says "
                                          r"INFEASIBLE\).*make search"):
@@ -132,12 +136,8 @@ def test_record_the_model_refuses_is_a_named_failure(tmp_path):
     ('run = "make search', 'rn = "make search', r"placement is not a table of sites, devices and run"),
 ])
 def test_garbled_record_fails_to_load(tmp_path, old, new, says):
-    text = INV.read_text()
-    assert old in text
-    path = tmp_path / "er_inv_x1.toml"
-    path.write_text(text.replace(old, new))
     with pytest.raises(topology.TopologyError, match=says):
-        topology.load(path, R)
+        topology.load(inverter_with(tmp_path, old, new), R)
 
 
 def test_no_record_is_a_named_failure(tmp_path):
@@ -156,3 +156,20 @@ def test_hint_is_a_legal_route_and_is_taken():
     rt.hint(seed)
     sol, rep = rt.solve(WORK)
     assert rep["status"] in ("OPTIMAL", "FEASIBLE")
+
+
+def test_estimate_of_one_wire_and_its_sidewall_by_hand():
+    """A li1 wire one column long in the channel, clear of every fixed shape: its area and its
+    two long sides by hand from the table's integers; the sidewall to the wire a track above
+    by Magic's side * L / (s + offset), L the wires' full length, s their gap."""
+    rt = Router(lroute_grid())
+    edges = {p.ends: pid for pid, p in rt.live.items() if p.kind == "edge"}
+    a = edges[(("li1", 2, 6), ("li1", 3, 6))]
+    b = edges[(("li1", 2, 7), ("li1", 3, 7))]
+    # 0.46 x 0.17 um from vertex to vertex: 36.99 aF/um2 and 40.70 aF/um on both long sides
+    assert rt.estimate["X", a] == 3699 * 92 * 34 + 200 * 4070 * 2 * 92
+    side = dict((lit.Name(), c) for c, lit in rt.objective if lit.Name().startswith("c_X_"))
+    # 25.5 aF at 1 um (x 100), 0.63 um of facing edges, 0.17 um apart, offset 0.14 um
+    expected = round(2550 * Fraction(200 * 200 * (92 + 34), (68 - 34) + 28))
+    assert side[f"c_X_{a}_{b}"] == 100 * expected          # X's weight 1, times 100
+    assert abs(expected * 2.5e-7 - 25.5 * 0.63 / (0.17 + 0.14)) < 1e-6   # 51.8 aF, in aF

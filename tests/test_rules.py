@@ -106,3 +106,19 @@ def test_garbled_file(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(RulesError, match="no such rule table"):
         rules.load(tmp_path / "nokit.toml")
+
+
+@pytest.mark.parametrize("offsets, ok", [([-1, 0, 1], True), ([0], True), ([-1, 0, 2], False),
+                                         ([0, 0], False)])
+def test_pad_offsets_are_half_sites(tmp_path, offsets, ok):
+    path = with_entry(tmp_path, "gate.pad_offsets", offsets)
+    if ok:
+        assert rules.load(path).get("gate.pad_offsets") == offsets
+    else:
+        with pytest.raises(RulesError, match=r"^gate.pad_offsets: .* is not a list of distinct"):
+            rules.load(path)
+
+
+def test_column_pitch_must_be_the_site(tmp_path):
+    with pytest.raises(RulesError, match=r"^router.column_pitch: must be the site width"):
+        rules.load(with_entry(tmp_path, "router.column_pitch", 0.23))

@@ -3,7 +3,6 @@ one budget a slice: the search stops before a routing solve that the work left c
 and names the cell."""
 
 import json
-from pathlib import Path
 
 import pytest
 

@@ -87,9 +87,6 @@ class Geometry:
         self.nwell_over_pdiff = u("rows.nwell_over_pdiff")
         self.enc_y = u("contacts.licon_diff_enc")
         self.cut_pitch = self.licon + u("contacts.licon_space")
-        if self.site != self.col_pitch:
-            raise PlaceError("router.column_pitch must be the site width: the columns are the "
-                             "site boundaries, where the diffusion contacts sit")
 
     def track_y(self, k):
         return self.R.track_y(k)

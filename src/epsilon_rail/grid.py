@@ -37,7 +37,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from .geometry import POWER, Geometry, PlaceError, net_roles, row_geoms
-from .layout import CHECKED, Rect
+from .layout import CHECKED, Rect, gap_rect, relation, widened
 
 COND = ("poly", "li1", "met1", "met2")          # conducting layers of the exclusion model
 LICONS = ("ndc", "pdc", "psc", "nsc")           # diffusion and tap contacts (no mcon over them)
@@ -74,37 +74,9 @@ class Terminal:
     candidates: list = field(default_factory=list)  # gate, pin: piece ids
 
 
-def relation(a: Rect, b: Rect):
-    """('touch', 0) when the rectangles overlap or share an edge; else ('gap', d), d the
-    Chebyshev distance (0 for two corners that meet at a point)."""
-    dx = max(a.x0 - b.x1, b.x0 - a.x1)
-    dy = max(a.y0 - b.y1, b.y0 - a.y1)
-    if (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0):
-        return "touch", 0
-    return "gap", max(dx, dy)
-
-
-def gap_rect(a: Rect, b: Rect) -> tuple:
-    """The region between two rectangles that don't touch: (x0, y0, x1, y1)."""
-    def span(a0, a1, b0, b1):
-        if a1 <= b0:
-            return a1, b0
-        if b1 <= a0:
-            return b1, a0
-        return max(a0, b0), min(a1, b1)
-    x0, x1 = span(a.x0, a.x1, b.x0, b.x1)
-    y0, y1 = span(a.y0, a.y1, b.y0, b.y1)
-    return x0, y0, x1, y1
-
-
 def contains(r: Rect, g: tuple) -> bool:
-    """r holds the gap g; a gap of zero width (two corners that meet) must be held with room on
-    both sides, so that the filled shape has no point-wide neck."""
-    x0, y0, x1, y1 = g
-    if x0 == x1:
-        x0, x1 = x0 - 1, x1 + 1
-    if y0 == y1:
-        y0, y1 = y0 - 1, y1 + 1
+    """r holds the gap g (a zero-width gap with room on both sides)."""
+    x0, y0, x1, y1 = widened(g)
     return r.x0 <= x0 and r.y0 <= y0 and r.x1 >= x1 and r.y1 >= y1
 
 
@@ -305,6 +277,9 @@ class Grid:
             t = Terminal(len(self.terminals), n, "contact", f"row {r} boundary {b}")
             t.access = [("li1", b, k) for k in self.strip_tracks[r, b]]
             self.terminals.append(t)
+        # gate.pad_offsets: the pad's centre half a site west (-1) or east (+1) of the gate, on
+        # a boundary, or on the gate (0)
+        self.pad_modes = [{-1: "W", 1: "E", 0: "C"}[o] for o in self.R.get("gate.pad_offsets")]
         pad_ks = g.pad_tracks(self.rows)
         if not pad_ks and self.gate_pieces:
             raise PlaceError(f"{self.cell.name}: no track for a poly pad between the rows")
@@ -312,7 +287,7 @@ class Grid:
             t = Terminal(len(self.terminals), n, "gate", f"{kind} gate on site {s}")
             self.terminals.append(t)
             for k in pad_ks:
-                for mode in "WEC":
+                for mode in self.pad_modes:
                     rects, j = self._pad(kind, s, k, mode)
                     if j not in self.cols or (mode == "C" and j + 1 not in self.cols):
                         continue

@@ -69,16 +69,18 @@ def gap(a: Rect, b: Rect) -> int:
     return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1, 0)
 
 
-def touch(a: Rect, b: Rect) -> bool:
-    """Overlap, or a shared edge of some length (two corners meeting at a point don't)."""
+def relation(a: Rect, b: Rect):
+    """('touch', 0) when the rectangles overlap or share an edge of some length; else
+    ('gap', d), d the Chebyshev distance (0 for two corners that meet at a point)."""
     dx = max(a.x0 - b.x1, b.x0 - a.x1)
     dy = max(a.y0 - b.y1, b.y0 - a.y1)
-    return (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0)
+    if (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0):
+        return "touch", 0
+    return "gap", max(dx, dy)
 
 
-def _filled(a: Rect, b: Rect, mine: list[Rect]) -> bool:
-    """The gap between a and b lies wholly in the union of one net's shapes (so the merged
-    shape has no notch there). A gap of zero width is widened by a unit each side."""
+def gap_rect(a: Rect, b: Rect) -> tuple:
+    """The region between two rectangles that don't touch: (x0, y0, x1, y1)."""
     def span(a0, a1, b0, b1):
         if a1 <= b0:
             return a1, b0
@@ -87,10 +89,24 @@ def _filled(a: Rect, b: Rect, mine: list[Rect]) -> bool:
         return max(a0, b0), min(a1, b1)
     x0, x1 = span(a.x0, a.x1, b.x0, b.x1)
     y0, y1 = span(a.y0, a.y1, b.y0, b.y1)
+    return x0, y0, x1, y1
+
+
+def widened(g: tuple) -> tuple:
+    """A gap of zero width (two corners that meet) widened by a unit each side, so that what
+    fills it has room on both sides and the filled shape no point-wide neck."""
+    x0, y0, x1, y1 = g
     if x0 == x1:
         x0, x1 = x0 - 1, x1 + 1
     if y0 == y1:
         y0, y1 = y0 - 1, y1 + 1
+    return x0, y0, x1, y1
+
+
+def _filled(a: Rect, b: Rect, mine: list[Rect]) -> bool:
+    """The gap between a and b lies wholly in the union of one net's shapes (so the merged
+    shape has no notch there)."""
+    x0, y0, x1, y1 = widened(gap_rect(a, b))
     inside = [r for r in mine if r.x0 < x1 and r.x1 > x0 and r.y0 < y1 and r.y1 > y0]
     xs = sorted({x0, x1} | {v for r in inside for v in (r.x0, r.x1) if x0 < v < x1})
     ys = sorted({y0, y1} | {v for r in inside for v in (r.y0, r.y1) if y0 < v < y1})
@@ -131,7 +147,8 @@ def spacing_violations(layout: Layout) -> list[str]:
                 if a.net != b.net:
                     out.append(f"{name}: {a.net} {a} and {b.net} {b} are {d / 200:.3f} um "
                                f"apart, under {space / 200:.3f} um")
-                elif not touch(a, b) and (name == "mcon" or not _filled(a, b, by_net[a.net])):
+                elif relation(a, b)[0] != "touch" and (name == "mcon"
+                                                       or not _filled(a, b, by_net[a.net])):
                     out.append(f"{name}: {a.net} {a} and {b} leave a notch of {d / 200:.3f} um, "
                                f"under {space / 200:.3f} um")
     return out

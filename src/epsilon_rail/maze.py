@@ -42,7 +42,9 @@ class Maze:
         for a, b, covers in G.fill:
             self.fill[a].append((b, covers))
             self.fill[b].append((a, covers))
-        self.frame_fill = dict(G.frame_fill)
+        self.frame_fill = defaultdict(list)    # piece -> the fills it needs beside fixed shapes
+        for p, covers in G.frame_fill:
+            self.frame_fill[p].append(covers)
         self.adj = defaultdict(list)           # grid vertex -> [(piece, other vertex)]
         for pid in sorted(router.live):
             p = router.live[pid]
@@ -97,9 +99,7 @@ class Maze:
         for q, covers in self.fill[pid]:
             if q in mine and not any(c in mine for c in covers):
                 return False
-        if pid in self.frame_fill and not any(c in mine for c in self.frame_fill[pid]):
-            return False
-        return True
+        return all(any(c in mine for c in covers) for covers in self.frame_fill.get(pid, ()))
 
     # -- one net -------------------------------------------------------------------------
     def _net(self, n, terms):

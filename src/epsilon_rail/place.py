@@ -22,7 +22,8 @@ from __future__ import annotations
 
 from ortools.sat.python import cp_model
 
-from .geometry import POWER, Geometry, PlaceError, net_roles, row_geoms
+from .geometry import Geometry, PlaceError, net_roles, row_geoms
+from .route import solver
 
 ROWS = ("N1", "P")
 
@@ -182,7 +183,6 @@ def check_record(cell, R) -> tuple[int, dict]:
     """The recorded sites and placement of a cell, checked against its description: every
     device placed once, and the placement model with every device fixed finds it legal.
     Any mismatch is a PlaceError that says to run `make search`."""
-    from .route import solver
     rec = cell.placement
     again = f"run `make search` (cells/{cell.name}.toml [placement] is written by it)"
     if rec is None:

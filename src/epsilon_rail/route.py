@@ -42,6 +42,7 @@ from ortools.sat.python import cp_model
 from .geometry import POWER, PlaceError
 from .grid import Grid
 from .layout import Rect
+from .maze import Maze
 
 CAP_LAYER = {"locali": "li1", "metal1": "met1", "metal2": "met2", "poly": "poly"}
 STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",

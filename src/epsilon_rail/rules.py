@@ -151,6 +151,13 @@ def validate(raw: dict) -> Rules:
         raise RulesError("devices.w_min: below 0.42 um (R3)")
     if rules.u("devices.l") != to_units(0.15, unit, "devices.l"):
         raise RulesError("devices.l: L is 0.15 um for every device (R3)")
+    if rules.u("router.column_pitch") != rules.u("slice.width_grid"):
+        raise RulesError("router.column_pitch: must be the site width (slice.width_grid): the "
+                         "columns are the site boundaries, where the diffusion contacts sit")
+    offsets = rules.get("gate.pad_offsets")
+    if not set(offsets) <= {-1, 0, 1} or len(set(offsets)) != len(offsets):
+        raise RulesError(f"gate.pad_offsets: {offsets} is not a list of distinct -1, 0, +1 "
+                         "(half a site west, on the gate, half a site east)")
     if rules.u("slice.pitch") % rules.u("tracks.pitch") != 0:
         raise RulesError("slice.pitch: not a whole number of track pitches")
     magic = rules.get("devices.magic")

@@ -33,6 +33,7 @@ from .geometry import PlaceError
 from .grid import Grid
 from .place import Model, lower_bound_sites
 from .route import STATUS, route, solver, work
+from .views import library_cells
 
 REPORTS = "build/search"
 
@@ -133,7 +134,6 @@ def main(argv=None) -> int:
     R = rules_mod.load()
     when = datetime.date.today().isoformat()
     if not args.cells:
-        from .views import library_cells
         args.cells = [f"cells/{n}.toml" for n in library_cells()]
     failed = 0
     Path(ROOT / REPORTS).mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,8 @@ writes the LEF. A cell is placed again only when the sha256 of its inputs differ
 recorded in build/place/NAME.json, or its .mag is gone: staleness by content, never by file
 times. Any failure names the cell and the exit status is 1; nothing is committed then.
 build/views/times.json records the seconds each stage took, for reading only: no stage has a
-limit in seconds.
+limit in seconds. The layouts are built as many at a time as the machine has cores, each in its
+own process; every other stage runs one cell at a time.
 
     python -m epsilon_rail.views [--cells er_inv_x1 ...] [--place-only] [--commit]
 """
@@ -26,6 +27,7 @@ import sys
 import time
 import tomllib
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, stack
@@ -215,22 +217,26 @@ def main(argv=None) -> int:
              "seconds": {}, "skipped": {"place": []}}
     start = time.perf_counter()
 
-    def stage(what, todo, work):
+    def one(what, work, n):
+        t0 = time.perf_counter()
+        try:
+            work(n)
+        except (ViewsError, OSError, topology.TopologyError, verilog_mod.VerilogError) as e:
+            failed[n] = f"{what}: {e}"
+            print(f"views: {n}: {what} FAILED: {e}", file=sys.stderr)
+        except Exception as e:          # a crash is a failure of this cell, named as such
+            traceback.print_exc()
+            failed[n] = f"{what}: crashed: {type(e).__name__}: {e}"
+            print(f"views: {n}: {what} CRASHED: {type(e).__name__}: {e}", file=sys.stderr)
+        times["seconds"][what][n] = round(time.perf_counter() - t0, 3)
+
+    def stage(what, todo, work, workers=1):
+        """work(n) for each cell not failed yet; with workers > 1, that many cells at a time
+        (each its own process: the build of a layout is one CP-SAT worker, one core)."""
         times["seconds"].setdefault(what, {})
-        for n in todo:
-            if n in failed:
-                continue
-            t0 = time.perf_counter()
-            try:
-                work(n)
-            except (ViewsError, OSError, topology.TopologyError, verilog_mod.VerilogError) as e:
-                failed[n] = f"{what}: {e}"
-                print(f"views: {n}: {what} FAILED: {e}", file=sys.stderr)
-            except Exception as e:          # a crash is a failure of this cell, named as such
-                traceback.print_exc()
-                failed[n] = f"{what}: crashed: {type(e).__name__}: {e}"
-                print(f"views: {n}: {what} CRASHED: {type(e).__name__}: {e}", file=sys.stderr)
-            times["seconds"][what][n] = round(time.perf_counter() - t0, 3)
+        todo = [n for n in todo if n not in failed]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            list(pool.map(lambda n: one(what, work, n), todo))
 
     for n in names:
         if not (ROOT / tomls[n]).exists():
@@ -269,7 +275,7 @@ def main(argv=None) -> int:
             print(f"views: {n}:   {w}")
 
     stage("load", names, load)
-    stage("place", names, do_place)
+    stage("place", names, do_place, workers=os.cpu_count() or 1)
     if not args.place_only:
         stage("cdl", names, do_cdl)
         stage("verilog", names, do_verilog)

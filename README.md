@@ -7,25 +7,63 @@ tt and ss. Python describes each cell's transistors (cells/*.toml), places and r
 OR-Tools CP-SAT, writes Magic .mag layouts and CDL; Magic gives the LEF; `signoff` judges.
 The plan is the architecture document (requirements R1-R17) and its design review (DR1-DR12).
 
-Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1), the single-to-dual-rail converter
-er_s2d_x1 and the precharge clock buffer er_pcbuf_x4 pass signoff's drc, lvs, pex, lef, original and logic checks (logic against
-their functional Verilog at tt and ss), and an abutted column of slices passes the same. The
-converter's output rails meet the 2.0 % balance row after extraction (0.057 %), by trim metal
-sized on the capacitance model; the planted drop_balance fault is caught; and its invariant
-bench (every vector through precharge and evaluation on the extracted netlist) counts no
-violation at tt or ss. Everything of the plan not
-built or not met yet is a row of signoff/pending, which CI prints whole.
+Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1, at the kit's X1 widths), the
+single-to-dual-rail converter er_s2d_x1 and the precharge clock buffer er_pcbuf_x4 are laid out
+by the grid router (below) and pass signoff's drc, lvs, pex, lef, original and logic checks
+(logic against their functional Verilog at tt and ss); an abutted column of slices passes the
+same. The converter's output rails meet the 2.0 % balance row after extraction (1.35 %), by
+trim metal sized on the capacitance model; the planted drop_balance fault is caught (19.7 %);
+and its invariant bench (every vector through precharge and evaluation on the extracted
+netlist) counts no violation at tt or ss. Everything of the plan not built or not met yet is a
+row of signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
 
     make study     # the main job: builds the layouts and views; says which study figures are not built yet
-    make test      # what CI runs (.ci/run installs first): pytest, the views, then signoff
+    make test      # what CI runs: pytest, the views, then signoff
+    make search    # outside CI: settle each slice's width and placement, recorded in cells/NAME.toml
 
-`.ci/run` makes a venv inside the clone, installs the package with its pinned dependencies
-(pyproject.toml), installs Magic, Netgen, ngspice and Icarus Verilog from Debian if they are
-missing, and runs `make test`. Other targets: `make views` (rebuild and copy the views into the
-committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`, `make signoff`,
-`make clean`; `make sim`, `make lib` and `make column` say they are not built yet.
+Both `make study` and `make test` first make the set-up (tools/setup.sh, run again only when
+pyproject.toml or the script changes): Magic, Netgen, ngspice and Icarus Verilog from Debian
+where missing (as root), and a venv inside the clone (.venv) with the package and its pinned
+dependencies (pyproject.toml). `.ci/run` checks that the machine has `signoff` and the process
+kit, calls `make test` and prints signoff/pending. Other targets: `make views` (rebuild and copy
+the views into the committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`,
+`make signoff`, `make clean`; `make sim`, `make lib` and `make column` say they are not built
+yet.
+
+## Placement and routing
+
+Each slice is a row of 0.46 um sites, one PMOS row and one NMOS row, 5.44 um tall (architecture
+section 5):
+
+- `make search` (src/epsilon_rail/search.py): for each width from the least that holds every
+  row, CP-SAT places the devices (place.py: diffusion sharing, least half-perimeter wire
+  length), then routes the placement; the first that routes is recorded in the cell's
+  description as its `[placement]` table, with the run that settled it. One budget of CP-SAT
+  work a slice (rules/slice.toml `[solver]`), shared by every width and placement tried (T3).
+- `make views` (build.py) builds each cell from its record with one routing solve; a record
+  that no longer fits the description, or no longer routes, is a named failure that says to
+  run `make search`.
+- The router (grid.py, route.py) is a grid graph: vertices where the site-boundary columns
+  cross the 0.34 um tracks, on li1 and on met1, both layers in both directions; edges, mcons,
+  gate pads (a poly pad jogged onto a boundary, or on the gate with its li1 along the track)
+  and pins (via1 and a met2 bar to the east edge) are its pieces. Each net is a flow in CP-SAT
+  from one terminal to each of the others (the multi-commodity form of the SMT-based cell
+  generators); each design rule is a local relation between two pieces found from their drawn
+  shapes and the rule table (touching or closer than the spacing: one net; a gap of one net:
+  filled by a third piece, or never both; mcon.2 and via1 on mcon: never both; one pin a
+  track). The objective is the critical nets' capacitance by the capacitance model's integer
+  terms (area, perimeter, overlap, sidewall).
+- A negotiated-congestion maze route on the same pieces and relations (maze.py) is CP-SAT's
+  starting point (a hint); from it, the one solve returns OPTIMAL or FEASIBLE with its gap.
+  Without the hint, at the same limit, CP-SAT found no route for er_xornor_static_x1 or
+  er_s2d_x1 (UNKNOWN) and a worse one for er_pcbuf_x4 (gap 0.66 against 0.32); at six times
+  the limit, er_xornor_static_x1 got a route with gap 0.76 (against 0.16) in 386 s. Runs of
+  2026-12-21 on the recorded placements, `route.Router(grid).solve(work)` with no hint, from a
+  scratch script that is not committed.
+  One worker, a fixed seed, and a limit of CP-SAT's deterministic time (a count of its work,
+  not seconds), the same in the search and the build, so that the build repeats the search.
 
 ## Tools the project needs
 
@@ -43,59 +81,79 @@ committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`, `make s
 
 ```
 rules/slice.toml        the rule table (architecture section 3); docs/rules.md renders it
-cells/*.toml            topology descriptions (section 4); cells/arrays/abut.toml: abutted arrays
-src/epsilon_rail/       rules topology function cdl place route draw layout mag stack verilog views picture
+cells/*.toml            topology descriptions (section 4), each with its recorded placement;
+                        cells/arrays/abut.toml: abutted arrays
+src/epsilon_rail/       rules topology function cdl geometry place grid route maze search build
+                        draw layout mag trim capmodel prove stack verilog views bench picture
 tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
+tools/setup.sh          the set-up that make runs first: Debian tools where missing, .venv
 layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
 signoff/                slices.toml (the configuration), pending (every open item)
-docs/                   rules.md, review.md (the project's review table)
-tests/                  pytest, fixtures
+docs/                   rules.md, review.md (the project's review table), stacking.md
+tests/                  pytest, fixtures, faults
 ```
 
 ## Measured
 
 Each figure names the run that made it. Machine: this workplace's `chip` machine, 8 cores
-(the plan's budgets are for 2); every solver and Magic run uses one core.
+(the plan's budgets are for 2); every CP-SAT solve and Magic run uses one core, and `make views`
+builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): venv, views, pytest, signoff with its fault | 4 min 34 s | 75 min | clean clone of commit 8d065c7, 2026-12-20 |
-| pytest (256 tests) | 23.9 s | part of 75 min | same run |
-| CP-SAT, er_inv_x1 (placement and routing) | 1.2 s | under 2 min a slice | same run, build/views/times.json |
-| CP-SAT, er_xornor_static_x1 | 17 s | under 2 min a slice | same run |
-| CP-SAT, er_s2d_x1 (placements at 13 to 15 sites, each routed; then trim and proof) | 71 s | under 2 min a slice | same run |
-| CP-SAT, er_pcbuf_x4 | 2.6 s | under 2 min a slice | same run |
-| Magic views (DRC count, LEF, GDS), each cell | about 2 s | part of 75 min | same run |
-| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 75 s | part of 75 min; a fault under 5 min | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | CI_TIME | 75 min | CI_RUN |
+| the same, with the first router | 3 min 58 s | 75 min | clean clone of f2f6013, 2026-12-20 (its closing note) |
+| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 75 s | part of 75 min; a fault under 5 min | `make test` of 2026-12-20 on the final tree |
 
-Every solve is limited by a count of conflicts (rules/slice.toml [solver]), never by seconds:
-the times above are what those counts took on this machine.
+Sites, area and extracted wiring, before (the first router: li1 vertical, met1 horizontal,
+every shape a box in one NoOverlap2D) and after (the grid router). Before: `.ci/run` on a clean
+clone of 9ae9385 (its layouts are f2f6013's), 2026-12-20, signoff's figures and
+build/place/NAME.json. After: `make search` and `make views` of 2026-12-20 on the final tree,
+then `signoff run signoff/slices.toml` (CELL.area_um2, CELL.wiring_fF).
 
-| cell | area (signoff CELL.area_um2) | the kit's | ratio | run |
-|---|---|---|---|---|
-| er_inv_x1 | 7.507 um2 (1.38 x 5.44 um) | sky130_fd_sc_hd__inv_1: 3.75 um2 | 2.00 | CI run of commit f5d85a1, signoff's figures line |
-| er_xornor_static_x1 | 30.029 um2 (5.52 x 5.44 um) | sky130_fd_sc_hd__nor2_1 + xor2_1: 12.51 um2 | 2.40 | same run, and again in the CI run of b3f289a |
-| er_s2d_x1 | 37.536 um2 (6.90 x 5.44 um) | no single kit cell: it holds two NOR2 and three inverters | | CI run of b3f289a, signoff's figures line |
-| er_pcbuf_x4 | 27.526 um2 (5.06 x 5.44 um) | sky130_fd_sc_hd__buf_4: 7.51 um2 (2.76 x 2.72 um, the kit's LEF) | 3.67 | `signoff run ... --only drc,lvs,pex,lef,original,logic`, 2026-12-20 |
+| cell | sites before | after | area before | after | the kit's | after / kit | wiring before | after |
+|---|---|---|---|---|---|---|---|---|
+| er_inv_x1 | 3 | 3 | 7.507 um2 | 7.507 um2 | inv_1: 3.75 um2 | 2.00 | 1.914 fF | 1.887 fF |
+| er_xornor_static_x1 | 12 (W 0.50 / 0.75 um) | 11 (the kit's X1 W, 0.65 / 1.00 um) | 30.029 um2 | 27.526 um2 | nor2_1 + xor2_1: 12.51 um2 | 2.20 | 11.023 fF | 8.897 fF |
+| er_s2d_x1 | 15 | 13 | 37.536 um2 | 32.531 um2 | no single kit cell (two NOR2, three inverters) | | 15.987 fF | 10.151 fF |
+| er_pcbuf_x4 | 11 | 7 | 27.526 um2 | 17.517 um2 | buf_4: 7.51 um2 | 2.33 | 6.671 fF | 4.845 fF |
+| er_abut_column (two static, two inv) | | | 120.115 um2 | 110.106 um2 | | | 24.700 fF | 20.464 fF |
 
-The slices are 5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one
-hd row's width costs twice its area; er_inv_x1 is exactly the kit's inverter width. The
-static F slice is 12 sites wide where the kit's two cells are 7: the router draws li1 only
-vertically and met1 only horizontally, which leaves fewer ways through the channel between the
-rows than the kit's hand layouts use. Its widths are NMOS 0.50 um and PMOS 0.75 um (the kit's
-X1 is 0.65 / 1.00 um): at the kit's widths a trial run routed it only at 15 sites, 37.5 um2
-(signoff/pending `brief:figure:static_x1_widths`).
+Each cell's width is now the least that holds its rows (place.lower_bound_sites): the diffusion
+chains of the busier row, two empty sites between chains and one at each edge. The slices are
+5.44 um tall (two hd rows) with one PMOS and one NMOS row, so a cell of one hd row's width
+costs twice the kit's area. er_xornor_static_x1's P row forms two chains (its odd nets are nab,
+ndn, pu3 and Y), so 7 devices + 2 + 2 = 11 sites is its least width with one row of each type;
+the aim of at most 10 sites is not met (signoff/pending `brief:figure:static_x1_sites`).
+
+CP-SAT, each solve one worker, seed 1, limited by deterministic work (rules/slice.toml
+[solver]); seconds are what that work took on this machine, never a limit. `make search`:
+build/search/NAME.json of the run above; the CI build: build/place/NAME.json of `make views`.
+
+| cell | search: solves (status) | search: work, seconds | build: status, gap | conflicts | work | seconds | model: pieces, variables |
+|---|---|---|---|---|---|---|---|
+| er_inv_x1 | placement OPTIMAL, routing OPTIMAL | 1.9, 10.7 s | OPTIMAL, 0 | 9194 | 1.9 | 10.2 s | 135, 1161 |
+| er_xornor_static_x1 | placement OPTIMAL, routing FEASIBLE | 10.4, 44.9 s | FEASIBLE, 0.157 | 77 | 10.0 | 38.4 s | 850, 20021 |
+| er_s2d_x1 | placement OPTIMAL, routing FEASIBLE | 15.5, 83.0 s | FEASIBLE, 0.181 | 134 | 10.0 | 62.1 s | 957, 18798 |
+| er_pcbuf_x4 | placement OPTIMAL, routing FEASIBLE | 10.0, 46.3 s | FEASIBLE, 0.318 | 666 | 10.0 | 43.8 s | 439, 8689 |
+
+Before, each cell took 2 to 30 solves (the first router's placements at up to three widths),
+OPTIMAL, in 0.8 to 38 s (build/place/NAME.json of the clean-clone run of 9ae9385). Every
+search above settled at its first width and first placement; the build repeats the search's
+routing solve to the same status and gap. The gaps are CP-SAT's bound against the maze route it
+starts from: it found no better route within the limit.
 
 | cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
 |---|---|---|---|---|
-| er_s2d_x1, untrimmed (as routed) | C(Y) 1.61 fF, C(Y_N) 2.22 fF | 37.8 % | 2.0 %: fails | CI run of b3f289a; again as the drop_balance fault's catch |
-| er_s2d_x1, trimmed (trim.py: 4.14 um of met1 on Y) | C(Y) 2.2367 fF, C(Y_N) 2.2380 fF | 0.057 % | 2.0 %: met | `make test`, 2026-12-20, `railcap_er_s2d_x1` |
+| er_s2d_x1, untrimmed (as routed) | C(Y) 1.193 fF, C(Y_N) 0.997 fF | 19.7 % | 2.0 %: fails | the drop_balance fault's copy in `make test` of 2026-12-20 |
+| er_s2d_x1, trimmed (trim.py: 1.60 um of met1 on Y_N) | C(Y) 1.195 fF, C(Y_N) 1.179 fF | 1.35 % | 2.0 %: met | `make test` of 2026-12-20, `railcap_er_s2d_x1` |
 
 | cell | invariant violations (R7), tt_025C_1v80 | ss_100C_1v60 | bound | run |
 |---|---|---|---|---|
-| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | `make test`, 2026-12-20, `invariants_er_s2d_x1` |
+| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | `make test` of 2026-12-20, `invariants_er_s2d_x1` |
 
-The trim balances the rails at the table's unit capacitances; z3 refutes the balance over the
-plan's +-20 % box at b = 0.95 % (build/proof/er_s2d_x1.json; signoff/pending
-`brief:figure:proof_er_s2d_x1`): the two rails are made of different kinds of capacitance, so
-only a mirror layout would hold the balance over the box.
+The trim balances the rails at the table's unit capacitances (model 0.014 % after it); the
+model's error against the extraction, 1.34 points, sets b = 0.66 % (rules/slice.toml), and z3
+refutes the balance over the plan's +-20 % box at that b (build/proof/er_s2d_x1.json;
+signoff/pending `brief:figure:proof_er_s2d_x1`): the two rails are made of different kinds of
+capacitance, so only rails laid out as images would hold the balance over the box.

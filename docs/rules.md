@@ -13,25 +13,30 @@ are the SKY130 design rules; R*n* are the requirements; DR*n* the design review'
 
 *er_inv_x1 (PMOS W 1.00 um, NMOS W 0.65 um), 1.38 x 5.44 um (3 sites): VSS rail (met1) at the
 bottom with the ptap stripe, VDD rail at the top with the ntap stripe, nwell (grey hatch) from
-y 2.83 um to the top, PMOS above it, NMOS below. The met1 trunks of Y (track 7, y 2.55 um) and
-A (track 5, y 1.87 um) are 0.14 um thin and widen only under an mcon pad (0.29 x 0.23 um) and a
-via1 pad (0.32 x 0.26 um); pins A and Y leave as met2 bars to the east edge. Made by
-`make views` (Magic 8.3.629 batch via tcl/views.tcl), which wrote build/gds/er_inv_x1.gds
-(GDS access time 2026-12-20 17:51:57; placed and routed at 3 sites on the first attempt), then
-`PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/er_inv_x1.gds docs/img/er_inv_x1.png`
-(KLayout 0.30.12, headless LayoutView).*
+y 2.83 um to the top, PMOS above it, NMOS below. Y runs on li1 up the boundary between the two
+drains and reaches its pin by an mcon and met1; A's poly pad sits on the gate, and its pin too
+leaves as a met2 bar to the east edge.*
 
 ![er_xornor_static_x1 as written to GDS](img/er_xornor_static_x1.png)
 
-*er_xornor_static_x1 (Y = D xor NOR(A, B), 14 devices; NMOS W 0.50 um, PMOS W 0.75 um),
-5.52 x 5.44 um (12 sites): same rails, taps and nwell; NMOS row below, PMOS row above, met1
-trunks on tracks 3 - 11, each 0.14 um thin with its mcon and via1 pads; pins A, D, B and Y as
-met2 bars to the east edge on tracks 10, 8, 6 and 3 (y 3.57, 2.89, 2.21 and 1.19 um). Made by
-the same `make views` (Magic 8.3.629 batch via tcl/views.tcl), which wrote
-build/gds/er_xornor_static_x1.gds (GDS access time 2026-12-20 17:51:59; the placer found 11
-sites infeasible and placed and routed at 12 sites on the first attempt), then
-`PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/er_xornor_static_x1.gds docs/img/er_xornor_static_x1.png`
-(KLayout 0.30.12, headless LayoutView).*
+*er_xornor_static_x1 (Y = D xor NOR(A, B), 14 devices at the kit's X1 widths, NMOS W 0.65 um,
+PMOS W 1.00 um), 5.06 x 5.44 um (11 sites): li1 and met1 both run in both directions on the
+site-boundary columns and the 0.34 um tracks; poly pads sit on their gates or jog half a site
+onto a boundary; pins D, B, A and Y are met2 bars to the east edge.*
+
+![er_s2d_x1 as written to GDS](img/er_s2d_x1.png)
+
+*er_s2d_x1 (the single-to-dual-rail converter, 14 devices), 5.98 x 5.44 um (13 sites), after
+its trim (1.60 um of met1 on Y_N).*
+
+![er_pcbuf_x4 as written to GDS](img/er_pcbuf_x4.png)
+
+*er_pcbuf_x4 (an X1 inverter, then four X1 fingers), 3.22 x 5.44 um (7 sites).*
+
+All four: `make views` of 2026-12-21 (each layout from the placement `make search` recorded in
+its description; Magic 8.3.629 batch via tcl/views.tcl, which wrote build/gds/NAME.gds), then
+`PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/NAME.gds docs/img/NAME.png`
+(KLayout 0.30.12, headless LayoutView).
 
 ## Numbers changed from the architecture's defaults, or settled by the table
 
@@ -40,22 +45,20 @@ sites infeasible and placed and routed at 12 sites on the first attempt), then
 | rails.inside | 0.30 um | 0.24 um | Second review, case 3: the rail mcons of a flipped pair must be 0.19 um apart (mcon.2). With mcon centres 0.18 um from the edge they are 0.36 - 0.17 = 0.19 um apart, and each mcon reaches 0.18 + 0.085 = 0.265 um from the edge: a 0.24 um rail does not cover it, a 0.30 um rail encloses it by 0.035 >= 0.03 um (met1.4). Abutted slices share a 0.60 um rail. |
 | taps.ptap_y, ptap_inset_x | 0.18 - 0.48 um, 0.14 um inside the west and east edges | full width | Not full width: 0.14 um is half of 0.27 um (diff/tap.3) rounded up, so the stripes of two abutted slices are 0.28 um apart, and psdm (grown 0.125 um) stays inside the box (0.015 um in, seen in the GDS below). |
 | taps.ntap_y, ntap_inset_x | 4.96 - 5.26 um, 0.18 um inside the west, east and north edges | 0.18 inside the nwell's edges | DR7: a full-width ntap failed diff/tap.10 on a lone slice (0 um against 0.18 um). 5.44 - 5.26 = 0.18 um. |
-| tracks.trunk_h | 0.14 um | not given | A thin trunk, the met1 minimum width (met1.1), widened only where a pad sits on it. mcon pad 0.29 x 0.23 um: the 0.17 um cut plus 0.06 um each side along the trunk (met1.5) and 0.03 um each side across it (met1.4). via1 pad 0.32 x 0.26 um: the 0.15 um cut plus 0.085 um each side along the trunk (via.5a) and 0.055 um each side across it (via.4a). Seen in build/gds/er_inv_x1.gds of the run above: trunks 0.14 um high, mcon pads 0.29 x 0.23 um, via1 pads 0.32 x 0.26 um. |
+| tracks.met1_w | 0.14 um | not given | The met1 wire, the minimum width (met1.1), widened only where a pad sits on it. mcon pad 0.29 x 0.23 um: the 0.17 um cut plus 0.06 um each side along the track (met1.5) and 0.03 um each side across it (met1.4). via1 pad 0.32 x 0.26 um: the 0.15 um cut plus 0.085 um each side along the track (via.5a) and 0.055 um each side across it (via.4a). |
+| router.column_pitch | 0.46 um | not given (section 5: "the rule table's vertical columns") | The routing grid's columns are the site boundaries, where the diffusion contacts sit. One site apart, wires of two nets on neighbouring columns keep li1 spacing (0.46 - 0.17 = 0.29 um >= 0.17 um) and met1 spacing (0.32 >= 0.14 um); at half a site (0.23 um) they would not, and a wire that turns from one column onto the next leaves a 0.06 um li1 gap that a third piece must fill. A trial grid at that pitch gave er_xornor_static_x1 (12 sites) 2,450 live pieces against 1,068 at one site (exploratory runs of 2026-12-20, not committed). Gates sit between the columns: a poly pad jogs onto a boundary, or stays on its gate with its li1 along the track over both boundaries. |
 
-A pad overlaps its own trunk by design, so the router (src/epsilon_rail/route.py) cannot put
-every met1 box in one NoOverlap2D. Each box is grown by half the met1 spacing (0.07 um) and
-met1 has three: all trunks with the rails; all pads (of every net) with the rails; and, for
-each net, its own pads with every other net's trunks and the rails. A net's pads never share a
-NoOverlap2D with its own trunk.
+The router keeps spacing by relations between pieces, not boxes: two pieces whose drawn shapes
+touch or come closer than a layer's spacing (measured square at corners) carry one net if both
+are used; a gap between two pieces of one net must be filled by a third used piece, or the two
+are never both used (src/epsilon_rail/grid.py).
 
-Consequence of rails.inside and trunk_h for tracks 1 and 14. A trunk on track 1 (y 0.51 um,
+Consequence of rails.inside and met1_w for tracks 1 and 14. A met1 wire on track 1 (y 0.51 um,
 drawn 0.44 - 0.58 um) is 0.51 - 0.07 - 0.30 = 0.14 um from the 0.30 um VSS rail, exactly the
-met1 spacing (met1.2); in the model its grown box touches the rail's without overlapping, so a
-bare trunk fits. A pad does not: an mcon pad there (y 0.395 - 0.625 um) is
-0.51 - 0.115 - 0.30 = 0.095 um from the rail, a via1 pad (y 0.38 - 0.64 um) 0.08 um, both under
-0.14 um. Track 14 (y 4.93 um, trunk 4.86 - 5.00 um) mirrors this against the VDD rail at
-5.14 um: 0.14 um for the trunk, 0.095 um for an mcon pad, 0.08 um for a via1 pad. So a trunk
-on track 1 or 14 can carry no contact. Pins use tracks 2 - 13 (pins.first, pins.last).
+met1 spacing (met1.2): a bare wire fits. A pad does not: an mcon pad there (y 0.395 - 0.625 um)
+is 0.51 - 0.115 - 0.30 = 0.095 um from the rail, a via1 pad (y 0.38 - 0.64 um) 0.08 um, both
+under 0.14 um, so the grid drops them. Track 14 (y 4.93 um, wire 4.86 - 5.00 um) mirrors this
+against the VDD rail at 5.14 um. Pins use tracks 2 - 13 (pins.first, pins.last).
 
 ## Numbers still defaults, waiting for a run
 
@@ -70,13 +73,14 @@ first dual-rail slice, er_s2d_x1, after its trim (trim.py):
 
 | figure | C(Y) | C(Y_N) | mismatch | run |
 |---|---|---|---|---|
-| capacitance model (capmodel.py), table values | 1.8836 fF | 1.9044 fF | 1.102 % | `make views`, build/place/er_s2d_x1.layout.json, 2026-12-20 |
-| signoff's extraction (`signoff extract`, railcap bench) | 2.2367 fF | 2.2380 fF | 0.057 % | same layout |
-| model error | | | 1.045 points | |
-| b (bounds.solver_balance_pct) | | | 0.95 % (<= 0.955) | tests/test_balance.py checks it on every `make test` |
+| capacitance model (capmodel.py), table values | 0.9586 fF | 0.9584 fF | 0.014 % | `make views` of 2026-12-21, build/place/er_s2d_x1.layout.json (13 sites, grid router) |
+| signoff's extraction (`signoff extract`, railcap bench) | 1.1947 fF | 1.1788 fF | 1.352 % | same layout, `make test` of 2026-12-21 |
+| model error | | | 1.338 points | |
+| b (bounds.solver_balance_pct) | | | 0.66 % (<= 0.662) | tests/test_balance.py checks it on every `make test` |
 
-The model is 0.34 fF under Magic on each rail (it has no fringe between layers), but the
-difference between the rails is close: 0.021 fF in the model, 0.001 fF extracted.
+The model is 0.22 to 0.24 fF under Magic on each rail (it has no fringe between layers), and
+here its two rails part differently: 0.0002 fF apart in the model, 0.016 fF extracted. On the
+first router's layout of er_s2d_x1 the error was 1.045 points (b 0.95 %).
 
 ## Implant edges of a written GDS
 
@@ -125,14 +129,17 @@ west and east edges.
 | endcap | 0.13 um | poly past diffusion (poly.8) |
 | pad_w | 0.27 um | poly pad around a poly contact: 0.05 um each side in x (licon.8) |
 | pad_h | 0.33 um | and 0.08 um each side in y (licon.8a) |
-| pad_offsets | -1, 0, +1 half sites | pad centre at the gate, or half a site west or east (poly jog) |
+| pad_offsets | -1, 0, +1 half sites | pad centre half a site west of the gate, on it, or half a site east (grid.py's pad modes W, C, E, in this order) |
 | pad_min_from_diff | 0.19 um | poly contact to diffusion (licon.14) |
 | pad_min_from_pdiff | 0.235 um | poly contact to p diffusion (licon.9 + psdm.5a) |
 
 Staggered poly contacts: two pads on neighbouring gates (0.46 um apart) leave
-0.46 - 0.27 = 0.19 um < 0.21 um (poly.2) when they face each other, so the placer keeps them at
-least two tracks apart in y (DR8). This is not a separate entry: it follows from poly's spacing
-in the no-overlap model.
+0.46 - 0.27 = 0.19 um < 0.21 um (poly.2) when they face each other, so the router never uses
+both unless they stand at least two tracks apart in y (DR8). This is not a separate entry: it
+follows from poly's spacing in the router's relations. pad_offsets -1 and +1 put the pad's
+centre on the boundary west or east of its gate (a poly jog; its li1, 0.35 um along the track,
+covers the boundary's vertex); 0 keeps it on the gate, with its li1 along the track over both
+boundaries beside it.
 
 ## [rails]
 
@@ -158,12 +165,18 @@ merges rails and wells.
 | entry | value | why |
 |---|---|---|
 | y0 | 0.17 um | track k at y = y0 + pitch x k |
-| pitch | 0.34 um | 16 tracks in 5.44 um; pins and met1 share the grid so vias land (DR6) |
+| pitch | 0.34 um | the li1 pitch (0.17 um wide, 0.17 um apart); 16 tracks in 5.44 um; pins and met1 share the grid so vias land (DR6) |
 | first, last | 1, 14 | k = 0 and 15 lie in the rails |
-| layers | li1, met1 | met2 and above stay free for pins and blocks |
-| trunk_layer | met1 | horizontal trunks on met1 only; li1 carries the vertical drops |
-| trunk_h | 0.14 um | met1.1: a thin trunk, widened only where an mcon pad (0.29 x 0.23 um; met1.5, met1.4) or a via1 pad (0.32 x 0.26 um; via.5a, via.4a) sits on it (see above) |
-| drop_w | 0.17 um | li1 drop width (li.1) |
+| layers | li1, met1 | both in both directions (architecture section 5); met2 and above stay free for pins and blocks |
+| li1_w | 0.17 um | li1 wire width (li.1) |
+| met1_w | 0.14 um | met1.1: a thin wire, widened only where an mcon pad (0.29 x 0.23 um; met1.5, met1.4) or a via1 pad (0.32 x 0.26 um; via.5a, via.4a) sits on it (see above) |
+
+## [router]
+
+| entry | value | why |
+|---|---|---|
+| column_pitch | 0.46 um | the site boundaries (see above); rules.py refuses any other |
+| window_columns | 2 columns | a net may use the columns of its terminals and two more on each side: the model's size follows the net, not the slice |
 
 ## [pins]
 
@@ -246,7 +259,8 @@ N2, the second NMOS row of SABL, comes with the first SABL slice.
 
 ## [spacing]
 
-Each rectangle of the no-overlap model grows by half of these on every side.
+Two pieces of the router closer than these (square at corners) carry one net if both are used
+(grid.py); the drawn layout is checked again against them (layout.spacing_violations).
 
 | entry | value | why |
 |---|---|---|
@@ -305,7 +319,7 @@ the same numbers (DR1, DR11). A float here is rejected (36.99 for 3699).
 | entry | value | why |
 |---|---|---|
 | rail_balance_pct | 2.0 % | extracted abs(C_T - C_F) over the smaller, each output pair, from signoff's extraction of the slice alone, coupling kept (R7) |
-| solver_balance_pct | 0.95 % | b: 2 minus the model error (1.045 points) on er_s2d_x1, the first dual-rail cell (R8, DR1); see above |
+| solver_balance_pct | 0.66 % | b: 2 minus the model error (1.338 points) on er_s2d_x1, the first dual-rail cell (R8, DR1); see above |
 | proof_tolerance_pct | 20 % | the solver's inequality must hold for every unit capacitance within +-20 % of the table's value |
 
 ## [clock]
@@ -327,9 +341,15 @@ the same numbers (DR1, DR11). A float here is rejected (36.99 for 3699).
 
 ## [solver]
 
+"Work" is CP-SAT's deterministic time: a count of its basic operations, scaled to about a second
+each on a reference machine. A solve limited by it ends at the same point on any machine and
+under any load, which a limit in seconds would not (T3).
+
 | entry | value | why |
 |---|---|---|
 | seed | 1 | reproducible CP-SAT runs |
 | workers | 1 | one worker: the same search every run |
-| max_conflicts | 200000 conflicts | the work limit, a count rather than a time |
-| placements_per_width | 6 placements | placements tried a width before the next width: a placement the router cannot route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the place report (build/place/CELL.json) |
+| search_work | 600 | one slice's `make search`, shared by every width and placement tried (T3); the search stops before a routing solve the rest can't pay for |
+| place_work | 10 | the most one placement solve of the search may take |
+| route_work | 10 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit) |
+| placements_per_width | 6 placements | placements tried a width before the next width: a placement that does not route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the search's report (build/search/CELL.json) |
