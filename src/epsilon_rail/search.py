@@ -67,6 +67,7 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
             left -= work(sp)
             report["solves"].append({"sites": NS, "what": "placement", "attempt": attempt,
                                      "status": STATUS.get(st, str(st)), "work": round(work(sp), 3),
+                                     "conflicts": sp.NumConflicts(),
                                      "seconds": round(sp.WallTime(), 3)})
             if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or left < route_work:
                 break

@@ -7,9 +7,9 @@ model capacitances meet; each lengthening is kept only if the drawn slice stays 
 spacing faults between nets and inside its box. This is dummy metal on the rail itself: it
 adds load to the lighter rail and never changes the circuit.
 
-It is not the plan's CP-SAT pair constraint (signoff/pending): the router does not see
-coupling, so the balance is reached after it, at the table's unit capacitances; prove.py then
-says whether it holds over the +-20 % box.
+It is not the plan's CP-SAT pair constraint (signoff/pending): the router's objective counts
+coupling, but nothing holds a pair's two rails together, so the balance is reached after it,
+at the table's unit capacitances; prove.py then says whether it holds over the +-20 % box.
 """
 
 from __future__ import annotations

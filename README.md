@@ -128,20 +128,23 @@ the aim of at most 10 sites is not met (signoff/pending `brief:figure:static_x1_
 
 CP-SAT, each solve one worker, seed 1, limited by deterministic work (rules/slice.toml
 [solver]); seconds are what that work took on this machine, never a limit. `make search`:
-build/search/NAME.json of the run above; the CI build: build/place/NAME.json of `make views`.
+build/search/NAME.json of its run of 2026-12-21 on the final tree; the CI build: the routing
+solve in build/place/NAME.json of `make views` of 2026-12-21 (the build's whole stage, with
+its Python, trim and proof, in build/views/times.json: 11, 41, 73 and 44 s).
 
-| cell | search: solves (status) | search: work, seconds | build: status, gap | conflicts | work | seconds | model: pieces, variables |
-|---|---|---|---|---|---|---|---|
-| er_inv_x1 | placement OPTIMAL, routing OPTIMAL | 1.9, 10.7 s | OPTIMAL, 0 | 9194 | 1.9 | 10.2 s | 135, 1161 |
-| er_xornor_static_x1 | placement OPTIMAL, routing FEASIBLE | 10.4, 44.9 s | FEASIBLE, 0.157 | 77 | 10.0 | 38.4 s | 850, 20021 |
-| er_s2d_x1 | placement OPTIMAL, routing FEASIBLE | 15.5, 83.0 s | FEASIBLE, 0.181 | 134 | 10.0 | 62.1 s | 957, 18798 |
-| er_pcbuf_x4 | placement OPTIMAL, routing FEASIBLE | 10.0, 46.3 s | FEASIBLE, 0.318 | 666 | 10.0 | 43.8 s | 439, 8689 |
+| cell | search: placement (status, conflicts, work, s) | search: routing (status, gap, conflicts, work, s) | build: routing (status, gap, conflicts, work, s) | model: pieces, variables |
+|---|---|---|---|---|
+| er_inv_x1 | OPTIMAL, 0, 0.0, 0.01 s | OPTIMAL, 0, 9194, 1.9, 9.0 s | OPTIMAL, 0, 9194, 1.9, 9.4 s | 135, 1161 |
+| er_xornor_static_x1 | OPTIMAL, 5771, 0.4, 1.2 s | FEASIBLE, 0.157, 77, 10.0, 37.7 s | FEASIBLE, 0.157, 77, 10.0, 36.1 s | 850, 20021 |
+| er_s2d_x1 | OPTIMAL, 52828, 5.4, 15.4 s | FEASIBLE, 0.181, 134, 10.0, 56.4 s | FEASIBLE, 0.181, 134, 10.0, 59.4 s | 957, 18798 |
+| er_pcbuf_x4 | OPTIMAL, 62, 0.0, 0.05 s | FEASIBLE, 0.318, 666, 10.0, 40.3 s | FEASIBLE, 0.318, 666, 10.0, 40.5 s | 439, 8689 |
 
-Before, each cell took 2 to 30 solves (the first router's placements at up to three widths),
-OPTIMAL, in 0.8 to 38 s (build/place/NAME.json of the clean-clone run of 9ae9385). Every
-search above settled at its first width and first placement; the build repeats the search's
-routing solve to the same status and gap. The gaps are CP-SAT's bound against the maze route it
-starts from: it found no better route within the limit.
+Before, each cell took 2 to 30 solves (the first router's placements at up to three widths, each
+with its routing solve), all OPTIMAL, 0 to 31,813 conflicts, 0.8 to 38 s (build/place/NAME.json
+of the clean-clone run of 9ae9385). Every search above settled at its first width and first
+placement, within 1.9 to 15.5 of its 600 units of work; the build repeats the search's routing
+solve to the same status, gap and conflicts. The gaps are CP-SAT's bound against the maze
+route it starts from: it found no better route within the limit.
 
 | cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
 |---|---|---|---|---|
