@@ -101,15 +101,17 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | CI_TIME | 75 min | CI_RUN |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 5 min 40 s | 75 min | clean clone of 145502a, 2026-12-21 |
+| pytest (300 tests) | 131.6 s | part of 75 min | same run |
+| `make study` on a fresh clone (no venv): set-up, views | 2 min 5 s | 20 min | clean clone of 8edd434, 2026-12-21 |
 | the same, with the first router | 3 min 58 s | 75 min | clean clone of f2f6013, 2026-12-20 (its closing note) |
-| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 75 s | part of 75 min; a fault under 5 min | `make test` of 2026-12-20 on the final tree |
+| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 68 s | part of 75 min; a fault under 5 min | the CI run of 145502a |
 
 Sites, area and extracted wiring, before (the first router: li1 vertical, met1 horizontal,
 every shape a box in one NoOverlap2D) and after (the grid router). Before: `.ci/run` on a clean
 clone of 9ae9385 (its layouts are f2f6013's), 2026-12-20, signoff's figures and
-build/place/NAME.json. After: `make search` and `make views` of 2026-12-20 on the final tree,
-then `signoff run signoff/slices.toml` (CELL.area_um2, CELL.wiring_fF).
+build/place/NAME.json. After: `make search` and `make views` of 2026-12-21 on the final tree,
+and signoff's figures in the CI run of 145502a (CELL.area_um2, CELL.wiring_fF).
 
 | cell | sites before | after | area before | after | the kit's | after / kit | wiring before | after |
 |---|---|---|---|---|---|---|---|---|
@@ -148,12 +150,12 @@ route it starts from: it found no better route within the limit.
 
 | cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
 |---|---|---|---|---|
-| er_s2d_x1, untrimmed (as routed) | C(Y) 1.193 fF, C(Y_N) 0.997 fF | 19.7 % | 2.0 %: fails | the drop_balance fault's copy in `make test` of 2026-12-20 |
-| er_s2d_x1, trimmed (trim.py: 1.60 um of met1 on Y_N) | C(Y) 1.195 fF, C(Y_N) 1.179 fF | 1.35 % | 2.0 %: met | `make test` of 2026-12-20, `railcap_er_s2d_x1` |
+| er_s2d_x1, untrimmed (as routed) | C(Y) 1.193 fF, C(Y_N) 0.997 fF | 19.7 % | 2.0 %: fails | the drop_balance fault's copy in the CI run of 145502a |
+| er_s2d_x1, trimmed (trim.py: 1.60 um of met1 on Y_N) | C(Y) 1.195 fF, C(Y_N) 1.179 fF | 1.35 % | 2.0 %: met | the CI run of 145502a, `railcap_er_s2d_x1` |
 
 | cell | invariant violations (R7), tt_025C_1v80 | ss_100C_1v60 | bound | run |
 |---|---|---|---|---|
-| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | `make test` of 2026-12-20, `invariants_er_s2d_x1` |
+| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | the CI run of 145502a, `invariants_er_s2d_x1` |
 
 The trim balances the rails at the table's unit capacitances (model 0.014 % after it); the
 model's error against the extraction, 1.34 points, sets b = 0.66 % (rules/slice.toml), and z3
