@@ -145,8 +145,11 @@ Before, each cell took 2 to 30 solves (the first router's placements at up to th
 with its routing solve), all OPTIMAL, 0 to 31,813 conflicts, 0.8 to 38 s (build/place/NAME.json
 of the clean-clone run of 9ae9385). Every search above settled at its first width and first
 placement, within 1.9 to 15.5 of its 600 units of work; the build repeats the search's routing
-solve to the same status, gap and conflicts. The gaps are CP-SAT's bound against the maze
-route it starts from: it found no better route within the limit.
+solve to the same status, gap and conflicts. From the maze route it starts at, CP-SAT lowered
+the objective by 1.1 % (er_inv_x1, then proved optimal), 0.45 % (er_xornor_static_x1), 0.005 %
+(er_s2d_x1) and 2.7 % (er_pcbuf_x4); the gaps are what is left between its route and its bound
+(the maze routes' objectives: the same model with every piece fixed to the maze's, scratch
+runs of 2026-12-21, not committed).
 
 | cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
 |---|---|---|---|---|
