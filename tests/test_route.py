@@ -49,8 +49,9 @@ def pieces_of(grid, sol, net):
 
 
 def without(grid, net, kinds):
-    """The grid with net barred from pieces that test() picks (a test's restriction of the
-    pieces, not a switch of the router)."""
+    """The grid with net barred from pieces that kinds() picks, and the relations of pieces no
+    net may use any more dropped (a test's restriction of the grid, not a switch of the
+    router)."""
     for pid, p in enumerate(grid.pieces):
         if pid in grid.allowed and kinds(p) and net in grid.allowed[pid]:
             grid.allowed[pid] = [n for n in grid.allowed[pid] if n != net]
@@ -58,6 +59,12 @@ def without(grid, net, kinds):
                 del grid.allowed[pid]
     for t in grid.terminals:
         t.candidates = [c for c in t.candidates if c in grid.allowed]
+    live = grid.allowed.keys()
+    grid.same = [(a, b) for a, b in grid.same if a in live and b in live]
+    grid.never = [(a, b) for a, b in grid.never if a in live and b in live]
+    grid.fill = [(a, b, c) for a, b, c in grid.fill if a in live and b in live]
+    for track in grid.pin_tracks:
+        grid.pin_tracks[track] = [p for p in grid.pin_tracks[track] if p in live]
     return grid
 
 

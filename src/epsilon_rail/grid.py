@@ -80,6 +80,21 @@ def contains(r: Rect, g: tuple) -> bool:
     return r.x0 <= x0 and r.y0 <= y0 and r.x1 >= x1 and r.y1 >= y1
 
 
+def cuts_clash(a: "Piece", b: "Piece", mcon_space: int) -> bool:
+    """A cut rule between two pieces, whatever their nets: two mcon cuts closer than mcon.2 (or
+    overlapping), or a via1 on an mcon (one Magic plane holds both)."""
+    for x in a.rects:
+        for y in b.rects:
+            if x.layer not in ("mcon", "via1") or y.layer not in ("mcon", "via1"):
+                continue
+            kind, d = relation(x, y)
+            if x.layer == y.layer == "mcon" and (kind == "touch" or d < mcon_space):
+                return True
+            if x.layer != y.layer and kind == "touch":
+                return True
+    return False
+
+
 class Grid:
     """The frame, the pieces, the terminals and the relations of one placed slice."""
 
@@ -376,11 +391,8 @@ class Grid:
                     dead.add(p.id)
                 elif rel[0] == "near":
                     needs.append((f, p, layer, rel[1]))
-            for x in (r for r in f.rects if r.layer == "mcon"):       # mcon.2 from the rails'
-                for y in (r for r in p.rects if r.layer == "mcon"):
-                    kind, d = relation(x, y)
-                    if kind == "touch" or d < mcon_space:
-                        dead.add(p.id)
+            if cuts_clash(f, p, mcon_space):                    # the rails' mcons
+                dead.add(p.id)
         licons = [r for r in self.frame_other if r.layer in LICONS]
         for p in self.pieces:            # no mcon over a diffusion or tap contact
             if p.kind == "mcon" and any(relation(p.rects[0], r)[0] == "touch" for r in licons):
@@ -482,17 +494,8 @@ class Grid:
                             self.fill.append((a, b, covers))
                         else:
                             never.add((a, b))
-            for x in pa.rects:                  # cut rules, whatever the nets
-                if x.layer not in ("mcon", "via1"):
-                    continue
-                for y in pb.rects:
-                    if y.layer not in ("mcon", "via1"):
-                        continue
-                    kind, d = relation(x, y)
-                    if x.layer == y.layer == "mcon" and (kind == "touch" or d < mcon_space):
-                        never.add((a, b))
-                    elif x.layer != y.layer and kind == "touch":
-                        never.add((a, b))       # via1 on an mcon: one Magic plane
+            if cuts_clash(pa, pb, mcon_space):
+                never.add((a, b))
         self.never = sorted(never)
         self.pin_tracks = defaultdict(list)     # one pin a track
         for pid in self.allowed:

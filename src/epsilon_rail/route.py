@@ -119,10 +119,7 @@ class Router:
 
     def _relations(self):
         m, G, occ, u = self.m, self.G, self.occ, self.u
-        live = self.live
         for a, b in G.same:
-            if a not in live or b not in live:
-                continue
             na, nb = G.allowed[a], G.allowed[b]
             if len(na) == 1 and na == nb:
                 continue
@@ -131,18 +128,14 @@ class Router:
                     if k != n:
                         m.AddBoolOr([u[n, a].Not(), u[k, b].Not()])
         for a, b, covers in G.fill:
-            if a not in live or b not in live:
-                continue
             m.AddBoolOr([occ[a].Not(), occ[b].Not()] + [occ[c] for c in covers if c in occ])
         for a, b in G.never:
-            if a not in live or b not in live:
-                continue
             m.AddBoolOr([occ[a].Not(), occ[b].Not()])
         for p, covers in G.frame_fill:
             if p in occ:
                 m.AddBoolOr([occ[p].Not()] + [occ[c] for c in covers if c in occ])
         for track, pins in G.pin_tracks.items():
-            m.AddAtMostOne(occ[p] for p in pins if p in live)
+            m.AddAtMostOne(occ[p] for p in pins)
 
     def _terminals(self):
         for t in self.G.terminals:
@@ -307,8 +300,7 @@ class Router:
         # edges of track k east of c.
         pins = defaultdict(list)
         for track, ids in G.pin_tracks.items():
-            pins[track] = [(self.live[q].cols[0], q, self.live[q].net) for q in ids
-                           if q in self.live]
+            pins[track] = [(self.live[q].cols[0], q, self.live[q].net) for q in ids]
         for (v0, v1), pid in edges.items():
             layer, j, k = v0
             if layer != "met1" or v1[2] != k or k not in pins:
@@ -377,10 +369,8 @@ class Router:
                       and (not any_of or any(value[x.Index()] for x in any_of)))
 
     # -- solving -------------------------------------------------------------------------
-    def solve(self, dtime: float, **params):
+    def solve(self, dtime: float):
         s = solver(self.R, dtime)
-        for k, v in params.items():
-            setattr(s.parameters, k, v)
         st = s.Solve(self.m)
         ok = st in (cp_model.OPTIMAL, cp_model.FEASIBLE)
         obj = s.ObjectiveValue() if ok else None
