@@ -1,5 +1,5 @@
 """Rail balance of the built dual-rail slices (R7, DR1): the model error against signoff's
-extraction, the bound b it sets, and the z3 proofs. These read what `make build-views` wrote
+extraction on each, the bound b the larger error sets, and the z3 proofs. These read what `make build-views` wrote
 (build/place/NAME.layout.json, build/views/, build/proof/): make test builds the views first."""
 
 import json
@@ -12,7 +12,7 @@ import pytest
 from epsilon_rail import ROOT, capmodel, rules
 from epsilon_rail.layout import from_json
 
-FIRST_DUAL_RAIL = "er_s2d_x1"        # the first dual-rail cell in the library: b is set on it
+DUAL_RAIL = ("er_s2d_x1", "er_xornor_wddl_x1")   # b is set by the larger model error of these
 RAILS = ("Y", "Y_N")
 
 
@@ -54,17 +54,26 @@ def test_bound_from_error():
     assert bound_from(0) == 2
 
 
-def test_b_is_set_by_the_model_error_on_the_first_dual_rail_cell():
+def test_b_is_set_by_the_larger_model_error_of_the_dual_rail_cells():
     R = rules.load()
-    ct, cf, m_model = model_mismatch(built_layout(FIRST_DUAL_RAIL), R)
-    et, ef, m_ext = extracted_mismatch(FIRST_DUAL_RAIL)
-    error = abs(m_model - m_ext)
+    errors, lines = [], []
+    for name in DUAL_RAIL:
+        ct, cf, m_model = model_mismatch(built_layout(name), R)
+        et, ef, m_ext = extracted_mismatch(name)
+        errors.append(abs(m_model - m_ext))
+        lines.append(f"{name}: model {float(ct):.4f}/{float(cf):.4f} fF ({float(m_model):.3f} %), "
+                     f"extracted {float(et):.4f}/{float(ef):.4f} fF ({float(m_ext):.3f} %)")
+    error = max(errors)
     b = Fraction(str(R.get("bounds.solver_balance_pct")))
     # rules/slice.toml records b to 0.01 %: it may not be looser than the measurement allows
     assert b <= bound_from(error) + Fraction(1, 200), (
-        f"model {float(ct):.4f}/{float(cf):.4f} fF ({float(m_model):.3f} %), extracted "
-        f"{float(et):.4f}/{float(ef):.4f} fF ({float(m_ext):.3f} %): error {float(error):.3f} "
-        f"points, so b <= {float(bound_from(error)):.3f} %, not {float(b)} %")
+        "; ".join(lines) + f": error {float(error):.3f} points, so b <= "
+        f"{float(bound_from(error)):.3f} %, not {float(b)} %")
+
+
+def test_larger_error_picks_the_worse_cell_in_either_order():
+    assert bound_from(max(Fraction(2, 100), Fraction(99, 100))) == Fraction(101, 100)
+    assert bound_from(max(Fraction(99, 100), Fraction(2, 100))) == Fraction(101, 100)
 
 
 def pending_rows():

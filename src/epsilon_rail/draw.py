@@ -56,6 +56,7 @@ def layout(sol, report: dict) -> Layout:
         for r in p.rects:
             L.add(r.layer, r.x0, r.y0, r.x1, r.y1, p.net)
     wires = defaultdict(list)
+    bars = set()
     for pid, n in sorted(sol.nets.items()):
         p = G.pieces[pid]
         for r in p.rects:
@@ -63,7 +64,8 @@ def layout(sol, report: dict) -> Layout:
                 wires[n, r.layer].append(Rect(r.layer, r.x0, r.y0, r.x1, r.y1, n))
             else:
                 L.add(r.layer, r.x0, r.y0, r.x1, r.y1, n)
-        if p.kind == "pin":
+        if p.kind == "pin" and (p.bar, n) not in bars:      # one bar a net, however many via1s
+            bars.add((p.bar, n))
             L.add("metal2", p.bar.x0, p.bar.y0, p.bar.x1, p.bar.y1, n)
     for (n, layer), rects in sorted(wires.items()):
         L.rects += _merge(rects)

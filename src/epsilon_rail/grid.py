@@ -36,6 +36,7 @@ from __future__ import annotations
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+from . import image as image_mod
 from .geometry import POWER, Geometry, PlaceError, net_roles, row_geoms
 from .layout import CHECKED, Rect, gap_rect, relation, widened
 
@@ -111,6 +112,11 @@ class Grid:
         self.frame_other: list[Rect] = []      # drawn shapes off the routing layers (well,
         # diffusion, fets' diffusion, taps' diffusion) and contact cuts
         self.diff_nets: list[tuple] = []       # (Rect, net) of diffusion, for the cost estimate
+        self.image = image_mod.of(cell)
+        if self.image is not None and sites % 2:
+            raise PlaceError(f"{cell.name}: an imaged slice takes an even number of sites, so "
+                             f"that its axis is a column; not {sites}")
+        self.axis = sites // 2
         self._derive()
         self._frame()
         self._grid()
@@ -119,6 +125,7 @@ class Grid:
         self._prune()
         self._windows()
         self._relations()
+        self._images()
 
     # -- what the placement fixes --------------------------------------------
     def _derive(self):
@@ -307,10 +314,19 @@ class Grid:
                     if j not in self.cols or (mode == "C" and j + 1 not in self.cols):
                         continue
                     claims = [("li1", j, k)] + ([("li1", j + 1, k)] if mode == "C" else [])
-                    p = self.add("pad", rects, net=n, ends=(("T", t.id), ("li1", j, k)),
-                                 cols=(j, j + (mode == "C")), term=t.id, claims=tuple(claims))
-                    t.candidates.append(p.id)
+                    # a pad on the gate joins the boundary west of it; in an imaged slice also
+                    # one that joins the east boundary, the mirror of a west-joining one
+                    for end in ([j, j + 1] if mode == "C" and self.image else [j]):
+                        p = self.add("pad", rects, net=n, ends=(("T", t.id), ("li1", end, k)),
+                                     cols=(j, j + (mode == "C")), term=t.id, claims=tuple(claims))
+                        t.candidates.append(p.id)
         hv = g.via_pad_hh                 # Magic draws via1 as the 0.26 um square its cut needs
+        # An imaged slice (image.py): each pin is a met2 bar across the whole slice (to within
+        # met2 spacing of the west edge, so that a neighbour's bar ending at the edge keeps
+        # clear), which is its own mirror image and so crosses both halves alike (T2); the
+        # net reaches it by a via1 at any column, and may use more than one, so that the bar
+        # also joins the net's two halves. Each via1's met2 pad has a pad at its mirror.
+        imaged = self.image is not None
         for n in self.pins:
             t = Terminal(len(self.terminals), n, "pin", "pin")
             self.terminals.append(t)
@@ -318,15 +334,32 @@ class Grid:
                 x = g.col_x(j)
                 if x - g.via_hw < g.space["met2"] // 2 or x + g.via_hw + g.space["met2"] + 2 > self.W:
                     continue
+                if imaged and self.W - x + g.via_hw + g.space["met2"] + 2 > self.W:
+                    continue                 # its mirrored pad must keep clear of the west edge
                 for k in g.pin_tracks:
                     y = g.track_y(k)
                     rects = [R("via1", x - hv, y - hv, x + hv, y + hv),
                              R("metal1", x - g.via_hw, y - g.via_pad_hh, x + g.via_hw, y + g.via_pad_hh),
                              R("metal2", x - g.via_hw, y - g.via_pad_hh, x + g.via_hw, y + g.via_pad_hh)]
                     bar = R("metal2", x + g.via_hw, y - g.bar_hh, self.W, y + g.bar_hh)
+                    if imaged:
+                        bar = R("metal2", g.space["met2"], y - g.bar_hh, self.W, y + g.bar_hh)
+                        if 2 * x != self.W:
+                            xm = self.W - x
+                            rects.append(R("metal2", xm - g.via_hw, y - g.via_pad_hh,
+                                           xm + g.via_hw, y + g.via_pad_hh))
                     p = self.add("pin", rects, net=n, ends=(("T", t.id), ("met1", j, k)),
                                  cols=(j, j), term=t.id, track=k, bar=bar)
                     t.candidates.append(p.id)
+        if imaged:
+            # the met1 pad of a via1 has a pad of the image net at its mirror (route.py), so
+            # that the two halves' met1 stay images; it joins nothing
+            for j in self.cols:
+                for k in g.pin_tracks:
+                    x, y = g.col_x(j), g.track_y(k)
+                    self.add("dummy", [R("metal1", x - g.via_hw, y - g.via_pad_hh, x + g.via_hw,
+                                         y + g.via_pad_hh)], ends=(), cols=(j, j),
+                             claims=(("met1", j, k),), track=k)
         nets = {t.net for t in self.terminals}
         for n in self.routed:
             if n not in nets:
@@ -444,6 +477,14 @@ class Grid:
         for n in self.routed:
             if n not in self.window:          # a net of pins only
                 self.window[n] = (self.cols[0], self.cols[-1])
+        img = image_mod.of(self.cell)
+        if img is not None:
+            # An imaged slice: a net's window holds its image's mirrored.
+            win = {}
+            for n, (a, b) in self.window.items():
+                ma, mb = self.window[img.net(n)]
+                win[n] = (min(a, self.NS - mb), max(b, self.NS - ma))
+            self.window = win
         self.allowed = {}
         for p in self.pieces:
             if p.kind == "frame" or p.id in self.dead:
@@ -501,6 +542,48 @@ class Grid:
         for pid in self.allowed:
             if self.pieces[pid].kind == "pin":
                 self.pin_tracks[self.pieces[pid].track].append(pid)
+
+    # -- images ----------------------------------------------------------------
+    def _images(self):
+        """The mirror of every live piece outside the spine (image.py): mirror[p] is the live
+        piece whose shapes are p's mirrored about the slice's axis, or None where that piece is
+        not live (p may then carry no net). Pins (via1 onto a bar) are not imaged, and the
+        pieces over the spine, the centre devices' columns (image.spine), are exempt."""
+        self.mirror, self.exempt, self.spine, self.spine_nets = {}, set(), None, set()
+        if self.image is None:
+            return
+        self.spine = image_mod.spine(self.image, self.placement, self.NS)
+        if self.spine:
+            # nets with a contact or a gate over the spine are routed freely; every other
+            # net is imaged and keeps out of the spine
+            lo, hi = self.spine
+            for t in self.terminals:
+                cols = [v[1] for v in t.access] + [self.pieces[c].cols[0] for c in t.candidates
+                                                   if t.kind == "gate"]
+                if any(lo <= c <= hi for c in cols):
+                    self.spine_nets |= {t.net, self.image.net(t.net)}
+        live = self.live()
+        key = {self._shape_key(p): p.id for p in live if p.kind not in ("pin", "dummy")}
+        for p in live:
+            if p.kind in ("pin", "dummy"):
+                continue
+            if self.spine and p.cols[1] >= self.spine[0] and p.cols[0] <= self.spine[1]:
+                self.exempt.add(p.id)
+                continue
+            self.mirror[p.id] = key.get(self._shape_key(p, mirrored=True))
+
+    def _shape_key(self, p, mirrored=False):
+        """A piece's shapes and the grid vertices it joins, or their mirror images."""
+        W = self.W
+        shapes = tuple(sorted((r.layer, W - r.x1, r.y0, W - r.x0, r.y1) if mirrored
+                              else (r.layer, r.x0, r.y0, r.x1, r.y1) for r in p.rects))
+        ends = tuple(sorted(self.mirror_vertex(v) if mirrored else v
+                            for v in p.ends if v[0] != "T"))
+        return p.kind, shapes, ends
+
+    def mirror_vertex(self, v):
+        """The mirror of a grid vertex: column j and NS - j."""
+        return (v[0], self.NS - v[1], v[2])
 
     # -- for the router and the drawing -----------------------------------------
     def live(self):

@@ -56,17 +56,14 @@ class Maze:
 
     # -- the state of a round ------------------------------------------------------------
     def _reset(self):
-        self.holds = defaultdict(set)          # piece -> nets using it
+        self.holds = defaultdict(Counter)      # piece -> nets using it (counts)
         self.owner = defaultdict(Counter)      # vertex -> nets holding it (counts)
         self.tracks = defaultdict(Counter)     # pin track -> nets with a pin there
         self.route_of = {}                     # net -> [pieces]
 
     def _add(self, n, pid, sign):
         p = self.G.pieces[pid]
-        if sign > 0:
-            self.holds[pid].add(n)
-        else:
-            self.holds[pid].discard(n)
+        self.holds[pid][n] += sign
         for v in p.claims:
             self.owner[v][n] += sign
         if p.kind == "pin":
@@ -75,18 +72,23 @@ class Maze:
     def conflicts(self, n, pid) -> int:
         """How many conflicts piece pid would make with the other nets' pieces."""
         p = self.G.pieces[pid]
-        c = sum(1 for m in self.holds[pid] if m != n)
+        c = self._others(pid, n)
         for v in p.claims:
             c += sum(k for m, k in self.owner[v].items() if m != n and k > 0)
         for q in self.same[pid]:
-            c += sum(1 for m in self.holds[q] if m != n)
+            c += self._others(q, n)
         for q in self.never[pid]:
-            c += sum(1 for m in self.holds[q] if m != n)
+            c += self._others(q, n)
         if p.kind == "pin":
             c += sum(k for m, k in self.tracks[p.track].items() if m != n and k > 0)
         return c
 
+    def _others(self, pid, n) -> int:
+        return sum(1 for m, k in self.holds[pid].items() if m != n and k > 0)
+
     def cost(self, n, pid):
+        if self.holds[pid][n] > 0:          # already the net's: free to reuse
+            return 1
         base = self.rt.estimate[n, pid] + STEP + self.hist[pid]
         return base * (1 + self.pres * self.conflicts(n, pid))
 
@@ -102,14 +104,36 @@ class Maze:
         return all(any(c in mine for c in covers) for covers in self.frame_fill.get(pid, ()))
 
     # -- one net -------------------------------------------------------------------------
+    bar_joins = False       # an imaged slice's bar joins its net's via1s (ImageMaze)
+
+    def satisfied(self, n, t) -> bool:
+        """A terminal that the net's pieces already reach (ImageMaze: through an image)."""
+        return False
+
+    def reach(self, t, pid):
+        """The vertex where the route reaches terminal t through its candidate pid."""
+        return self.G.pieces[pid].ends[1]
+
+    def owner_of(self, n, pid):
+        """The net a piece on n's path is drawn for: n's own, or a pin's net (ImageMaze)."""
+        p = self.G.pieces[pid]
+        return p.net if p.kind == "pin" else n
+
+    def may(self, n, pid) -> bool:
+        return self.owner_of(n, pid) in self.nets_of.get(pid, ())
+
     def _net(self, n, terms):
         """Route net n; False if some terminal can't be reached at all."""
         banned = set()
         rest = list(terms)
         first = rest.pop(0)
         tree = set(first.access) if first.kind == "contact" else None
-        mine = []
+        mine, joined = [], []
         while rest:
+            for t in [t for t in rest if self.satisfied(n, t)]:
+                rest.remove(t)
+            if not rest:
+                break
             targets = defaultdict(list)
             for t in rest:
                 if t.kind == "contact":
@@ -117,12 +141,18 @@ class Maze:
                         targets[v].append((None, ("T", t.id)))
                 else:
                     for pid in t.candidates:
-                        targets[self.G.pieces[pid].ends[1]].append((pid, ("T", t.id)))
+                        targets[self.reach(t, pid)].append((pid, ("T", t.id)))
             if tree is not None:
                 sources = {v: (0, None) for v in tree}
+                for pid in joined:         # a bar reached: on from any via1 onto it
+                    if pid not in banned and self.may(n, pid):
+                        v, c = self.G.pieces[pid].ends[1], self.cost(n, pid)
+                        if v not in sources or c < sources[v][0]:
+                            sources[v] = (c, pid)
             else:                          # a gate or pin first: start on any of its positions
                 sources = {}
-                for pid in first.candidates:
+                held = [c for c in first.candidates if self.holds[c][n] > 0]
+                for pid in held or first.candidates:     # a position it holds already
                     if pid not in banned:
                         v, c = self.G.pieces[pid].ends[1], self.cost(n, pid)
                         if c < sources.get(v, (float("inf"),))[0]:
@@ -131,6 +161,7 @@ class Maze:
             if found is None:
                 return False
             pieces, goal = found
+            pieces += self._fills(n, pieces, set(mine) | set(pieces), banned)
             whole = set(mine) | set(pieces)
             bad = next((pid for pid in pieces if not self.own_ok(n, pid, whole - {pid})), None)
             if bad is not None:          # the path breaks a relation with the net itself
@@ -139,14 +170,36 @@ class Maze:
                     return False
                 continue
             for pid in pieces:
-                self._add(n, pid, +1)
+                self._add(self.owner_of(n, pid), pid, +1)
             mine += pieces
             reached = next(t for t in rest if ("T", t.id) == goal)
             rest.remove(reached)
+            if reached.kind == "pin" and self.bar_joins:
+                joined = list(reached.candidates)
             tree = (tree or set()) | {v for pid in pieces for v in self.G.pieces[pid].ends
                                       if v[0] != "T"} | set(reached.access)
         self.route_of[n] = mine
         return True
+
+    def _fills(self, n, pieces, whole, banned) -> list:
+        """Pieces that fill the gaps the path leaves beside itself or a fixed shape of the net
+        (a notch): for each gap, the first filling wire or cut the net may take between
+        vertices it already has (never a pad or a pin, which would give a terminal a second
+        position, and nothing that would leave an end loose)."""
+        add = []
+        ends = {v for q in whole for v in self.G.pieces[q].ends if v[0] != "T"}
+        for pid in pieces:
+            needs = [cv for q, cv in self.fill[pid] if q in whole] + self.frame_fill.get(pid, [])
+            for covers in needs:
+                if any(c in whole for c in covers):
+                    continue
+                c = next((c for c in covers if c not in banned and self.may(n, c)
+                          and self.G.pieces[c].term is None and not self.never[c] & whole
+                          and all(v in ends for v in self.G.pieces[c].ends)), None)
+                if c is not None:
+                    add.append(c)
+                    whole.add(c)
+        return add
 
     def _search(self, n, sources, targets, banned):
         """Dijkstra from the sources {vertex: (cost, first piece or None)} to the nearest
@@ -169,9 +222,9 @@ class Maze:
                         pieces.append(pid)
                 return pieces, goal
             for pid, w in targets.get(v, []) + self.adj[v]:
-                if pid is not None and (pid in banned or n not in self.nets_of.get(pid, ())):
+                if pid is not None and (pid in banned or not self.may(n, pid)):
                     continue
-                nd = d + (0 if pid is None else self.cost(n, pid))
+                nd = d + (0 if pid is None else self.cost(self.owner_of(n, pid), pid))
                 if nd < dist.get(w, float("inf")):
                     dist[w] = nd
                     prev[w] = (pid, v)
@@ -232,10 +285,333 @@ def check(G, used: dict) -> list[str]:
     for p, covers in G.frame_fill:
         if p in used and not any(c in used for c in covers):
             out.append(f"piece {p}: no fill beside the fixed shape")
+    # no dangling end (route.py): off a contact strip, a vertex of a net's piece has another
+    # piece of the net, or (imaged slices) is the mirror of the image net's via1
+    access = {(t.net, v) for t in G.terminals for v in t.access}
+    deg = defaultdict(int)
+    for pid, n in used.items():
+        for v in G.pieces[pid].ends:
+            if v[0] != "T":
+                deg[n, v] += 1
+    vias = {(n, G.pieces[pid].ends[1]) for pid, n in used.items() if G.pieces[pid].kind == "pin"}
+    for (n, v), c in sorted(deg.items()):
+        if c == 1 and (n, v) not in access and not (
+                G.image and n not in G.spine_nets
+                and (G.image.net(n), G.mirror_vertex(v)) in vias):
+            out.append(f"net {n}: a dangling end at {v}")
     for track, pins in G.pin_tracks.items():
-        if sum(1 for p in pins if p in used) > 1:
+        if not G.image and sum(1 for p in pins if p in used) > 1:
             out.append(f"track {track}: two pins")
     for t in G.terminals:
-        if t.kind != "contact" and sum(1 for c in t.candidates if c in used) != 1:
+        on = [c for c in t.candidates if c in used]
+        if t.kind == "pin" and G.image:         # via1s onto one bar
+            if not on or len({G.pieces[c].track for c in on}) != 1:
+                out.append(f"pin of {t.net}: not one bar")
+        elif t.kind != "contact" and len(on) != 1:
             out.append(f"{t.kind} of {t.net} ({t.where}): not one position")
+    if G.image:
+        bars = defaultdict(set)
+        for pid, n in used.items():
+            if G.pieces[pid].kind == "pin":
+                bars[G.pieces[pid].track].add(n)
+        out += [f"track {k}: bars of {sorted(ns)}" for k, ns in sorted(bars.items()) if len(ns) > 1]
     return out
+
+
+class ImageMaze(Maze):
+    """Negotiated congestion on an imaged slice (image.py): a piece taken for net n takes its
+    mirror for n's image as well, so every round's route is its own image outside the spine.
+
+    A net and its image are routed as one: the first net over its terminals, which gives the
+    image net the mirror of its route; then the image net over its own, reusing what it holds
+    for free, which joins its pin and whatever the spine parts. A piece whose mirror the image
+    net may not use, or that meets its own mirror (on the axis) for a net that is not its own
+    image, is never taken. Pins follow the router's pin rule (route.py, Router._pin_rule),
+    settled here in advance: the output pair on tracks k and k + 2 with pads off the axis on
+    their own halves' sides, image pairs of input nets, then the others two by two, on tracks
+    k - d and k + 2 + d, kinds alternating so that neighbouring pads are staggered, k as near
+    the middle of the pin tracks as the stack allows."""
+
+    def __init__(self, router):
+        super().__init__(router)
+        G = self.G
+        self.img = router.image_net
+        self.recording, self.spine_only, self.bar_joins = None, False, True
+        self.plan = self._pin_plan()
+        self.bar_net = {k: n for n, k in self.plan.items()}
+        self.dummy_at = {p.claims[0]: p.id for p in G.live() if p.kind == "dummy"}
+        self.via_at = {(p.net, p.cols[0], p.track): p.id for p in G.live() if p.kind == "pin"}
+        self.banned_for = defaultdict(set)
+        for pid, nets in G.allowed.items():
+            p = G.pieces[pid]
+            if p.kind == "pin":
+                continue
+            if pid in G.exempt:             # the spine: its own nets' only
+                self.banned_for.update({n: self.banned_for[n] | {pid} for n in nets
+                                        if n not in G.spine_nets})
+                continue
+            q = G.mirror.get(pid)
+            for n in nets:
+                if n in G.spine_nets:
+                    continue
+                k = self.img(n)
+                if q is None or (k, q) not in router.u:
+                    self.banned_for[n].add(pid)
+                elif k != n and (q == pid or set(p.claims) & set(G.pieces[q].claims)
+                                 or q in self.same[pid] or q in self.never[pid]):
+                    self.banned_for[n].add(pid)
+                elif k == n and q in self.never[pid]:
+                    self.banned_for[n].add(pid)
+
+    def _under_pair_bar(self, n, pid) -> int:
+        """What a piece of net n under an output rail's planned bar adds to that rail, at
+        the rail's weight: the rails' bars stand on different tracks, and what other nets
+        lay under them is the one part of their capacitance the images don't match."""
+        extra = 0
+        for k, c in self.rt.under.get(pid, {}).items():
+            m = self.bar_net.get(k)
+            if m is not None and m != n and m in self.rt.pair_nets:
+                extra += c * self.rt.weight.get(m, 100)
+        return extra
+
+    def _pin_plan(self) -> dict:
+        """{net: its bar's track}: the output pair on k and k + 2, image pairs of nets, then
+        the other nets two by two, on k - d and k + 2 + d, an odd one out on k + 1; k as near
+        the middle of the pin tracks as the stack allows (Router._pin_rule)."""
+        G, tracks = self.G, self.G.g.pin_tracks
+        pinned = sorted({t.net for t in G.terminals if t.kind == "pin"})
+        out = [(a, b) for a, b in G.cell.pairs if a in pinned and b in pinned]
+        if not out:
+            return dict(zip(pinned, tracks[::2] + tracks[1::2]))
+        T, F = out[0]
+        rest = [n for n in pinned if n not in (T, F)]
+        order = []
+        for a in rest:
+            if a not in {x for pr in order for x in pr} and a != self.img(a) and self.img(a) in rest:
+                order.append((a, self.img(a)))
+        left = [a for a in rest if a not in {x for pr in order for x in pr}]
+        middle = left.pop() if len(left) % 2 else None
+        order += [(left[i], left[i + 1]) for i in range(0, len(left), 2)]
+        ks = [k for k in tracks if k - len(order) in tracks and k + 2 + len(order) in tracks]
+        if not ks:
+            return {}                   # no room: the maze finds no route
+        k = min(ks, key=lambda k: (abs(2 * k + 2 - tracks[0] - tracks[-1]), k))
+        plan = {T: k, F: k + 2}
+        if middle is not None:
+            plan[middle] = k + 1
+        for d, (a, b) in enumerate(order, start=1):
+            plan[a], plan[b] = k - d, k + 2 + d
+        return plan
+
+    def satisfied(self, n, t) -> bool:
+        if t.kind == "contact":
+            return any(self.holds[pid][n] > 0 and v in self.G.pieces[pid].ends
+                       for v in t.access for pid, _ in self.adj[v])
+        return t.kind == "gate" and any(self.holds[c][n] > 0 for c in t.candidates)
+
+    def _fills(self, n, pieces, whole, banned) -> list:
+        """As for any slice, counting what the net holds and, for a net that is its own image,
+        the path's images as filled already."""
+        more = {q for q, h in self.holds.items() if h[n] > 0}
+        if self.img(n) == n:
+            more |= {im[1] for q in whole for im in [self._image_of(n, q)] if im}
+        return super()._fills(n, pieces, set(whole) | more, banned)
+
+    def own_ok(self, n, pid, mine: set) -> bool:
+        """As for any slice, with the net's pieces so far (images included); and the piece's
+        image, with the image net's pieces so far and the images of the path."""
+        k = self.img(n)
+        path = set(mine) | {pid}
+        images = {im[1] for q in path for im in [self._image_of(n, q)] if im}
+        held = {q for q, h in self.holds.items() if h[n] > 0}
+        im = self._image_of(n, pid)
+        if k == n:
+            ext = held | path | images
+            for q in (pid, im[1] if im else None):      # one pad a gate, images counted
+                if q is not None and self.G.pieces[q].kind == "pad" and sum(
+                        1 for c in ext | {q} if self.G.pieces[c].term == self.G.pieces[q].term) > 1:
+                    return False
+            return (super().own_ok(n, pid, ext - {pid})
+                    and (not im or super().own_ok(n, im[1], ext - {im[1]})))
+        if not super().own_ok(n, pid, (held | path) - {pid}):
+            return False
+        if not im:
+            return True
+        ext = {q for q, h in self.holds.items() if h[k] > 0} | images
+        return super().own_ok(k, im[1], ext - {im[1]})
+
+    def _dangling(self, n) -> list:
+        """Vertices where a piece of n ends with nothing of n beyond it (off its contacts)."""
+        access = {v for t in self.rt.terms[n] for v in t.access}
+        deg = Counter()
+        for pid, held in self.holds.items():
+            if held[n] > 0:
+                for v in self.G.pieces[pid].ends:
+                    if v[0] != "T":
+                        deg[v] += 1
+        k = self.img(n)
+        vias = {self.G.pieces[q].ends[1] for q, h in self.holds.items()
+                if h[k] > 0 and self.G.pieces[q].kind == "pin"} if n not in self.G.spine_nets else set()
+        return sorted(v for v, c in deg.items() if c == 1 and v not in access
+                      and self.G.mirror_vertex(v) not in vias)   # an image's stub may stop
+
+    def _close(self, nets):
+        """Join each end that the mirroring left loose to the rest of its net: a via1 that the
+        image rule gave the image net, or a branch into the spine (whose pieces are not
+        imaged) that gave the image net a branch to the spine's edge, the latter through the
+        spine's own pieces. An end that can't be joined is left: the check names it."""
+        for n in dict.fromkeys(nets):
+            for v in self._dangling(n):
+                self.spine_only = not any(self.holds[q][n] > 0 for q in self.vias_on(v))
+                stub = {pid for pid, held in self.holds.items() if held[n] > 0
+                        and v in self.G.pieces[pid].ends}
+                tree = {w for pid, held in self.holds.items() if held[n] > 0 and pid not in stub
+                        for w in self.G.pieces[pid].ends if w[0] != "T"}
+                targets = {w: [(None, ("T", "tree", w))] for w in tree}
+                banned = set(stub)
+                for _ in range(BANS):
+                    found = self._search(n, {v: (0, None)}, targets, banned)
+                    if found is None:
+                        break
+                    path = set(found[0])
+                    bad = next((q for q in found[0] if not self.own_ok(n, q, path - {q})), None)
+                    if bad is None:
+                        for pid in found[0]:
+                            self._add(n, pid, +1)
+                        break
+                    banned.add(bad)
+                self.spine_only = False
+
+    def vias_on(self, v):
+        return [q for (net, j, k), q in self.via_at.items() if ("met1", j, k) == v]
+
+    def may(self, n, pid) -> bool:
+        if self.spine_only and pid not in self.G.exempt:
+            return False
+        owner = self.owner_of(n, pid)
+        if not super().may(n, pid) or pid in self.banned_for[owner]:
+            return False
+        p = self.G.pieces[pid]
+        if p.kind != "pin":
+            return True
+        im = self._image_of(owner, pid)
+        return (p.track == self.plan.get(owner) and im is not False
+                and all(d is not None and k in self.nets_of.get(d, ())
+                        for k, d in self._dummies(owner, pid, im)))
+
+    def _image_of(self, n, pid):
+        """(image net, mirror piece) that piece pid of net n brings, None if none, False if it
+        needs one that doesn't exist. A via1 brings the image net's via1 at the mirrored
+        column, on that net's bar (Router._images)."""
+        p, k = self.G.pieces[pid], self.img(n)
+        if n in self.G.spine_nets or p.kind == "dummy":
+            return None                     # a net of the spine is not imaged
+        if p.kind == "pin":
+            if k == n and 2 * p.cols[0] == self.G.NS:
+                return None                 # on the axis: its own mirror
+            q = self.via_at.get((k, self.G.NS - p.cols[0], self.plan.get(k)))
+            return (k, q) if q is not None else False
+        if pid in self.G.exempt:
+            return None
+        q = self.G.mirror.get(pid)
+        if q is None or (q == pid and k == n):
+            return None
+        return k, q
+
+    def _dummies(self, n, pid, im):
+        """The mirrored met1 pads a via1 and its image bring (Router._images)."""
+        out = []
+        for net, q in ((n, pid),) + ((im,) if im else ()):
+            k = self.img(net)
+            if k != net and net not in self.G.spine_nets:
+                out.append((k, self.dummy_at.get(self.G.mirror_vertex(self.G.pieces[q].ends[1]))))
+        return out
+
+    def _add(self, n, pid, sign):
+        if sign > 0 and self.recording is not None:
+            self.recording.append((n, pid))
+        super()._add(n, pid, sign)
+        im = self._image_of(n, pid)
+        if im:
+            super()._add(im[0], im[1], sign)
+        if self.G.pieces[pid].kind == "pin":
+            for k, d in self._dummies(n, pid, im):
+                super()._add(k, d, sign)
+
+    def cost(self, n, pid):
+        c = super().cost(n, pid) + self._under_pair_bar(n, pid)
+        im = self._image_of(n, pid)
+        return c + (super().cost(*im) if im and (im[0], im[1]) in self.rt.estimate
+                    else 0)
+
+    def _image_terms(self, k):
+        """k's terminals, its pin held to the via1s the first net's route gave it."""
+        from .grid import Terminal
+        out = []
+        for t in self.rt.terms[k]:
+            if t.kind == "pin":
+                held = [c for c in t.candidates if self.holds[c][k] > 0]
+                t = Terminal(t.id, k, "pin", t.where, candidates=held or list(t.candidates))
+            out.append(t)
+        return out
+
+    def route(self):
+        G = self.G
+        nets = sorted(G.routed, key=lambda n: (-self.rt.weight.get(n, 0),
+                                               -len(self.rt.terms[n]), n))
+        groups, seen = [], set()
+        for n in nets:
+            if n not in seen:
+                seen |= {n, self.img(n)}
+                groups.append((n, self.img(n)))
+        self._reset()
+        self.hist = defaultdict(int)
+        self.pres = 0.5
+        log, adds = [], {}
+        for rnd in range(ROUNDS):
+            for grp in groups:
+                for net, pid in reversed(adds.pop(grp, [])):
+                    self._add(net, pid, -1)
+                self.recording = []
+                n, k = grp
+                ok = self._net(n, list(self.rt.terms[n]))
+                if ok and k != n:
+                    ok = self._net(k, self._image_terms(k))
+                if ok:
+                    self._close(grp)
+                adds[grp], self.recording = self.recording, None
+                if not ok:
+                    log.append(f"round {rnd}: no way for {n} at all")
+                    return None, log
+            used, bad = {}, set()
+            for pid, held in self.holds.items():
+                ns = sorted(m for m, c in held.items() if c > 0)
+                if len(ns) > 1:
+                    bad.add(pid)
+                if ns:
+                    used[pid] = ns[0]
+            bad |= {pid for pid, n in used.items() if self.conflicts(n, pid)}
+            log.append(f"round {rnd}: {len(bad)} pieces in conflict")
+            if not bad:
+                problems = check(G, used) + self.image_problems(used)
+                if problems:
+                    log.append("checked: " + "; ".join(problems[:5]))
+                    return None, log
+                return used, log
+            for pid in sorted(bad):
+                self.hist[pid] += HISTORY
+            self.pres *= 1.5
+        return None, log
+
+    def image_problems(self, used: dict) -> list[str]:
+        out = []
+        for pid, n in sorted(used.items()):
+            im = self._image_of(n, pid)
+            if im is False:
+                out.append(f"piece {pid} of {n}: its image has no place")
+            elif im and used.get(im[1]) != im[0]:
+                out.append(f"piece {pid} of {n}: its mirror {im[1]} is not {im[0]}'s")
+            if (im is None and pid in self.G.mirror and self.G.mirror[pid] is None
+                    and n not in self.G.spine_nets):
+                out.append(f"piece {pid} of {n} has no mirror")
+        return out

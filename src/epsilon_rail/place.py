@@ -22,6 +22,7 @@ from __future__ import annotations
 
 from ortools.sat.python import cp_model
 
+from . import image as image_mod
 from .geometry import Geometry, PlaceError, net_roles, row_geoms
 from .route import solver
 
@@ -98,6 +99,32 @@ class Model:
                 ct = [self.bn[r, b, t] for b in range(NS) if (r, b, t) in self.bn]
                 cf = [self.bn[r, b, f] for b in range(NS) if (r, b, f) in self.bn]
                 m.Add(sum(ct) == sum(cf))
+        # Images (image.py): each image device at the mirror of its partner, drain and source
+        # facing the mirrored boundaries; centre devices near the axis.
+        img = image_mod.of(cell)
+        if img is not None:
+            for d, (e, swapped) in sorted(img.devices.items()):
+                if d > e:
+                    continue
+                for s in sites:
+                    m.Add(self.x[e][image_mod.mirror_site(NS, s)] == self.x[d][s])
+                if swapped:
+                    m.Add(self.f[e] == self.f[d])
+                else:
+                    m.Add(self.f[e] + self.f[d] == 1)
+            # centre devices within their row's count of sites of the axis; image devices a
+            # site further out at least, so that the spine (image.spine), where wires are not
+            # imaged, stays clear of the halves' own contacts
+            reach = img.centre_reach(cell)
+            for c in img.centre:
+                for s in sites:
+                    if abs(2 * s + 1 - NS) > 2 * reach:
+                        m.Add(self.x[c][s] == 0)
+            if reach:
+                for d in img.devices:
+                    for s in sites:
+                        if abs(2 * s + 1 - NS) < 2 * reach + 3:
+                            m.Add(self.x[d][s] == 0)
         if self.fixed is not None:
             for d in cell.devices:
                 site, flip = self.fixed[d.name]

@@ -47,6 +47,8 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
     attempts = attempts or R.get("solver.placements_per_width")
     if widths is None:
         widths = range(lower_bound_sites(cell), R.get("slice.max_sites") + 1)
+    if cell.image is not None:               # an imaged slice's axis is a column (grid.py)
+        widths = [w for w in widths if w % 2 == 0]
     report = {"cell": cell.name, "seed": R.get("solver.seed"), "workers": R.get("solver.workers"),
               "budget": budget, "route_work": route_work, "solves": []}
     left = budget

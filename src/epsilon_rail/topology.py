@@ -20,7 +20,7 @@ STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter")
 ROWS = ("P", "N1", "N2")
 REQUIRED = ("name", "style", "drive", "ports", "inputs", "outputs", "nets", "function",
             "devices", "pairs", "critical")
-OPTIONAL = ("rails", "clock", "dpdn_nodes", "placement")
+OPTIONAL = ("rails", "clock", "dpdn_nodes", "image", "placement")
 FIELDS = ("name", "type", "d", "g", "s", "b", "W", "L", "row")
 
 
@@ -64,6 +64,7 @@ class Cell:
     dpdn_nodes: list[str] = field(default_factory=list)
     path: Path | None = None
     placement: dict | None = None   # [placement] as `make search` recorded it
+    image: dict | None = None       # [image]: the rail pairs' halves (image.py reads it)
 
 
 _NUMBER = re.compile(r"\d+(\.\d+)?$")      # W and L: plain decimals in um
@@ -207,8 +208,15 @@ def load(path, rules=None) -> Cell:
     dpdn = raw.get("dpdn_nodes", [])
     check(dpdn, "dpdn_nodes", set(nets), "an internal net")
     placement = _placement(raw.get("placement"), where)
+    image = raw.get("image")
+    if image is not None:
+        if not (isinstance(image, dict) and set(image) == {"kind", "nets"}
+                and image["kind"] == "mirror" and isinstance(image["nets"], dict)):
+            raise TopologyError(f"{where}: image is not a table of kind = \"mirror\" and nets")
+        for a, b in image["nets"].items():
+            check([a, b] if isinstance(b, str) else [a, repr(b)], "image.nets")
     return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
-                devices, pairs, critical, rails, clock, dpdn, path, placement)
+                devices, pairs, critical, rails, clock, dpdn, path, placement, image)
 
 
 def _placement(rec, where):

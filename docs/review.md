@@ -10,7 +10,7 @@ handled only where the named test or run covers it in full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | partly: capmodel.py has the overlap and sidewall terms (and Magic's fringe shielding); trim.py balances the first dual-rail cell's rails on that model after routing, and signoff's extraction gives 1.35 % on the grid-routed er_s2d_x1; the model error (1.338 points) sets b = 0.66 %; z3 refutes the balance over the +-20 % box; drop_balance (the trim left out) is caught at 19.7 %. The router's own pair constraint (rails as images) is not built | tests/test_balance.py, tests/test_capmodel.py, tests/test_prove.py; signoff spec `railcap_er_s2d_x1` and fault `drop_balance` in `make test`; signoff/pending `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
+| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | handled on the two imaged dual-rail cells: each is laid out as one half and its mirror image (image.py: devices, wires, via1s with mirrored met1 pads, and pins as full-width met2 bars, each its own mirror), and the CP-SAT pair constraint bounds each pair within b at every corner of the +-20 % box on the router's estimate (area, perimeter, overlap, sidewall, bars over routed and fixed shapes); trim.py is gone. Extracted by signoff: er_xornor_wddl_x1 1.18 %, er_s2d_x1 1.50 % (rows `railcap_*` pass); the larger model error (1.49 points, er_s2d_x1) sets b = 0.50 %; z3 proves every pair of both cells. drop_balance (constraint and images left out) is not caught: er_s2d_x1 then extracts at 0.30 % and er_xornor_wddl_x1 does not route, a listed miss | tests/test_image.py, tests/test_balance.py, tests/test_prove.py; signoff spec `railcap_er_xornor_wddl_x1`, `railcap_er_s2d_x1` in `make test`; signoff/pending `slices:faults:drop_balance` |
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
 | DR4 | cut_discharge re-ran the whole study | not yet: no fully connected cell | `brief:fault:cut_discharge`, `brief:figure:fcsabl` |
@@ -20,24 +20,24 @@ handled only where the named test or run covers it in full.
 | DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | partly: staggered poly pads follow from poly spacing in the router's relations (two pads of neighbouring gates closer than 0.21 um, as on neighbouring tracks, are never both used); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. y_nw stays 2.83 until the SABL X1 DRC run | signoff drc on both cells; `brief:figure:y_nw`, `brief:figure:row_n2` |
 | DR9 | equal loads and ideal sources hid the input charge | not yet: no study bench | `brief:figure:driver_current` |
 | DR10 | two different edges under one name | partly: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), and the invariant bench's decks use that ramp; no Liberty or Verilog delays yet | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py (the committed deck is what the generator writes) |
-| DR11 | rounded unit caps; UNKNOWN left no layout | partly: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's objective uses the same integer terms (area, perimeter, overlap of fixed and routed shapes, sidewall; only the sidewall coefficient is rounded, to 2.5e-7 aF); INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search`, and the search's report lists every solve. The CP-SAT pair constraint that the proof would check is not built (next issue) | tests/test_prove.py; tests/test_route.py (the estimate and one sidewall term by hand; an unroutable fixture and a record that no longer fits are named failures); `brief:figure:pair_constraint` |
+| DR11 | rounded unit caps; UNKNOWN left no layout | handled: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's estimate uses the same integer terms, with the sidewall term rounded to the unit and the pair constraint's coefficients rounded to 0.01 aF (route.py: in 2.5e-7 aF they reach 1e16 and CP-SAT's presolve takes minutes), a term and its image alike, so images cancel exactly; the proof reads the drawn layout's exact terms and proves both imaged cells at b = 0.50 %. INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search` | tests/test_prove.py; tests/test_route.py; tests/test_image.py (the pair constraint turns down fixed routes that differ by more than b); build/proof/*.json checked by tests/test_balance.py |
 | DR12 | budgets added up past the plan | partly: each stage's time on this machine is in the README against section 12 | README, "Measured" |
 
 ## Second review of the plan (issue 6: cases S1-S3)
 
 | id | case, in short | status | shown by |
 |---|---|---|---|
-| S1 | the converters' own data-dependent current swamps the leakage being ranked; nsd_ratio could never reach 0.5 | not built yet (no converter, no study bench). The rule is written into the plan's rows: two er_inv_x1 in series on every rail between converter and cell, whose supply is the input drivers' current; the converters' supply is left out | signoff/pending `brief:figure:driver_current`, `brief:cell:er_s2d_x1` |
-| S2 | the rail-balance row counts only capacitors, so unequal output drains (AD/PD) pass | partly: the placer gives the two rails of a pair as many contacts in each row; the junction check at the same 2.0 % bound is not built | `brief:figure:railcap_junction` |
+| S1 | the converters' own data-dependent current swamps the leakage being ranked; nsd_ratio could never reach 0.5 | not built yet: the converter er_s2d_x1 is in the library (laid out as images, railcap 1.50 % extracted), but there is no study bench to measure its current in. The rule is written into the plan's rows: two er_inv_x1 in series on every rail between converter and cell, whose supply is the input drivers' current; the converters' supply is left out | signoff/pending `brief:figure:driver_current`, `brief:cell:er_s2d_x1` |
+| S2 | the rail-balance row counts only capacitors, so unequal output drains (AD/PD) pass | handled by a project test: junction.py adds each rail's drain and source junctions (AD, PD from signoff's extraction, the kit's zero-bias cj, cjsw and cjswg of the tt models) to its wire capacitance; on wire plus junction er_xornor_wddl_x1 is 0.89 % and er_s2d_x1 1.03 %, within 2.0 %; the junctions are equal on both rails of both cells (images) | tests/test_junction.py (a fixture at 3.0 % in both orders, a hand calculation of one device, garbled lines fail, both cells held at 2.0 %) |
 | S3 | rail mcons of two flipped slices 0.08 um apart against mcon.2's 0.19 um | fixed: rails 0.30 um inside the box, rail mcons centred 0.18 um from the edge (0.19 um apart across the junction), li1 tap stripes end 0.415 um from the edge so track 1 carries no li1 beside them. Magic's full DRC of the old rail on three flipped er_inv_x1 showed the mcon.2 errors; of the new rail, none | runs in docs/stacking.md; signoff's drc, lvs and logic on er_abut_column (two er_xornor_static_x1 and two er_inv_x1, flipped alternately) in every `make test` |
 
 ## Review at the first landing (R0, T1-T5)
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_s2d_x1 15 -> 13, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 routes at 20 sites in a trial search. Rail pairs as images and the pair constraint are the next issue's; the proof still refutes er_s2d_x1 | README "Measured"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
+| R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 is in the library at 20 sites, its placement's lower bound, and er_s2d_x1 at 16 (13 before it was laid out as images); the pair constraint is in the model and z3 proves both cells (DR1, T2). The WDDL area aim (the kit-built 40.04 um2) waits for second rows | README "Measured"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
 | T1 | SABL given setup arcs before CLK | not yet: no SABL cell, no Liberty | `brief:cell:er_xornor_sabl_x1`, `brief:figure:liberty` |
-| T2 | images keep y, so pin bars cross one half only | not yet: no images (next issue) | `brief:figure:pair_constraint` |
+| T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), and er_s2d_x1's Y/Y_N by its unimaged spine, both listed | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1`, `brief:figure:images_er_s2d_x1` |
 | T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. Second rows (P2, N2), which WDDL's area aim needs, are not built | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_n2` |
 | T4 | fc-SABL loads A with two gates and A_N with one | not yet: no fully connected cell | `brief:cell:er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | not yet: no study bench | `brief:figure:energy_split` |
