@@ -34,7 +34,6 @@ REQUIRED = {
     "tracks.y0": "len", "tracks.pitch": "len", "tracks.first": "int", "tracks.last": "int",
     "tracks.li1_w": "len", "tracks.met1_w": "len",
     "router.column_pitch": "len", "router.window_columns": "int",
-    "image.pin_columns": "int",
     "pins.layer": "str", "pins.first": "int", "pins.last": "int", "pins.via_w": "len",
     "pins.pad_w": "len", "pins.pad_h": "len", "pins.bar_h": "len", "pins.min_area": "num",
     "nwell.y_nw": "len",

@@ -7,15 +7,18 @@ tt and ss. Python describes each cell's transistors (cells/*.toml), places and r
 OR-Tools CP-SAT, writes Magic .mag layouts and CDL; Magic gives the LEF; `signoff` judges.
 The plan is the architecture document (requirements R1-R17) and its design review (DR1-DR12).
 
-Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1, at the kit's X1 widths), the
-single-to-dual-rail converter er_s2d_x1 and the precharge clock buffer er_pcbuf_x4 are laid out
-by the grid router (below) and pass signoff's drc, lvs, pex, lef, original and logic checks
-(logic against their functional Verilog at tt and ss); an abutted column of slices passes the
-same. The converter's output rails meet the 2.0 % balance row after extraction (1.35 %), by
-trim metal sized on the capacitance model; the planted drop_balance fault is caught (19.7 %);
-and its invariant bench (every vector through precharge and evaluation on the extracted
-netlist) counts no violation at tt or ss. Everything of the plan not built or not met yet is a
-row of signoff/pending, which CI prints whole.
+Status: er_inv_x1, er_xornor_static_x1 (static CMOS, X1, at the kit's X1 widths), WDDL F X1
+(er_xornor_wddl_x1), the single-to-dual-rail converter er_s2d_x1 and the precharge clock buffer
+er_pcbuf_x4 are laid out by the grid router (below) and pass signoff's drc, lvs, pex, lef,
+original and logic checks (logic against their functional Verilog at tt and ss, WDDL with its
+legal input rails); an abutted column of slices passes the same. The two dual-rail cells are
+laid out as one half and its mirror image, under the CP-SAT pair constraint; z3 proves each of
+their rail pairs balanced over the +-20 % box, and their output rails meet the 2.0 % row after
+extraction (WDDL 1.18 %, converter 1.50 %; 0.89 % and 1.03 % with the output drains' junctions
+added). Their invariant benches (every vector through precharge and evaluation on the extracted
+netlist) count no violation at tt or ss. The planted drop_balance fault is not caught (a listed
+miss). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
+prints whole.
 
 ## Set-up and use on a fresh machine
 
@@ -62,6 +65,11 @@ section 5):
   the limit, er_xornor_static_x1 got a route with gap 0.76 (against 0.16) in 386 s. Runs of
   2026-12-21 on the recorded placements, `route.Router(grid).solve(work)` with no hint, from a
   scratch script that is not committed.
+- A dual-rail slice whose two rails have one structure names its image in its description
+  (`[image]`, image.py): it is laid out as one half and its mirror, its pins are met2 bars
+  across the slice, and CP-SAT bounds each rail pair within b at every corner of the +-20 %
+  box; an image-aware maze route (maze.ImageMaze) gives the first solution. See "Rail pairs
+  as images" below.
   One worker, a fixed seed, and a limit of CP-SAT's deterministic time (a count of its work,
   not seconds), the same in the search and the build, so that the build repeats the search.
 
@@ -83,8 +91,9 @@ section 5):
 rules/slice.toml        the rule table (architecture section 3); docs/rules.md renders it
 cells/*.toml            topology descriptions (section 4), each with its recorded placement;
                         cells/arrays/abut.toml: abutted arrays
-src/epsilon_rail/       rules topology function cdl geometry place grid route maze search build
-                        draw layout mag trim capmodel prove stack verilog views bench picture
+src/epsilon_rail/       rules topology function cdl geometry image place grid route maze search
+                        build draw layout mag capmodel prove junction stack verilog views bench
+                        picture
 tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
 tools/setup.sh          the set-up that make runs first: Debian tools where missing, .venv
 layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
@@ -101,11 +110,12 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 5 min 40 s | 75 min | clean clone of 145502a, 2026-12-21 |
-| pytest (300 tests) | 131.6 s | part of 75 min | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 5 min 8 s (5 min 40 s on 145502a, before the imaged cells) | 75 min | clean clone of 5fcb290, 2026-12-21 |
+| pytest (341 tests) | 106.4 s | part of 75 min | same run |
 | `make study` on a fresh clone (no venv): set-up, views | 2 min 5 s | 20 min | clean clone of 8edd434, 2026-12-21 |
 | the same, with the first router | 3 min 58 s | 75 min | clean clone of f2f6013, 2026-12-20 (its closing note) |
-| signoff run, all checks, five cells | about 2 min, of which the drop_balance fault 68 s | part of 75 min; a fault under 5 min | the CI run of 145502a |
+| signoff run, all checks, six cells | about 2 min, of which the drop_balance fault 72 s | part of 75 min; a fault under 5 min | the CI run of 5fcb290 |
+| one CP-SAT routing solve of an imaged slice (20 units of work) | 50.7 s (er_s2d_x1), 56.8 s (er_xornor_wddl_x1) | under 2 min | `make views` of 2026-12-21 |
 
 Sites, area and extracted wiring, before (the first router: li1 vertical, met1 horizontal,
 every shape a box in one NoOverlap2D) and after (the grid router). Before: `.ci/run` on a clean
@@ -117,7 +127,7 @@ and signoff's figures in the CI run of 145502a (CELL.area_um2, CELL.wiring_fF).
 |---|---|---|---|---|---|---|---|---|
 | er_inv_x1 | 3 | 3 | 7.507 um2 | 7.507 um2 | inv_1: 3.75 um2 | 2.00 | 1.914 fF | 1.887 fF |
 | er_xornor_static_x1 | 12 (W 0.50 / 0.75 um) | 11 (the kit's X1 W, 0.65 / 1.00 um) | 30.029 um2 | 27.526 um2 | nor2_1 + xor2_1: 12.51 um2 | 2.20 | 11.023 fF | 8.897 fF |
-| er_s2d_x1 | 15 | 13 | 37.536 um2 | 32.531 um2 | no single kit cell (two NOR2, three inverters) | | 15.987 fF | 10.151 fF |
+| er_s2d_x1 | 15 | 13 (16 since laid out as images, 40.038 um2; below) | 37.536 um2 | 32.531 um2 | no single kit cell (two NOR2, three inverters) | | 15.987 fF | 10.151 fF |
 | er_pcbuf_x4 | 11 | 7 | 27.526 um2 | 17.517 um2 | buf_4: 7.51 um2 | 2.33 | 6.671 fF | 4.845 fF |
 | er_abut_column (two static, two inv) | | | 120.115 um2 | 110.106 um2 | | | 24.700 fF | 20.464 fF |
 
@@ -132,7 +142,8 @@ CP-SAT, each solve one worker, seed 1, limited by deterministic work (rules/slic
 [solver]); seconds are what that work took on this machine, never a limit. `make search`:
 build/search/NAME.json of its run of 2026-12-21 on the final tree; the CI build: the routing
 solve in build/place/NAME.json of `make views` of 2026-12-21 (the build's whole stage, with
-its Python, trim and proof, in build/views/times.json: 11, 41, 73 and 44 s).
+its Python and proof, in build/views/times.json: 11, 41, 73 and 44 s). These are the grid
+router's figures of issue 8, at route_work 10; the imaged cells' are below.
 
 | cell | search: placement (status, conflicts, work, s) | search: routing (status, gap, conflicts, work, s) | build: routing (status, gap, conflicts, work, s) | model: pieces, variables |
 |---|---|---|---|---|
@@ -151,17 +162,40 @@ the objective by 1.1 % (er_inv_x1, then proved optimal), 0.45 % (er_xornor_stati
 (the maze routes' objectives: the same model with every piece fixed to the maze's, scratch
 runs of 2026-12-21, not committed).
 
-| cell | output rails, extracted (signoff's railcap bench) | mismatch | bound (R7) | run |
-|---|---|---|---|---|
-| er_s2d_x1, untrimmed (as routed) | C(Y) 1.193 fF, C(Y_N) 0.997 fF | 19.7 % | 2.0 %: fails | the drop_balance fault's copy in the CI run of 145502a |
-| er_s2d_x1, trimmed (trim.py: 1.60 um of met1 on Y_N) | C(Y) 1.195 fF, C(Y_N) 1.179 fF | 1.35 % | 2.0 %: met | the CI run of 145502a, `railcap_er_s2d_x1` |
+### Rail pairs as images (issue 9)
+
+er_xornor_wddl_x1 and er_s2d_x1 are each one half and its mirror image (epsilon_rail.image): the
+placer fixes each image device at the mirror of its partner; the router ties every piece to its
+mirror with the image net (D and D_N, xt and xf, Y and Y_N exchanged); pins are met2 bars across
+the slice, each its own mirror, reached by via1s whose met1 pads have a pad of the image net at
+their mirror; the output pair's bars stand two tracks apart in a stack symmetric about them; and
+the pair constraint holds each pair within b = 0.50 % at every corner of the +-20 % box of unit
+capacitances, on the router's estimate. The converter's six inverter devices have no image: they
+sit in the middle (the spine), whose wires are not imaged. trim.py is gone: no cell needs it.
+Figures from `make search` and `make views` of 2026-12-21 (build/search/NAME.json,
+build/place/NAME.json), the z3 proofs (build/proof/NAME.json), and the signoff run of
+2026-12-21 on the same views (SIGNOFF OPEN, only pending rows failing).
+
+| cell | sites (its least) | area | kit-built | search: placement; routing (status, gap, conflicts, work, s) | build: routing |
+|---|---|---|---|---|---|
+| er_xornor_wddl_x1 | 20 (20) | 50.05 um2 | 2 x (o21a_1 + and3_1 + or2_1): 40.04 um2 | FEASIBLE, 64192 conflicts, 10.0; FEASIBLE, 0.447, 452, 20.0, 101.7 s in all | FEASIBLE, 0.447, 452, 20.0, 56.8 s |
+| er_s2d_x1 | 16 (14: no placement with the spine clear of the halves) | 40.04 um2 (32.53 at 13 sites before) | | OPTIMAL, 1702, 0.07; FEASIBLE, 0.239, 128, 20.0, 53.6 s in all | FEASIBLE, 0.239, 128, 20.0, 50.7 s |
+
+| cell, pair | model C_T, C_F | model mismatch | extracted C_T, C_F | extracted | with junctions | z3 over the box |
+|---|---|---|---|---|---|---|
+| er_xornor_wddl_x1, Y / Y_N | 2.1959, 2.2000 fF | 0.186 % | 2.5420, 2.5719 fF | 1.179 % | 0.894 % | proved at b = 0.50 % |
+| er_xornor_wddl_x1, xt / xf | 1.4939, 1.4939 fF | 0 (equal term by term) | | | | proved |
+| er_s2d_x1, Y / Y_N | 1.8207, 1.8206 fF | 0.006 % | 2.0313, 2.0618 fF | 1.500 % | 1.028 % | proved |
 
 | cell | invariant violations (R7), tt_025C_1v80 | ss_100C_1v60 | bound | run |
 |---|---|---|---|---|
-| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | the CI run of 145502a, `invariants_er_s2d_x1` |
+| er_s2d_x1 (5 cycles: every ordered pair of D values once, after a warm-up) | 0 | 0 | 0 | signoff run of 2026-12-21, `invariants_er_s2d_x1` |
+| er_xornor_wddl_x1 (65 cycles: every ordered pair of (A, B, D) once) | 0 | 0 | 0 | same run, `invariants_er_xornor_wddl_x1` |
 
-The trim balances the rails at the table's unit capacitances (model 0.014 % after it); the
-model's error against the extraction, 1.34 points, sets b = 0.66 % (rules/slice.toml), and z3
-refutes the balance over the plan's +-20 % box at that b (build/proof/er_s2d_x1.json;
-signoff/pending `brief:figure:proof_er_s2d_x1`): the two rails are made of different kinds of
-capacitance, so only rails laid out as images would hold the balance over the box.
+The model errors (1.49 points on er_s2d_x1, 0.99 on er_xornor_wddl_x1) set b to its floor,
+0.50 % (rules/slice.toml, docs/rules.md). xt and xf see equal terms, term by term; each output
+pair differs by a few aF in some terms (WDDL: the other nets' wires under the two bars; the
+converter: its spine), listed in signoff/pending. drop_balance, which leaves the pair
+constraint and the images out, was run once on a copy: er_s2d_x1 then extracts at 0.30 %,
+under 2.0 %, and er_xornor_wddl_x1 no longer routes from its record; the fault is not caught
+(signoff/pending `slices:faults:drop_balance`).

@@ -26,14 +26,23 @@ onto a boundary; pins D, B, A and Y are met2 bars to the east edge.*
 
 ![er_s2d_x1 as written to GDS](img/er_s2d_x1.png)
 
-*er_s2d_x1 (the single-to-dual-rail converter, 14 devices), 5.98 x 5.44 um (13 sites), after
-its trim (1.60 um of met1 on Y_N).*
+*er_s2d_x1 (the single-to-dual-rail converter, 14 devices), 7.36 x 5.44 um (16 sites), laid
+out as images: the two NOR2 are mirror images; the inverters of CLK, D and dn, which have none,
+sit in the middle (the spine), where wires are not imaged. Pins D, Y, Y_N and CLK are met2 bars
+across the slice. It was 13 sites, balanced by trim metal, before.*
+
+![er_xornor_wddl_x1 as written to GDS](img/er_xornor_wddl_x1.png)
+
+*er_xornor_wddl_x1 (WDDL F X1, 28 devices), 9.20 x 5.44 um (20 sites, its placement's lower
+bound): the false half (west) is the true half's mirror image with D and D_N exchanged, wire for
+wire; the eight pins are met2 bars across the slice, Y and Y_N two tracks apart with the stack
+symmetric about them (B, A, D below; D_N, A_N, B_N above).*
 
 ![er_pcbuf_x4 as written to GDS](img/er_pcbuf_x4.png)
 
 *er_pcbuf_x4 (an X1 inverter, then four X1 fingers), 3.22 x 5.44 um (7 sites).*
 
-All four: `make views` of 2026-12-21 (each layout from the placement `make search` recorded in
+All five: `make views` of 2026-12-21 (each layout from the placement `make search` recorded in
 its description; Magic 8.3.629 batch via tcl/views.tcl, which wrote build/gds/NAME.gds), then
 `PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/NAME.gds docs/img/NAME.png`
 (KLayout 0.30.12, headless LayoutView).
@@ -68,19 +77,25 @@ against the VDD rail at 5.14 um. Pins use tracks 2 - 13 (pins.first, pins.last).
 
 ## The balance bound b, from the model error
 
-b = 2 % minus the model's error on the rail mismatch, at least 0.5 % (DR1), recorded on the
-first dual-rail slice, er_s2d_x1, after its trim (trim.py):
+b = 2 % minus the model's error on the rail mismatch, at least 0.5 % (DR1), from the larger
+error of the dual-rail slices (tests/test_balance.py checks it on every `make test`). Both are
+laid out as images (architecture section 5, epsilon_rail.image) and were routed at b = 0.66 %:
 
-| figure | C(Y) | C(Y_N) | mismatch | run |
-|---|---|---|---|---|
-| capacitance model (capmodel.py), table values | 0.9586 fF | 0.9584 fF | 0.014 % | `make views` of 2026-12-21, build/place/er_s2d_x1.layout.json (13 sites, grid router) |
-| signoff's extraction (`signoff extract`, railcap bench) | 1.1947 fF | 1.1788 fF | 1.352 % | same layout, `make test` of 2026-12-21 |
-| model error | | | 1.338 points | |
-| b (bounds.solver_balance_pct) | | | 0.66 % (<= 0.662) | tests/test_balance.py checks it on every `make test` |
+| cell | figure | C(Y) | C(Y_N) | mismatch | run |
+|---|---|---|---|---|---|
+| er_s2d_x1 | capacitance model (capmodel.py), table values | 1.8207 fF | 1.8206 fF | 0.006 % | `make views` of 2026-12-21, build/place/er_s2d_x1.json (16 sites) |
+| er_s2d_x1 | signoff's extraction (`signoff extract`, railcap bench) | 2.0313 fF | 2.0618 fF | 1.500 % | same layout, signoff run of 2026-12-21 |
+| er_s2d_x1 | model error | | | 1.494 points | |
+| er_xornor_wddl_x1 | capacitance model | 2.1959 fF | 2.2000 fF | 0.186 % | `make views` of 2026-12-21 (20 sites) |
+| er_xornor_wddl_x1 | signoff's extraction | 2.5420 fF | 2.5719 fF | 1.179 % | same layout, same signoff run |
+| er_xornor_wddl_x1 | model error | | | 0.993 points | |
+| b (bounds.solver_balance_pct) | | | | 0.50 % (<= 0.506, the floor) | both cells routed again at 0.50 %: the same layouts |
 
-The model is 0.22 to 0.24 fF under Magic on each rail (it has no fringe between layers), and
-here its two rails part differently: 0.0002 fF apart in the model, 0.016 fF extracted. On the
-first router's layout of er_s2d_x1 the error was 1.045 points (b 0.95 %).
+The model is 10 to 15 % under Magic on each rail (it has no fringe between layers). Where the
+two rails' terms differ but add up alike (er_s2d_x1: met1 perimeter -13.0 aF, met1 sidewall
++17.7 aF, from its spine, where the inverters without an image sit), Magic weighs the kinds
+differently and the rails part by more than the model says. The earlier values: 0.66 % on the
+trimmed er_s2d_x1 of the first grid router (error 1.338 points), 0.95 % on the first router's.
 
 ## Implant edges of a written GDS
 
@@ -187,7 +202,7 @@ merges rails and wells.
 | via_w | 0.15 um | via1 cut |
 | pad_w | 0.32 um | met1 and met2 pad around via1 in x: 0.085 um each side (via.5a / met2.5) |
 | pad_h | 0.26 um | in y: 0.055 um each side (via.4a / met2.4) |
-| bar_h | 0.14 um | met2 bar from the pad to the east edge (met2.1) |
+| bar_h | 0.14 um | met2 bar from the pad to the east edge (met2.1). In a slice laid out as images the bar spans the slice (to 0.14 um of the west edge, so that a neighbour's bar ending at the edge keeps clear): it is its own mirror image and crosses both halves alike (T2); its net reaches it by via1s at any columns, each with a met2 pad at its mirror, and the image net draws a met1 pad at the mirror of each via1's |
 | min_area | 0.0676 um^2 | met2.6 (DR8: short pins failed it) |
 
 ## [nwell]
@@ -319,7 +334,7 @@ the same numbers (DR1, DR11). A float here is rejected (36.99 for 3699).
 | entry | value | why |
 |---|---|---|
 | rail_balance_pct | 2.0 % | extracted abs(C_T - C_F) over the smaller, each output pair, from signoff's extraction of the slice alone, coupling kept (R7) |
-| solver_balance_pct | 0.66 % | b: 2 minus the model error (1.338 points) on er_s2d_x1, the first dual-rail cell (R8, DR1); see above |
+| solver_balance_pct | 0.50 % | b: 2 minus the larger model error of the dual-rail cells (1.494 points, er_s2d_x1), at least 0.5 (R8, DR1); see above |
 | proof_tolerance_pct | 20 % | the solver's inequality must hold for every unit capacitance within +-20 % of the table's value |
 
 ## [clock]
@@ -351,5 +366,5 @@ under any load, which a limit in seconds would not (T3).
 | workers | 1 | one worker: the same search every run |
 | search_work | 600 | one slice's `make search`, shared by every width and placement tried (T3); the search stops before a routing solve the rest can't pay for |
 | place_work | 10 | the most one placement solve of the search may take |
-| route_work | 10 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit) |
+| route_work | 20 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit). 10 until the imaged slices: their model (images, bars, the pair constraint) spends about 10 units in CP-SAT's presolve before the maze's route, given as a complete hint, is its first solution (er_xornor_wddl_x1, scratch runs of 2026-12-21) |
 | placements_per_width | 6 placements | placements tried a width before the next width: a placement that does not route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the search's report (build/search/CELL.json) |
