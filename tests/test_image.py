@@ -163,3 +163,12 @@ def test_pair_constraint_turns_down_routes_that_differ_by_more_than_b():
             rt.m.Add(lit == int(routes.get(pid) == n))
         status[balance] = rt.solve(3.0)[1]["status"]
     assert status == {False: "OPTIMAL", True: "INFEASIBLE"}
+
+
+def test_the_built_model_holds_the_pair_constraint_for_every_routed_pair():
+    """The router of er_xornor_wddl_x1's record bounds both its pairs, both ways (the build's
+    model, not a fixture's)."""
+    c = cell("er_xornor_wddl_x1")
+    rt = Router(Grid(c, R, *check_record(c, R)))
+    assert sorted(rt.balance) == sorted([("Y", "Y_N"), ("Y_N", "Y"), ("xt", "xf"), ("xf", "xt")])
+    assert rt.box, "the worst-corner terms of the constraint"
