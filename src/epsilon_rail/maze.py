@@ -110,17 +110,8 @@ class Maze:
         """A terminal that the net's pieces already reach (ImageMaze: through an image)."""
         return False
 
-    def reach(self, t, pid):
-        """The vertex where the route reaches terminal t through its candidate pid."""
-        return self.G.pieces[pid].ends[1]
-
-    def owner_of(self, n, pid):
-        """The net a piece on n's path is drawn for: n's own, or a pin's net (ImageMaze)."""
-        p = self.G.pieces[pid]
-        return p.net if p.kind == "pin" else n
-
     def may(self, n, pid) -> bool:
-        return self.owner_of(n, pid) in self.nets_of.get(pid, ())
+        return n in self.nets_of.get(pid, ())
 
     def _net(self, n, terms):
         """Route net n; False if some terminal can't be reached at all."""
@@ -141,7 +132,7 @@ class Maze:
                         targets[v].append((None, ("T", t.id)))
                 else:
                     for pid in t.candidates:
-                        targets[self.reach(t, pid)].append((pid, ("T", t.id)))
+                        targets[self.G.pieces[pid].ends[1]].append((pid, ("T", t.id)))
             if tree is not None:
                 sources = {v: (0, None) for v in tree}
                 for pid in joined:         # a bar reached: on from any via1 onto it
@@ -170,7 +161,7 @@ class Maze:
                     return False
                 continue
             for pid in pieces:
-                self._add(self.owner_of(n, pid), pid, +1)
+                self._add(n, pid, +1)
             mine += pieces
             reached = next(t for t in rest if ("T", t.id) == goal)
             rest.remove(reached)
@@ -224,7 +215,7 @@ class Maze:
             for pid, w in targets.get(v, []) + self.adj[v]:
                 if pid is not None and (pid in banned or not self.may(n, pid)):
                     continue
-                nd = d + (0 if pid is None else self.cost(self.owner_of(n, pid), pid))
+                nd = d + (0 if pid is None else self.cost(n, pid))
                 if nd < dist.get(w, float("inf")):
                     dist[w] = nd
                     prev[w] = (pid, v)
@@ -336,7 +327,7 @@ class ImageMaze(Maze):
         super().__init__(router)
         G = self.G
         self.img = router.image_net
-        self.recording, self.spine_only, self.bar_joins = None, False, True
+        self.recording, self.bar_joins = None, True
         self.plan = self._pin_plan()
         self.bar_net = {k: n for n, k in self.plan.items()}
         self.dummy_at = {p.claims[0]: p.id for p in G.live() if p.kind == "dummy"}
@@ -456,13 +447,12 @@ class ImageMaze(Maze):
                       and self.G.mirror_vertex(v) not in vias)   # an image's stub may stop
 
     def _close(self, nets):
-        """Join each end that the mirroring left loose to the rest of its net: a via1 that the
-        image rule gave the image net, or a branch into the spine (whose pieces are not
-        imaged) that gave the image net a branch to the spine's edge, the latter through the
-        spine's own pieces. An end that can't be joined is left: the check names it."""
+        """Join each via1 that the image rule gave a net, and that its own route left loose,
+        to the rest of the net. Any other loose end is left: the check names it."""
         for n in dict.fromkeys(nets):
             for v in self._dangling(n):
-                self.spine_only = not any(self.holds[q][n] > 0 for q in self.vias_on(v))
+                if not any(self.holds[q][n] > 0 for q in self.vias_on(v)):
+                    continue
                 stub = {pid for pid, held in self.holds.items() if held[n] > 0
                         and v in self.G.pieces[pid].ends}
                 tree = {w for pid, held in self.holds.items() if held[n] > 0 and pid not in stub
@@ -480,24 +470,20 @@ class ImageMaze(Maze):
                             self._add(n, pid, +1)
                         break
                     banned.add(bad)
-                self.spine_only = False
 
     def vias_on(self, v):
         return [q for (net, j, k), q in self.via_at.items() if ("met1", j, k) == v]
 
     def may(self, n, pid) -> bool:
-        if self.spine_only and pid not in self.G.exempt:
-            return False
-        owner = self.owner_of(n, pid)
-        if not super().may(n, pid) or pid in self.banned_for[owner]:
+        if not super().may(n, pid) or pid in self.banned_for[n]:
             return False
         p = self.G.pieces[pid]
         if p.kind != "pin":
             return True
-        im = self._image_of(owner, pid)
-        return (p.track == self.plan.get(owner) and im is not False
+        im = self._image_of(n, pid)
+        return (p.track == self.plan.get(n) and im is not False
                 and all(d is not None and k in self.nets_of.get(d, ())
-                        for k, d in self._dummies(owner, pid, im)))
+                        for k, d in self._dummies(n, pid, im)))
 
     def _image_of(self, n, pid):
         """(image net, mirror piece) that piece pid of net n brings, None if none, False if it

@@ -479,13 +479,8 @@ class Router:
         # met2 bars over met1 and li1 of another net: a pin's bar covers the edges of its
         # track that it spans.
         pins = defaultdict(list)
-        if G.image:
-            for (net, track), lit in self.bars.items():
-                bar = next(p.bar for p in self.live.values() if p.kind == "pin" and p.track == track)
-                pins[track].append((bar, lit, net))
-        else:
-            for track, ids in G.pin_tracks.items():
-                pins[track] = [(self.live[q].bar, self.occ[q], self.live[q].net) for q in ids]
+        for track, ids in G.pin_tracks.items():
+            pins[track] = [(self.live[q].bar, self.occ[q], self.live[q].net) for q in ids]
         for (v0, v1), pid in edges.items():
             layer, j, k = v0
             if v1[2] != k or k not in pins:
