@@ -129,3 +129,59 @@ def test_no_mcon_on_a_diffusion_contact():
         p = g.pieces[pid]
         if p.kind == "mcon":
             assert all(relation(p.rects[0], c)[0] != "touch" for c in cuts)
+
+
+# -- SABL X1's second NMOS row (issue 10): its placement of the scratch runs of 2026-12-21 ------
+SABL_PLACED = {"MPC": (3, 1), "MPCN": (14, 0), "MPX": (2, 0), "MPXN": (15, 1), "MXT": (2, 1),
+               "MXF": (15, 0), "MON1": (10, 1), "MON2": (11, 1), "MON3": (12, 1), "MD1": (6, 0),
+               "MD2": (7, 1), "MD3": (7, 1), "MD4": (6, 0), "MA": (10, 0), "MB": (11, 1),
+               "MAN": (8, 1), "MBN": (9, 1), "MF": (12, 1), "MPY": (1, 1), "MNY": (1, 1),
+               "MPYN": (16, 0), "MNYN": (16, 0)}
+
+
+@pytest.fixture(scope="module")
+def sabl():
+    cell = topology.load(Path(__file__).parents[1] / "cells" / "er_xornor_sabl_x1.toml", R)
+    return Grid(cell, R, 18, SABL_PLACED)
+
+
+def _polys(g, net):
+    return [r for p in g.pieces if p.kind == "frame" and p.net == net for r in p.rects
+            if r.layer == "poly"]
+
+
+def test_n1_and_n2_gates_of_one_net_share_a_column(sabl):
+    # MD1 (N1) and MD4 (N2) both gate D on site 6: one poly column across N1's channel, one
+    # gate terminal; MD4's endcap then stands above N2, away from the column
+    g = sabl.g
+    n1, n2 = sabl.rows["N1"], sabl.rows["N2"]
+    assert ("S1", 6, "D") in sabl.gate_pieces and ("S1", 7, "D_N") in sabl.gate_pieces
+    x = g.gate_x(6)
+    assert any(r.x0 < x < r.x1 and (r.y0, r.y1) == (n1.y1, n2.y0) for r in _polys(sabl, "D"))
+    assert any(r.x0 < x < r.x1 and (r.y0, r.y1) == (n2.y1, n2.y1 + g.endcap)
+               for r in _polys(sabl, "D"))
+    assert [t.where for t in sabl.terminals if t.net == "D"] == ["S1 gate on site 6", "pin"]
+
+
+def test_always_on_gates_are_tied_to_vdd(sabl):
+    # MON1-3 on sites 10-12: no gate terminal of VDD; a fixed poly column each to a contact on
+    # the highest track clear of the ntap stripe (13), the three pads one poly shape, li1 up to
+    # the VDD tap strip; the P sites 9 to 13 hold no device
+    g = sabl.g
+    assert [s for _, s in sabl.ties] == [10, 11, 12]
+    assert not any(t.net == "VDD" for t in sabl.terminals)
+    cuts = [r for p in sabl.pieces if p.kind == "frame" and p.net == "VDD" for r in p.rects
+            if r.layer == "pc"]
+    assert sorted((r.x0 + r.x1) // 2 for r in cuts) == [g.gate_x(s) for s in (10, 11, 12)]
+    assert {(r.y0 + r.y1) // 2 for r in cuts} == {g.track_y(13)}
+    pads = [r for r in _polys(sabl, "VDD") if r.y1 - r.y0 == 2 * g.pad_hh]
+    assert min(r.x0 for r in pads) == g.gate_x(10) - g.pad_hw
+    assert max(r.x1 for r in pads) == g.gate_x(12) + g.pad_hw
+    li = [r for p in sabl.pieces if p.kind == "frame" and p.net == "VDD" for r in p.rects
+          if r.layer == "locali" and r.y1 == g.li_vdd[0]]
+    assert len(li) >= 3
+    assert not any(s in range(9, 14) for (row, s) in sabl.gates if row == "P")
+
+
+def test_n2_holds_no_supply_contact(sabl):
+    assert not any(r == "N2" and n in ("VDD", "VSS") for (r, b, n) in sabl.contacts)

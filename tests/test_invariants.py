@@ -118,10 +118,39 @@ def test_de_bruijn_holds_every_pair_once():
         assert len(pairs) == len(set(pairs)) == 4 ** bits
 
 
-@pytest.mark.parametrize("name", ["er_s2d_x1"])
+@pytest.mark.parametrize("name", ["er_s2d_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1"])
 def test_committed_bench_is_current(name):
     R = rules.load()
     cell = topology.load(ROOT / "cells" / f"{name}.toml", R)
     sch = bench.schedule(cell, R)
     assert (ROOT / "benches" / f"invariants_{name}.sp").read_text() == bench.deck(cell, R, sch)
     assert json.loads((ROOT / "benches" / f"invariants_{name}.json").read_text()) == sch
+
+
+def test_sabl_bench_runs_every_vector_again_with_late_inputs():
+    # T1 (architecture section 6): SABL evaluates like domino logic; after the 65 de Bruijn
+    # cycles each of the 8 vectors runs once with its input rails rising 0.3 ns after CLK
+    R = rules.load()
+    cell = topology.load(ROOT / "cells" / "er_xornor_sabl_x1.toml", R)
+    sch = bench.schedule(cell, R)
+    late = [c for c in sch["cycles"] if c["late_ns"]]
+    assert len(sch["cycles"]) == 73 and len(late) == 8 and all(c["judged"] for c in late)
+    assert sorted(tuple(c["vector"].values()) for c in late) == sorted(
+        (a, b, d) for a in (0, 1) for b in (0, 1) for d in (0, 1))
+    assert all(c["late_ns"] == bench.LATE_NS == 0.3 for c in late)
+    # the first late cycle: CLK rises at 65 * 4 + 2 = 262 ns, its rails at 262.3 ns
+    k = sch["cycles"].index(late[0])
+    assert k == 65 and late[0]["t_precharge_end_ns"] == 262.0
+    deck = bench.deck(cell, R, sch)
+    rail = "A" if late[0]["vector"]["A"] else "A_N"
+    line = next(ln for ln in deck.splitlines() if ln.startswith(f"V{rail} "))
+    assert "262.3000n 0 262.3830n {vdd}" in line
+    clk = next(ln for ln in deck.splitlines() if ln.startswith("VCLK "))
+    assert "262.0000n 0 262.0830n {vdd}" in clk
+
+
+@pytest.mark.parametrize("name", ["er_s2d_x1", "er_xornor_wddl_x1"])
+def test_other_cells_have_no_late_cycles(name):
+    R = rules.load()
+    sch = bench.schedule(topology.load(ROOT / "cells" / f"{name}.toml", R), R)
+    assert not any(c["late_ns"] for c in sch["cycles"])

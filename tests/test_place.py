@@ -42,3 +42,65 @@ def test_excluded_placement_is_not_offered_again():
         assert got not in seen
         seen.append(got)
         P.exclude(got)
+
+
+# -- second rows (DR8): N2 above N1 ---------------------------------------------------------
+def _placed(cell, sites):
+    P = place.Model(cell, R, sites)
+    P.m.Minimize(P.objective())
+    s = solver(R, R.get("solver.place_work"))
+    assert s.StatusName(s.Solve(P.m)) in ("OPTIMAL", "FEASIBLE")
+    return P.value(s)
+
+
+def test_a_device_named_in_row_n2_is_drawn_there():
+    from epsilon_rail.grid import Grid
+    cell = topology.load(FIXTURES / "er_n2_fixture.toml", R)
+    g = Grid(cell, R, 4, _placed(cell, 4))
+    n2, n1 = R.u("rows.n2_bottom"), R.u("rows.n1_bottom")
+    site = {d: s for d, (s, _) in g.placement.items()}
+    gates = {r.y0: r for p in g.pieces if p.kind == "frame" for r in p.rects if r.layer == "nmos"}
+    assert set(gates) == {n1, n2}                      # one nfet channel in each NMOS row
+    assert gates[n2].x0 < g.g.gate_x(site["MNA"]) < gates[n2].x1
+    assert gates[n1].x0 < g.g.gate_x(site["MNB"]) < gates[n1].x1
+    # pd joins the rows: a contact terminal in each
+    assert sorted(t.where.split()[1] for t in g.terminals if t.net == "pd") == ["N1", "N2"]
+
+
+def test_a_device_in_an_unknown_row_is_a_named_failure(tmp_path):
+    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace("0.42  0.15  N2", "0.42  0.15  N3")
+    bad = tmp_path / "er_n2_fixture.toml"
+    bad.write_text(text)
+    with pytest.raises(topology.TopologyError, match="device MNA: row N3 is not one of"):
+        topology.load(bad, R)
+    from epsilon_rail.geometry import Geometry, PlaceError
+    with pytest.raises(PlaceError, match="row N3 is not one of N1, N2, P"):
+        Geometry(R).row("N3", R.u("devices.w_min"))
+
+
+def test_n2_takes_no_supply_contact(tmp_path):
+    # MNA on VSS in N2: N2's diffusion reaches neither rail, so no placement exists
+    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace(
+        "MNA  nfet_01v8  Y   A  pd ", "MNA  nfet_01v8  Y   A  VSS").replace(
+        "MNB  nfet_01v8  pd  B  VSS", "MNB  nfet_01v8  Y   B  VSS").replace('nets = ["pd"]', 'nets = []')
+    bad = tmp_path / "er_n2_fixture.toml"
+    bad.write_text(text)
+    cell = topology.load(bad, R)
+    P = place.Model(cell, R, 6)
+    s = solver(R, R.get("solver.place_work"))
+    assert s.StatusName(s.Solve(P.m)) == "INFEASIBLE"
+
+
+def test_the_same_inputs_give_the_same_layout_twice():
+    from epsilon_rail import draw
+    from epsilon_rail.grid import Grid
+    from epsilon_rail.route import route
+    cell = topology.load(FIXTURES / "er_n2_fixture.toml", R)
+    shapes = []
+    for _ in range(2):
+        pl = _placed(cell, 4)
+        sol, rep = route(Grid(cell, R, 4, pl), R.get("solver.route_work"))
+        assert sol is not None, rep["status"]
+        lay = draw.layout(sol, {"cell": cell.name, "sites": 4, "placement": pl})
+        shapes.append((pl, sorted(map(str, lay.rects))))
+    assert shapes[0] == shapes[1]

@@ -11,6 +11,7 @@ from epsilon_rail.topology import TopologyError, check_function, load, switch_le
 FIXTURES = Path(__file__).parent / "fixtures"
 INV = ROOT / "cells" / "er_inv_x1.toml"
 XORNOR = ROOT / "cells" / "er_xornor_static_x1.toml"
+SABL = ROOT / "cells" / "er_xornor_sabl_x1.toml"
 MN = '"MN  nfet_01v8  Y  A  VSS  VSS  0.65  0.15  N1"'
 MP = '"MP  pfet_01v8  Y  A  VDD  VDD  1.00  0.15  P"'
 
@@ -75,7 +76,7 @@ def test_cells_load_with_their_fields():
 
 
 @pytest.mark.parametrize("path", [INV, XORNOR, ROOT / "cells" / "er_s2d_x1.toml",
-                                  ROOT / "cells" / "er_xornor_wddl_x1.toml"])
+                                  ROOT / "cells" / "er_xornor_wddl_x1.toml", SABL])
 def test_real_cells_compute_their_function(path):
     # dual-rail and clocked cells: every legal vector in evaluation, and all outputs 0 in
     # precharge (all input rails 0, or CLK = 0)
@@ -152,3 +153,51 @@ def test_bad_clock_and_dpdn_fail(tmp_path):
         load(variant(tmp_path, 'clock = "CLK"', 'clock = "CLQ"', src))
     with pytest.raises(TopologyError, match="dpdn_nodes net D"):
         load(variant(tmp_path, 'clock = "CLK"', 'clock = "CLK"\ndpdn_nodes = ["D"]', src))
+
+
+# -- SABL (issue 10): evaluation gives F, precharge 0/0, MON only shares charge, MF is needed --
+def _sabl_cycle(cell, vec):
+    """Precharge with the rails 0/0 and CLK = 0, then evaluate vec with CLK = 1."""
+    rails = {"A": ("A", "A_N"), "B": ("B", "B_N"), "D": ("D", "D_N")}
+    pre = switch_level(cell, {**{r: 0 for t, f in rails.values() for r in (t, f)}, "CLK": 0})
+    ev = {"CLK": 1}
+    for p, (t, f) in rails.items():
+        ev[t], ev[f] = vec[p], 1 - vec[p]
+    return pre, switch_level(cell, ev, pre)
+
+
+def _without(cell, *names):
+    import dataclasses
+    return dataclasses.replace(cell, devices=[d for d in cell.devices if d.name not in names])
+
+
+def test_sabl_evaluates_f_on_y_and_its_complement_on_y_n():
+    cell = load(SABL)
+    for v in range(8):
+        vec = {"A": v >> 2 & 1, "B": v >> 1 & 1, "D": v & 1}
+        f = vec["D"] ^ (1 - (vec["A"] | vec["B"]))
+        pre, ev = _sabl_cycle(cell, vec)
+        assert (pre["Y"], pre["Y_N"], pre["xt"], pre["xf"]) == (0, 0, 1, 1)
+        assert (ev["Y"], ev["Y_N"]) == (f, 1 - f), vec
+        assert (ev["xt"], ev["xf"]) == (1 - f, f)
+
+
+def test_sabl_precharge_gives_zero_whatever_the_inputs():
+    # CLK = 0 with any legal rails, even evaluated ones (inputs early): both outputs 0
+    cell = load(SABL)
+    for v in range(8):
+        vec = {"CLK": 0}
+        for i, (t, f) in enumerate((("A", "A_N"), ("B", "B_N"), ("D", "D_N"))):
+            vec[t], vec[f] = v >> i & 1, 1 - (v >> i & 1)
+        got = switch_level(cell, vec)
+        assert (got["Y"], got["Y_N"]) == (0, 0)
+
+
+def test_sabl_without_the_always_on_nfet_still_computes_f():
+    cell = _without(load(SABL), "MON1", "MON2", "MON3")
+    assert len(cell.devices) == 19 and check_function(cell) == []
+
+
+def test_sabl_without_the_footer_fails_evaluation():
+    errors = check_function(_without(load(SABL), "MF"))
+    assert len(errors) == 8 and all("evaluate" in e and "Y Y_N = 0 0" in e for e in errors)

@@ -76,6 +76,21 @@ def test_clocked_model_is_gated(tmp_path):
     assert [(g["Y"], g["Y_N"]) for g in got] == [(0, 0), (0, 0), (0, 1), (1, 0)]
 
 
+def test_sabl_model_is_gated_by_clk(tmp_path):
+    """SABL F X1: CLK = 0 gives 0/0 for every legal input; CLK = 1 gives F and !F."""
+    cell = topology.load(ROOT / "cells" / "er_xornor_sabl_x1.toml")
+    vectors = []
+    for c in (0, 1):
+        for v in range(8):
+            a, b, d = v >> 2 & 1, v >> 1 & 1, v & 1
+            vectors.append({"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b, "D": d, "D_N": 1 - d,
+                            "CLK": c})
+    got = simulate(tmp_path, cell, vectors)
+    for v, g in zip(vectors, got):
+        f = v["D"] ^ (1 - (v["A"] | v["B"]))
+        assert (g["Y"], g["Y_N"]) == ((f, 1 - f) if v["CLK"] else (0, 0)), v
+
+
 def test_garbled_function_fails_at_load(tmp_path, capsys):
     bad = tmp_path / XORNOR.name
     text = XORNOR.read_text()

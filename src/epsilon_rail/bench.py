@@ -10,6 +10,10 @@ half: CLK = 1, the vector on the rails); a single-rail input (the converter's D)
 start of precharge. Edges are the study edge: a 0.083 ns ramp from 0 to VDD. Each output rail
 carries 5 fF, the study point's load. The vectors run in a de Bruijn order, so every ordered
 pair of vectors follows once.
+
+A SABL slice evaluates like domino logic (architecture section 6, review finding T1): its input
+rails may rise after CLK, and it still gives F. Its bench runs every vector once more after the
+de Bruijn cycles, with the input rails rising LATE_NS after CLK; those cycles are judged alike.
 """
 
 from __future__ import annotations
@@ -24,6 +28,8 @@ from . import rules as rules_mod
 from . import topology
 
 LOAD_FF = 5
+LATE_NS = 0.3          # input rails this long after CLK rises (architecture section 6, T1)
+DOMINO = ("sabl", "sablfc")
 
 
 def de_bruijn(n_bits: int) -> list[int]:
@@ -61,7 +67,13 @@ def schedule(cell, R) -> dict:
             expect[t], expect[f] = val, 1 - val
         cycles.append({"vector": vec, "t_precharge_end_ns": t0 + half,
                        "t_evaluate_end_ns": t0 + 2 * half, "expect": expect,
-                       "judged": k > 0})            # cycle 0 is the warm-up
+                       "judged": k > 0, "late_ns": 0.0})   # cycle 0 is the warm-up
+    if cell.style in DOMINO:
+        for v in range(2 ** len(inputs)):
+            late = dict(cycles[seq.index(v)], judged=True, late_ns=LATE_NS)
+            k = len(cycles)
+            late.update(t_precharge_end_ns=k * 2 * half + half, t_evaluate_end_ns=(k + 1) * 2 * half)
+            cycles.append(late)
     return {"cell": cell.name, "tclk_ns": 2 * half,
             "pairs": [cell.rails[o] for o in cell.outputs], "cycles": cycles}
 
@@ -88,8 +100,9 @@ def deck(cell, R, sch) -> str:
         for p, v in c["vector"].items():
             if p in cell.rails:                # dual rail: 0/0 in precharge, the value in evaluation
                 t, f = cell.rails[p]
-                waves.setdefault(t, []).extend([(t0, 0), (t0 + half, v)])
-                waves.setdefault(f, []).extend([(t0, 0), (t0 + half, 1 - v)])
+                te = t0 + half + c["late_ns"]
+                waves.setdefault(t, []).extend([(t0, 0), (te, v)])
+                waves.setdefault(f, []).extend([(t0, 0), (te, 1 - v)])
             else:                              # single rail: set at the start of precharge
                 waves.setdefault(p, []).append((t0 + 0.1, v))
     end = len(sch["cycles"]) * 2 * half

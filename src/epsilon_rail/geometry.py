@@ -27,7 +27,7 @@ class RowGeom:
     licons: list      # (y0, y1) of each contact cut in a contact column
     li0: int          # li1 strip over the cuts
     li1: int
-    side: int         # +1: the channel is above the row (N1), -1: below (P)
+    side: int         # +1: the gates' channel is above the row (N1, N2), -1: below (P)
 
 
 class Geometry:
@@ -82,6 +82,7 @@ class Geometry:
         self.mcon_vss = (mc - self.hc, mc + self.hc)
         self.mcon_vdd = (self.height - mc - self.hc, self.height - mc + self.hc)
         self.n1_bottom = u("rows.n1_bottom")
+        self.n2_bottom = u("rows.n2_bottom")
         self.p_top = u("rows.p_top")
         self.nwell_to_ndiff = u("rows.nwell_to_ndiff")
         self.nwell_over_pdiff = u("rows.nwell_over_pdiff")
@@ -95,16 +96,17 @@ class Geometry:
         return j * self.col_pitch
 
     def row(self, name: str, w: int) -> RowGeom:
-        if name == "N1":
-            y0, y1, side = self.n1_bottom, self.n1_bottom + w, +1
+        if name in ("N1", "N2"):
+            y0 = self.n1_bottom if name == "N1" else self.n2_bottom
+            y1, side = y0 + w, +1
             if y1 + self.nwell_to_ndiff > self.y_nw:
-                raise PlaceError(f"N1 row of W {w / 200} um reaches into the nwell")
+                raise PlaceError(f"{name} row of W {w / 200} um reaches into the nwell")
         elif name == "P":
             y0, y1, side = self.p_top - w, self.p_top, -1
             if y0 - self.nwell_over_pdiff < self.y_nw:
                 raise PlaceError(f"P row of W {w / 200} um leaves the nwell")
         else:
-            raise PlaceError(f"row {name} is not built yet (the second NMOS row comes with SABL)")
+            raise PlaceError(f"row {name} is not one of N1, N2, P")
         n = (w - 2 * self.enc_y + self.cut_pitch - self.licon) // self.cut_pitch
         if n < 1:
             raise PlaceError(f"W {w / 200} um holds no contact")
@@ -113,12 +115,19 @@ class Geometry:
         licons = [(c0 + i * self.cut_pitch, c0 + i * self.cut_pitch + self.licon) for i in range(n)]
         return RowGeom(y0, y1, licons, licons[0][0] - self.li_over, licons[-1][1] + self.li_over, side)
 
-    def pad_tracks(self, rows: dict) -> list[int]:
-        """Tracks where a poly contact may sit: between the rows, licon.14 from n diffusion and
-        licon.9 + psdm.5a from p diffusion."""
-        nrow, prow = rows.get("N1"), rows.get("P")
-        lo = (nrow.y1 if nrow else self.y_nw) + self.pad_from_diff + self.hc
-        hi = (prow.y0 if prow else self.y_nw) - self.pad_from_pdiff - self.hc
+    def pad_tracks(self, rows: dict, kind: str = "P") -> list[int]:
+        """Tracks where a poly contact of a gate of `kind` may sit, licon.14 from n diffusion
+        and licon.9 + psdm.5a from p diffusion: N1's gates, and a column N1 and N2 share (S1),
+        in the channel above N1 (below N2 where the slice has N2); N2's, P's and a column P
+        shares with the NMOS row under it (S) in the channel under P."""
+        nup = "N2" if "N2" in rows else "N1"
+        if kind in ("N1", "S1") and nup == "N2":
+            lo = rows["N1"].y1 + self.pad_from_diff + self.hc
+            hi = rows["N2"].y0 - self.pad_from_diff - self.hc
+        else:
+            nrow, prow = rows.get(nup), rows.get("P")
+            lo = (nrow.y1 if nrow else self.y_nw) + self.pad_from_diff + self.hc
+            hi = (prow.y0 if prow else self.y_nw) - self.pad_from_pdiff - self.hc
         return [k for k in self.tracks if lo <= self.track_y(k) <= hi]
 
     def gate_x(self, s):
@@ -129,9 +138,10 @@ class Geometry:
 
 
 def row_geoms(cell, g: Geometry) -> dict:
-    """Each row's geometry, from the one device width it holds (mixed widths are not built)."""
+    """Each row's geometry, from the one device width it holds (mixed widths are not built).
+    N2 comes only with N1 under it (N1 holds the contacts to VSS)."""
     rows = {}
-    for r in ("N1", "P"):
+    for r in ("N1", "N2", "P"):
         ws = {d.w_u for d in cell.devices if d.row == r}
         if len(ws) > 1:
             raise PlaceError(f"{cell.name}: row {r} mixes widths {sorted(ws)}; "
@@ -141,6 +151,11 @@ def row_geoms(cell, g: Geometry) -> dict:
     for d in cell.devices:
         if d.row not in rows:
             raise PlaceError(f"{cell.name}: {d.name} is in row {d.row}, which is not built yet")
+    if "N2" in rows:
+        if "N1" not in rows:
+            raise PlaceError(f"{cell.name}: row N2 without N1 under it")
+        if not g.pad_tracks(rows, "N1"):
+            raise PlaceError(f"{cell.name}: no track for N1's poly contacts between N1 and N2")
     return rows
 
 

@@ -147,16 +147,32 @@ class Grid:
                 raise PlaceError(f"{self.cell.name}: two devices on site {site} of row {d.row}")
             self.gates[d.row, site] = d
         self.contacts = sorted((r, b, n) for (r, b), n in self.bnet.items() if n not in self.series)
-        self.gate_pieces = []        # (kind, site, net): S spans both rows in one poly column
+        # (kind, site, net): S spans the channel under P in one poly column, joining P's gate
+        # and the gate of the NMOS row under it (N2 where the slice has it, else N1)
+        self.nup = "N2" if "N2" in self.rows else "N1"
+        self.gate_pieces, self.ties = [], []
         for s in range(1, self.NS - 1):
-            dn, dp = self.gates.get(("N1", s)), self.gates.get(("P", s))
+            dn, dp = self.gates.get((self.nup, s)), self.gates.get(("P", s))
+            low = self.gates.get(("N1", s)) if self.nup == "N2" else None
+            if low and dn and low.g == dn.g:
+                self.gate_pieces.append(("S1", s, low.g))   # one column across N1's channel
+                dn = None
+            elif low:
+                self.gate_pieces.append(("N1", s, low.g))
+            if dn and dn.g == "VDD":
+                self.ties.append((dn, s))        # always on: tied to VDD by a fixed column
+                dn = None
             if dn and dp and dn.g == dp.g:
                 self.gate_pieces.append(("S", s, dn.g))
             else:
                 if dn:
-                    self.gate_pieces.append(("N1", s, dn.g))
+                    self.gate_pieces.append((self.nup, s, dn.g))
                 if dp:
                     self.gate_pieces.append(("P", s, dp.g))
+        for kind, s, n in self.gate_pieces:
+            if n in POWER:
+                raise PlaceError(f"{self.cell.name}: a {kind} gate on site {s} is tied to {n}; "
+                                 "only an always-on nfet of the row under P (gate VDD) is built")
 
     def add(self, kind, rects, **kw) -> Piece:
         p = Piece(len(self.pieces), kind, rects, **kw)
@@ -199,16 +215,29 @@ class Grid:
                                       g.bound_x(site + 1) + g.diff_past, rg.y1))
             xg = g.gate_x(site)
             self.add("frame", [R(magic[d.type], xg - g.half_l, rg.y0, xg + g.half_l, rg.y1)], net=d.g)
-            if rg.side > 0:
+            # the endcap on the side away from the gate's contact: below an NMOS row, above P;
+            # above N2 where its gate's contact is the column it shares with N1 (S1), below it
+            side = rg.side
+            if d.row == "N2" and ("S1", site, d.g) in self.gate_pieces:
+                side = -1
+            if side > 0:
                 far = R("poly", xg - g.half_l, rg.y0 - g.endcap, xg + g.half_l, rg.y0)
             else:
                 far = R("poly", xg - g.half_l, rg.y1, xg + g.half_l, rg.y1 + g.endcap)
             self.add("frame", [far], net=d.g)
         for kind, s, n in self.gate_pieces:
-            if kind == "S":          # one poly column across the channel, whatever its pad
+            if kind in ("S", "S1"):  # one poly column across the channel, whatever its pad
                 xg = g.gate_x(s)
-                self.add("frame", [R("poly", xg - g.half_l, self.rows["N1"].y1, xg + g.half_l,
-                                     self.rows["P"].y0)], net=n)
+                y0, y1 = ((self.rows[self.nup].y1, self.rows["P"].y0) if kind == "S"
+                          else (self.rows["N1"].y1, self.rows["N2"].y0))
+                self.add("frame", [R("poly", xg - g.half_l, y0, xg + g.half_l, y1)], net=n)
+        tied = {s for _, s in self.ties}
+        for d, s in self.ties:
+            rects = self._tie(s)
+            if s + 1 in tied:        # neighbouring ties: one poly pad (0.19 um apart, < poly.2)
+                pad = rects[1]
+                rects.append(Rect("poly", pad.x0, pad.y0, pad.x1 + g.site, pad.y1))
+            self.add("frame", rects, net="VDD")
         # Diffusion by net, for the cost estimate: the diffusion around each boundary.
         for (r, b), n in self.bnet.items():
             rg = self.rows[r]
@@ -228,7 +257,7 @@ class Grid:
                 self.frame_other.append(R(cont, xb - g.hc, c0, xb + g.hc, c1, n))
             ks = [k for k in g.tracks if rg.y0 <= g.track_y(k) <= rg.y1]
             if n in POWER:
-                if (r == "N1") != (n == "VSS"):
+                if (r, n) not in (("N1", "VSS"), ("P", "VDD")):
                     raise PlaceError(f"{self.cell.name}: {n} contact in row {r}")
                 y0, y1 = (g.li_vss[1], rg.li1) if r == "N1" else (rg.li0, g.li_vdd[0])
             else:
@@ -285,11 +314,27 @@ class Grid:
                            g.col_x(s + 1) + g.li_hw, yp + g.li_hw))
         else:
             rects.append(R("locali", xp - g.li_pad_hh, yp - g.li_hw, xp + g.li_pad_hh, yp + g.li_hw))
-        if kind == "N1":
-            rects.append(R("poly", xg - g.half_l, self.rows["N1"].y1, xg + g.half_l, yp))
+        if kind in ("N1", "N2"):
+            rects.append(R("poly", xg - g.half_l, self.rows[kind].y1, xg + g.half_l, yp))
         elif kind == "P":
             rects.append(R("poly", xg - g.half_l, yp, xg + g.half_l, self.rows["P"].y0))
         return rects, j
+
+    def _tie(self, s) -> list:
+        """The fixed tie of an always-on nfet's gate (gate VDD) in the row under P: its poly
+        runs up the site's centre, through the channel and the P row (the placer keeps the P
+        sites s - 1 to s + 1 empty), to a poly contact on the highest track that keeps poly
+        spacing from the ntap stripe, and li1 over the contact joins the VDD tap strip. It is
+        VDD's, so the router keeps every other net clear of it."""
+        g, R = self.g, Rect
+        xg = g.gate_x(s)
+        ks = [k for k in g.tracks                       # poly.4's spacing to the ntap stripe
+              if g.track_y(k) + g.pad_hh + self.R.u("spacing.poly_diff") <= g.ntap[0]]
+        yp = g.track_y(ks[-1])
+        return [R("poly", xg - g.half_l, self.rows[self.nup].y1, xg + g.half_l, yp),
+                R("poly", xg - g.pad_hw, yp - g.pad_hh, xg + g.pad_hw, yp + g.pad_hh),
+                R("pc", xg - g.hc, yp - g.hc, xg + g.hc, yp + g.hc),
+                R("locali", xg - g.hc, yp - g.hc - g.li_over, xg + g.hc, g.li_vdd[0])]
 
     def _terminals(self):
         g, R = self.g, Rect
@@ -302,10 +347,11 @@ class Grid:
         # gate.pad_offsets: the pad's centre half a site west (-1) or east (+1) of the gate, on
         # a boundary, or on the gate (0)
         self.pad_modes = [{-1: "W", 1: "E", 0: "C"}[o] for o in self.R.get("gate.pad_offsets")]
-        pad_ks = g.pad_tracks(self.rows)
-        if not pad_ks and self.gate_pieces:
-            raise PlaceError(f"{self.cell.name}: no track for a poly pad between the rows")
         for kind, s, n in self.gate_pieces:
+            pad_ks = g.pad_tracks(self.rows, kind)
+            if not pad_ks:
+                raise PlaceError(f"{self.cell.name}: no track for the poly pad of the {kind} "
+                                 f"gate on site {s}")
             t = Terminal(len(self.terminals), n, "gate", f"{kind} gate on site {s}")
             self.terminals.append(t)
             for k in pad_ks:
@@ -554,14 +600,21 @@ class Grid:
             return
         self.spine = image_mod.spine(self.image, self.placement, self.NS)
         if self.spine:
-            # nets with a contact or a gate over the spine are routed freely; every other
-            # net is imaged and keeps out of the spine
+            # nets with a contact or a gate over the spine, or on both sides of it, are routed
+            # freely (SABL's cross-coupled pair joins each sense node to the gate of its image's
+            # pfet, on the other half: it must cross the spine, where nothing is imaged); every
+            # other net is imaged and keeps out of the spine
             lo, hi = self.spine
+            sides = defaultdict(set)
             for t in self.terminals:
                 cols = [v[1] for v in t.access] + [self.pieces[c].cols[0] for c in t.candidates
                                                    if t.kind == "gate"]
                 if any(lo <= c <= hi for c in cols):
                     self.spine_nets |= {t.net, self.image.net(t.net)}
+                sides[t.net] |= {c < lo for c in cols if not lo <= c <= hi}
+            for n, got in sides.items():
+                if len(got) == 2:
+                    self.spine_nets |= {n, self.image.net(n)}
         live = self.live()
         key = {self._shape_key(p): p.id for p in live if p.kind not in ("pin", "dummy")}
         for p in live:

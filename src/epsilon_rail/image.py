@@ -11,9 +11,8 @@ The net map is closed to an involution sigma over every net: a net not named is 
 (A, B, clkb, the supplies). A device's image is the other device of its type, row, W and L
 whose gate and body are sigma of its own and whose drain and source are sigma of its drain and
 source, in either order. A device with no image but itself is a centre device: the placer keeps
-it within as many sites of the slice's axis as its row has centre devices, and the image
-devices at least a site further out; the routing pieces over the columns the centre devices
-span (the spine) are not imaged.
+every image device at least a site further from the slice's axis than every centre device; the
+routing pieces over the columns the centre devices span (the spine) are not imaged.
 
 Mirror: site s and its image's site NS - 1 - s; column j and NS - j; x and W - x. The placer
 (place.py) fixes each image device at the mirror of its partner; the router (route.py) gives
@@ -37,14 +36,6 @@ class Image:
 
     def net(self, n: str) -> str:
         return self.sigma.get(n, n)
-
-    def centre_reach(self, cell) -> int:
-        """How many sites from the axis a centre device may sit: its row's centre count."""
-        rows = {}
-        for name in self.centre:
-            row = next(d.row for d in cell.devices if d.name == name)
-            rows[row] = rows.get(row, 0) + 1
-        return max(rows.values(), default=0)
 
 
 def of(cell) -> Image | None:

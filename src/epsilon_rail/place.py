@@ -1,7 +1,8 @@
 """CP-SAT placement of one slice (architecture, section 5); routing is route.py.
 
 The slice is a row of sites 0.46 um wide: a gate on each site centre, diffusion contacts on site
-boundaries, one PMOS row and one NMOS row (N1; the second NMOS row of SABL is not built). The
+boundaries, one PMOS row and one or two NMOS rows (N1 on the ptap stripe; N2 above it where a
+description names it, as SABL's does; geometry.Geometry.row). The
 model chooses each device's site and orientation and so the net on every boundary: neighbours
 in a row share diffusion when their facing terminals are one net, and two devices with an
 empty site between them need a second empty site (diff/tap.3). Series nodes (two diffusion
@@ -25,9 +26,6 @@ from ortools.sat.python import cp_model
 from . import image as image_mod
 from .geometry import Geometry, PlaceError, net_roles, row_geoms
 from .route import solver
-
-ROWS = ("N1", "P")
-
 
 class Model:
     def __init__(self, cell, R, sites: int, fixed=None):
@@ -88,20 +86,57 @@ class Model:
             for n in nets:
                 if n in self.series:
                     m.Add(sum(self.bn[r, b, n] for b in range(NS)) == 1)
-            wrong = "VSS" if r == "P" else "VDD"
+            # a row's diffusion reaches only its own rail's contacts: VSS from N1, VDD from P;
+            # N2 lies between N1 and the P row and reaches neither
+            wrong = {"P": ("VSS",), "N1": ("VDD",), "N2": ("VSS", "VDD")}[r]
             for b in range(NS):
-                if (r, b, wrong) in self.bn:
-                    m.Add(self.bn[r, b, wrong] == 0)
+                for n in wrong:
+                    if (r, b, n) in self.bn:
+                        m.Add(self.bn[r, b, n] == 0)
+        # An always-on nfet (gate VDD) in the row under P is tied up through the P row's site
+        # (grid.Grid._tie): the P sites beside it stay empty, so no p diffusion meets the tie.
+        nup = "N2" if "N2" in self.rows else "N1"
+        for d in cell.devices:
+            if d.g in ("VDD", "VSS") and not (d.g == "VDD" and not d.pfet and d.row == nup):
+                raise PlaceError(f"{cell.name}: {d.name} has its gate on {d.g}; only an "
+                                 f"always-on nfet in row {nup} (gate VDD) is built")
+            if d.g == "VDD":
+                for s in sites:
+                    for e in cell.devices:
+                        if e.row == "P":
+                            for t in (s - 1, s, s + 1):
+                                if t in self.x[e.name]:
+                                    m.AddImplication(self.x[d.name][s], self.x[e.name][t].Not())
+        # Two NMOS rows: an N2 gate over an N1 gate of another net hangs its endcap into N1's
+        # channel, where it leaves N1's gate the lower of its two staggered contact tracks
+        # only (rules: rows.n2_bottom); two such sites side by side would need two contacts
+        # on one track 0.46 um apart (poly.2), so no two neighbouring sites are both so.
+        if "N2" in self.rows:
+            under = {}
+            for s in sites:
+                under[s] = self.lit(f"under_{s}")
+                for a in cell.devices:
+                    for b in cell.devices:
+                        if a.row == "N1" and b.row == "N2" and a.g != b.g:
+                            m.Add(under[s] >= self.x[a.name][s] + self.x[b.name][s] - 1)
+            for s in sites:
+                if s + 1 in under:
+                    m.Add(under[s] + under[s + 1] <= 1)
         # Pairs: each row holds as many contacts of the true rail as of the false one, so
-        # that their diffusion and wires can match (second review, case 2).
+        # that their diffusion and wires can match (second review, case 2). Not a pair that
+        # reaches a centre device of an image (SABL's mt and mf, the DPDN's tops: the DPDN is
+        # not symmetric, and the pair constraint in route.py bounds them instead).
+        img = image_mod.of(cell)
+        centre = set(img.centre) if img is not None else set()
         for t, f in cell.pairs:
+            if any(d.name in centre and {t, f} & {d.d, d.s} for d in cell.devices):
+                continue
             for r in self.rows:
                 ct = [self.bn[r, b, t] for b in range(NS) if (r, b, t) in self.bn]
                 cf = [self.bn[r, b, f] for b in range(NS) if (r, b, f) in self.bn]
                 m.Add(sum(ct) == sum(cf))
         # Images (image.py): each image device at the mirror of its partner, drain and source
         # facing the mirrored boundaries; centre devices near the axis.
-        img = image_mod.of(cell)
         if img is not None:
             for d, (e, swapped) in sorted(img.devices.items()):
                 if d > e:
@@ -112,19 +147,19 @@ class Model:
                     m.Add(self.f[e] == self.f[d])
                 else:
                     m.Add(self.f[e] + self.f[d] == 1)
-            # centre devices within their row's count of sites of the axis; image devices a
-            # site further out at least, so that the spine (image.spine), where wires are not
-            # imaged, stays clear of the halves' own contacts
-            reach = img.centre_reach(cell)
-            for c in img.centre:
-                for s in sites:
-                    if abs(2 * s + 1 - NS) > 2 * reach:
-                        m.Add(self.x[c][s] == 0)
-            if reach:
+            # image devices a site further from the axis than every centre device, so that
+            # the spine (image.spine: the columns the centre devices span, in every row),
+            # where wires are not imaged, stays clear of the halves' own contacts. Distances
+            # are |2 s + 1 - NS|, in half sites.
+            if img.centre:
+                self.reach = m.NewIntVar(0, NS, "spine_reach")
+                dist = {}
+                for name in list(img.centre) + list(img.devices):
+                    dist[name] = m.NewIntVar(0, NS, f"dist_{name}")
+                    m.AddAbsEquality(dist[name], 2 * self.site_of[name] + 1 - NS)
+                m.AddMaxEquality(self.reach, [dist[c] for c in img.centre])
                 for d in img.devices:
-                    for s in sites:
-                        if abs(2 * s + 1 - NS) < 2 * reach + 3:
-                            m.Add(self.x[d][s] == 0)
+                    m.Add(dist[d] >= self.reach + 3)
         if self.fixed is not None:
             for d in cell.devices:
                 site, flip = self.fixed[d.name]
@@ -154,14 +189,19 @@ class Model:
                 m.Add(lo <= c).OnlyEnforceIf(lit)
                 m.Add(hi >= c).OnlyEnforceIf(lit)
             terms.append(hi - lo)
-        if len(self.rows) == 2:
-            gate_nets = sorted({d.g for d in cell.devices})
+        # neighbouring rows whose gates at one site are one net share a poly column: P and
+        # the NMOS row under it; N1 and N2
+        nup = "N2" if "N2" in self.rows else "N1"
+        gate_nets = sorted({d.g for d in cell.devices} - {"VDD", "VSS"})
+        for lo, hi in ((nup, "P"), ("N1", "N2")):
+            if lo not in self.rows or hi not in self.rows or lo == hi:
+                continue
             for s in range(1, NS - 1):
                 for n in gate_nets:
-                    dn = [self.x[d.name][s] for d in cell.devices if d.row == "N1" and d.g == n]
-                    dp = [self.x[d.name][s] for d in cell.devices if d.row == "P" and d.g == n]
+                    dn = [self.x[d.name][s] for d in cell.devices if d.row == lo and d.g == n]
+                    dp = [self.x[d.name][s] for d in cell.devices if d.row == hi and d.g == n]
                     if dn and dp:
-                        both = self.lit(f"col_{s}_{n}")
+                        both = self.lit(f"col_{lo}_{s}_{n}")
                         m.Add(both <= sum(dn))
                         m.Add(both <= sum(dp))
                         terms.append(-both)

@@ -42,7 +42,7 @@ REQUIRED = {
     "taps.ntap_inset_x": "len", "taps.licon_y_vss": "pair", "taps.licon_y_vdd": "pair",
     "taps.li_y_vss": "pair", "taps.li_y_vdd": "pair", "taps.li_inset_x": "len",
     "taps.tap_licon_margin": "len", "taps.contact_pitch": "len",
-    "rows.n1_bottom": "len", "rows.p_top": "len", "rows.nwell_to_ndiff": "len",
+    "rows.n1_bottom": "len", "rows.n2_bottom": "len", "rows.p_top": "len", "rows.nwell_to_ndiff": "len",
     "rows.nwell_over_pdiff": "len",
     "devices.types": "list", "devices.model_prefix": "str", "devices.magic": "table",
     "devices.l": "len", "devices.w_min": "len", "devices.w_grid": "len",

@@ -243,14 +243,23 @@ def _placement(rec, where):
 
 # --- switch-level logic check ---------------------------------------------------------------
 
+def always_on(d: Device) -> bool:
+    """An nfet whose gate is VDD between two nodes that are not supplies (SABL's MON between
+    the DPDN's two tops): a resistor that shares charge between the nodes it joins. In a sense amplifier it never decides a node's
+    value (the side the DPDN discharges wins the race through it), so the switch level, which
+    has no strengths, leaves it out; the analogue invariant bench runs with it."""
+    return not d.pfet and d.g == "VDD" and not {d.d, d.s} & {"VDD", "VSS"}
+
+
 def _reach(cell, fixed, state, net, definite) -> set:
     """Values of the driven nets (rails, inputs) that net reaches through conducting channels;
-    with definite=False a device whose gate is unknown counts as conducting."""
+    with definite=False a device whose gate is unknown counts as conducting. Always-on devices
+    are left out (always_on)."""
     seen, todo, found = {net}, [net], set()
     while todo:
         n = todo.pop()
         for d in cell.devices:
-            if n not in (d.d, d.s):
+            if n not in (d.d, d.s) or always_on(d):
                 continue
             g = fixed.get(d.g, state.get(d.g))
             if not (g == (0 if d.pfet else 1) or (g is None and not definite)):
@@ -270,8 +279,9 @@ def _step(cell, fixed, state) -> dict:
         sure, maybe = _reach(cell, fixed, state, n, True), _reach(cell, fixed, state, n, False)
         if not maybe:
             new[n] = state[n]            # floating: a dynamic node keeps its charge
-        elif len(maybe) == 1 and sure == maybe:
-            new[n] = next(iter(sure))
+        elif len(maybe) == 1 and (sure == maybe or maybe == {state[n]}):
+            new[n] = next(iter(maybe))   # driven; or kept, where the one value it may meet
+            # is the charge it holds (a precharged node behind a gate not yet known)
         else:
             new[n] = None                # fighting, or hanging on an unknown gate
     return new

@@ -14,10 +14,12 @@ original and logic checks (logic against their functional Verilog at tt and ss, 
 legal input rails); an abutted column of slices passes the same. The two dual-rail cells are
 laid out as one half and its mirror image, under the CP-SAT pair constraint; z3 proves each of
 their rail pairs balanced over the +-20 % box, and their output rails meet the 2.0 % row after
-extraction (WDDL 1.18 %, converter 1.50 %; 0.89 % and 1.03 % with the output drains' junctions
-added). Their invariant benches (every vector through precharge and evaluation on the extracted
-netlist) count no violation at tt or ss. The planted drop_balance fault is not caught (a listed
-miss). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
+extraction (WDDL 1.15 %, converter 0.79 %, signoff run of 2026-12-21 after issue 10; 1.18 % and
+1.50 % before, then 0.89 % and 1.03 % with the output drains' junctions added). Their invariant benches (every vector through precharge and evaluation on the extracted
+netlist) count no violation at tt or ss. The planted drop_balance fault is caught: without the
+pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
+(3.285 um); SABL F X1 is described and placed with it, but does not yet route under the pair
+constraint, so it is not in the library (below, "Second NMOS row and SABL X1"). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
 prints whole.
 
 ## Set-up and use on a fresh machine
@@ -198,4 +200,63 @@ pair differs by a few aF in some terms (WDDL: the other nets' wires under the tw
 converter: its spine), listed in signoff/pending. drop_balance, which leaves the pair
 constraint and the images out, was run once on a copy: er_s2d_x1 then extracts at 0.30 %,
 under 2.0 %, and er_xornor_wddl_x1 no longer routes from its record; the fault is not caught
-(signoff/pending `slices:faults:drop_balance`).
+(signoff/pending `slices:faults:drop_balance`). Since issue 10 the converter's new route has its
+output rails equal term by term, and drop_balance is caught (below).
+
+### Second NMOS row and SABL X1 (issue 10)
+
+The placer, the grid and the router take a second NMOS row, N2, above N1 (rules/slice.toml
+[rows], docs/rules.md): N1 stays on the ptap stripe in every slice, N1's poly contacts stagger
+in a channel of three tracks under N2, N2's and P's use the channel under P; an N1 and an N2
+gate of one net on one site share a poly column (S1); N2 takes no supply contact; an always-on
+nfet's gate (on VDD) is tied by a fixed poly column through the empty P sites above it to the
+ntap strip; no two neighbouring N1 gates both sit under an N2 gate of another net (their
+contacts would need one track). Image devices keep a site outside the centre devices' span,
+whatever its width (image.py, place.py), and a net with terminals on both sides of the spine
+(SABL's cross-coupled sense nodes) is routed freely, under the pair constraint.
+
+er_xornor_sabl_x1 (cells/er_xornor_sabl_x1.toml, 22 devices: sense amplifier, DPDN of
+F = D xor NOR(A,B), clocked footer, output inverters; every device 0.46 um) computes F at the
+switch level, and precharges to 0/0 (tests/test_topology.py). It is not in the library yet: no
+placement routes under the pair constraint (signoff/pending `brief:cell:er_xornor_sabl_x1`).
+Scratch runs of 2026-12-21 (not committed; layouts routed with the pair constraint left out,
+only to judge the rows, the tie and the circuit after extraction):
+
+| figure | value | run |
+|---|---|---|
+| least sites (the placer's bound; with the N1-under-N2 rule) | 13; 18 INFEASIBLE, 20 FEASIBLE | CP-SAT placement, 10 units each |
+| area at 20 sites | 50.05 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | |
+| routing with the pair constraint (b = 0.50 %) | UNKNOWN at 20 units (0 conflicts: still in presolve); also with CP-SAT's linearization_level 0 or its presolve off (1792 and 40 conflicts); UNKNOWN at 100 units (0 conflicts) for the one-MON description with MA, MB, MAN, MBN in N2 | scratch solves of the 20-site placement, the maze route as hint |
+| routing without it | FEASIBLE, gap 0.578, 20 units | |
+| model mismatch without it: Y/Y_N, xt/xf, mt/mf | 4.92 %, 16.06 %, 23.44 % | build.pair_terms on that layout |
+| signoff drc, lvs | clean, clean (18 and 20 sites) | signoff on a scratch configuration |
+| extracted Y/Y_N (railcap) | 4.36 %, over the 2.0 % row | same |
+| invariant violations, tt / ss, 73 cycles (8 with the input rails 0.3 ns after CLK) | 0 / 0 | same, `invariants_er_xornor_sabl_x1` |
+| the same with one always-on nfet (MON, L 0.15 um) instead of three in series | 9 / 9 (A = B = D = 0 every time: Y_N up) | the 18-site layout's extraction |
+| MON in series, edited into that netlist: 2, 3, 4 devices | 4 at tt; 0 / 0; 0 / 0 | ngspice on the edited netlist |
+| nwell edge y_nw | 3.285 um clean; 3.280 um: diff/tap.9 18 times (18 sites), 22 times (20 sites) | signoff drc with the nwell edge moved in the .mag |
+
+The converter, searched again, routes with its output rails equal term by term (model 0.000 %,
+proved; the terms its spine left unequal before are gone): signoff's extraction gives 0.786 %
+(1.500 % before), and the drop_balance fault, which rebuilds it without the pair constraint and
+the images, makes it 23.43 %, so the fault is caught and its pending row is gone; er_xornor_wddl_x1 keeps its route and extracts at 1.152 % (1.179 % with the
+nwell edge at 2.83 um); invariants 0 at tt and ss for both (signoff run of 2026-12-21 on these
+views, SIGNOFF OPEN). The larger model error is now 0.97 points (WDDL), which would allow
+b = 1.03 %; b stays 0.50 % until a slice needs more.
+
+`make search` of every library slice with the second-row placer and y_nw = 3.285 um
+(2026-12-21, build/search/NAME.json): no slice changes width; the routing gaps are the
+route_work of 20 units' (the records before were made at 10 units, except the imaged ones).
+
+| cell | sites before, after | area | routing before | routing after |
+|---|---|---|---|---|
+| er_inv_x1 | 3, 3 | 7.51 um2 | OPTIMAL | OPTIMAL, 1.5 units |
+| er_pcbuf_x4 | 7, 7 | 17.52 um2 | FEASIBLE, gap 0.318 | FEASIBLE, gap 0.307 |
+| er_xornor_static_x1 | 11, 11 | 27.53 um2 | FEASIBLE, gap 0.157 | FEASIBLE, gap 0.135 |
+| er_s2d_x1 | 16, 16 (14: INFEASIBLE) | 40.04 um2 | FEASIBLE, gap 0.239 | FEASIBLE, gap 0.382 |
+| er_xornor_wddl_x1 | 20, 20 | 50.05 um2 | FEASIBLE, gap 0.447 | FEASIBLE, gap 0.447 |
+
+N2 narrows none of them: each one's P row sets its least width (er_xornor_wddl_x1 20 sites,
+er_xornor_static_x1 11, place.lower_bound_sites), and a second PMOS row does not fit under the
+one y_nw that two NMOS rows need (docs/rules.md [rows]). The area aims (WDDL at or under
+40.04 um2, static at or under 12.51 um2) stay pending.

@@ -10,14 +10,14 @@ handled only where the named test or run covers it in full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | handled on the two imaged dual-rail cells: each is laid out as one half and its mirror image (image.py: devices, wires, via1s with mirrored met1 pads, and pins as full-width met2 bars, each its own mirror), and the CP-SAT pair constraint bounds each pair within b at every corner of the +-20 % box on the router's estimate (area, perimeter, overlap, sidewall, bars over routed and fixed shapes); trim.py is gone. Extracted by signoff: er_xornor_wddl_x1 1.18 %, er_s2d_x1 1.50 % (rows `railcap_*` pass); the larger model error (1.49 points, er_s2d_x1) sets b = 0.50 %; z3 proves every pair of both cells. drop_balance (constraint and images left out) is not caught: er_s2d_x1 then extracts at 0.30 % and er_xornor_wddl_x1 does not route, a listed miss | tests/test_image.py, tests/test_balance.py, tests/test_prove.py; signoff spec `railcap_er_xornor_wddl_x1`, `railcap_er_s2d_x1` in `make test`; signoff/pending `slices:faults:drop_balance` |
+| DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | handled on the two imaged dual-rail cells: each is laid out as one half and its mirror image (image.py: devices, wires, via1s with mirrored met1 pads, and pins as full-width met2 bars, each its own mirror), and the CP-SAT pair constraint bounds each pair within b at every corner of the +-20 % box on the router's estimate (area, perimeter, overlap, sidewall, bars over routed and fixed shapes); trim.py is gone. Extracted by signoff: er_xornor_wddl_x1 1.15 %, er_s2d_x1 0.79 % (rows `railcap_*` pass; 1.18 % and 1.50 % before issue 10); the model error of 1.49 points (er_s2d_x1, issue 9) set b = 0.50 %, the floor; z3 proves every pair of both cells. drop_balance (constraint and images left out) is caught since the converter's search of issue 10: signoff's fault run rebuilds er_s2d_x1 at 23.43 % (0.30 % on the record before, then a listed miss) | tests/test_image.py, tests/test_balance.py, tests/test_prove.py; signoff spec `railcap_er_xornor_wddl_x1`, `railcap_er_s2d_x1` and the drop_balance fault in `make test` |
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
 | DR4 | cut_discharge re-ran the whole study | not yet: no fully connected cell | `brief:fault:cut_discharge`, `brief:figure:fcsabl` |
 | DR5 | one circuit a corner for the whole library is 23 times slower | not yet: no simulation session | `brief:figure:liberty` |
 | DR6 | routing forbade overlap only within a track; pins off the met1 grid | handled on the grid router: every piece (wire, mcon with its pad, gate pad, pin) has its drawn shapes, and every pair of pieces that touch or come closer than a layer's spacing (measured square at corners, as Magic does) may carry one net only; a gap of one net must be filled by a third piece or the two are never both used; mcon.2 and via1-on-mcon are never-both rules; rails, taps and contact strips are fixed shapes. The drawn Layout is checked again shape by shape, notches of one net included | tests/test_grid.py (li1 0.16 um fails and 0.17 um passes; met1 0.13 and 0.14 um; a square corner; a notch; every unrelated pair of grid pieces drawn as two nets passes the check); signoff drc on every cell in `make test` |
 | DR7 | the ntap stripe reached the box edge, where the nwell stops | handled: ntap 0.18 um inside the nwell's west, east and north edges; LEF from FIXED_BBOX | signoff drc and lef on er_inv_x1 and er_xornor_static_x1 |
-| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | partly: staggered poly pads follow from poly spacing in the router's relations (two pads of neighbouring gates closer than 0.21 um, as on neighbouring tracks, are never both used); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. y_nw stays 2.83 until the SABL X1 DRC run | signoff drc on both cells; `brief:figure:y_nw`, `brief:figure:row_n2` |
+| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice itself is not routed under the pair constraint yet | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (README, SABL X1); `brief:cell:er_xornor_sabl_x1`, `brief:figure:row_p2` |
 | DR9 | equal loads and ideal sources hid the input charge | not yet: no study bench | `brief:figure:driver_current` |
 | DR10 | two different edges under one name | partly: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), and the invariant bench's decks use that ramp; no Liberty or Verilog delays yet | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py (the committed deck is what the generator writes) |
 | DR11 | rounded unit caps; UNKNOWN left no layout | handled: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's estimate uses the same integer terms, with the sidewall term rounded to the unit and the pair constraint's coefficients rounded to 0.01 aF (route.py: in 2.5e-7 aF they reach 1e16 and CP-SAT's presolve takes minutes), a term and its image alike, so images cancel exactly; the proof reads the drawn layout's exact terms and proves both imaged cells at b = 0.50 %. INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search` | tests/test_prove.py; tests/test_route.py; tests/test_image.py (the pair constraint turns down fixed routes that differ by more than b); build/proof/*.json checked by tests/test_balance.py |
@@ -36,8 +36,8 @@ handled only where the named test or run covers it in full.
 | id | finding, in short | status | shown by |
 |---|---|---|---|
 | R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 is in the library at 20 sites, its placement's lower bound, and er_s2d_x1 at 16 (13 before it was laid out as images); the pair constraint is in the model and z3 proves both cells (DR1, T2). The WDDL area aim (the kit-built 40.04 um2) waits for second rows | README "Measured"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
-| T1 | SABL given setup arcs before CLK | not yet: no SABL cell, no Liberty | `brief:cell:er_xornor_sabl_x1`, `brief:figure:liberty` |
-| T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), and er_s2d_x1's Y/Y_N by its unimaged spine, both listed | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1`, `brief:figure:images_er_s2d_x1` |
-| T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. Second rows (P2, N2), which WDDL's area aim needs, are not built | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_n2` |
+| T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on a scratch layout of er_xornor_sabl_x1 it counted 0 at tt and ss. The cell is not in the library and has no Liberty yet | tests/test_invariants.py (the late cycles and their edges in the deck); `brief:cell:er_xornor_sabl_x1`, `brief:figure:liberty` |
+| T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
+| T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, README) | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
 | T4 | fc-SABL loads A with two gates and A_N with one | not yet: no fully connected cell | `brief:cell:er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | not yet: no study bench | `brief:figure:energy_split` |

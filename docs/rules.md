@@ -73,7 +73,7 @@ against the VDD rail at 5.14 um. Pins use tracks 2 - 13 (pins.first, pins.last).
 
 | entry | value | settled by | status |
 |---|---|---|---|
-| nwell.y_nw | 2.83 um | the first SABL X1 DRC run (two NMOS rows under the nwell, DR8) | not built yet |
+| (none) | | | nwell.y_nw was the last; settled at 3.285 um (below) |
 
 ## The balance bound b, from the model error
 
@@ -209,7 +209,7 @@ merges rails and wells.
 
 | entry | value | why |
 |---|---|---|
-| y_nw | 2.83 um | nwell from y_nw to the north, west and east edges exactly; two NMOS rows fit below it (DR8). Architecture default, pending the first SABL X1 DRC run |
+| y_nw | 3.285 um | nwell from y_nw to the north, west and east edges exactly. Two NMOS rows fit below it (DR8): N2's top (rows.n2_bottom 2.485 + W 0.46 um) + diff/tap.9 (0.34 um). Settled by signoff's DRC of er_xornor_sabl_x1 (18 sites, both NMOS rows full) in scratch runs of 2026-12-21: at 3.285 um clean; the same layout with the nwell edge at 3.280 um fails diff/tap.9 18 times (N-diffusion to nwell < 0.34 um, along N2). Every slice uses it; no other slice's placement or routing depends on it (make search of every slice, README) |
 
 ## [implants]
 
@@ -241,11 +241,21 @@ No tap cells: the kit's 15 um tap distance holds in any slice (DR7).
 | entry | value | why |
 |---|---|---|
 | n1_bottom | 0.75 um | ptap top 0.48 + 0.27 um (diff/tap.3) |
+| n2_bottom | 2.485 um | a slice with a second NMOS row (N2: SABL) puts it above N1, under the nwell: track 6 (2.21 um) + half a poly contact (0.085 um) + licon.14 (0.19 um), so that N1's poly contacts have a channel of three tracks (k = 4, 5, 6) and can stagger two tracks apart (DR8); N2's, P's and the shared columns' contacts use the channel under P (k = 9, 10, 11 with rows of 0.46 um) |
 | p_top | 4.69 um | ntap bottom 4.96 - 0.27 um |
 | nwell_to_ndiff | 0.34 um | diff/tap.9 |
 | nwell_over_pdiff | 0.18 um | diff/tap.8 |
 
-N2, the second NMOS row of SABL, comes with the first SABL slice.
+With N2, every row is at most 0.46 um wide: N1 (0.75 - 1.21 um) leaves track 4 for its poly
+contacts, N2 (2.485 - 2.945 um) tracks 7 and 8 for its contact strips and tracks 9 - 11 above
+it, and P (4.23 - 4.69 um) track 11 at 0.32 um under it (licon.9 + psdm.5a). Rows of 0.42 um
+gain no track. N2 takes no supply contact (it reaches neither rail; the placer forbids it);
+an N1 and an N2 gate of one net on one site share a poly column across N1's channel (S1), and
+a gate on VDD (SABL's always-on nfets, in N2) is tied by a fixed poly column up through the
+empty P sites above it to a contact on track 13, whose li1 meets the ntap strip (grid.py).
+A second PMOS row (P2) does not fit under one y_nw with N2: the nwell holds 3.285 + 0.18 to
+4.69 um, 1.225 um, against two P rows of 0.42 um with a channel of staggered contacts between
+them (0.32 + 0.68 + 0.32 um): 2.16 um.
 
 ## [devices]
 
