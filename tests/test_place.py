@@ -104,3 +104,47 @@ def test_the_same_inputs_give_the_same_layout_twice():
         lay = draw.layout(sol, {"cell": cell.name, "sites": 4, "placement": pl})
         shapes.append((pl, sorted(map(str, lay.rects))))
     assert shapes[0] == shapes[1]
+
+
+@pytest.mark.parametrize("gap, status", [(1, "INFEASIBLE"), (3, "OPTIMAL")])
+def test_n2_gates_over_n1_gates_keep_a_site_apart(gap, status):
+    # each stack: MN1 (N2, gate A) over MN2 (N1, gate B); side by side their N1 gates would
+    # both need the lower contact track (0.19 um apart < poly.2): no placement; apart, legal
+    cell = topology.load(FIXTURES / "er_n2_under_fixture.toml", R)
+    fixed = {"MN1": (1, 0), "MN2": (1, 0), "MN3": (1 + gap, 0), "MN4": (1 + gap, 0),
+             "MPA": (1, 0), "MPB": (1 + gap, 1)}
+    P = place.Model(cell, R, 2 + gap + 1, fixed=fixed)
+    s = solver(R, R.get("solver.place_work"))
+    assert s.StatusName(s.Solve(P.m)) == status
+
+
+@pytest.mark.parametrize("row, fet", [("P", "pfet_01v8"), ("N1", "nfet_01v8")])
+def test_a_gate_on_vdd_outside_the_row_under_p_is_a_named_failure(tmp_path, row, fet):
+    # only an always-on nfet of the row under P (N2 here) has a tie; elsewhere a named failure
+    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace(
+        'nets = ["pd"]', 'nets = ["pd", "k"]').replace(
+        '  "MNB  nfet_01v8', f'  "MK   {fet}  k   VDD  pd   {"VDD" if fet[0] == "p" else "VSS"}  '
+        f'{"0.50" if row == "N1" else "0.42"}  0.15  {row}",\n  "MNB  nfet_01v8')
+    bad = tmp_path / "er_n2_fixture.toml"
+    bad.write_text(text)
+    cell = topology.load(bad, R)
+    from epsilon_rail.geometry import PlaceError
+    with pytest.raises(PlaceError, match="MK has its gate on VDD; only an always-on nfet in row N2"):
+        place.Model(cell, R, 8)
+
+
+def test_pad_channels_with_two_nmos_rows():
+    # rows.n2_bottom: N1's contacts on tracks 4-6 under N2; N2's, P's and shared columns' on
+    # 9-11 under P (rows of 0.46 um); with one NMOS row the channel between N1 and P
+    from epsilon_rail.geometry import Geometry
+    g = Geometry(R)
+    w = R.u("devices.w_min") + 8                     # 0.46 um
+    two = {"N1": g.row("N1", w), "N2": g.row("N2", w), "P": g.row("P", w)}
+    assert g.pad_tracks(two, "N1") == g.pad_tracks(two, "S1") == [4, 5, 6]
+    assert g.pad_tracks(two, "N2") == g.pad_tracks(two, "P") == g.pad_tracks(two, "S") == [9, 10, 11]
+    one = {"N1": g.row("N1", w), "P": g.row("P", w)}
+    assert g.pad_tracks(one, "N1") == list(range(4, 12))
+    # N2 of 0.47 um reaches into the nwell (y_nw 3.285: 2.485 + 0.47 + 0.34 > 3.285)
+    from epsilon_rail.geometry import PlaceError
+    with pytest.raises(PlaceError, match="N2 row of W 0.47 um reaches into the nwell"):
+        g.row("N2", w + 2)

@@ -136,7 +136,7 @@ class Model:
                 cf = [self.bn[r, b, f] for b in range(NS) if (r, b, f) in self.bn]
                 m.Add(sum(ct) == sum(cf))
         # Images (image.py): each image device at the mirror of its partner, drain and source
-        # facing the mirrored boundaries; centre devices near the axis.
+        # facing the mirrored boundaries; centre devices nearer the axis than image devices.
         if img is not None:
             for d, (e, swapped) in sorted(img.devices.items()):
                 if d > e:
@@ -152,14 +152,14 @@ class Model:
             # where wires are not imaged, stays clear of the halves' own contacts. Distances
             # are |2 s + 1 - NS|, in half sites.
             if img.centre:
-                self.reach = m.NewIntVar(0, NS, "spine_reach")
+                reach = m.NewIntVar(0, NS, "spine_reach")
                 dist = {}
                 for name in list(img.centre) + list(img.devices):
                     dist[name] = m.NewIntVar(0, NS, f"dist_{name}")
                     m.AddAbsEquality(dist[name], 2 * self.site_of[name] + 1 - NS)
-                m.AddMaxEquality(self.reach, [dist[c] for c in img.centre])
+                m.AddMaxEquality(reach, [dist[c] for c in img.centre])
                 for d in img.devices:
-                    m.Add(dist[d] >= self.reach + 3)
+                    m.Add(dist[d] >= reach + 3)
         if self.fixed is not None:
             for d in cell.devices:
                 site, flip = self.fixed[d.name]
