@@ -112,7 +112,7 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 5 min 8 s (5 min 40 s on 145502a, before the imaged cells) | 75 min | clean clone of 5fcb290, 2026-12-21 |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 9 min 54 s, pytest 367 tests in 247.1 s, the drop_balance fault (now caught) 122 s, with scratch solves sharing the machine (5 min 8 s on 5fcb290; 5 min 40 s on 145502a, before the imaged cells) | 75 min | clean clone of 2e74833, 2026-12-21 |
 | pytest (341 tests) | 106.4 s | part of 75 min | same run |
 | `make study` on a fresh clone (no venv): set-up, views | 2 min 5 s | 20 min | clean clone of 8edd434, 2026-12-21 |
 | the same, with the first router | 3 min 58 s | 75 min | clean clone of f2f6013, 2026-12-20 (its closing note) |
@@ -224,7 +224,8 @@ only to judge the rows, the tie and the circuit after extraction):
 
 | figure | value | run |
 |---|---|---|
-| least sites (the placer's bound; with the N1-under-N2 rule) | 13; 18 INFEASIBLE, 20 FEASIBLE | CP-SAT placement, 10 units each |
+| least sites (the placer's bound; with the N1-under-N2 rule) | 13; 14, 16, 18 INFEASIBLE, 20 FEASIBLE | CP-SAT placement, 10 units each |
+| `make search` | no record: six placements at each of 20, 22 and 24 sites, every routing UNKNOWN within 20 units; 541.1 of the slice's 600 units | make search of 2026-12-21, build/search/er_xornor_sabl_x1.json |
 | area at 20 sites | 50.05 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | |
 | routing with the pair constraint (b = 0.50 %) | UNKNOWN at 20 units (0 conflicts: still in presolve); also with CP-SAT's linearization_level 0 or its presolve off (1792 and 40 conflicts); UNKNOWN at 100 units (0 conflicts) for the one-MON description with MA, MB, MAN, MBN in N2 | scratch solves of the 20-site placement, the maze route as hint |
 | routing without it | FEASIBLE, gap 0.578, 20 units | |
