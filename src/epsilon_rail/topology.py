@@ -244,10 +244,12 @@ def _placement(rec, where):
 # --- switch-level logic check ---------------------------------------------------------------
 
 def always_on(d: Device) -> bool:
-    """An nfet whose gate is VDD between two nodes that are not supplies (SABL's MON between
-    the DPDN's two tops): a resistor that shares charge between the nodes it joins. In a sense amplifier it never decides a node's
-    value (the side the DPDN discharges wins the race through it), so the switch level, which
-    has no strengths, leaves it out; the analogue invariant bench runs with it."""
+    """An nfet whose gate is VDD between two nodes that are not supplies (SABL's MON1-3 between
+    the DPDN's two tops): a resistor that shares charge between the nodes it joins. Whether the
+    sense amplifier's race still goes to the side the DPDN discharges depends on its strength
+    (one nfet of L 0.15 um lost it, cells/er_xornor_sabl_x1.toml), which the switch level, having
+    no strengths, cannot judge: it leaves the device out, and the analogue invariant bench,
+    which runs with it, judges the race."""
     return not d.pfet and d.g == "VDD" and not {d.d, d.s} & {"VDD", "VSS"}
 
 
