@@ -224,11 +224,11 @@ only to judge the rows, the tie and the circuit after extraction):
 
 | figure | value | run |
 |---|---|---|
-| least sites (the placer's bound; with the N1-under-N2 rule) | 13; 14, 16, 18 INFEASIBLE, 20 FEASIBLE | CP-SAT placement, 10 units each |
+| least sites (the placer's bound; with the N1-under-N2 rule) | 13; 14, 16, 18 INFEASIBLE, 20 FEASIBLE | CP-SAT placement, 10 units each: make search and scratch runs of 2026-12-21 |
 | `make search` | no record: six placements at each of 20, 22 and 24 sites, every routing UNKNOWN within 20 units; 541.1 of the slice's 600 units | make search of 2026-12-21, build/search/er_xornor_sabl_x1.json |
-| area at 20 sites | 50.05 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | |
+| area at 20 sites | 50.05 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | the 20-site placement of the scratch runs of 2026-12-21; the other slices: make search of 2026-12-21; the kit's: the issue 9 table above |
 | routing with the pair constraint (b = 0.50 %) | UNKNOWN at 20 units (0 conflicts: still in presolve); also with CP-SAT's linearization_level 0 or its presolve off (1792 and 40 conflicts); UNKNOWN at 100 units (0 conflicts) for the one-MON description with MA, MB, MAN, MBN in N2 | scratch solves of the 20-site placement, the maze route as hint |
-| routing without it | FEASIBLE, gap 0.578, 20 units | |
+| routing without it | FEASIBLE, gap 0.578, 20 units | scratch solve of 2026-12-21, the pair constraint left out (Router balance=False) |
 | model mismatch without it: Y/Y_N, xt/xf, mt/mf | 4.92 %, 16.06 %, 23.44 % | build.pair_terms on that layout |
 | signoff drc, lvs | clean, clean (18 and 20 sites) | signoff on a scratch configuration |
 | extracted Y/Y_N (railcap) | 4.36 %, over the 2.0 % row | same |
