@@ -131,7 +131,8 @@ def test_no_mcon_on_a_diffusion_contact():
             assert all(relation(p.rects[0], c)[0] != "touch" for c in cuts)
 
 
-# -- SABL X1's second NMOS row (issue 10): its placement of the scratch runs of 2026-12-21 ------
+# -- the second NMOS row (issue 10), on SABL X1 as then described (er_sabl_rows_fixture) and its
+# placement of the scratch runs of 2026-12-21 ------------------------------------------------
 SABL_PLACED = {"MPC": (3, 1), "MPCN": (14, 0), "MPX": (2, 0), "MPXN": (15, 1), "MXT": (2, 1),
                "MXF": (15, 0), "MON1": (10, 1), "MON2": (11, 1), "MON3": (12, 1), "MD1": (6, 0),
                "MD2": (7, 1), "MD3": (7, 1), "MD4": (6, 0), "MA": (10, 0), "MB": (11, 1),
@@ -141,7 +142,7 @@ SABL_PLACED = {"MPC": (3, 1), "MPCN": (14, 0), "MPX": (2, 0), "MPXN": (15, 1), "
 
 @pytest.fixture(scope="module")
 def sabl():
-    cell = topology.load(Path(__file__).parents[1] / "cells" / "er_xornor_sabl_x1.toml", R)
+    cell = topology.load(FIXTURES / "er_sabl_rows_fixture.toml", R)
     return Grid(cell, R, 18, SABL_PLACED)
 
 

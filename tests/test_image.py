@@ -55,6 +55,77 @@ def test_converter_keeps_its_inverters_in_the_centre():
     assert img.devices["MPT2"] == ("MPF2", False) and len(img.centre) == 6
 
 
+def test_sabl_map_exchanges_a_with_b_and_puts_mon2_on_the_axis():
+    img = image.check(cell("er_xornor_sabl_x1"))
+    assert img.centre == [] and img.axis == ["MON2"]
+    assert img.devices["MA"] == ("MB", False) and img.devices["MF1"] == ("MF2", False)
+    assert img.devices["MAN1"] == ("MBN2", False) and img.devices["MBN1"] == ("MAN2", False)
+    assert img.devices["MON1"] == ("MON3", True) and img.devices["MDA"][0] == "MDB"
+    assert img.net("A") == "B" and img.net("A_N") == "B_N" and img.net("CLK") == "CLK"
+
+
+@pytest.mark.parametrize("name", IMAGED)
+def test_landed_maps_are_symmetries_of_their_networks(name):
+    c = cell(name)
+    assert image.symmetry_problems(c, image.of(c).sigma) == []
+
+
+def _sabl_with(line_from, line_to):
+    import dataclasses
+    c = cell("er_xornor_sabl_x1")
+    devices = [dataclasses.replace(d, **line_to) if d.name == line_from else d for d in c.devices]
+    return dataclasses.replace(c, devices=devices)
+
+
+@pytest.mark.parametrize("change, named", [
+    ({"type": "nfet_01v8_lvt"}, "MB"),          # another kind
+    ({"g": "A_N"}, "MB"),                      # another net
+    ({"row": "N1"}, "MB"),                     # another row
+])
+def test_a_map_onto_a_device_of_another_kind_net_or_row_fails_naming_it(change, named):
+    with pytest.raises(PlaceError, match=rf"{named} has no image|MA has no image"):
+        image.of(_sabl_with("MB", change))
+
+
+def test_a_device_the_map_keeps_in_place_must_be_split():
+    import dataclasses
+    c = cell("er_xornor_sabl_x1")
+    c = dataclasses.replace(c, devices=[d for d in c.devices if d.name != "MF2"])
+    with pytest.raises(PlaceError, match="MF1 onto itself with its drain and source in place"):
+        image.of(c)
+
+
+def test_a_map_under_which_y_does_not_become_y_n_fails_at_the_switch_level():
+    c = cell("er_xornor_sabl_x1")
+    sigma = dict(image.of(c).sigma)
+    for n in ("D", "D_N"):                         # the map keeps D: F is not odd in it
+        del sigma[n]
+    bad = image.symmetry_problems(c, sigma)
+    assert len(bad) == 16 and all("under the mapped vector" in line for line in bad)
+
+
+def test_a_map_that_does_not_exchange_the_output_rails_fails():
+    c = cell("er_xornor_sabl_x1")
+    sigma = {a: b for a, b in image.of(c).sigma.items() if a not in ("Y", "Y_N")}
+    assert any("sends Y to Y, not to Y_N" in line for line in image.symmetry_problems(c, sigma))
+
+
+def test_the_converter_checks_its_halves_on_the_nets_its_centre_drives():
+    import dataclasses
+    c = cell("er_s2d_x1")
+    assert image.symmetry_problems(c, image.of(c).sigma) == []
+    # MNF1 on dn instead of dp: the halves no longer mirror
+    devices = [dataclasses.replace(d, g="dn") if d.name == "MNF1" else d for d in c.devices]
+    bad = image.symmetry_problems(dataclasses.replace(c, devices=devices), image.of(c).sigma)
+    assert bad
+
+
+def test_a_slice_with_a_device_on_the_axis_takes_an_odd_width():
+    img = image.of(cell("er_xornor_sabl_x1"))
+    assert "odd number of sites" in image.width_problem(img, 18)
+    assert image.width_problem(img, 17) is None
+
+
 def test_a_map_that_is_not_an_involution_fails():
     c = cell("er_xornor_wddl_x1")
     c.image = {"kind": "mirror", "nets": {"xt": "xf", "xf": "Y"}}
@@ -98,11 +169,13 @@ def test_drawn_halves_are_images_outside_the_listed_pieces(name):
 
 
 def terms_problems(name, lay, R) -> list[str]:
-    """Unequal terms of a pair: a problem unless signoff/pending lists the cell as
-    brief:figure:images_NAME; a listed cell whose pairs are equal is one too (a stale row)."""
+    """Unequal terms of a pair, the cell's pairs and its input rail pairs (U2): a problem
+    unless signoff/pending lists the cell as brief:figure:images_NAME; a listed cell whose
+    pairs are all equal is one too (a stale row)."""
     c = cell(name)
     nets = {r.net for r in lay.rects}
-    unequal = {(t, f): image.unequal_terms(lay, t, f, R) for t, f in c.pairs
+    pairs = list(c.pairs) + [c.rails[p] for p in c.inputs if p in c.rails]
+    unequal = {(t, f): image.unequal_terms(lay, t, f, R) for t, f in pairs
                if t in nets and f in nets}
     bad = [f"{t}/{f}: " + ", ".join(f"{k} {float(v):+.3f} aF" for k, v in d.items())
            for (t, f), d in unequal.items() if d]
@@ -148,21 +221,28 @@ def test_unequal_terms_of_a_missing_net_fails():
 
 
 # -- the pair constraint -----------------------------------------------------------------------
+class Unbalanced(Router):
+    """The test's own model: the router's, the pair constraint left out."""
+
+    def _balance(self):
+        pass
+
+
 def test_pair_constraint_turns_down_routes_that_differ_by_more_than_b():
     """er_pair_fixture's X is a short vertical route, Z runs three columns more: with their
     routes fixed to the maze's, the model without the pair constraint is feasible and with it
     INFEASIBLE."""
     c = topology.load(FIXTURES / "er_pair_fixture.toml", R)
-    first = Router(Grid(c, R, *check_record(c, R)), balance=False)
+    first = Unbalanced(Grid(c, R, *check_record(c, R)))
     routes, log = Maze(first).route()
     assert routes is not None and check(first.G, routes) == [], log
     status = {}
-    for balance in (False, True):
-        rt = Router(Grid(c, R, *check_record(c, R)), balance=balance)
+    for model in (Unbalanced, Router):
+        rt = model(Grid(c, R, *check_record(c, R)))
         for (n, pid), lit in rt.u.items():
             rt.m.Add(lit == int(routes.get(pid) == n))
-        status[balance] = rt.solve(3.0)[1]["status"]
-    assert status == {False: "OPTIMAL", True: "INFEASIBLE"}
+        status[model.__name__] = rt.solve(3.0)[1]["status"]
+    assert status == {"Unbalanced": "OPTIMAL", "Router": "INFEASIBLE"}
 
 
 def test_the_built_model_holds_the_pair_constraint_for_every_routed_pair():

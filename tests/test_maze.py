@@ -50,3 +50,19 @@ def test_check_finds_each_broken_relation():
     pid = next(p for p in G.allowed if p not in good and len(G.allowed[p]) == 1)
     other = next(n for n in G.routed if n not in G.allowed[pid])
     assert any("may not carry" in p for p in maze.check(G, {**good, pid: other}))
+
+
+def test_a_pin_plan_holds_only_where_each_net_has_a_via1_and_its_image_one():
+    from epsilon_rail import ROOT
+    cell = topology.load(ROOT / "cells" / "er_s2d_x1.toml", R)
+    mz = maze.ImageMaze(Router(Grid(cell, R, *check_record(cell, R))))
+    assert mz.plan and mz._vias_fit(mz.plan)
+    assert not mz._vias_fit({**mz.plan, "D": 14})          # no via1 on track 14
+    assert not mz._vias_fit({**mz.plan, "Y": mz.plan["Y_N"] + 20})
+
+
+def test_culprits_are_the_pieces_a_piece_breaks_a_relation_with():
+    rt = router()
+    mz = maze.Maze(rt)
+    a, b = rt.G.never[0]
+    assert b in mz.culprits(a, {b}) and mz.culprits(a, set()) == []

@@ -21,6 +21,22 @@ INV = ROOT / "cells" / "er_inv_x1.toml"
 WORK = 3.0          # units of CP-SAT work: these fixtures are small; the table gives a slice 10
 
 
+def test_one_slice_built_twice_from_scratch_gives_the_same_mag_bytes(tmp_path):
+    """Two processes, each building er_pcbuf_x4 from its record alone (U5: the interleaved
+    solver repeats itself for the table's workers and batch size)."""
+    import subprocess
+    import sys
+    mags = []
+    for run in ("first", "second"):
+        out = tmp_path / run
+        done = subprocess.run([sys.executable, "-m", "epsilon_rail.build", "cells/er_pcbuf_x4.toml",
+                               "--out", str(out / "layout"), "--report", str(out / "place")],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        mags.append((out / "layout" / "er_pcbuf_x4.mag").read_bytes())
+    assert mags[0] == mags[1]
+
+
 def inverter_with(tmp_path, old, new):
     """A copy of er_inv_x1's description (same file name) with one piece of text replaced."""
     text = INV.read_text()
@@ -40,7 +56,7 @@ def test_same_inputs_same_layout():
 
 def lroute_grid():
     cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
-    sites, placement = check_record(cell, R)
+    sites, placement, _ = check_record(cell, R)
     return Grid(cell, R, sites, placement)
 
 
@@ -140,7 +156,7 @@ def test_record_the_model_refuses_is_a_named_failure(tmp_path):
 @pytest.mark.parametrize("old, new, says", [
     ("sites = 3", "sites = 2", r"placement.sites 2 is not a whole number >= 3"),
     ("MN = [1, 1]", "MN = [1, 2]", r"placement.devices.MN \[1, 2\] is not \[site, 0 or 1\]"),
-    ('run = "make search', 'rn = "make search', r"placement is not a table of sites, devices and run"),
+    ('run = "make search', 'rn = "make search', r"placement is not a table of sites, devices, run and"),
 ])
 def test_garbled_record_fails_to_load(tmp_path, old, new, says):
     with pytest.raises(topology.TopologyError, match=says):

@@ -52,3 +52,23 @@ def test_every_solve_takes_from_one_budget():
     assert rep["work_used"] == pytest.approx(spent, abs=1e-2)
     assert rep["work_used"] <= rep["budget"] + R.get("solver.route_work")
     json.dumps(rep)                                  # the report is written as JSON
+
+
+def test_a_route_z3_does_not_prove_is_no_record(monkeypatch):
+    """A routed placement whose rail pairs z3 refutes is passed over (the proof test would fail
+    on it), its solve named as such, and the search goes on to the next."""
+    monkeypatch.setattr(search, "proved", lambda sol, cell, R: "refuted")
+    cell = topology.load(INV, R)
+    with pytest.raises(search.SearchError) as e:
+        search.search(cell, R, budget=40.0, widths=[3], attempts=2)
+    routed = [s for s in e.value.report["solves"] if s["what"] == "routing"]
+    assert routed and all(s["status"] == "OPTIMAL_REFUTED" for s in routed)
+
+
+def test_a_band_is_written_into_the_record_and_loads(tmp_path):
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(INV.read_text())
+    rep = {**report(3), "band": {"layer": "met1", "track": 9, "low": "xt", "columns": [5, 6]}}
+    search.write_record(path, rep, "2026-12-21")
+    cell = topology.load(path, R)
+    assert cell.placement["band"] == rep["band"]

@@ -195,9 +195,46 @@ def test_sabl_precharge_gives_zero_whatever_the_inputs():
 
 def test_sabl_without_the_always_on_nfet_still_computes_f():
     cell = _without(load(SABL), "MON1", "MON2", "MON3")
-    assert len(cell.devices) == 19 and check_function(cell) == []
+    assert len(cell.devices) == 24 and check_function(cell) == []
 
 
-def test_sabl_without_the_footer_fails_evaluation():
-    errors = check_function(_without(load(SABL), "MF"))
+def test_sabl_with_one_footer_half_still_evaluates():
+    # either half alone discharges w (more slowly: the invariant bench judges the speed)
+    for half in ("MF1", "MF2"):
+        assert check_function(_without(load(SABL), half)) == []
+
+
+def test_sabl_without_both_footer_halves_fails_evaluation():
+    errors = check_function(_without(load(SABL), "MF1", "MF2"))
     assert len(errors) == 8 and all("evaluate" in e and "Y Y_N = 0 0" in e for e in errors)
+
+
+def test_sabl_split_stacks_each_carry_the_a_n_b_n_term():
+    # F = 0 at A = B = 0, D = 1 goes through n2 and either stack: with one stack gone the
+    # other still evaluates; with both gone no path discharges mf and no rail rises
+    cell = load(SABL)
+    for stack in (("MAN1", "MBN1"), ("MBN2", "MAN2")):
+        assert check_function(_without(cell, *stack)) == []
+    errors = check_function(_without(cell, "MAN1", "MBN1", "MBN2", "MAN2"))
+    assert errors and all("A=0 B=0" in e for e in errors)
+
+
+def test_sabl_dummy_gates_load_a_and_b_only():
+    cell = load(SABL)
+    dummies = [d for d in cell.devices if d.d == d.s]
+    assert [(d.name, d.g, d.row) for d in dummies] == [("MDA", "A", "N1"), ("MDB", "B", "N1")]
+    gates = {n: sum(1 for d in cell.devices if d.g == n) for n in ("A", "A_N", "B", "B_N", "D", "D_N")}
+    assert set(gates.values()) == {2}
+    assert check_function(_without(cell, "MDA", "MDB")) == []
+
+
+def test_a_device_with_drain_on_source_is_only_a_dummy_gate(tmp_path):
+    src = FIXTURES / "er_s2d_fixture.toml"
+    text = src.read_text()
+    line = next(x for x in text.splitlines() if "nfet_01v8" in x)
+    name = line.split('"')[1].split()[0]
+    shorted = f'  "{name}X nfet_01v8  VDD  D  VDD  VSS  0.50  0.15  N1",'
+    path = tmp_path / "er_s2d_fixture.toml"
+    path.write_text(text.replace(line, line + "\n" + shorted))
+    with pytest.raises(TopologyError, match="only a dummy gate"):
+        load(path)

@@ -29,12 +29,15 @@ from .route import route
 
 def build(cell, R) -> tuple:
     """(Layout, report) of a described cell with a recorded placement."""
-    sites, placement = check_record(cell, R)
+    sites, placement, band = check_record(cell, R)
     limit = R.get("solver.route_work")
-    sol, rep = route(Grid(cell, R, sites, placement), limit)
+    sol, rep = route(Grid(cell, R, sites, placement, band), limit)
     report = {"cell": cell.name, "seed": R.get("solver.seed"), "workers": R.get("solver.workers"),
+              "route_workers": R.get("solver.route_workers"), "route_batch": R.get("solver.route_batch"),
               "route_work": limit, "sites": sites, "placement": placement,
               "record": cell.placement["run"], "routing": rep}
+    if band is not None:
+        report["band"] = band.record()
     if sol is None:
         raise PlaceError(f"{cell.name}: the recorded placement no longer routes ({rep['status']} "
                          f"within {limit} units of work): run `make search`")
@@ -78,14 +81,17 @@ def pair_terms(layout, pairs, R) -> list[dict]:
 
 
 def not_images(sol) -> list[str]:
-    """The drawn pieces that are not images of the other half's (image.py): via1s onto the
-    bars and their mirrored met1 pads, the bars themselves, the spine's pieces and its nets'."""
+    """The drawn pieces that are not images of the other half's (image.py): the crossing
+    band's (crossing.py), via1s onto the bars and their mirrored met1 pads, the bars
+    themselves, the spine's pieces and its nets'."""
     G = sol.grid
     out = []
     for pid, n in sorted(sol.nets.items()):
         p = G.pieces[pid]
-        if p.kind in ("pin", "dummy") or pid in G.exempt or n in G.spine_nets:
-            where = ", ".join(f"{v[0]} column {v[1]} track {v[2]}" for v in p.claims)
+        where = ", ".join(f"{v[0]} column {v[1]} track {v[2]}" for v in p.claims)
+        if pid in G.band_pieces:
+            out.append(f"crossing band {p.kind} of {n} at {where}")
+        elif p.kind in ("pin", "dummy") or pid in G.exempt or n in G.spine_nets:
             out.append(f"{p.kind} of {n} at {where}")
     bars = sorted({(G.pieces[pid].track, n) for pid, n in sol.nets.items()
                    if G.pieces[pid].kind == "pin"})

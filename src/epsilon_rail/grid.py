@@ -36,6 +36,7 @@ from __future__ import annotations
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+from . import crossing
 from . import image as image_mod
 from .geometry import POWER, Geometry, PlaceError, net_roles, row_geoms
 from .layout import CHECKED, Rect, gap_rect, relation, widened
@@ -99,7 +100,8 @@ def cuts_clash(a: "Piece", b: "Piece", mcon_space: int) -> bool:
 class Grid:
     """The frame, the pieces, the terminals and the relations of one placed slice."""
 
-    def __init__(self, cell, R, sites: int, placement: dict):
+    def __init__(self, cell, R, sites: int, placement: dict, band=None):
+        """band: the crossing band (crossing.Band) of a slice whose image has a crossing pair."""
         self.cell, self.R, self.g = cell, R, Geometry(R)
         self.NS, self.placement = sites, placement
         self.W, self.H = sites * self.g.site, self.g.height
@@ -113,9 +115,11 @@ class Grid:
         # diffusion, fets' diffusion, taps' diffusion) and contact cuts
         self.diff_nets: list[tuple] = []       # (Rect, net) of diffusion, for the cost estimate
         self.image = image_mod.of(cell)
-        if self.image is not None and sites % 2:
-            raise PlaceError(f"{cell.name}: an imaged slice takes an even number of sites, so "
-                             f"that its axis is a column; not {sites}")
+        self.band, self.band_pieces, self.band_zone, self.band_ends = None, {}, [], set()
+        self.band_spec = band
+        why = self.image and image_mod.width_problem(self.image, sites)
+        if why:
+            raise PlaceError(f"{cell.name}: {why}")
         self.axis = sites // 2
         self._derive()
         self._frame()
@@ -544,6 +548,11 @@ class Grid:
             nets = [n for n in nets if self.window[n][0] <= p.cols[0] and p.cols[1] <= self.window[n][1]]
             if nets:
                 self.allowed[p.id] = nets
+        if self.band_spec is not None:
+            crossing.apply(self, self.band_spec)
+        elif self.image is not None and crossing.crossing_pairs(self.cell, self.image):
+            raise PlaceError(f"{self.cell.name}: {crossing.crossing_pairs(self.cell, self.image)[0]} "
+                             "cross the axis and the placement names no crossing band: run `make search`")
         for t in self.terminals:
             t.candidates = [c for c in t.candidates if c in self.allowed]
             if t.kind != "contact" and not t.candidates:
@@ -615,7 +624,7 @@ class Grid:
             for n, got in sides.items():
                 if len(got) == 2:
                     self.spine_nets |= {n, self.image.net(n)}
-        live = self.live()
+        live = [p for p in self.live() if p.id not in self.band_pieces]
         key = {self._shape_key(p): p.id for p in live if p.kind not in ("pin", "dummy")}
         for p in live:
             if p.kind in ("pin", "dummy"):

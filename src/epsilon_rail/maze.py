@@ -9,7 +9,10 @@ vertex they hold, a touch or near relation with their pieces, a never relation, 
 the track). After each round the pieces still in conflict gain history and the present penalty
 grows, until a round ends with no conflict. A found path is checked against itself (never
 relations, fills of near pieces of one net): the piece that breaks one is banned for the net in
-that round and the path sought again.
+that round and the path sought again. When every way is banned, a terminal's pad or pin banned
+for a clash with a wire of its own path comes back and that wire is banned instead, and then
+the search looks a few pieces back before each step. On an imaged slice, an image net that can't
+reach the via1s the first net's route gave it leaves the pair out of the round, at a cost.
 
 Deterministic: nets in a fixed order, ties broken by vertex and piece ids. The result is
 checked against every relation (check()) before it is used; it is only a starting point:
@@ -19,6 +22,7 @@ CP-SAT's model (route.py) decides what is drawn.
 from __future__ import annotations
 
 import heapq
+import itertools
 from collections import Counter, defaultdict
 
 STEP = 10_000_000          # the fixed cost of a piece (2.5 aF), so that fewer pieces win ties
@@ -103,8 +107,17 @@ class Maze:
                 return False
         return all(any(c in mine for c in covers) for covers in self.frame_fill.get(pid, ()))
 
+    def culprits(self, pid, mine: set) -> list:
+        """The pieces of mine that pid breaks a relation with: never both, or near with no
+        fill of mine between."""
+        out = [q for q in sorted(self.never[pid]) if q in mine]
+        out += [q for q, covers in self.fill[pid]
+                if q in mine and not any(c in mine for c in covers)]
+        return out
+
     # -- one net -------------------------------------------------------------------------
     bar_joins = False       # an imaged slice's bar joins its net's via1s (ImageMaze)
+    kept = frozenset()      # pieces banned only after every other piece of a path (ImageMaze)
 
     def satisfied(self, n, t) -> bool:
         """A terminal that the net's pieces already reach (ImageMaze: through an image)."""
@@ -115,7 +128,7 @@ class Maze:
 
     def _net(self, n, terms):
         """Route net n; False if some terminal can't be reached at all."""
-        banned = set()
+        banned, instead, careful = set(), {}, False
         rest = list(terms)
         first = rest.pop(0)
         tree = set(first.access) if first.kind == "contact" else None
@@ -148,13 +161,31 @@ class Maze:
                         v, c = self.G.pieces[pid].ends[1], self.cost(n, pid)
                         if c < sources.get(v, (float("inf"),))[0]:
                             sources[v] = (c, pid)
-            found = self._search(n, sources, targets, banned)
+            found = self._search(n, sources, targets, banned, careful)
             if found is None:
-                return False
+                # every way is banned: a pad or pin banned for clashing with a wire of its own
+                # path comes back, and that wire is banned instead; after that, the search
+                # looks back along its path at each step
+                back = [q for q in instead if q in banned]
+                if not back and careful:
+                    return False
+                for q in back:
+                    banned.discard(q)
+                    banned |= set(instead.pop(q))
+                careful = careful or not back
+                continue
             pieces, goal = found
             pieces += self._fills(n, pieces, set(mine) | set(pieces), banned)
             whole = set(mine) | set(pieces)
-            bad = next((pid for pid in pieces if not self.own_ok(n, pid, whole - {pid})), None)
+            # a position the image rule fixed (ImageMaze._image_terms) is banned last: with it
+            # gone, its terminal has no way at all
+            order = sorted(pieces, key=lambda pid: pid in self.kept)
+            bad = next((pid for pid in order if not self.own_ok(n, pid, whole - {pid})), None)
+            if bad is not None and self.G.pieces[bad].term is not None:
+                wire = [q for q in self.culprits(bad, whole - {bad})
+                        if q in pieces and self.G.pieces[q].term is None]
+                if wire:
+                    instead[bad] = wire
             if bad is not None:          # the path breaks a relation with the net itself
                 banned.add(bad)
                 if len(banned) > BANS:
@@ -192,10 +223,11 @@ class Maze:
                     whole.add(c)
         return add
 
-    def _search(self, n, sources, targets, banned):
+    def _search(self, n, sources, targets, banned, careful=False):
         """Dijkstra from the sources {vertex: (cost, first piece or None)} to the nearest
         target (targets: {vertex: [(candidate piece or None for a contact strip, terminal
-        vertex)]}): (pieces, terminal vertex reached) or None."""
+        vertex)]}): (pieces, terminal vertex reached) or None. Careful: no step into a piece
+        that can never stand with one of the last pieces taken (_last)."""
         dist, prev, heap = {}, {}, []
         for v, (c, pid) in sorted(sources.items()):
             dist[v] = c
@@ -212,8 +244,10 @@ class Maze:
                     if pid is not None:
                         pieces.append(pid)
                 return pieces, goal
+            back = self._last(prev, v) if careful else set()
             for pid, w in targets.get(v, []) + self.adj[v]:
-                if pid is not None and (pid in banned or not self.may(n, pid)):
+                if pid is not None and (pid in banned or not self.may(n, pid)
+                                        or back & self.never[pid]):
                     continue
                 nd = d + (0 if pid is None else self.cost(n, pid))
                 if nd < dist.get(w, float("inf")):
@@ -221,6 +255,17 @@ class Maze:
                     prev[w] = (pid, v)
                     heapq.heappush(heap, (nd, w))
         return None
+
+    @staticmethod
+    def _last(prev, v, count=3) -> set:
+        """The last pieces of the path that reached v: a step into a piece that can never
+        stand with one of them (a via1 on or beside the mcon just taken) is not made."""
+        out = set()
+        while v is not None and len(out) < count:
+            pid, v = prev[v]
+            if pid is not None:
+                out.add(pid)
+        return out
 
     # -- every net -----------------------------------------------------------------------
     def route(self):
@@ -278,7 +323,7 @@ def check(G, used: dict) -> list[str]:
             out.append(f"piece {p}: no fill beside the fixed shape")
     # no dangling end (route.py): off a contact strip, a vertex of a net's piece has another
     # piece of the net, or (imaged slices) is the mirror of the image net's via1
-    access = {(t.net, v) for t in G.terminals for v in t.access}
+    access = {(t.net, v) for t in G.terminals for v in t.access} | G.band_ends
     deg = defaultdict(int)
     for pid, n in used.items():
         for v in G.pieces[pid].ends:
@@ -335,7 +380,7 @@ class ImageMaze(Maze):
         self.banned_for = defaultdict(set)
         for pid, nets in G.allowed.items():
             p = G.pieces[pid]
-            if p.kind == "pin":
+            if p.kind == "pin" or pid in G.band_pieces:
                 continue
             if pid in G.exempt:             # the spine: its own nets' only
                 self.banned_for.update({n: self.banned_for[n] | {pid} for n in nets
@@ -384,15 +429,41 @@ class ImageMaze(Maze):
         middle = left.pop() if len(left) % 2 else None
         order += [(left[i], left[i + 1]) for i in range(0, len(left), 2)]
         ks = [k for k in tracks if k - len(order) in tracks and k + 2 + len(order) in tracks]
-        if not ks:
-            return {}                   # no room: the maze finds no route
-        k = min(ks, key=lambda k: (abs(2 * k + 2 - tracks[0] - tracks[-1]), k))
-        plan = {T: k, F: k + 2}
-        if middle is not None:
-            plan[middle] = k + 1
-        for d, (a, b) in enumerate(order, start=1):
-            plan[a], plan[b] = k - d, k + 2 + d
-        return plan
+
+        def plan_at(k, order=order):
+            plan = {T: k, F: k + 2}
+            if middle is not None:
+                plan[middle] = k + 1
+            for d, (a, b) in enumerate(order, start=1):
+                plan[a], plan[b] = k - d, k + 2 + d
+            return plan
+        ks.sort(key=lambda k: (abs(2 * k + 2 - tracks[0] - tracks[-1]), k))
+        if G.band is None:
+            return plan_at(ks[0]) if ks else {}      # no room: the maze finds no route
+        # With a crossing band: bars over both of its tracks or over neither, and each net on
+        # a track of the band's zone with a via1 column outside it (and its image's, mirrored,
+        # inside its window): the pairs' order and sides are tried, nearest the middle first.
+        band = G.band.track
+        for k in ks:
+            for perm in itertools.permutations(order):
+                for sides in itertools.product((False, True), repeat=len(perm)):
+                    plan = plan_at(k, [(b, a) if swap else (a, b) for (a, b), swap in zip(perm, sides)])
+                    if (band in plan.values()) == (band + 1 in plan.values()) and self._vias_fit(plan):
+                        return plan
+        return {}
+
+    def _vias_fit(self, plan) -> bool:
+        """Every net of the plan has a live via1 on its bar's track, within its window, whose
+        image (the image net's via1 on its own planned track, mirrored) is live too."""
+        G = self.G
+        vias = {(p.net, p.cols[0], p.track) for p in G.live() if p.kind == "pin"}
+        for n, k in plan.items():
+            lo, hi = G.window.get(n, (0, G.NS))
+            m = self.img(n)
+            if not any((n, j, k) in vias and (m == n or (m, G.NS - j, plan.get(m)) in vias)
+                       for j in range(lo, hi + 1)):
+                return False
+        return True
 
     def satisfied(self, n, t) -> bool:
         if t.kind == "contact":
@@ -433,7 +504,8 @@ class ImageMaze(Maze):
 
     def _dangling(self, n) -> list:
         """Vertices where a piece of n ends with nothing of n beyond it (off its contacts)."""
-        access = {v for t in self.rt.terms[n] for v in t.access}
+        access = ({v for t in self.rt.terms[n] for v in t.access}
+                  | {v for m, v in self.G.band_ends if m == n})
         deg = Counter()
         for pid, held in self.holds.items():
             if held[n] > 0:
@@ -538,6 +610,7 @@ class ImageMaze(Maze):
             if t.kind == "pin":
                 held = [c for c in t.candidates if self.holds[c][k] > 0]
                 t = Terminal(t.id, k, "pin", t.where, candidates=held or list(t.candidates))
+                self.kept = frozenset(held)
             out.append(t)
         return out
 
@@ -551,24 +624,36 @@ class ImageMaze(Maze):
                 seen |= {n, self.img(n)}
                 groups.append((n, self.img(n)))
         self._reset()
+        for pid, n in sorted(G.band_pieces.items()):    # the crossing band: held throughout
+            Maze._add(self, n, pid, +1)
         self.hist = defaultdict(int)
         self.pres = 0.5
         log, adds = [], {}
         for rnd in range(ROUNDS):
+            stuck = []
             for grp in groups:
                 for net, pid in reversed(adds.pop(grp, [])):
                     self._add(net, pid, -1)
-                self.recording = []
+                self.recording, self.kept = [], frozenset()
                 n, k = grp
-                ok = self._net(n, list(self.rt.terms[n]))
-                if ok and k != n:
-                    ok = self._net(k, self._image_terms(k))
+                if not self._net(n, list(self.rt.terms[n])):
+                    log.append(f"round {rnd}: no way for {n} at all")
+                    return None, log
+                ok = k == n or self._net(k, self._image_terms(k))
                 if ok:
                     self._close(grp)
                 adds[grp], self.recording = self.recording, None
                 if not ok:
-                    log.append(f"round {rnd}: no way for {n} at all")
-                    return None, log
+                    # the image net can't reach the via1s the first net's route gave it: the
+                    # pair is left out of this round, and what it took costs more in the next
+                    stuck.append(k)
+                    for net, pid in reversed(adds.pop(grp)):
+                        self._add(net, pid, -1)
+                        self.hist[pid] += HISTORY
+            if stuck:
+                log.append(f"round {rnd}: no way for {' '.join(stuck)} on its image's via1s")
+                self.pres *= 1.5
+                continue
             used, bad = {}, set()
             for pid, held in self.holds.items():
                 ns = sorted(m for m, c in held.items() if c > 0)

@@ -23,7 +23,9 @@ from __future__ import annotations
 
 from ortools.sat.python import cp_model
 
+from . import crossing
 from . import image as image_mod
+from . import topology
 from .geometry import Geometry, PlaceError, net_roles, row_geoms
 from .route import solver
 
@@ -123,11 +125,14 @@ class Model:
                 if s + 1 in under:
                     m.Add(under[s] + under[s + 1] <= 1)
         # Pairs: each row holds as many contacts of the true rail as of the false one, so
-        # that their diffusion and wires can match (second review, case 2). Not a pair that
-        # reaches a centre device of an image (SABL's mt and mf, the DPDN's tops: the DPDN is
-        # not symmetric, and the pair constraint in route.py bounds them instead).
-        img = image_mod.of(cell)
+        # that their diffusion and wires can match (second review, case 2); not a pair that
+        # reaches a device with no image, whose wires the pair constraint bounds instead.
+        img = image_mod.check(cell)
+        why = img and image_mod.width_problem(img, NS)
+        if why:
+            raise PlaceError(f"{cell.name}: {why}")
         centre = set(img.centre) if img is not None else set()
+        self.cross = {n for pr in crossing.crossing_pairs(cell, img) for n in pr}
         for t, f in cell.pairs:
             if any(d.name in centre and {t, f} & {d.d, d.s} for d in cell.devices):
                 continue
@@ -136,7 +141,8 @@ class Model:
                 cf = [self.bn[r, b, f] for b in range(NS) if (r, b, f) in self.bn]
                 m.Add(sum(ct) == sum(cf))
         # Images (image.py): each image device at the mirror of its partner, drain and source
-        # facing the mirrored boundaries; centre devices nearer the axis than image devices.
+        # facing the mirrored boundaries (a device that is its own image on the middle site);
+        # centre devices nearer the axis than image devices.
         if img is not None:
             for d, (e, swapped) in sorted(img.devices.items()):
                 if d > e:
@@ -160,6 +166,35 @@ class Model:
                 m.AddMaxEquality(reach, [dist[c] for c in img.centre])
                 for d in img.devices:
                     m.Add(dist[d] >= reach + 3)
+            # where a pair must cross (crossing.py), every internal net that the map does not
+            # fix keeps its terminals in one half, so that the band is the one crossing; a
+            # crossing net keeps its contacts there and crosses once, to its gates in the
+            # other half. Pins cross on their bars, and the boundaries of devices on the axis
+            # or in the centre lie on both sides. (Elsewhere the router keeps such nets off
+            # the axis, and the rule would only prune.)
+            for n in cell.nets if self.cross else ():
+                if img.net(n) == n:
+                    continue
+                devs = [d for d in cell.devices if n in ((d.d, d.s) if n in self.cross else
+                                                         (d.d, d.g, d.s))
+                        and d.name not in img.axis and d.name not in img.centre]
+                west = self.lit(f"west_{n}")
+                for d in devs:
+                    m.Add(2 * self.site_of[d.name] + 1 < NS).OnlyEnforceIf(west)
+                    m.Add(2 * self.site_of[d.name] + 1 > NS).OnlyEnforceIf(west.Not())
+        # A dummy gate (topology.dummy) stands in the half opposite every other gate of its
+        # net, so that its input's two gates sit one each side of the axis as its false rail's
+        # do (architecture section 5, U2).
+        for d in cell.devices:
+            if not topology.dummy(d):
+                continue
+            for e in cell.devices:
+                if e.g == d.g and e.name != d.name and not topology.dummy(e):
+                    west = self.lit(f"west_{d.name}_{e.name}")
+                    m.Add(2 * self.site_of[d.name] + 1 < NS).OnlyEnforceIf(west)
+                    m.Add(2 * self.site_of[d.name] + 1 > NS).OnlyEnforceIf(west.Not())
+                    m.Add(2 * self.site_of[e.name] + 1 > NS).OnlyEnforceIf(west)
+                    m.Add(2 * self.site_of[e.name] + 1 < NS).OnlyEnforceIf(west.Not())
         if self.fixed is not None:
             for d in cell.devices:
                 site, flip = self.fixed[d.name]
@@ -188,7 +223,9 @@ class Model:
             for c, lit in cl:
                 m.Add(lo <= c).OnlyEnforceIf(lit)
                 m.Add(hi >= c).OnlyEnforceIf(lit)
-            terms.append(hi - lo)
+            # a crossing pair's span is its crossing band's, whose zone of four met1 tracks
+            # no other net may use (crossing.py): it counts four times
+            terms.append((4 if n in self.cross else 1) * (hi - lo))
         # neighbouring rows whose gates at one site are one net share a poly column: P and
         # the NMOS row under it; N1 and N2
         nup = "N2" if "N2" in self.rows else "N1"
@@ -204,6 +241,15 @@ class Model:
                         both = self.lit(f"col_{lo}_{s}_{n}")
                         m.Add(both <= sum(dn))
                         m.Add(both <= sum(dp))
+                        terms.append(-both)
+            # a crossing pair's contacts in both rows on one boundary: one li1 wire joins
+            # them, and the crossing band meets it there (crossing.py)
+            for b in range(NS):
+                for n in self.cross:
+                    if (lo, b, n) in self.bn and (hi, b, n) in self.bn:
+                        both = self.lit(f"stack_{lo}_{b}_{n}")
+                        m.Add(both <= self.bn[lo, b, n])
+                        m.Add(both <= self.bn[hi, b, n])
                         terms.append(-both)
         return sum(terms)
 
@@ -246,10 +292,11 @@ def lower_bound_sites(cell) -> int:
     return best
 
 
-def check_record(cell, R) -> tuple[int, dict]:
-    """The recorded sites and placement of a cell, checked against its description: every
-    device placed once, and the placement model with every device fixed finds it legal.
-    Any mismatch is a PlaceError that says to run `make search`."""
+def check_record(cell, R) -> tuple[int, dict, object]:
+    """The recorded sites, placement and crossing band (crossing.Band, or None) of a cell,
+    checked against its description: every device placed once, and the placement model with
+    every device fixed finds it legal. Any mismatch is a PlaceError that says to run `make
+    search`."""
     rec = cell.placement
     again = f"run `make search` (cells/{cell.name}.toml [placement] is written by it)"
     if rec is None:
@@ -267,4 +314,4 @@ def check_record(cell, R) -> tuple[int, dict]:
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise PlaceError(f"{cell.name}: the recorded placement no longer fits the description "
                          f"(the placement model says {s.StatusName(st)}): {again}")
-    return sites, {d: tuple(v) for d, v in placed.items()}
+    return sites, {d: tuple(v) for d, v in placed.items()}, crossing.from_record(rec.get("band"))

@@ -56,12 +56,18 @@ def overlap(a: Rect, b: Rect) -> int:
     return w * h if w > 0 and h > 0 else 0
 
 
-def solver(R, dtime: float) -> cp_model.CpSolver:
-    """One worker, the table's seed, and a limit of deterministic time (a count of work)."""
+def solver(R, dtime: float, routing: bool = False) -> cp_model.CpSolver:
+    """The table's seed and a limit of deterministic time (a count of work); one worker for a
+    placement, the table's interleaved workers and batch size for a routing solve."""
     s = cp_model.CpSolver()
-    s.parameters.num_workers = R.get("solver.workers")
     s.parameters.random_seed = R.get("solver.seed")
     s.parameters.max_deterministic_time = dtime
+    if routing:
+        s.parameters.num_workers = R.get("solver.route_workers")
+        s.parameters.interleave_search = True
+        s.parameters.interleave_batch_size = R.get("solver.route_batch")
+    else:
+        s.parameters.num_workers = R.get("solver.workers")
     return s
 
 
@@ -73,11 +79,8 @@ def work(s: cp_model.CpSolver) -> float:
 class Router:
     """The CP-SAT model of one placed slice; solve() routes it."""
 
-    def __init__(self, grid: Grid, balance: bool = True):
-        """balance=False leaves the pair constraint out: for the test that shows what it
-        excludes, never for a build."""
+    def __init__(self, grid: Grid):
         self.G, self.R = grid, grid.R
-        self.with_balance = balance
         self.m = cp_model.CpModel()
         self.weight = {n: round(100 * float(w)) for n, w in grid.cell.critical.items()
                        if n not in POWER}
@@ -89,6 +92,7 @@ class Router:
         self._terminals()
         self._images()
         self._pin_rule()
+        self._band()
         self._flows()
         self._costs()
         self.m.Minimize(sum(c * lit for c, lit in self.objective))
@@ -263,6 +267,23 @@ class Router:
                     m.Add(on(None, b) == 0).OnlyEnforceIf(low[k])
         m.AddExactlyOne(low.values())
 
+    def _band(self):
+        """The crossing band (crossing.py): its pieces carry their nets, and the pin bars stand
+        over both its tracks or over neither, so that both crossings lie under the same met2."""
+        m, G = self.m, self.G
+        for pid, n in sorted(G.band_pieces.items()):
+            m.Add(self.u[n, pid] == 1)
+        if G.band is None:
+            return
+        k, tracks = G.band.track, G.g.pin_tracks
+
+        def on(track):
+            return sum(v for (_, t), v in self.bars.items() if t == track)
+        if k in tracks and k + 1 in tracks:
+            m.Add(on(k) == on(k + 1))
+        elif k in tracks or k + 1 in tracks:
+            m.Add(on(k if k in tracks else k + 1) == 0)
+
     # -- the flows ---------------------------------------------------------------------
     def terminal_order(self, terms):
         """The source first: the contact (else gate) in the middle of the net by column, so
@@ -295,7 +316,7 @@ class Router:
             for t in terms:
                 arcs += [(("T", t.id), v, None) for v in t.access]
             self.arcs[n] = arcs
-            access = {v for t in terms for v in t.access}
+            access = {v for t in terms for v in t.access} | {v for m_, v in G.band_ends if m_ == n}
             at = defaultdict(list)             # no dangling end
             for a, b, pid in arcs:
                 if pid is not None:
@@ -334,7 +355,7 @@ class Router:
             self.carried[n] = carried
         for n in G.routed:
             for pid, fl in self.carried[n].items():
-                if self.live[pid].kind not in ("edge", "mcon"):
+                if self.live[pid].kind not in ("edge", "mcon") or pid in G.band_pieces:
                     continue
                 q = G.mirror.get(pid)
                 if q is not None and n not in G.spine_nets:
@@ -532,8 +553,6 @@ class Router:
         caps, so for 100 (C_A - C_B) <= b C_B the worst corner takes each unit cap high where
         its coefficient e_k = 100 (A_k - B_k) - b B_k is positive and low elsewhere: the
         constraint is sum_k max(lo_k e_k, hi_k e_k) <= 0, exact in integers."""
-        if not self.with_balance:
-            return
         self.unit = Fraction(str(self.R.get("capacitance.unit_aF")))
         m, R = self.m, self.R
         b = Fraction(str(R.get("bounds.solver_balance_pct")))
@@ -629,7 +648,7 @@ class Router:
 
     # -- solving -------------------------------------------------------------------------
     def solve(self, dtime: float):
-        s = solver(self.R, dtime)
+        s = solver(self.R, dtime, routing=True)
         st = s.Solve(self.m)
         ok = st in (cp_model.OPTIMAL, cp_model.FEASIBLE)
         obj = s.ObjectiveValue() if ok else None

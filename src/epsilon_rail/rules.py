@@ -58,9 +58,10 @@ REQUIRED = {
     "bounds.proof_tolerance_pct": "num",
     "clock.tclk_ns": "num", "clock.precharge_ns": "num", "clock.evaluate_ns": "num",
     "study.edge_ns": "num", "study.ramp_ns": "num", "study.drivers": "table",
-    "solver.seed": "int", "solver.workers": "int", "solver.search_work": "num",
+    "solver.seed": "int", "solver.workers": "int", "solver.route_workers": "int",
+    "solver.route_batch": "int", "solver.search_work": "num",
     "solver.place_work": "num", "solver.route_work": "num",
-    "solver.placements_per_width": "int",
+    "solver.placements_per_width": "int", "solver.bands_per_placement": "int",
 }
 CAP_KEYS = [
     "poly_area", "poly_perim", "poly_side", "li1_area", "li1_perim", "li1_side",

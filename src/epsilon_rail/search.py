@@ -8,7 +8,8 @@ One budget a slice: every solve, placement or routing, at every width, takes its
 deterministic time, a count) from solver.search_work; a placement solve may take at most
 solver.place_work of it, and each routing solve is given exactly solver.route_work, the build's
 limit, so that the build repeats the search's solve; when less than that is left, the search
-stops. The first placement that routes is written to cells/NAME.toml as its [placement] table,
+stops. The first placement that routes, with every routed rail pair proved by z3 (prove.py; a
+refuted route fails the proof test), is written to cells/NAME.toml as its [placement] table,
 with the run that settled it; `make views` builds from that record with one routing solve
 (build.py).
 
@@ -28,7 +29,8 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from . import ROOT, rules as rules_mod, topology
+from . import ROOT, crossing, rules as rules_mod, topology
+from . import image as image_mod
 from .geometry import PlaceError
 from .grid import Grid
 from .place import Model, lower_bound_sites
@@ -47,9 +49,11 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
     attempts = attempts or R.get("solver.placements_per_width")
     if widths is None:
         widths = range(lower_bound_sites(cell), R.get("slice.max_sites") + 1)
-    if cell.image is not None:               # an imaged slice's axis is a column (grid.py)
-        widths = [w for w in widths if w % 2 == 0]
+    img = image_mod.of(cell)
+    if img is not None:                      # the axis on a column, or on a site's centre
+        widths = [w for w in widths if image_mod.width_problem(img, w) is None]
     report = {"cell": cell.name, "seed": R.get("solver.seed"), "workers": R.get("solver.workers"),
+              "route_workers": R.get("solver.route_workers"), "route_batch": R.get("solver.route_batch"),
               "budget": budget, "route_work": route_work, "solves": []}
     left = budget
     t0 = time.perf_counter()
@@ -74,19 +78,35 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
             if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or left < route_work:
                 break
             placement = P.value(sp)
-            try:
-                grid = Grid(cell, R, NS, placement)
-                sol, rep = route(grid, route_work)
-            except PlaceError as e:
-                report["solves"].append({"sites": NS, "what": "routing", "attempt": attempt,
-                                         "status": "NO_MODEL", "why": str(e), "work": 0})
-                P.exclude(placement)
-                continue
-            left -= rep["work"]
-            report["solves"].append({"sites": NS, "what": "routing", "attempt": attempt, **rep})
-            if sol is not None:
-                done(sites=NS, placement=placement, routing=rep)
-                return report
+            bands = [None]
+            if crossing.crossing_pairs(cell, img):
+                bands = crossing.ranked(cell, img, NS, placement, R)[:R.get("solver.bands_per_placement")]
+                if not bands:
+                    report["solves"].append({"sites": NS, "what": "band", "attempt": attempt,
+                                             "status": "NO_BAND", "work": 0,
+                                             "why": "no crossing band fits the placement"})
+            for band in bands:
+                if left < route_work:
+                    break
+                tried = {"sites": NS, "what": "routing", "attempt": attempt}
+                if band is not None:
+                    tried["band"] = band.record()
+                try:
+                    sol, rep = route(Grid(cell, R, NS, placement, band), route_work)
+                except PlaceError as e:
+                    report["solves"].append({**tried, "status": "NO_MODEL", "why": str(e), "work": 0})
+                    continue
+                left -= rep["work"]
+                if sol is not None:
+                    proof = proved(sol, cell, R)
+                    if proof not in (None, "proved"):
+                        # a pair z3 does not prove fails the proof test: the next placement
+                        rep = {**rep, "status": rep["status"] + "_" + proof.upper()}
+                sol = sol if rep["status"] in ("OPTIMAL", "FEASIBLE") else None
+                report["solves"].append({**tried, **rep})
+                if sol is not None:
+                    done(sites=NS, placement=placement, band=band and band.record(), routing=rep)
+                    return report
             P.exclude(placement)
         if left < route_work:
             break
@@ -94,6 +114,18 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
     raise SearchError(report, f"{cell.name}: no placement routed within the slice's budget of "
                       f"{budget} units of work (used {budget - left:.1f}): "
                       + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}" for x in report["solves"]))
+
+
+def proved(sol, cell, R) -> str | None:
+    """z3's verdict on the routed slice's rail pairs (prove.py), as the build reaches it:
+    proved, refuted or unknown; None for a slice with no routed pair."""
+    from . import build, draw, prove
+    lay = draw.layout(sol, {})
+    pairs = build.routed_pairs(lay, cell.pairs)
+    if not pairs:
+        return None
+    return prove.prove(lay, pairs, R, R.get("bounds.solver_balance_pct"),
+                       R.get("bounds.proof_tolerance_pct"))["result"]
 
 
 class SearchError(PlaceError):
@@ -115,6 +147,11 @@ def record_text(report: dict, when: str) -> str:
              "# hand: run `make search` again when the devices or the rule table change.",
              "[placement]", f"sites = {report['sites']}", f"run = \"{run}\"",
              "# device = [site, flipped]", "[placement.devices]"]
+    band = report.get("band")
+    if band:
+        lines.insert(-2, f"band = {{ layer = \"{band['layer']}\", track = {band['track']}, "
+                         f"low = \"{band['low']}\", columns = [{band['columns'][0]}, "
+                         f"{band['columns'][1]}] }}")
     lines += [f"{d} = [{s}, {f}]" for d, (s, f) in sorted(report["placement"].items())]
     return "\n".join(lines) + "\n"
 

@@ -107,9 +107,16 @@ def _device(line, r, known, where) -> Device:
     if dev.b != ("VDD" if dev.pfet else "VSS"):
         raise TopologyError(f"{at}: b net {dev.b}; a {dev.type}'s body is "
                             f"{'VDD' if dev.pfet else 'VSS'}")
-    if dev.d == dev.s:
-        raise TopologyError(f"{at}: d and s are both {dev.d}")
+    if dev.d == dev.s and not dummy(dev):
+        raise TopologyError(f"{at}: d and s are both {dev.d}; only a dummy gate (an nfet in N1 "
+                            "with d = s = VSS) joins its drain to its source")
     return dev
+
+
+def dummy(d: Device) -> bool:
+    """A dummy gate (architecture section 4): an nfet in N1 whose drain and source are both
+    VSS, on the lighter rail of an input pair, so that both rails load their drivers alike."""
+    return not d.pfet and d.row == "N1" and d.d == d.s == "VSS"
 
 
 def load(path, rules=None) -> Cell:
@@ -210,11 +217,18 @@ def load(path, rules=None) -> Cell:
     placement = _placement(raw.get("placement"), where)
     image = raw.get("image")
     if image is not None:
-        if not (isinstance(image, dict) and set(image) == {"kind", "nets"}
+        if not (isinstance(image, dict) and {"kind", "nets"} <= set(image) <= {"kind", "nets", "centre"}
                 and image["kind"] == "mirror" and isinstance(image["nets"], dict)):
-            raise TopologyError(f"{where}: image is not a table of kind = \"mirror\" and nets")
+            raise TopologyError(f"{where}: image is not a table of kind = \"mirror\", nets and "
+                                "(optionally) centre")
         for a, b in image["nets"].items():
             check([a, b] if isinstance(b, str) else [a, repr(b)], "image.nets")
+        centre = image.get("centre", [])
+        if not (isinstance(centre, list) and all(isinstance(x, str) for x in centre)):
+            raise TopologyError(f"{where}: image.centre is not a list of device names")
+        for name in centre:
+            if name not in seen:
+                raise TopologyError(f"{where}: image.centre names {name}, which is no device")
     return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
                 devices, pairs, critical, rails, clock, dpdn, path, placement, image)
 
@@ -224,8 +238,18 @@ def _placement(rec, where):
     it). Only the form is checked here; place.check_record checks it against the devices."""
     if rec is None:
         return None
-    if not isinstance(rec, dict) or set(rec) != {"sites", "devices", "run"}:
-        raise TopologyError(f"{where}: placement is not a table of sites, devices and run")
+    if not isinstance(rec, dict) or not {"sites", "devices", "run"} <= set(rec) <= {
+            "sites", "devices", "run", "band"}:
+        raise TopologyError(f"{where}: placement is not a table of sites, devices, run and "
+                            "(where a pair crosses the axis) band")
+    band = rec.get("band")
+    if band is not None and not (
+            isinstance(band, dict) and set(band) == {"layer", "track", "low", "columns"}
+            and isinstance(band["layer"], str) and type(band["track"]) is int
+            and isinstance(band["low"], str) and isinstance(band["columns"], list)
+            and len(band["columns"]) == 2 and all(type(x) is int for x in band["columns"])):
+        raise TopologyError(f"{where}: placement.band is not a table of layer, track, low and "
+                            "columns = [a, e]")
     if type(rec["sites"]) is not int or rec["sites"] < 3:
         raise TopologyError(f"{where}: placement.sites {rec['sites']!r} is not a whole number >= 3")
     if not isinstance(rec["run"], str) or not rec["run"]:
@@ -238,7 +262,7 @@ def _placement(rec, where):
                 and type(v[1]) is int):
             raise TopologyError(f"{where}: placement.devices.{name} {v!r} is not [site, 0 or 1]")
     return {"sites": rec["sites"], "devices": {k: (v[0], v[1]) for k, v in devs.items()},
-            "run": rec["run"]}
+            "run": rec["run"], "band": band}
 
 
 # --- switch-level logic check ---------------------------------------------------------------

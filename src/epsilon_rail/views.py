@@ -39,7 +39,7 @@ from . import verilog as verilog_mod
 # The package's files that shape a layout: a change to any of them places every cell again.
 LAYOUT_SOURCES = ("geometry.py", "place.py", "grid.py", "route.py", "maze.py", "draw.py",
                   "build.py", "mag.py", "layout.py", "topology.py", "function.py", "rules.py",
-                  "image.py", "capmodel.py", "prove.py")
+                  "image.py", "capmodel.py", "prove.py", "crossing.py")
 RULES = "rules/slice.toml"
 VIEWS = {"layout": ".mag", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}   # folder: suffix
 BUILD = "build/views"

@@ -18,8 +18,9 @@ extraction (WDDL 1.15 %, converter 0.79 %, signoff run of 2026-12-21 after issue
 1.50 % before, then 0.89 % and 1.03 % with the output drains' junctions added). Their invariant benches (every vector through precharge and evaluation on the extracted
 netlist) count no violation at tt or ss. The planted drop_balance fault is caught: without the
 pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
-(3.285 um); SABL F X1 is described and placed with it, but does not yet route under the pair
-constraint, so it is not in the library (below, "Second NMOS row and SABL X1"). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
+(3.285 um). SABL F X1 is described under the A/B map (issue 17), its map checked, placed as
+images and given a crossing band, but no placement routes yet, so it is not in the library
+(below, "SABL F X1 as images"). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
 prints whole.
 
 ## Set-up and use on a fresh machine
@@ -71,9 +72,14 @@ section 5):
   (`[image]`, image.py): it is laid out as one half and its mirror, its pins are met2 bars
   across the slice, and CP-SAT bounds each rail pair within b at every corner of the +-20 %
   box; an image-aware maze route (maze.ImageMaze) gives the first solution. See "Rail pairs
-  as images" below.
-  One worker, a fixed seed, and a limit of CP-SAT's deterministic time (a count of its work,
-  not seconds), the same in the search and the build, so that the build repeats the search.
+  as images" below. The map may exchange input rails too (SABL: A with B), and a device that
+  is its own image stands on the axis, on the middle site of an odd width. A pair that must
+  cross the axis (SABL's sense nodes) crosses in a band (crossing.py): the search tries bands
+  for each placement and records the one that routes.
+- CP-SAT: a fixed seed and a limit of its deterministic time (a count of its work, not
+  seconds), the same in the search and the build, so that the build repeats the search.
+  Placement solves take one worker; routing solves CP-SAT's interleaved search, two workers
+  in batches of four (U5). The search passes over a route whose rail pairs z3 does not prove.
 
 ## Tools the project needs
 
@@ -93,9 +99,9 @@ section 5):
 rules/slice.toml        the rule table (architecture section 3); docs/rules.md renders it
 cells/*.toml            topology descriptions (section 4), each with its recorded placement;
                         cells/arrays/abut.toml: abutted arrays
-src/epsilon_rail/       rules topology function cdl geometry image place grid route maze search
-                        build draw layout mag capmodel prove junction stack verilog views bench
-                        picture
+src/epsilon_rail/       rules topology function cdl geometry image crossing place grid route
+                        maze search build draw layout mag capmodel prove junction pincap stack
+                        verilog views bench picture
 tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
 tools/setup.sh          the set-up that make runs first: Debian tools where missing, .venv
 layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
@@ -261,3 +267,54 @@ N2 narrows none of them: each one's P row sets its least width (er_xornor_wddl_x
 er_xornor_static_x1 11, place.lower_bound_sites), and a second PMOS row does not fit under the
 one y_nw that two NMOS rows need (docs/rules.md [rows]). The area aims (WDDL at or under
 40.04 um2, static at or under 12.51 um2) stay pending.
+
+### SABL F X1 as images (issue 17)
+
+er_xornor_sabl_x1 is now described under the map D/D_N, A/B, A_N/B_N, xt/xf, mt/mf, Y/Y_N,
+mo1/mo2, na/nb (cells/er_xornor_sabl_x1.toml, 27 devices, every one 0.46 um): the footer and
+the A_N/B_N stack are each two mirrored halves in parallel, MON2 is its own image on the axis,
+and the dummy gates MDA and MDB give every input rail two gates. image.py checks a map device
+by device (a device whose image is no device, or one the map keeps in place, is a named
+failure) and at the switch level (under the mapped vector each output rail takes its partner's
+value); the WDDL and converter maps pass, the converter naming its unimaged inverters as
+`centre`. The placer mirrors the map on an odd width (MON2 on the middle site), keeps each
+dummy in the half opposite its net's other gate, and, where a pair must cross, keeps every
+other unfixed net in one half. The crossing pair runs in a band (crossing.py): two
+neighbouring tracks of one layer over mirrored spans, li1 (or met1) across both tracks at each
+end, a zone of four tracks kept free of other nets, bars over both band tracks or neither.
+
+It does not route yet, so it is not in the library:
+
+| figure | value | run |
+|---|---|---|
+| least width the placer finds | 17 sites (13 by the rows' bound; 13 and 15 INFEASIBLE) | placement solves of 2026-12-21 |
+| area at 17 sites | 42.54 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | the same |
+| scratch band probes, 19, 21 and 23 sites | in the channel under P, CP-SAT proved most bands INFEASIBLE (a zone of four met1 tracks over the axis left an image pair's pins no via1 column their windows hold, or two gates' pads one track); the rest UNKNOWN at 300 units (190 to 449 conflicts, 19 min each); the maze route ends 60 rounds with 60 to 220 pieces in conflict (200 rounds: 124) | scratch scripts of 2026-12-21, not committed |
+| invariant bench on the description's CDL, 73 cycles (8 with the input rails 0.3 ns late) | 0 at tt_025C_1v80, 0 at ss_100C_1v60 | ngspice on cdl of the split description, no layout, 2026-12-21 |
+
+Input rail pairs (T4, pincap.py: charge over swing on signoff's extraction, tt, every other
+input at 0): er_xornor_wddl_x1's A/A_N 6.271/6.765 fF (7.89 %), B/B_N 6.955/6.465 fF
+(7.59 %), D/D_N 6.640/6.670 fF (0.46 %), the first two listed (tests/test_pincap.py,
+2026-12-21). The measurement against a hand calculation from the kit's model card on one
+nfet gate of W 0.5 um (the channel over the swing above vth0, plus the two overlaps): 0.629 fF
+measured, 0.599 fF by hand, 4.9 % apart (tests/test_pincap.py, 2026-12-21).
+
+Interleaved CP-SAT (U5) on every slice's recorded placement, route_work 20: two workers in
+batches of four against one worker; the same route twice in each case.
+
+| cell | one worker: status, gap | interleaved: status, gap, conflicts, work | run |
+|---|---|---|---|
+| er_inv_x1 | OPTIMAL | OPTIMAL, 5577, 1.6 | make search of 2026-12-21, both |
+| er_pcbuf_x4 | FEASIBLE, 0.307 | FEASIBLE, 0.123, 53, 20.1 | same |
+| er_xornor_static_x1 | FEASIBLE, 0.135 | FEASIBLE, 0.099, 4, 20.2 | same |
+| er_s2d_x1 | FEASIBLE, 0.382 | FEASIBLE, 0.371, 10, 24.1 | same |
+| er_xornor_wddl_x1 | FEASIBLE, 0.447 | FEASIBLE, 0.330, 10, 26.4 | same |
+
+The placements are the records' (the search settled on its first placement again); the
+drawn layouts of er_s2d_x1 and er_xornor_wddl_x1 did not change (their rails extract as
+before, 0.79 % and 1.15 %), those of er_inv_x1, er_pcbuf_x4 and er_xornor_static_x1 did.
+With the placement solves interleaved too, er_xornor_static_x1 settled on another placement
+that routed at gap 0.448, so placement stays on one worker. The search now passes over a route
+whose pairs z3 does not prove: without that, er_s2d_x1 (whose placer had a rule it now keeps
+for crossing slices only) settled on a placement whose route z3 refuted, and with it alone on
+18 sites.

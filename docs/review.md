@@ -1,8 +1,8 @@
 # The project's review table
 
 Each finding of the design review of the architecture (DR1-DR12) and of the second review of
-the plan (cases S1-S3, filed as an issue) and of the review at the first landing (R0, T1-T5),
-with the test or run that shows it handled, or
+the plan (cases S1-S3, filed as an issue), of the review at the first landing (R0, T1-T5) and
+of the review after the third landing (R1, U1-U5), with the test or run that shows it handled, or
 'not yet' with where it will be handled and its row on signoff/pending. A finding counts as
 handled only where the named test or run covers it in full.
 
@@ -39,5 +39,16 @@ handled only where the named test or run covers it in full.
 | T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on a scratch layout of er_xornor_sabl_x1 it counted 0 at tt and ss. The cell is not in the library and has no Liberty yet | tests/test_invariants.py (the late cycles and their edges in the deck); `brief:cell:er_xornor_sabl_x1`, `brief:figure:liberty` |
 | T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
 | T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, README) | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
-| T4 | fc-SABL loads A with two gates and A_N with one | not yet: no fully connected cell | `brief:cell:er_xornor_sablfc_x1` |
+| T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N (listed); er_xornor_sabl_x1 carries its dummy gates but is not laid out; no fully connected cell | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:cell:er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | not yet: no study bench | `brief:figure:energy_split` |
+
+## Review after the third landing (R1, U1-U5)
+
+| id | finding, in short | status | shown by |
+|---|---|---|---|
+| R1 | SABL with only its sense amplifier and inverters imaged did not route under the pair constraint | partly: er_xornor_sabl_x1 is described under the A/B map (footer and A_N/B_N stack each split into mirrored halves, MON2 on the axis, dummy gates on A and B); image.py checks every map device by device and at the switch level, and the placer mirrors it on an odd width. The slice does not route yet: `make search` found no band under which a placement routes (README, "SABL F X1 as images") | tests/test_image.py, tests/test_topology.py, build/search/er_xornor_sabl_x1.json; `brief:cell:er_xornor_sabl_x1` |
+| U1 | the two crossings of the cross-coupled pair lay on different tracks, with different neighbours | partly: crossing.py builds the band (two neighbouring met1 tracks, mirrored spans, li1 across both tracks at each end, a zone of four tracks kept free, bars over both tracks or neither), the search tries bands for each placement and records the one that routes; two crossings built as half turns see equal terms, and a wire beside one of them is refused. No SABL layout carries a band yet | tests/test_crossing.py |
+| U2 | A has one gate and A_N two, each with its own stub and via | partly: MDA and MDB give A and B two gates each, the placer puts each dummy in the half opposite its net's other gate, and the pin capacitances are measured (T4). Each gate with its own via to its bar is not built: the router joins a net's gates as it finds cheapest | tests/test_topology.py, tests/test_place.py, tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:gate_vias` |
+| U3 | fc-SABL's discharge device has no partner under the A/B map | handled in the plan (architecture section 4); built with er_xornor_sablfc_x1 | `brief:cell:er_xornor_sablfc_x1` |
+| U4 | CI's limit is 60 min, the plan allowed 75 | handled in the plan (section 12); README "Measured" gives each stage's time against 60 min | README "Measured" |
+| U5 | interleaved CP-SAT repeats itself only for fixed workers and batch size | handled: routing solves use CP-SAT's interleaved search with the table's two workers and batches of four (rules/slice.toml [solver]); placement solves stay on one worker. On every slice's recorded placement it routed at least as well as one worker did; the build repeats the search | tests/test_route.py (the same layout twice in one process, and one slice built twice from scratch in two processes with equal .mag bytes); README "Measured" |

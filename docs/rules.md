@@ -13,9 +13,10 @@ are the SKY130 design rules; R*n* are the requirements; DR*n* the design review'
 
 *er_inv_x1 (PMOS W 1.00 um, NMOS W 0.65 um), 1.38 x 5.44 um (3 sites): VSS rail (met1) at the
 bottom with the ptap stripe, VDD rail at the top with the ntap stripe, nwell (grey hatch) from
-y 2.83 um to the top, PMOS above it, NMOS below. Y runs on li1 up the boundary between the two
-drains and reaches its pin by an mcon and met1; A's poly pad sits on the gate, and its pin too
-leaves as a met2 bar to the east edge.*
+y 3.285 um to the top, PMOS above it, NMOS below. Y runs on li1 up the boundary between the two
+drains and reaches its pin by an mcon and met1; A's poly pad jogs half a site east onto the
+boundary, and li1 takes it down to an mcon under its pin's via1; both pins leave as met2 bars to
+the east edge.*
 
 ![er_xornor_static_x1 as written to GDS](img/er_xornor_static_x1.png)
 
@@ -42,7 +43,8 @@ symmetric about them (B, A, D below; D_N, A_N, B_N above).*
 
 *er_pcbuf_x4 (an X1 inverter, then four X1 fingers), 3.22 x 5.44 um (7 sites).*
 
-All five: `make views` of 2026-12-21 (each layout from the placement `make search` recorded in
+All five: `make views` of 2026-12-21 after issue 17 (the routing solves interleaved, U5; each
+layout from the placement `make search` recorded in
 its description; Magic 8.3.629 batch via tcl/views.tcl, which wrote build/gds/NAME.gds), then
 `PYTHONPATH=src $PYTHON_EXE -m epsilon_rail.picture build/gds/NAME.gds docs/img/NAME.png`
 (KLayout 0.30.12, headless LayoutView).
@@ -373,7 +375,10 @@ under any load, which a limit in seconds would not (T3).
 | entry | value | why |
 |---|---|---|
 | seed | 1 | reproducible CP-SAT runs |
-| workers | 1 | one worker: the same search every run |
+| workers | 1 | a placement solve's one worker: the same search every run. Interleaved, the placement solves settled er_xornor_static_x1 on another placement, which routed at gap 0.448 against 0.135 (make search of 2026-12-21) |
+| route_workers | 2 | a routing solve's workers, in CP-SAT's interleaved search (U5): they take turns in fixed batches, so a fixed count and batch size give the same route on any machine and under any load (the same route twice on each slice, and the same .mag bytes from two processes, tests/test_route.py). On every slice's recorded placement each routed at least as well as with one worker (README, "Measured") |
+| route_batch | 4 | the interleaved search's batch size |
+| bands_per_placement | 8 | crossing bands tried a placement in `make search` (crossing.py), best placed first: both tracks where the crossing pair's gates take their pads, then the ends on the pair's own contacts and gates, then the shortest |
 | search_work | 600 | one slice's `make search`, shared by every width and placement tried (T3); the search stops before a routing solve the rest can't pay for |
 | place_work | 10 | the most one placement solve of the search may take |
 | route_work | 20 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit). 10 until the imaged slices: their model (images, bars, the pair constraint) spends about 10 units in CP-SAT's presolve before the maze's route, given as a complete hint, is its first solution (er_xornor_wddl_x1, scratch runs of 2026-12-21) |
