@@ -289,6 +289,7 @@ It does not route yet, so it is not in the library:
 |---|---|---|
 | least width the placer finds | 17 sites (13 by the rows' bound; 13 and 15 INFEASIBLE) | placement solves of 2026-12-21 |
 | area at 17 sites | 42.54 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | the same |
+| `make search` | no record: 13 and 15 sites have no placement; ten placements (six at 17 sites, four at 19), eight bands each, all met1 on tracks 4, 5, 9 or 10; 52 routing solves INFEASIBLE, 26 UNKNOWN at 20 units (0 conflicts, still in presolve); the maze route found for none; 582.0 of 600 units, 52 min | make search of 2026-12-21, build/search/er_xornor_sabl_x1.json |
 | scratch band probes, 19, 21 and 23 sites | in the channel under P, CP-SAT proved most bands INFEASIBLE (a zone of four met1 tracks over the axis left an image pair's pins no via1 column their windows hold, or two gates' pads one track); the rest UNKNOWN at 300 units (190 to 449 conflicts, 19 min each); the maze route ends 60 rounds with 60 to 220 pieces in conflict (200 rounds: 124) | scratch scripts of 2026-12-21, not committed |
 | invariant bench on the description's CDL, 73 cycles (8 with the input rails 0.3 ns late) | 0 at tt_025C_1v80, 0 at ss_100C_1v60 | ngspice on cdl of the split description, no layout, 2026-12-21 |
 
