@@ -13,7 +13,6 @@ PENDING := signoff/pending
 
 # The rows of signoff/pending that each unbuilt target stands under, by the start of their key
 # (signoff ignores brief: and next: keys).
-ROW_sim    := brief:figure:study_benches
 ROW_lib    := brief:figure:liberty
 ROW_column := brief:cell:er_piccolo_col_
 
@@ -54,13 +53,14 @@ test: $(SETUP)
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make test: signoff's last line is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
 
-# The study (architecture, section 8) is not built yet: say so and list its open rows.
-study: build-views
-	@echo "make study: the study figures are not built yet; their rows in $(PENDING):"
-	@test -f $(PENDING) || { echo "make study: no $(PENDING)" >&2; exit 1; }
-	@grep '^brief:figure:' $(PENDING) || \
-	  { echo "make study: and $(PENDING) has no brief:figure: row for them" >&2; exit 1; }
-	@echo "make study: built the layouts and views only; no study figure exists yet"
+# The study (architecture, section 8): the session of each corner on signoff's extraction of
+# the built cells and their drivers (make sim), then the figures, the ranking and docs/study.md;
+# it ends by listing what is still pending.
+sim: build-views
+	$(PY) -m epsilon_rail.sim
+
+study: sim
+	$(PY) -m epsilon_rail.study
 
 extract: build-views
 	signoff extract $(CONFIG)
@@ -76,9 +76,6 @@ define not_built
 	  echo "make $(1): no $(ROW_$(1)) row in $(PENDING) either" >&2
 	@exit 2
 endef
-
-sim:
-	$(call not_built,sim,one ngspice session per corner on the extracted netlists (section 6))
 
 lib:
 	$(call not_built,lib,Liberty from characterisation at both corners (section 6))

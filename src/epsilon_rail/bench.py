@@ -1,6 +1,8 @@
-"""Write the invariant bench of a dual-rail slice (R7; architecture, sections 3 and 8).
+"""Write the invariant bench of a dual-rail slice (R7; architecture, sections 3 and 8), and the
+study bench of a cell in context (section 8).
 
     python -m epsilon_rail.bench cells/er_s2d_x1.toml --out benches
+    python -m epsilon_rail.bench cells/er_xornor_wddl_x1.toml --out benches --study
 
 writes benches/invariants_NAME.sp (a plain ngspice deck for signoff: it instantiates the cell
 by name and feeds it from {vdd}) and benches/invariants_NAME.json (the schedule the post script
@@ -115,8 +117,113 @@ def deck(cell, R, sch) -> str:
     ports = " ".join(cell.ports)
     lines.append(f"X1 {ports} {cell.name}")
     lines += [f"Cl{r} {r} 0 {LOAD_FF}f" for r in rails]
-    lines += [f".tran 5p {end:.3f}n", ".control", "run",
+    lines += [f".tran 5p {end:.3f}n", ".control", "set num_threads=1", "run",
               "wrdata invariants.txt " + " ".join(f"v({r})" for r in rails), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -- the study (architecture sections 3 and 8) ----------------------------------------------------
+# Supplies: the cell's own (Vcell), its input drivers' (Vdrv: two er_inv_x1 in series on every
+# input rail), the clock buffer's (Vbuf: er_pcbuf_x4 on a clocked cell's CLK) and the
+# converters' (Vconv, left out of every figure: second review, case 1).
+SUPPLIES = {"cell": "Vcell", "drivers": "Vdrv", "clock": "Vbuf", "converters": "Vconv"}
+DRIVER, CONVERTER, CLOCK_BUFFER = "er_inv_x1", "er_s2d_x1", "er_pcbuf_x4"
+
+
+def study_schedule(cell, R) -> dict:
+    """The study's cycles (the de Bruijn order of the invariant bench, every ordered pair of
+    vectors once after a warm-up), the columns of its waveform file, and what the measures
+    need: the cell's input pins and output rails, the supplies."""
+    half = R.get("clock.precharge_ns")
+    seq = de_bruijn(len(cell.inputs))
+    tree = {o: fn.parse(e) for o, e in cell.function.items()}
+    cycles = []
+    for k, v in enumerate(seq):
+        vec = {p: (v >> (len(cell.inputs) - 1 - i)) & 1 for i, p in enumerate(cell.inputs)}
+        expect = {}
+        for o in cell.outputs:
+            val = fn.evaluate(tree[o], vec)
+            rails = cell.rails.get(o, [o])
+            expect.update(zip(rails, (val, 1 - val)))
+        cycles.append({"vector": vec, "t_start_ns": k * 2 * half,
+                       "t_precharge_end_ns": k * 2 * half + half,
+                       "t_evaluate_end_ns": (k + 1) * 2 * half, "expect": expect,
+                       "judged": k > 0})
+    pins = [r for p in cell.inputs for r in cell.rails.get(p, [p])]
+    if cell.clock:
+        pins.append(cell.clock)
+    outs = [r for o in cell.outputs for r in cell.rails.get(o, [o])]
+    currents = ["cell", "drivers", "clock"]
+    return {"cell": cell.name, "tclk_ns": 2 * half, "half_ns": half, "load_fF": LOAD_FF,
+            "dual": bool(cell.rails.get(cell.outputs[0])), "clocked": bool(cell.clock),
+            "pairs": [cell.rails[o] for o in cell.outputs if o in cell.rails],
+            "inputs": pins, "outputs": outs, "currents": currents,
+            "columns": [f"i_{c}" for c in currents] + pins + outs, "cycles": cycles}
+
+
+def _inst(name, cell, conn) -> str:
+    return f"X{name} {' '.join(conn[p] for p in cell.ports)} {cell.name}"
+
+
+def study_netlist(cell, R, sch, drivers: dict) -> list[str]:
+    """The study circuit of a cell in context, as netlist lines (no models, no subcircuits):
+    every input rail through two er_inv_x1 in series on Vdrv (a dual-rail pair from an
+    er_s2d_x1 on Vconv, fed D at the start of precharge); a static input set at the start of
+    evaluation; CLK of a clocked cell through er_pcbuf_x4 on Vbuf; 5 fF on each output rail.
+    drivers: {name: Cell} of er_inv_x1, er_s2d_x1 and er_pcbuf_x4."""
+    half, ramp = R.get("clock.precharge_ns"), R.get("study.ramp_ns")
+    inv, conv, buf = drivers[DRIVER], drivers[CONVERTER], drivers[CLOCK_BUFFER]
+    lines = [f"{v} {v.upper()} 0 {{vdd}}" for v in SUPPLIES.values()] + ["Vss VSS 0 0"]
+    waves = {}
+    clock = [(c["t_start_ns"], 0) for c in sch["cycles"]] + \
+            [(c["t_start_ns"] + half, 1) for c in sch["cycles"]]
+    lines.append(f"Vclk clk_src 0 {_pwl(sorted(clock), ramp)}")
+    for p in cell.inputs:
+        for c in sch["cycles"]:
+            t = c["t_start_ns"] + (0.1 if p in cell.rails or cell.clock else half)
+            waves.setdefault(p, []).append((t, c["vector"][p]))
+        lines.append(f"V{p}src {p}_src 0 {_pwl(sorted(waves[p]), ramp)}")
+        if p in cell.rails:                  # a converter, then two inverters on each rail
+            t, f = cell.rails[p]
+            lines.append(_inst(f"c{p}", conv, {"D": f"{p}_src", "CLK": "clk_src", "Y": f"{t}_c",
+                                              "Y_N": f"{f}_c", "VDD": "VCONV", "VSS": "VSS"}))
+            heads = [(t, f"{t}_c"), (f, f"{f}_c")]
+        else:
+            heads = [(p, f"{p}_src")]
+        for pin, head in heads:
+            lines.append(_inst(f"d{pin}a", inv, {"A": head, "Y": f"{pin}_m", "VDD": "VDRV",
+                                                  "VSS": "VSS"}))
+            lines.append(_inst(f"d{pin}b", inv, {"A": f"{pin}_m", "Y": pin, "VDD": "VDRV",
+                                                  "VSS": "VSS"}))
+    if cell.clock:
+        lines.append(_inst("buf", buf, {"A": "clk_src", "Y": cell.clock, "VDD": "VBUF",
+                                         "VSS": "VSS"}))
+    conn = {p: p for p in cell.ports}
+    conn["VDD"] = "VCELL"
+    lines.append(_inst("1", cell, conn))
+    lines += [f"Cl{r} {r} 0 {LOAD_FF}f" for r in sch["outputs"]]
+    end = len(sch["cycles"]) * 2 * half
+    lines.append(f".tran 5p {end:.3f}n 0 5p")
+    return lines
+
+
+def study_vectors(sch) -> str:
+    """The wrdata vectors, in the order of the schedule's columns."""
+    names = {"cell": SUPPLIES["cell"], "drivers": SUPPLIES["drivers"], "clock": SUPPLIES["clock"]}
+    return " ".join([f"i({names[c]})" for c in sch["currents"]]
+                    + [f"v({n})" for n in sch["inputs"] + sch["outputs"]])
+
+
+def study_deck(cell, R, sch, drivers) -> str:
+    """The study bench of a cell for signoff (a plain deck: it instantiates the cells by name
+    and feeds them from {vdd}; signoff supplies models and netlists)."""
+    lines = [f"* study of {cell.name}: generated by epsilon_rail.bench from "
+             f"cells/{cell.name}.toml; do not edit"] + study_netlist(cell, R, sch, drivers)
+    # one thread, as the session's: ngspice's threads sum the devices' currents in another
+    # order, which moved a near-zero E_pre of er_xornor_static_x1 by 1.2 % (0.0875 against
+    # 0.0865 fJ at ss, signoff's run against the session's, 2026-12-21)
+    lines += [".control", "set num_threads=1", "run", f"wrdata study.txt {study_vectors(sch)}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -124,15 +231,25 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--out", default="benches")
+    ap.add_argument("--study", action="store_true", help="the study benches instead")
     a = ap.parse_args(argv)
     R = rules_mod.load()
     out = Path(a.out)
     for path in a.cells:
         cell = topology.load(path, R)
-        sch = schedule(cell, R)
-        (out / f"invariants_{cell.name}.sp").write_text(deck(cell, R, sch))
-        (out / f"invariants_{cell.name}.json").write_text(json.dumps(sch, indent=1) + "\n")
-        print(f"bench: wrote invariants_{cell.name}.sp and .json ({len(sch['cycles'])} cycles)")
+        if a.study:
+            root = Path(path).resolve().parent
+            drivers = {n: topology.load(root / f"{n}.toml", R)
+                       for n in (DRIVER, CONVERTER, CLOCK_BUFFER)}
+            sch = study_schedule(cell, R)
+            (out / f"study_{cell.name}.sp").write_text(study_deck(cell, R, sch, drivers))
+            kind = "study"
+        else:
+            sch = schedule(cell, R)
+            (out / f"invariants_{cell.name}.sp").write_text(deck(cell, R, sch))
+            kind = "invariants"
+        (out / f"{kind}_{cell.name}.json").write_text(json.dumps(sch, indent=1) + "\n")
+        print(f"bench: wrote {kind}_{cell.name}.sp and .json ({len(sch['cycles'])} cycles)")
     return 0
 
 

@@ -1,0 +1,63 @@
+"""Post script of a study bench (architecture section 8): the study's figures of one cell.
+
+    python3 benches/study.py benches/study_NAME.json [--waves FILE] [--vdd V]
+
+Reads the waveforms the deck wrote with wrdata ($SIGNOFF_DIR/study.txt, the schedule's columns)
+and prints, for each current (cell: its own supply; context: the cell, its drivers and its
+clock buffer; context_noclock: without the clock buffer), CURRENT_E_fJ, _E_pre_fJ, _E_eval_fJ,
+_NED_E, _NSD_E and the same of E_eval and E_pre, _rms_uA and _rms_dd_uA; then delay_ps with its
+arc on a line of its own, and for a dual-rail cell violations. The figures are
+epsilon_rail.study's, which `make study` prints in docs/study.md. A missing, garbled or short
+waveform fails.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+from epsilon_rail import measure, study  # noqa: E402  (standard library only)
+
+
+def fail(why: str):
+    print(f"study: {why}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("schedule")
+    ap.add_argument("--waves", default=None)
+    ap.add_argument("--vdd", type=float, default=None)
+    a = ap.parse_args(argv)
+    try:
+        sch = json.loads(Path(a.schedule).read_text())
+        columns = sch["columns"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        fail(f"bad schedule {a.schedule}: {e}")
+    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        fail("no VDD: give --vdd or run under signoff (SIGNOFF_VDD)")
+    sch["corner"] = {"vdd": float(vdd)}
+    waves = Path(a.waves) if a.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / "study.txt"
+    try:
+        times, cols = measure.read(waves, columns)
+        f = study.figures(sch, times, cols)
+    except measure.MeasureError as e:
+        fail(str(e))
+    for cur, figs in f["currents"].items():
+        for k, v in figs.items():
+            print(f"{cur}_{k} = {v:.6g}")
+    print(f"arc: {f['arc']}")
+    print(f"delay_ps = {f['delay_ps']:.6g}")
+    if "violations" in f:
+        print(f"violations = {f['violations']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

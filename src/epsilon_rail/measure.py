@@ -1,0 +1,219 @@
+"""The study's figures from a run's waveforms (architecture section 8; R4, R7).
+
+Definitions, as the plan fixes them:
+  cycle k      the precharge half after vector v(k - 1), then the evaluation half with v(k);
+               cycle 0 is the warm-up, cycles 1 to 64 hold the 64 ordered transitions.
+  E_pre, E_eval  VDD x IAV x T_half over each half, IAV the mean supply current over it, that
+               is VDD times the charge the supply delivers in the half; E = E_pre + E_eval.
+  NED, NSD     (max - min) / max and sigma / mu (sigma of the population) over the 64 cycles.
+  rms          the square root of the mean over the 64 cycles of (1 / T) x the integral over
+               the cycle of (i - its cycle mean)^2 (the current-flattening paper's measure).
+  rms_dd       the same of the data-dependent part: i minus the mean over the 64 cycles of i at
+               the same time in the cycle, on a grid of DD_POINTS a cycle (beyond the brief).
+  delay        50 % of VDD on an input pin to 50 % on an output pin, within one half; each
+               output edge takes the last input edge before it in that half, and the worst is
+               named by its arc (pin and edge to pin and edge, the other inputs' values).
+Integrals are trapezoids over ngspice's own time points, cut at the half's ends by linear
+interpolation. Currents are what a supply delivers (ngspice's i(V) negated).
+
+Standard library only: signoff's post script (benches/study.py) runs it under the machine's
+python3. A missing, short, garbled or unsorted waveform, or a time outside it, is a
+MeasureError, never a zero.
+"""
+
+from __future__ import annotations
+
+import bisect
+import math
+from pathlib import Path
+
+DD_POINTS = 4000          # grid points a cycle for rms_dd (1 ps at TCLK 4 ns)
+LOW, HIGH = 0.10, 0.90    # invariants: a rail at most 10 % of VDD, or at least 90 %
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# -- waveforms ------------------------------------------------------------------------------------
+def read(path, names: list[str]) -> tuple[list[float], dict]:
+    """ngspice wrdata: one line a time point, a (time, value) column pair a vector, in the
+    order of names. Returns (times, {name: values})."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise MeasureError(f"no waveforms: {e}") from None
+    times, cols = [], {n: [] for n in names}
+    for k, line in enumerate(lines, 1):
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != 2 * len(names):
+            raise MeasureError(f"{Path(path).name} line {k}: {len(parts)} columns, not "
+                               f"{2 * len(names)}")
+        try:
+            nums = [float(p) for p in parts]
+        except ValueError:
+            raise MeasureError(f"{Path(path).name} line {k}: not numbers: {line[:60]}") from None
+        if any(math.isnan(x) for x in nums):
+            raise MeasureError(f"{Path(path).name} line {k}: not a number")
+        if times and nums[0] < times[-1]:
+            raise MeasureError(f"{Path(path).name} line {k}: time runs backwards")
+        times.append(nums[0])
+        for i, n in enumerate(names):
+            cols[n].append(nums[2 * i + 1])
+    if len(times) < 2:
+        raise MeasureError(f"{Path(path).name}: no waveform")
+    return times, cols
+
+
+SLACK = 1e-14             # seconds: a half's end computed in floating point may pass the
+                          # run's last point by rounding
+
+
+def _check(times, t):
+    if t < times[0] - SLACK or t > times[-1] + SLACK:
+        raise MeasureError(f"time {t * 1e9:.3f} ns is outside the waveform ({times[0] * 1e9:.3f} "
+                           f"to {times[-1] * 1e9:.3f} ns): the run was cut short")
+
+
+def at(times, values, t) -> float:
+    """Linear interpolation at t."""
+    _check(times, t)
+    i = bisect.bisect_right(times, t)
+    if i >= len(times):
+        return values[-1]
+    if i == 0:
+        return values[0]
+    t0, t1 = times[i - 1], times[i]
+    if t1 == t0:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
+
+
+def integral(times, values, a, b) -> float:
+    """Trapezoid integral of values over [a, b], the ends cut by interpolation."""
+    _check(times, a)
+    _check(times, b)
+    a, b = max(a, times[0]), min(b, times[-1])
+    i, j = bisect.bisect_right(times, a), bisect.bisect_left(times, b)
+    pts = [(a, at(times, values, a))] + list(zip(times[i:j], values[i:j])) + [(b, at(times, values, b))]
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pts, pts[1:]))
+
+
+# -- energies, their spread, rms ---------------------------------------------------------------------
+def energies(times, current, vdd: float, starts: list[float], half: float) -> list[tuple]:
+    """(E_pre, E_eval) in joules of each cycle starting at starts (precharge first)."""
+    return [(vdd * integral(times, current, t0, t0 + half),
+             vdd * integral(times, current, t0 + half, t0 + 2 * half)) for t0 in starts]
+
+
+def ned(values) -> float:
+    values = list(values)
+    if not values or max(values) <= 0:
+        raise MeasureError("NED of no energy")
+    return (max(values) - min(values)) / max(values)
+
+
+def nsd(values) -> float:
+    values = list(values)
+    if not values:
+        raise MeasureError("NSD of no energy")
+    mu = sum(values) / len(values)
+    if mu <= 0:
+        raise MeasureError("NSD of no energy")
+    return math.sqrt(sum((v - mu) ** 2 for v in values) / len(values)) / mu
+
+
+def rms(times, current, starts: list[float], tclk: float) -> float:
+    """sqrt(mean over cycles of (1/T) integral of (i - cycle mean)^2), in amperes."""
+    total = 0.0
+    for t0 in starts:
+        mean = integral(times, current, t0, t0 + tclk) / tclk
+        i, j = max(0, bisect.bisect_right(times, t0) - 1), bisect.bisect_left(times, t0 + tclk) + 1
+        ts, sq = times[i:j], [(v - mean) ** 2 for v in current[i:j]]
+        total += integral(ts, sq, t0, t0 + tclk) / tclk
+    return math.sqrt(total / len(starts))
+
+
+def rms_dd(times, current, starts: list[float], tclk: float, points: int = DD_POINTS) -> float:
+    """The rms of i minus its mean over the cycles at each time in the cycle, on a grid of
+    `points` a cycle."""
+    grid = [[at(times, current, t0 + tclk * (j + 0.5) / points) for j in range(points)]
+            for t0 in starts]
+    mean = [sum(col) / len(grid) for col in zip(*grid)]
+    return math.sqrt(sum((v - m) ** 2 for row in grid for v, m in zip(row, mean))
+                     / (len(grid) * points))
+
+
+# -- delays -------------------------------------------------------------------------------------------
+def crossings(times, values, level: float, a: float, b: float) -> list[tuple]:
+    """(time, +1 rising or -1 falling) where values cross level within [a, b)."""
+    out = []
+    i0 = max(1, bisect.bisect_left(times, a))
+    for i in range(i0, len(times)):
+        if times[i] >= b:
+            break
+        v0, v1 = values[i - 1], values[i]
+        if (v0 - level) * (v1 - level) < 0 or (v1 == level and v0 != level):
+            t = times[i - 1] + (level - v0) * (times[i] - times[i - 1]) / (v1 - v0)
+            if t >= a:
+                out.append((t, 1 if v1 > v0 else -1))
+    return out
+
+
+def delays(times, volts: dict, inputs: list[str], outputs: list[str], halves: list[tuple],
+           vdd: float) -> list[tuple]:
+    """(delay, arc) of every output edge: halves are (start, end, vector text); each output
+    crossing of 50 % VDD takes the last input crossing before it in the same half."""
+    edge = {1: "rise", -1: "fall"}
+    out = []
+    for a, b, side in halves:
+        ins = sorted((t, s, p) for p in inputs for t, s in crossings(times, volts[p], vdd / 2, a, b))
+        for o in outputs:
+            for t, s in crossings(times, volts[o], vdd / 2, a, b):
+                before = [x for x in ins if x[0] < t]
+                if before:
+                    ti, si, p = before[-1]
+                    out.append((t - ti, f"{p} {edge[si]} -> {o} {edge[s]} ({side})"))
+    return out
+
+
+def worst(items: list[tuple]) -> tuple:
+    """The greatest (delay, arc); ties go to the first."""
+    if not items:
+        raise MeasureError("no arc: no output edge follows an input edge")
+    best = items[0]
+    for x in items[1:]:
+        if x[0] > best[0]:
+            best = x
+    return best
+
+
+# -- invariants (R7) ------------------------------------------------------------------------------------
+def violations(schedule: dict, times, volts: dict, vdd: float) -> list[str]:
+    """Judged cycles that break the dual-rail rules: an output rail above 10 % of VDD at the end
+    of precharge; at the end of evaluation not exactly one rail of each pair above 90 %, or
+    not the one the function gives. One line a broken cycle."""
+    out = []
+    eps = 1e-12          # judge just before each half ends, never on the next edge
+    for k, c in enumerate(schedule["cycles"]):
+        if not c["judged"]:
+            continue
+        why = []
+        tp = c["t_precharge_end_ns"] * 1e-9 - eps
+        for pair in schedule["pairs"]:
+            for r in pair:
+                v = at(times, volts[r], tp)
+                if v > LOW * vdd:
+                    why.append(f"{r} at {v:.3f} V at the end of precharge")
+        te = c["t_evaluate_end_ns"] * 1e-9 - eps
+        for t, f in schedule["pairs"]:
+            up = [r for r in (t, f) if at(times, volts[r], te) > HIGH * vdd]
+            if len(up) != 1:
+                why.append(f"{len(up)} rails of ({t}, {f}) up at the end of evaluation")
+            elif c["expect"][up[0]] != 1:
+                why.append(f"{up[0]} up where the function gives {t} = {c['expect'][t]}")
+        if why:
+            out.append(f"cycle {k} {c['vector']}: " + "; ".join(why))
+    return out

@@ -1,0 +1,234 @@
+"""The study (architecture section 8; R4-R7): figures from the session's waveforms, the ranking,
+docs/study.md. `make study` runs the session first (epsilon_rail.sim).
+
+For each cell and corner, from build/sim/CORNER/NAME.txt and its schedule:
+  currents   cell (its own supply), context (the cell, its input drivers and its clock buffer)
+             and context without the clock buffer; the converters' supply is left out (S1)
+  figures    E, E_pre, E_eval (fJ, means over the judged cycles); NED and NSD of E, E_eval and
+             E_pre; rms and rms_dd (uA) (measure.py); for the cell, the worst delay and its arc,
+             and, for a dual-rail cell, the cycles that break the invariants (R7)
+The ranking orders the candidates of F at each corner by NSD(E) in context, then NED(E), rms,
+E, worst delay and area (least first), and ranks each column alone too. The derived DPA ratio is
+printed only under the line that says what it is. Outputs: build/study/study.json and
+study.csv (with the run id and the commit), docs/study.md.
+
+    python -m epsilon_rail.study [--no-docs] [--against build/signoff/slices/spec/values.csv]
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from . import ROOT, measure, sim
+
+OUT = "build/study"
+DOC = "docs/study.md"
+CANDIDATES = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1"]
+REFERENCE = "er_xornor_static_x1"          # the DPA ratio's unprotected reference
+CURRENTS = {"cell": ("i_cell",), "context": ("i_cell", "i_drivers", "i_clock"),
+            "context_noclock": ("i_cell", "i_drivers")}
+# The ranking's columns, in its order: (figure, current); least is best in each.
+COLUMNS = [("NSD_E", "context"), ("NED_E", "context"), ("rms_uA", "context"),
+           ("E_fJ", "context"), ("delay_ps", None), ("area_um2", None)]
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def figures(sch: dict, times, cols: dict) -> dict:
+    """Every figure of one cell at one corner."""
+    vdd = sch["corner"]["vdd"]
+    half, tclk = sch["half_ns"] * 1e-9, sch["tclk_ns"] * 1e-9
+    judged = [c for c in sch["cycles"] if c["judged"]]
+    starts = [c["t_start_ns"] * 1e-9 for c in judged]
+    out = {"currents": {}}
+    for name, parts in CURRENTS.items():
+        cur = [-sum(vals) for vals in zip(*(cols[p] for p in parts))]
+        e = measure.energies(times, cur, vdd, starts, half)
+        pre, ev = [a for a, _ in e], [b for _, b in e]
+        tot = [a + b for a, b in e]
+        f = {"E_fJ": mean(tot) * 1e15, "E_pre_fJ": mean(pre) * 1e15, "E_eval_fJ": mean(ev) * 1e15,
+             "NED_E": measure.ned(tot), "NSD_E": measure.nsd(tot),
+             "NED_E_eval": measure.ned(ev), "NSD_E_eval": measure.nsd(ev),
+             "NED_E_pre": measure.ned(pre), "NSD_E_pre": measure.nsd(pre),
+             "rms_uA": measure.rms(times, cur, starts, tclk) * 1e6,
+             "rms_dd_uA": measure.rms_dd(times, cur, starts, tclk) * 1e6}
+        out["currents"][name] = f
+    halves = []
+    for c in judged:
+        side = " ".join(f"{k}={v}" for k, v in c["vector"].items())
+        t0 = c["t_start_ns"] * 1e-9
+        halves += [(t0, t0 + half, side), (t0 + half, t0 + tclk, side)]
+    d, arc = measure.worst(measure.delays(times, cols, sch["inputs"], sch["outputs"], halves, vdd))
+    out["delay_ps"], out["arc"] = d * 1e12, arc
+    if sch["dual"]:
+        out["violations"] = len(measure.violations(sch, times, cols, vdd))
+    return out
+
+
+def mean(values) -> float:
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def ranking(rows: dict) -> dict:
+    """rows: {cell: {column key: value}} with keys as in COLUMNS. The order by the columns in
+    turn (least first), and each column's own order."""
+    keys = [f"{f}.{c}" if c else f for f, c in COLUMNS]
+    for cell, r in rows.items():
+        missing = [k for k in keys if k not in r]
+        if missing:
+            raise StudyError(f"{cell}: no {' '.join(missing)} to rank")
+    order = sorted(rows, key=lambda cell: [rows[cell][k] for k in keys] + [cell])
+    alone = {k: sorted(rows, key=lambda cell: (rows[cell][k], cell)) for k in keys}
+    return {"order": order, "columns": alone}
+
+
+def rank_rows(cells: dict, area: dict) -> dict:
+    """The ranking's rows of one corner: {cell: {key: value}}."""
+    rows = {}
+    for cell, f in cells.items():
+        r = {"delay_ps": f["delay_ps"], "area_um2": area[cell]}
+        for fig, cur in COLUMNS:
+            if cur:
+                r[f"{fig}.{cur}"] = f["currents"][cur][fig]
+        rows[cell] = r
+    return rows
+
+
+def area_um2(name: str, root: Path = ROOT) -> float:
+    """The LEF's SIZE, width x height."""
+    for line in (root / "lef" / f"{name}.lef").read_text().splitlines():
+        parts = line.split()
+        if parts[:1] == ["SIZE"]:
+            return round(float(parts[1]) * float(parts[3]), 4)
+    raise StudyError(f"lef/{name}.lef has no SIZE")
+
+
+def commit(root: Path = ROOT) -> str:
+    out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                         text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return (out.stdout.strip() or "unknown") + ("+changes" if dirty else "")
+
+
+def collect(names: list[str], root: Path = ROOT) -> dict:
+    """{corner: {cell: figures}} from build/sim."""
+    out = {}
+    for corner in sim.corners(root):
+        folder = root / sim.SIM / corner["name"]
+        out[corner["name"]] = {}
+        for n in names:
+            try:
+                sch = json.loads((folder / f"{n}.json").read_text())
+            except (OSError, ValueError) as e:
+                raise StudyError(f"{corner['name']}/{n}: no schedule: {e}: run `make sim`") from None
+            try:
+                times, cols = measure.read(folder / f"{n}.txt", sch["columns"])
+                out[corner["name"]][n] = figures(sch, times, cols)
+            except measure.MeasureError as e:
+                raise StudyError(f"{corner['name']}/{n}: {e}") from None
+    return out
+
+
+def agreement(values_csv: Path, data: dict) -> list[tuple]:
+    """signoff's re-simulated study figures (its spec/values.csv: row, where, value) against the
+    study's: (relative difference, row, corner, signoff's value, the study's), greatest first.
+    A study row of signoff's with no figure of the study's, or none at all, is a StudyError."""
+    out = []
+    for line in Path(values_csv).read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        if not row.startswith("study_"):
+            continue
+        cell = next((c for c in data["figures"].get(where, {}) if row.startswith(f"study_{c}_")), None)
+        if cell is None:
+            raise StudyError(f"signoff's {row} at {where}: no such cell in the study's run")
+        key = row[len(f"study_{cell}_"):]
+        f = data["figures"][where][cell]
+        cur = next((c for c in sorted(CURRENTS, key=len, reverse=True) if key.startswith(c + "_")),
+                   None)
+        ours = f["currents"].get(cur, {}).get(key[len(cur) + 1:]) if cur else f.get(key)
+        if ours is None:
+            raise StudyError(f"signoff's {row} at {where}: the study has no {key}")
+        theirs = float(value)
+        out.append((abs(theirs - ours) / max(abs(ours), 1e-30), row, where, theirs, ours))
+    if not out:
+        raise StudyError(f"{values_csv}: no study row")
+    return sorted(out, reverse=True)
+
+
+def pending_rows(root: Path = ROOT) -> list[str]:
+    return [line for line in (root / "signoff" / "pending").read_text().splitlines()
+            if line.startswith(("brief:figure:", "brief:cell:er_xornor_"))]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.study",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("--no-docs", action="store_true", help="leave docs/study.md as it is")
+    ap.add_argument("--against", metavar="VALUES_CSV",
+                    help="compare signoff's re-simulated figures (build/signoff/slices/spec/"
+                         "values.csv) with build/study/study.json, and stop")
+    args = ap.parse_args(argv)
+    if args.against:
+        try:
+            rows = agreement(Path(args.against), json.loads((ROOT / OUT / "study.json").read_text()))
+        except (StudyError, OSError, ValueError) as e:
+            print(f"study: {e}", file=sys.stderr)
+            return 1
+        d, row, where, theirs, ours = rows[0]
+        print(f"study: {len(rows)} figures; the greatest difference {100 * d:.4f} % ({row} at "
+              f"{where}: signoff {theirs:.6g}, study {ours:.6g})")
+        return 0
+    names = sim.built_cells()
+    try:
+        result = collect(names)
+        area = {n: area_um2(n) for n in names}
+        run = {"run": datetime.datetime.now(datetime.timezone.utc).strftime("study-%Y%m%dT%H%M%SZ"),
+               "commit": commit(), "cells": names,
+               "pending": [c for c in sim.STUDY_CELLS if c not in names]}
+        ranks = {corner: ranking(rank_rows({c: f for c, f in cells.items() if c in CANDIDATES},
+                                           area))
+                 for corner, cells in result.items()}
+    except StudyError as e:
+        print(f"study: {e}", file=sys.stderr)
+        return 1
+    out = ROOT / OUT
+    out.mkdir(parents=True, exist_ok=True)
+    data = {**run, "area_um2": area, "figures": result, "ranking": ranks}
+    (out / "study.json").write_text(json.dumps(data, indent=1) + "\n")
+    write_csv(out / "study.csv", data)
+    if not args.no_docs:
+        from . import report
+        (ROOT / DOC).write_text(report.markdown(data))
+    print(f"study: {run['run']} of {run['commit']}: {' '.join(names)}")
+    print("study: still pending:")
+    for line in pending_rows():
+        print(f"  {line[:160]}")
+    return 0
+
+
+def write_csv(path: Path, data: dict) -> None:
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["run", "commit", "corner", "cell", "current", "figure", "value"])
+        for corner, cells in data["figures"].items():
+            for cell, f in cells.items():
+                for cur, figs in f["currents"].items():
+                    for k, v in figs.items():
+                        w.writerow([data["run"], data["commit"], corner, cell, cur, k, f"{v:.6g}"])
+                for k in ("delay_ps", "arc", "violations"):
+                    if k in f:
+                        w.writerow([data["run"], data["commit"], corner, cell, "", k, f[k]])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
