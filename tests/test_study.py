@@ -74,6 +74,7 @@ def inverter_run(tmp_path):
             ".control\nset num_threads=1\nrun\nwrdata inv.txt i(Vdd) v(A) v(Y)\n"
             "print tpd\n.endc\n.end\n")
     (tmp_path / "inv.sp").write_text(deck)
+    sim.spiceinit(tmp_path, os.environ["PDK_ROOT"])
     out = subprocess.run(["ngspice", "-b", "inv.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert out.returncode == 0, out.stdout[-2000:]
     tpd = next(float(line.split("=")[1].split()[0]) for line in out.stdout.splitlines()

@@ -31,6 +31,7 @@ SETTLE_NS = 1.0        # before the first rise, and between a fall and the next 
 EPS0 = 8.8541878128e-12
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 FETS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+SPINIT = "sky130A/libs.tech/combined/spinit"     # the kit's, beside the deck as .spiceinit
 LINE = re.compile(r"^pincap (\S+) = (\S+)$")
 
 
@@ -94,6 +95,7 @@ def measure(cell, netlist, R=None, pdk_root=None) -> dict:
     vdd = 1.8
     with tempfile.TemporaryDirectory(prefix="pincap-") as run:
         (Path(run) / "pincap.sp").write_text(deck(cell, netlist, vdd, pdk_root))
+        (Path(run) / ".spiceinit").write_text((Path(pdk_root) / SPINIT).read_text())
         out = subprocess.run(["ngspice", "-b", "pincap.sp"], cwd=run, capture_output=True,
                              text=True)
     return parse(out.stdout, out.returncode, [r for pr in input_rails(cell) for r in pr], vdd,

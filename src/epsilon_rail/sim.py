@@ -26,6 +26,7 @@ from . import ROOT, bench, rules as rules_mod, topology
 SIM = "build/sim"
 EXTRACTED = "build/extracted"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+SPINIT = "sky130A/libs.tech/combined/spinit"   # the kit's: copied beside a deck as .spiceinit
 LIMITS = "signoff/slices.limits.toml"
 # The first central cells (R11) whose study figures the plan asks for, in the ranking's order.
 STUDY_CELLS = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_s2d_x1"]
@@ -100,8 +101,21 @@ def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -
             (folder / f"{n}.json").write_text(json.dumps({**schedules[n], "corner": corner},
                                                          indent=1) + "\n")
         (folder / "session.sp").write_text(session(names, schedules))
+        spiceinit(folder, pdk_root)
         out[corner["name"]] = folder
     return out
+
+
+def spiceinit(folder: Path, pdk_root: str) -> None:
+    """The kit's ngspice initialisation beside a deck, as the kit asks (its BSIM compatibility
+    mode, hsa, and no model check), which signoff's runs take too: without it, a near-zero
+    E_pre of er_xornor_static_x1 came out 1.2 % off signoff's (0.0865 against 0.0875 fJ at ss,
+    2026-12-21)."""
+    src = Path(pdk_root) / SPINIT
+    try:
+        (folder / ".spiceinit").write_text(src.read_text())
+    except OSError as e:
+        raise SimError(f"no {SPINIT} under PDK_ROOT: {e}") from None
 
 
 def extract(names: list[str], root: Path = ROOT) -> None:

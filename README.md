@@ -25,7 +25,7 @@ prints whole.
 
 ## Set-up and use on a fresh machine
 
-    make study     # the main job: builds the layouts and views; says which study figures are not built yet
+    make study     # the main job: the views, one ngspice session per corner, the figures, docs/study.md
     make test      # what CI runs: pytest, the views, then signoff
     make search    # outside CI: settle each slice's width and placement, recorded in cells/NAME.toml
 
@@ -35,8 +35,8 @@ where missing (as root), and a venv inside the clone (.venv) with the package an
 dependencies (pyproject.toml). `.ci/run` checks that the machine has `signoff` and the process
 kit, calls `make test` and prints signoff/pending. Other targets: `make views` (rebuild and copy
 the views into the committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`,
-`make signoff`, `make clean`; `make sim`, `make lib` and `make column` say they are not built
-yet.
+`make sim` (the study's sessions alone), `make signoff`, `make clean`; `make lib` and `make
+column` say they are not built yet.
 
 ## Placement and routing
 
@@ -101,12 +101,13 @@ cells/*.toml            topology descriptions (section 4), each with its recorde
                         cells/arrays/abut.toml: abutted arrays
 src/epsilon_rail/       rules topology function cdl geometry image crossing place grid route
                         maze search build draw layout mag capmodel prove junction pincap stack
-                        verilog views bench picture
+                        verilog views bench sim measure study report picture
 tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
 tools/setup.sh          the set-up that make runs first: Debian tools where missing, .venv
 layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
+benches/                signoff's bench decks, schedules and post scripts (invariants, study, railcap)
 signoff/                slices.toml (the configuration), pending (every open item)
-docs/                   rules.md, review.md (the project's review table), stacking.md
+docs/                   rules.md, review.md (the project's review table), study.md (generated), stacking.md
 tests/                  pytest, fixtures, faults
 ```
 
