@@ -320,3 +320,36 @@ that routed at gap 0.448, so placement stays on one worker. The search now passe
 whose pairs z3 does not prove: without that, er_s2d_x1 (whose placer had a rule it now keeps
 for crossing slices only) settled on a placement whose route z3 refuted, and with it alone on
 18 sites.
+
+### The study (issue 11)
+
+`make study` runs one ngspice session per corner (epsilon_rail.sim: one process, one thread,
+each cell its own circuit, the kit's models and `signoff extract`'s netlists, the kit's
+spinit beside it), measures (measure.py) and ranks (study.py), and writes docs/study.md, which
+holds every figure of the built cells at tt and ss with the run that made it. Each input rail
+of the cell passes two er_inv_x1 on a supply of their own, dual-rail pairs come from er_s2d_x1
+(its supply left out), CLK of a clocked cell comes through er_pcbuf_x4 on a supply of its own,
+and each output rail carries 5 fF. The figures in short, run study-20261221T131342Z of 90154fa:
+
+| cell | corner | E in context fJ (E_pre / E_eval) | NSD(E) cell, context | rms, rms_dd in context uA | worst delay ps |
+|---|---|---|---|---|---|
+| er_xornor_static_x1 | tt | 46.90 (0.06 / 46.84) | 0.8195, 0.5700 | 30.69, 17.45 | 286.1 |
+| er_xornor_wddl_x1 | tt | 188.17 (92.44 / 95.72) | 0.0521, 0.0329 | 68.96, 5.23 | 239.2 |
+| er_s2d_x1 | tt | 142.75 (74.25 / 68.50), 72.43 without the buffer | 0.1774, 0.1436 | 52.71, 11.94 | 196.4 |
+| er_xornor_static_x1 | ss | 37.92 (0.09 / 37.84) | 0.8134, 0.5677 | 23.27, 13.48 | 408.4 |
+| er_xornor_wddl_x1 | ss | 150.90 (74.00 / 76.90) | 0.0547, 0.0334 | 50.27, 4.51 | 378.9 |
+| er_s2d_x1 | ss | 114.02 (59.04 / 54.98), 57.78 without the buffer | 0.1758, 0.1436 | 39.10, 8.90 | 281.8 |
+
+At both corners WDDL ranks before static CMOS: its in-context NSD(E) is 17 times smaller and
+its data-dependent rms a third, at four times the energy and 1.8 times the area. The paper's
+rms (the current's deviation from its cycle mean) is larger for WDDL, whose every cycle swings
+both halves, so the derived DPA ratio, printed in docs/study.md under its line, is 0.20 at tt.
+SABL is not built, and docs/study.md names it pending.
+
+| figure | value | run |
+|---|---|---|
+| `make study` on a fresh clone (set-up, views, extraction, both sessions, figures) | 3 min 50 s, against the plan's 20 min | clean clone of 90154fa, 2026-12-21 |
+| signoff's re-simulation (`study_<cell>` benches, 108 stretch figures) against docs/study.md | the greatest difference 0.0004 % (printing's rounding) | `signoff run --only spec` of 90154fa against the make study run above |
+| the same before the kit's spinit stood beside the session | 1.18 %, on the near-zero E_pre of the static cell at ss (0.0865 against 0.0875 fJ): signoff's runs take the kit's hsa mode | runs of 2026-12-21 on 9e1f62c |
+| energy on er_inv_x1 against a hand calculation (C VDD^2, C = its extracted capacitors on Y, both drains' junctions at zero bias and 5 fF: 21.70 fJ) | 24.30 fJ in each evaluation, 12 % over; -0.92 fJ in each precharge, when Y falls | tests/test_study.py, 2026-12-21 |
+| the worst delay against ngspice's own .meas on one arc (er_inv_x1, A fall to Y rise) | 61.93 ps both | the same |

@@ -2,7 +2,7 @@
 
 # The study
 
-Every figure below is from `make study` run study-20261221T125009Z of commit 2d59daa+changes: one ngspice session per corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on the drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
+Every figure below is from `make study` run study-20261221T131342Z of commit 90154fa: one ngspice session per corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on the drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
 
 Not built yet, so no figure of theirs is given: er_xornor_sabl_x1 (signoff/pending brief:cell:er_xornor_sabl_x1).
 
@@ -37,9 +37,9 @@ Derived, not a pass mark: the current-flattening paper's empirical relation, DPA
 
 | cell | area um2 | E fJ (E_pre / E_eval), cell | in context | in context, no clock buffer | NED(E) cell, context | NSD(E) cell, context | NSD(E_eval), context | NSD(E_pre), context | rms uA, context | rms_dd uA, context | worst delay ps | arc | invariant violations |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| er_xornor_static_x1 (static CMOS) | 27.53 | 15.42 (0.07 / 15.35) | 37.90 (0.09 / 37.81) | 37.90 (0.09 / 37.81) | 1.0678, 0.9994 | 0.8135, 0.5677 | 0.5690 | 0.6504 | 23.28 | 13.48 | 407.2 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
-| er_xornor_wddl_x1 (WDDL) | 50.05 | 49.58 (33.22 / 16.36) | 150.87 (73.98 / 76.89) | 150.87 (73.98 / 76.89) | 0.2313, 0.1338 | 0.0547, 0.0334 | 0.0623 | 0.0251 | 50.31 | 4.51 | 378.7 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
-| er_s2d_x1 (converter) | 40.04 | 49.87 (23.74 / 26.14) | 113.98 (59.02 / 54.96) | 57.78 (31.56 / 26.22) | 0.3330, 0.2693 | 0.1758, 0.1437 | 0.0238 | 0.2675 | 39.11 | 8.90 | 281.8 | CLK rise -> Y_N rise (D=0) | 0 |
+| er_xornor_static_x1 (static CMOS) | 27.53 | 15.43 (0.07 / 15.36) | 37.92 (0.09 / 37.84) | 37.92 (0.09 / 37.84) | 1.0678, 0.9994 | 0.8134, 0.5677 | 0.5690 | 0.6425 | 23.27 | 13.48 | 408.4 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
+| er_xornor_wddl_x1 (WDDL) | 50.05 | 49.58 (33.22 / 16.36) | 150.90 (74.00 / 76.90) | 150.90 (74.00 / 76.90) | 0.2313, 0.1338 | 0.0547, 0.0334 | 0.0623 | 0.0251 | 50.27 | 4.51 | 378.9 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
+| er_s2d_x1 (converter) | 40.04 | 49.87 (23.73 / 26.14) | 114.02 (59.04 / 54.98) | 57.78 (31.57 / 26.21) | 0.3330, 0.2693 | 0.1758, 0.1436 | 0.0238 | 0.2675 | 39.10 | 8.90 | 281.8 | CLK rise -> Y_N rise (D=0) | 0 |
 
 Ranking at ss_100C_1v60 (least first: NSD(E) in context, then NED(E), rms, E, worst delay, area):
 
