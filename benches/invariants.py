@@ -14,9 +14,6 @@ The reading and the judging are epsilon_rail.measure's, which the study shares.
 
 from __future__ import annotations
 
-import argparse
-import json
-import os
 import sys
 from pathlib import Path
 
@@ -24,32 +21,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 from epsilon_rail import measure  # noqa: E402  (standard library only, for the machine's python3)
 
 
-def fail(why: str):
-    print(f"invariants: {why}", file=sys.stderr)
-    sys.exit(1)
-
-
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("schedule")
-    ap.add_argument("--waves", default=None)
-    ap.add_argument("--vdd", type=float, default=None)
-    a = ap.parse_args(argv)
     try:
-        sch = json.loads(Path(a.schedule).read_text())
+        sch, vdd, waves = measure.post_inputs(__doc__, "invariants.txt", argv)
         rails = [r for pair in sch["pairs"] for r in pair]
-        sch["cycles"][0]["t_evaluate_end_ns"]
-    except (OSError, ValueError, KeyError, IndexError, TypeError) as e:
-        fail(f"bad schedule {a.schedule}: {e}")
-    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        fail("no VDD: give --vdd or run under signoff (SIGNOFF_VDD)")
-    waves = Path(a.waves) if a.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / "invariants.txt"
-    try:
         times, volts = measure.read(waves, rails)
-        bad = measure.violations(sch, times, volts, float(vdd))
-    except measure.MeasureError as e:
-        fail(str(e))
+        bad = measure.violations(sch, times, volts, vdd)
+    except (measure.MeasureError, KeyError, TypeError) as e:
+        print(f"invariants: {e}", file=sys.stderr)
+        return 1
     for line in bad:
         print(line)
     print(f"violations = {len(bad)}")

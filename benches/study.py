@@ -13,9 +13,6 @@ waveform fails.
 
 from __future__ import annotations
 
-import argparse
-import json
-import os
 import sys
 from pathlib import Path
 
@@ -23,32 +20,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 from epsilon_rail import measure, study  # noqa: E402  (standard library only)
 
 
-def fail(why: str):
-    print(f"study: {why}", file=sys.stderr)
-    sys.exit(1)
-
-
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("schedule")
-    ap.add_argument("--waves", default=None)
-    ap.add_argument("--vdd", type=float, default=None)
-    a = ap.parse_args(argv)
     try:
-        sch = json.loads(Path(a.schedule).read_text())
-        columns = sch["columns"]
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        fail(f"bad schedule {a.schedule}: {e}")
-    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        fail("no VDD: give --vdd or run under signoff (SIGNOFF_VDD)")
-    sch["corner"] = {"vdd": float(vdd)}
-    waves = Path(a.waves) if a.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / "study.txt"
-    try:
-        times, cols = measure.read(waves, columns)
+        sch, vdd, waves = measure.post_inputs(__doc__, "study.txt", argv)
+        sch["corner"] = {"vdd": vdd}
+        times, cols = measure.read(waves, sch["columns"])
         f = study.figures(sch, times, cols)
-    except measure.MeasureError as e:
-        fail(str(e))
+    except (measure.MeasureError, KeyError, TypeError) as e:
+        print(f"study: {e}", file=sys.stderr)
+        return 1
     for cur, figs in f["currents"].items():
         for k, v in figs.items():
             print(f"{cur}_{k} = {v:.6g}")

@@ -183,3 +183,28 @@ def test_signoffs_figures_against_the_studys(tmp_path):
     csv.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(study.StudyError, match="no study row"):
         study.agreement(csv, data)
+
+
+# -- signoff's post script ------------------------------------------------------------------------
+POST = ROOT / "benches" / "study.py"
+
+
+def post(*args, env=None):
+    import sys
+    return subprocess.run([sys.executable, str(POST), *map(str, args)], capture_output=True,
+                          text=True, env=env)
+
+
+def test_the_post_script_fails_without_its_inputs(tmp_path):
+    sch = ROOT / "benches" / "study_er_s2d_x1.json"
+    out = post(sch, "--waves", tmp_path / "absent.txt", "--vdd", "1.8")
+    assert out.returncode != 0 and "no waveforms" in out.stderr
+    out = post(tmp_path / "absent.json", "--vdd", "1.8")
+    assert out.returncode != 0 and "bad schedule" in out.stderr
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+    out = post(sch, "--waves", tmp_path / "absent.txt", env=env)
+    assert out.returncode != 0 and "no VDD" in out.stderr
+    (tmp_path / "short.txt").write_text("0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0 1e-9 0 1e-9 0 1e-9 0 "
+                                        "1e-9 0 1e-9 0 1e-9 0\n")
+    out = post(sch, "--waves", tmp_path / "short.txt", "--vdd", "1.8")
+    assert out.returncode != 0 and "cut short" in out.stderr

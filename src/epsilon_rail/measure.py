@@ -190,6 +190,31 @@ def worst(items: list[tuple]) -> tuple:
     return best
 
 
+# -- signoff's post scripts --------------------------------------------------------------------------
+def post_inputs(doc: str, waves_name: str, argv=None) -> tuple[dict, float, Path]:
+    """The schedule, VDD and waveform file of a post script (benches/*.py): the schedule from
+    the command line, VDD from --vdd or signoff's SIGNOFF_VDD, the waves from --waves or
+    $SIGNOFF_DIR/waves_name. A schedule that does not read, or no VDD, is a MeasureError."""
+    import argparse
+    import json
+    import os
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("schedule")
+    ap.add_argument("--waves", default=None)
+    ap.add_argument("--vdd", type=float, default=None)
+    a = ap.parse_args(argv)
+    try:
+        sch = json.loads(Path(a.schedule).read_text())
+        sch["cycles"][0]["t_evaluate_end_ns"]
+    except (OSError, ValueError, KeyError, IndexError, TypeError) as e:
+        raise MeasureError(f"bad schedule {a.schedule}: {e}") from None
+    vdd = a.vdd if a.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise MeasureError("no VDD: give --vdd or run under signoff (SIGNOFF_VDD)")
+    waves = Path(a.waves) if a.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / waves_name
+    return sch, float(vdd), waves
+
+
 # -- invariants (R7) ------------------------------------------------------------------------------------
 def violations(schedule: dict, times, volts: dict, vdd: float) -> list[str]:
     """Judged cycles that break the dual-rail rules: an output rail above 10 % of VDD at the end

@@ -119,11 +119,11 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its fault | 9 min 54 s, pytest 367 tests in 247.1 s, the drop_balance fault (now caught) 122 s, with scratch solves sharing the machine (5 min 8 s on 5fcb290; 5 min 40 s on 145502a, before the imaged cells) | 75 min | clean clone of 2e74833, 2026-12-21 |
-| pytest (341 tests) | 106.4 s | part of 75 min | same run |
-| `make study` on a fresh clone (no venv): set-up, views | 2 min 5 s | 20 min | clean clone of 8edd434, 2026-12-21 |
-| the same, with the first router | 3 min 58 s | 75 min | clean clone of f2f6013, 2026-12-20 (its closing note) |
-| signoff run, all checks, six cells | about 2 min, of which the drop_balance fault 72 s | part of 75 min; a fault under 5 min | the CI run of 5fcb290 |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its study benches and its fault | 8 min 40 s (7 min 22 s on 2d59daa, before the study benches; 9 min 54 s on 2e74833, with scratch solves sharing the machine) | 60 min, planned to 50 (U4) | clean clone of 362e3a9, 2026-12-21 |
+| pytest (457 tests) | 295.3 s | part of 60 min | same run |
+| signoff, its spec benches (the invariants and the three study benches at both corners) | 61 s | part of 60 min | same run |
+| the drop_balance fault | 55 s | under 5 min | same run |
+| `make study` on a fresh clone (no venv): set-up, views, extraction, both sessions, figures | 3 min 50 s | 20 min | clean clone of 90154fa, 2026-12-21 |
 | one CP-SAT routing solve of an imaged slice (20 units of work) | 50.7 s (er_s2d_x1), 56.8 s (er_xornor_wddl_x1) | under 2 min | `make views` of 2026-12-21 |
 
 Sites, area and extracted wiring, before (the first router: li1 vertical, met1 horizontal,
