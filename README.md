@@ -20,8 +20,10 @@ netlist) count no violation at tt or ss. The planted drop_balance fault is caugh
 pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
 (3.285 um). SABL F X1 is described under the A/B map (issue 17), its map checked, placed as
 images and given a crossing band, but no placement routes yet, so it is not in the library
-(below, "SABL F X1 as images"). Everything of the plan not built or not met yet is a row of signoff/pending, which CI
-prints whole.
+(below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
+energies, NED, NSD, rms and delays at tt and ss in context, and ranks WDDL before static CMOS
+at both corners (docs/study.md; below, "The study"). Everything of the plan not built or not
+met yet is a row of signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
 
