@@ -316,7 +316,8 @@ class Router:
             for t in terms:
                 arcs += [(("T", t.id), v, None) for v in t.access]
             self.arcs[n] = arcs
-            access = {v for t in terms for v in t.access} | {v for m_, v in G.band_ends if m_ == n}
+            access = ({v for t in terms for v in t.access}
+                      | {v for net, v in G.band_ends if net == n})
             at = defaultdict(list)             # no dangling end
             for a, b, pid in arcs:
                 if pid is not None:
