@@ -13,7 +13,6 @@ PENDING := signoff/pending
 
 # The rows of signoff/pending that each unbuilt target stands under, by the start of their key
 # (signoff ignores brief: and next: keys).
-ROW_lib    := brief:figure:liberty
 ROW_column := brief:cell:er_piccolo_col_
 
 .PHONY: setup search views build-views layout test study extract signoff sim lib column clean
@@ -77,8 +76,13 @@ define not_built
 	@exit 2
 endef
 
-lib:
-	$(call not_built,lib,Liberty from characterisation at both corners (section 6))
+# Outside CI (the plan gives the library 60 minutes): signoff's extraction of every library
+# cell, the characterisation session of each corner, the Liberty of each corner, then the
+# views again, so that the Verilog models take their specify blocks from it (make views).
+lib: build-views
+	$(PY) -m epsilon_rail.characterise
+	$(PY) -m epsilon_rail.liberty
+	$(PY) -m epsilon_rail.views --commit
 
 column:
 	$(call not_built,column,the Piccolo S-box columns of four abutted F slices (section 7))

@@ -11,6 +11,7 @@ from __future__ import annotations
 from collections import defaultdict
 
 from .geometry import POWER, PlaceError
+from . import verilog
 from .layout import Label, Layout, Rect, spacing_violations
 
 
@@ -71,8 +72,8 @@ def layout(sol, report: dict) -> Layout:
         L.rects += _merge(rects)
 
     # Labels: the rails, and each pin at the east end of its bar.
-    directions = {p: "input" for p in cell.inputs}
-    directions.update({p: "output" for p in cell.outputs})
+    # every rail and the clock by its own direction, as in the Verilog model and the Liberty
+    directions = verilog.directions(cell)
     pins = {G.pieces[pid].net: G.pieces[pid] for pid in sol.nets if G.pieces[pid].kind == "pin"}
     for i, n in enumerate(cell.ports, start=1):
         if n in POWER:

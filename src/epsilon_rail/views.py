@@ -34,6 +34,7 @@ from . import ROOT, stack
 from . import cdl as cdl_mod
 from . import rules as rules_mod
 from . import topology
+from . import liberty as liberty_mod
 from . import verilog as verilog_mod
 
 # The package's files that shape a layout: a change to any of them places every cell again.
@@ -244,7 +245,8 @@ def main(argv=None) -> int:
             print(f"views: {n}: no {tomls[n]}", file=sys.stderr)
     try:
         R = rules_mod.load()
-    except rules_mod.RulesError as e:
+        lib = verilog_mod.liberty()
+    except (rules_mod.RulesError, liberty_mod.LibertyError) as e:
         print(f"views: {e}", file=sys.stderr)
         return 1
     cells = {}
@@ -265,7 +267,7 @@ def main(argv=None) -> int:
     def do_verilog(n):
         out = ROOT / BUILD / "verilog"
         out.mkdir(parents=True, exist_ok=True)
-        (out / f"{n}.v").write_text(verilog_mod.text(cells[n]))
+        (out / f"{n}.v").write_text(verilog_mod.text(cells[n], lib))
 
     def do_magic(n):
         count, why = run_magic(n, f"{BUILD}/layout", f"{BUILD}/lef", GDS,

@@ -1,0 +1,357 @@
+"""Characterisation of the library's cells for Liberty (architecture section 6; DR5): `make lib`.
+
+For each corner of the specification, build/lib/CORNER/ holds one circuit a cell (NAME.cir: the
+kit's models, libs.tech/combined, section tt or ss; the netlist `signoff extract` wrote; a pulse
+source on each input and a capacitor on each output) and the session (session.sp) that sources
+each in turn, sets its sources and load with `alter` for every point and destroys each plot
+once measured:
+
+  arcs      each input port to each output port it switches, at every side state of the other
+            inputs that lets it (rail pairs never both at 1): a transient a grid point (input
+            transition x output load), the input rising and then falling as a straight ramp;
+            delay from 50 % to 50 %, output transition from 20 % to 80 %, the energy the
+            supply gives beyond leakage and the load's C VDD^2 (internal power), and the charge
+            the input takes over its swing (pin capacitance);
+  leakage   every legal static state: the power all sources give at the operating point.
+
+Each side state is its own arc, so a `when` of Liberty names one state and its delay is that
+state's. One ngspice process a corner, one thread; the corners run side by side. The measures go
+to build/lib/CORNER/measures.json, from which liberty.py writes the Liberty.
+
+    python -m epsilon_rail.characterise [NAME ...]    (default: every cell of the library)
+"""
+
+from __future__ import annotations
+
+import argparse
+import hashlib
+import itertools
+import json
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, function as fn, rules as rules_mod, sim, topology, verilog
+
+LIB = "build/lib"
+# Index grid: input transition (20 % to 80 %, ns) and output load (pF). The study point
+# (architecture section 8: a 0.05 ns edge, 5 fF) is a grid point, so the specify delays are
+# table entries.
+SLEWS_NS = [0.01, 0.05, 0.15, 0.4, 1.0]
+LOADS_PF = [0.0005, 0.002, 0.005, 0.012, 0.03]
+STUDY = (1, 2)
+START_NS = 0.1             # the first edge
+SETTLE_NS = 5.0            # after each edge, before the next and before the end
+STEP_PS = 2                # the transient's largest time step
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# Cells of the library that Liberty does not describe
+NOT_CELLS = {"er_abut_column": "an array of abutted slices that checks their junctions"}
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str                   # the input that switches
+    out: str                   # the output it switches
+    positive: bool             # the output follows the input (else it is inverted)
+    state: tuple               # ((port, level), ...) of the other inputs, in port order
+
+    def when(self) -> str:
+        return " & ".join(p if v else f"!{p}" for p, v in self.state)
+
+    def record(self) -> dict:
+        return {"pin": self.pin, "out": self.out,
+                "sense": "positive_unate" if self.positive else "negative_unate",
+                "when": self.when(), "state": dict(self.state)}
+
+
+def ports(cell) -> tuple[list[str], list[str]]:
+    dirs = verilog.directions(cell)
+    return ([p for p, d in dirs.items() if d == "input"],
+            [p for p, d in dirs.items() if d == "output"])
+
+
+def legal(cell, values: dict) -> bool:
+    """No rail pair of an input at 1 and 1 (their rails rise one at a time, from 0 and 0)."""
+    return not any(values.get(t) and values.get(f)
+                   for i in cell.inputs for t, f in [cell.rails.get(i, (i, None))] if f)
+
+
+def states(cell, inputs: list[str]) -> list[dict]:
+    return [v for v in (dict(zip(inputs, bits))
+                        for bits in itertools.product((0, 1), repeat=len(inputs)))
+            if legal(cell, v)]
+
+
+def arcs(cell) -> list[Arc]:
+    """Every (input, output, side state) in which the output follows the input or its
+    inverse; side states that are legal with the input at 0 and at 1."""
+    inputs, outputs = ports(cell)
+    trees = verilog.trees(cell)
+    out = []
+    for o in outputs:
+        for p in inputs:
+            others = [q for q in inputs if q != p]
+            for side in states(cell, others):
+                lo, hi = {**side, p: 0}, {**side, p: 1}
+                if not (legal(cell, lo) and legal(cell, hi)):
+                    continue
+                y0, y1 = fn.evaluate(trees[o], lo), fn.evaluate(trees[o], hi)
+                if y0 != y1:
+                    out.append(Arc(p, o, bool(y1), tuple((q, side[q]) for q in others)))
+    return out
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{netlist.name}: no .subckt {name}")
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+# CIRCUIT AND SESSION
+
+def circuit(cell, corner: dict, netlist: Path, pdk_root: str) -> str:
+    inputs, outputs = ports(cell)
+    order = subckt_ports(netlist, cell.name)
+    if sorted(order) != sorted(inputs + outputs + ["VDD", "VSS"]):
+        raise CharError(f"{cell.name}: the extracted ports {order} are not the cell's")
+    lines = [f"* characterisation of {cell.name} at {corner['name']}: generated by "
+             "epsilon_rail.characterise",
+             f".lib {pdk_root}/{sim.MODELS} {corner['process']}", f".temp {corner['temp']}",
+             f".include {netlist}",
+             f"X0 {' '.join(order)} {cell.name}",
+             f"VVDD VDD 0 {corner['vdd']}", "VVSS VSS 0 0"]
+    lines += [f"V{p} {p} 0 pulse(0 0 1e-10 1e-11 1e-11 1e-9 1)" for p in inputs]
+    lines += [f"C{o} {o} 0 0" for o in outputs]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def times(slew_ns: float) -> tuple[float, float, float, float]:
+    """(ramp, rise start, fall start, stop) in seconds for a 20-80 % transition."""
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    t1 = START_NS * 1e-9
+    t2 = t1 + ramp + SETTLE_NS * 1e-9
+    return ramp, t1, t2, t2 + ramp + SETTLE_NS * 1e-9
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _pulse(port, lo, hi, ramp, t1, t2) -> str:
+    return (f"alter @v{port}[pulse] = [ {_num(lo)} {_num(hi)} {_num(t1)} {_num(ramp)} "
+            f"{_num(ramp)} {_num(t2 - t1 - ramp)} 1 ]")
+
+
+def arc_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
+    """One arc over the grid: `ARC cell k i j` then delay and transition of the output edge
+    that the input's rise brings, the same for its fall, supply charge and input charge over
+    each half."""
+    inputs, outputs = ports(cell)
+    half, lo, hi = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
+    lines = []
+    for i, slew in enumerate(SLEWS_NS):
+        ramp, t1, t2, stop = times(slew)
+        for q in inputs:
+            if q == arc.pin:
+                lines.append(_pulse(q, 0, vdd, ramp, t1, t2))
+            else:
+                level = vdd * dict(arc.state)[q]
+                lines.append(_pulse(q, level, level, ramp, t1, t2))
+        for j, load in enumerate(LOADS_PF):
+            lines += [f"alter c{o} {_num(load * 1e-12 if o == arc.out else 0)}" for o in outputs]
+            lines.append(f"tran {STEP_PS}e-12 {_num(stop)} 0 {STEP_PS}e-12")
+            for tag, edge_in, edge_out in (("a", "rise", first), ("b", "fall", second)):
+                a, b = (lo, hi) if edge_out == "rise" else (hi, lo)
+                lines += [
+                    f"meas tran d{tag} trig v({arc.pin}) val={_num(half)} {edge_in}=1 "
+                    f"targ v({arc.out}) val={_num(half)} {edge_out}=1",
+                    f"meas tran s{tag} trig v({arc.out}) val={_num(a)} {edge_out}=1 "
+                    f"targ v({arc.out}) val={_num(b)} {edge_out}=1"]
+            for tag, frm, to in (("a", t1, t2), ("b", t2, stop)):
+                lines += [f"meas tran q{tag} integ i(vvdd) from={_num(frm)} to={_num(to)}",
+                          f"meas tran c{tag} integ i(v{arc.pin}) from={_num(frm)} to={_num(to)}"]
+            lines += [f"echo ARC {cell.name} {k} {i} {j} $&da $&sa $&qa $&ca $&db $&sb $&qb $&cb",
+                      "destroy all"]
+    return lines
+
+
+def leak_lines(cell, k: int, state: dict, vdd: float) -> list[str]:
+    """`LEAK cell k` and the power every source gives at the operating point."""
+    lines = [_pulse(q, vdd * v, vdd * v, 1e-11, 1e-10, 1e-9) for q, v in state.items()]
+    terms = [f"{_num(vdd)}*vvdd#branch"] + [f"{_num(vdd)}*v{q}#branch"
+                                            for q, v in state.items() if v]
+    return lines + ["op", f"let pw = -({' + '.join(terms)})",
+                    f"echo LEAK {cell.name} {k} $&pw", "destroy all"]
+
+
+def session(cells: list, vdd: float) -> str:
+    lines = ["* characterisation session: generated by epsilon_rail.characterise", ".control",
+             "set num_threads=1"]
+    for cell in cells:
+        inputs, _ = ports(cell)
+        lines.append(f"source {cell.name}.cir")
+        for k, arc in enumerate(arcs(cell)):
+            lines += arc_lines(cell, k, arc, vdd)
+        for k, st in enumerate(states(cell, inputs)):
+            lines += leak_lines(cell, k, st, vdd)
+        lines.append("remcirc")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# READING THE SESSION
+
+def _value(word: str, what: str) -> float:
+    try:
+        x = float(word)
+    except ValueError:
+        raise CharError(f"{what}: {word!r} is no number (a measure that failed)") from None
+    if not math.isfinite(x):
+        raise CharError(f"{what}: {word}")
+    return x
+
+
+def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
+    """The session's log as measures: per cell its arcs' tables (ns, pJ, pF) and leakage
+    states (nW). A missing point, a failed measure or a stray field fails."""
+    vdd = corner["vdd"]
+    got_arc, got_leak = {}, {}
+    for n, line in enumerate(log.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] not in ("ARC", "LEAK"):
+            continue
+        if words[0] == "ARC":
+            if len(words) != 13:
+                raise CharError(f"session log line {n}: {len(words) - 5} of 8 measures: {line}")
+            key = (words[1], int(words[2]), int(words[3]), int(words[4]))
+            got_arc[key] = [_value(w, f"session log line {n}") for w in words[5:]]
+        else:
+            if len(words) != 4:
+                raise CharError(f"session log line {n}: no leakage figure: {line}")
+            got_leak[words[1], int(words[2])] = _value(words[3], f"session log line {n}")
+    out = {"corner": corner, "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF, "cells": {}}
+    for cell in cells:
+        inputs, outputs = ports(cell)
+        leak = []
+        for k, st in enumerate(states(cell, inputs)):
+            if (cell.name, k) not in got_leak:
+                raise CharError(f"{cell.name}: no leakage for state {st}")
+            leak.append({"state": st, "power_nw": got_leak[cell.name, k] * 1e9})
+        mean_leak = {tuple(sorted(r["state"].items())): r["power_nw"] for r in leak}
+        recs = []
+        for k, arc in enumerate(arcs(cell)):
+            tab = {f: [[None] * len(LOADS_PF) for _ in SLEWS_NS] for f in
+                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                    "rise_power", "fall_power")}
+            caps = {"rise": [], "fall": []}
+            before = dict(arc.state) | {arc.pin: 0}
+            after = dict(arc.state) | {arc.pin: 1}
+            p_lo = mean_leak[tuple(sorted(before.items()))] * 1e-9
+            p_hi = mean_leak[tuple(sorted(after.items()))] * 1e-9
+            for i, slew in enumerate(SLEWS_NS):
+                ramp, t1, t2, stop = times(slew)
+                for j, load in enumerate(LOADS_PF):
+                    key = (cell.name, k, i, j)
+                    if key not in got_arc:
+                        raise CharError(f"{cell.name}: arc {arc.pin} -> {arc.out} "
+                                        f"({arc.when() or 'no side input'}): no point "
+                                        f"{slew} ns, {load} pF")
+                    da, sa, qa, ca, db, sb, qb, cb = got_arc[key]
+                    # energy from the supply in each half, less leakage and the load's charge
+                    cv2 = load * 1e-12 * vdd * vdd
+                    ea = -vdd * qa - p_hi * (t2 - t1)
+                    eb = -vdd * qb - p_lo * (stop - t2)
+                    first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
+                    for edge, d, s, e in ((first, da, sa, ea), (second, db, sb, eb)):
+                        tab[f"cell_{edge}"][i][j] = d * 1e9
+                        tab[f"{edge}_transition"][i][j] = s * 1e9
+                        tab[f"{edge}_power"][i][j] = (e - (cv2 if edge == "rise" else 0)) * 1e12
+                    if (i, j) == STUDY:
+                        caps["rise"].append(-ca / vdd * 1e12)
+                        caps["fall"].append(cb / vdd * 1e12)
+            recs.append({**arc.record(), "tables": tab, "pin_cap_pf": caps})
+        out["cells"][cell.name] = {"inputs": inputs, "outputs": outputs, "arcs": recs,
+                                   "leakage": leak, "netlist_sha256": hashes[cell.name]}
+    return out
+
+
+# RUN
+
+def library_cells(root: Path = ROOT) -> list[str]:
+    return [c for c in sim.library(root) if c not in NOT_CELLS]
+
+
+def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -> dict:
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharError("PDK_ROOT is not set: the kit's models are the machine's")
+    cells = [topology.load(root / "cells" / f"{n}.toml", R) for n in names]
+    nets = {n: (root / sim.EXTRACTED / f"{n}.spice").resolve() for n in names}
+    missing = [n for n, p in nets.items() if not p.exists()]
+    if missing:
+        raise CharError(f"no extracted netlist of {' '.join(missing)}: run `signoff extract`")
+    hashes = {n: sha256(p) for n, p in nets.items()}
+    out = {}
+    for corner in sim.corners(root):
+        folder = root / LIB / corner["name"]
+        folder.mkdir(parents=True, exist_ok=True)
+        for c in cells:
+            (folder / f"{c.name}.cir").write_text(circuit(c, corner, nets[c.name], pdk_root))
+        (folder / "session.sp").write_text(session(cells, corner["vdd"]))
+        (folder / "cells.json").write_text(json.dumps({"cells": names, "hashes": hashes}) + "\n")
+        sim.spiceinit(folder, pdk_root)
+        out[corner["name"]] = (folder, corner)
+    return out
+
+
+def run(folder: Path) -> int:
+    with open(folder / "session.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.characterise",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    R = rules_mod.load()
+    names = args.cells or library_cells()
+    try:
+        sim.extract(names)
+        folders = write(names, R)
+        with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+            codes = dict(zip(folders, pool.map(run, [f for f, _ in folders.values()])))
+        cells = [topology.load(ROOT / "cells" / f"{n}.toml", R) for n in names]
+        for name, (folder, corner) in folders.items():
+            if codes[name] != 0:
+                raise CharError(f"ngspice exited {codes[name]} at {name} "
+                                f"(build/lib/{name}/session.log)")
+            hashes = json.loads((folder / "cells.json").read_text())["hashes"]
+            measures = parse((folder / "session.log").read_text(), cells, corner, hashes)
+            (folder / "measures.json").write_text(json.dumps(measures, indent=1) + "\n")
+            print(f"characterise: {name}: {sum(len(c['arcs']) for c in measures['cells'].values())} "
+                  f"arcs, {len(names)} cells, build/lib/{name}/measures.json")
+    except (CharError, sim.SimError, topology.TopologyError) as e:
+        print(f"characterise: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,262 @@
+"""The Liberty (architecture section 6): the table writer against a hand-made fixture and its
+failures; the committed files against fresh extractions (their hashes), against a second
+ngspice deck on one delay and one transition of er_inv_x1, and one pin capacitance against a
+hand calculation; the specify delays against their table entries; the arcs the
+characterisation finds."""
+
+import copy
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from epsilon_rail import ROOT, characterise, liberty, pincap, rules, sim, topology, verilog
+
+R = rules.load()
+FIXTURES = Path(__file__).parent / "fixtures"
+CORNERS = [c["name"] for c in sim.corners()]
+
+
+def cell(name):
+    return topology.load(ROOT / "cells" / f"{name}.toml", R)
+
+
+def measures():
+    """A hand-made set: one inverter-like cell, a 2 x 2 grid."""
+    tab = {"cell_rise": [[0.1, 0.2], [0.15, 0.25]], "cell_fall": [[0.05, 0.1], [0.08, 0.12]],
+           "rise_transition": [[0.06, 0.3], [0.1, 0.33]],
+           "fall_transition": [[0.04, 0.2], [0.07, 0.22]],
+           "rise_power": [[0.002, 0.0021], [0.0025, 0.0026]],
+           "fall_power": [[0.001, 0.0011], [0.0014, 0.0015]]}
+    arc = {"pin": "A", "out": "Y", "sense": "negative_unate", "when": "", "state": {},
+           "tables": tab, "pin_cap_pf": {"rise": [0.003], "fall": [0.002]}}
+    return {"corner": {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25},
+            "slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01],
+            "cells": {"er_fixture": {"inputs": ["A"], "outputs": ["Y"], "arcs": [arc],
+                                     "leakage": [{"state": {"A": 0}, "power_nw": 0.004},
+                                                 {"state": {"A": 1}, "power_nw": 0.5}],
+                                     "netlist_sha256": "0" * 64}}}
+
+
+def write(m):
+    return liberty.text(m, {"er_fixture": {"Y": "!A"}}, {"er_fixture": 7.5072}, "a fixture")
+
+
+# TABLE WRITER
+
+def test_hand_made_measures_give_the_fixture_group():
+    assert write(measures()) == (FIXTURES / "liberty_fixture.lib").read_text()
+
+
+def test_the_fixture_reads_back():
+    lib = liberty.read(write(measures()))
+    (c,) = lib.find("cell", "er_fixture")
+    (t,) = c.find("pin", "Y")[0].find("timing")
+    assert liberty.table_at(t.find("cell_rise")[0], 1, 0) == 0.15
+    assert liberty.table_at(t.find("cell_fall")[0], 0, 1) == 0.1
+    assert c.find("pin", "A")[0].attrs["capacitance"] == "0.0025"
+    assert liberty.hashes(write(measures())) == {"er_fixture": "0" * 64}
+
+
+@pytest.mark.parametrize("break_it, why", [
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"].pop("cell_fall"), "no cell_fall"),
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["rise_transition"][1].pop(),
+     "not 2 x 2"),
+    (lambda m: m["cells"]["er_fixture"].pop("leakage"), "lack leakage"),
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["pin_cap_pf"].update(rise=[]),
+     "no measured capacitance"),
+    (lambda m: m.update(slews_ns=[0.1, 0.01]), "not strictly increasing"),
+    (lambda m: m.update(loads_pf=[0.01, 0.01]), "not strictly increasing"),
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["cell_rise"][0].__setitem__(
+        0, float("nan")), "not a finite number"),
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["fall_power"][1].__setitem__(
+        1, None), "not a finite number"),
+])
+def test_a_missing_measure_a_non_monotonic_index_or_a_nan_fails(break_it, why):
+    m = copy.deepcopy(measures())
+    break_it(m)
+    with pytest.raises(liberty.LibertyError, match=why):
+        write(m)
+
+
+def test_garbled_liberty_fails_to_read():
+    text = write(measures())
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(text[: len(text) // 2])
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(text.replace("pin (Y) {", "pin (Y) ", 1))
+
+
+# THE SESSION'S LOG
+
+def test_the_static_cell_has_one_arc_a_side_state():
+    arcs = characterise.arcs(cell("er_xornor_static_x1"))
+    got = {(a.pin, a.positive, a.when()) for a in arcs}
+    assert got == {("A", False, "!B & !D"), ("A", True, "!B & D"), ("B", False, "!A & !D"),
+                   ("B", True, "!A & D"), ("D", False, "!A & !B"), ("D", True, "!A & B"),
+                   ("D", True, "A & !B"), ("D", True, "A & B")}
+
+
+def test_dual_rail_side_states_keep_each_pair_off_1_1():
+    c = cell("er_xornor_wddl_x1")
+    for a in characterise.arcs(c):
+        s = dict(a.state)
+        for t, f in (("A", "A_N"), ("B", "B_N"), ("D", "D_N")):
+            assert not (s.get(t) and s.get(f))
+        partner = {"A": "A_N", "A_N": "A", "B": "B_N", "B_N": "B", "D": "D_N", "D_N": "D"}
+        assert s[partner[a.pin]] == 0, a          # the pin rises from its pair's 0 and 0
+        assert a.positive                          # WDDL is monotone
+
+
+def session_log(cell_, vals=None):
+    lines = []
+    for k, _ in enumerate(characterise.arcs(cell_)):
+        for i in range(len(characterise.SLEWS_NS)):
+            for j in range(len(characterise.LOADS_PF)):
+                v = vals or "1e-10 2e-11 -1e-14 -3e-15 1.2e-10 2.2e-11 -2e-15 3e-15"
+                lines.append(f"ARC {cell_.name} {k} {i} {j} {v}")
+    ins = characterise.ports(cell_)[0]
+    lines += [f"LEAK {cell_.name} {k} 5e-10" for k, _ in
+              enumerate(characterise.states(cell_, ins))]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_whole_log_parses():
+    c = cell("er_inv_x1")
+    m = characterise.parse(session_log(c), [c], {"name": "tt", "vdd": 1.8}, {c.name: "x"})
+    arc = m["cells"]["er_inv_x1"]["arcs"][0]
+    # negative: the input's rise gives the output's fall
+    assert arc["tables"]["cell_fall"][0][0] == pytest.approx(0.1)
+    assert arc["tables"]["cell_rise"][0][0] == pytest.approx(0.12)
+    assert arc["pin_cap_pf"]["rise"][0] == pytest.approx(3e-15 / 1.8 * 1e12)
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: t.replace("ARC er_inv_x1 0 4 4 ", "ARC er_inv_x1 0 4 9 "), "no point"),
+    (lambda t: t.replace("-2e-15 3e-15\n", "-2e-15\n", 1), "of 8 measures"),
+    (lambda t: t.replace("1.2e-10", "$&db", 1), "no number"),
+    (lambda t: t.replace("LEAK er_inv_x1 1 5e-10\n", ""), "no leakage"),
+    (lambda t: t.replace("LEAK er_inv_x1 1 5e-10", "LEAK er_inv_x1 1"), "no leakage figure"),
+])
+def test_a_missing_or_garbled_log_fails(edit, why):
+    c = cell("er_inv_x1")
+    with pytest.raises(characterise.CharError, match=why):
+        characterise.parse(edit(session_log(c)), [c], {"name": "tt", "vdd": 1.8}, {c.name: "x"})
+
+
+# THE COMMITTED LIBERTY
+
+def lib_text(corner):
+    path = liberty.path(corner)
+    assert path.exists(), f"no {path.relative_to(ROOT)}: run make lib"
+    return path.read_text()
+
+
+@pytest.mark.parametrize("name", characterise.library_cells())
+def test_each_cell_was_characterised_on_its_current_extraction(name, tmp_path):
+    run = subprocess.run(["signoff", "extract", "signoff/slices.toml", name, "--to", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    fresh = characterise.sha256(tmp_path / f"{name}.spice")
+    for corner in CORNERS:
+        recorded = liberty.hashes(lib_text(corner)).get(name)
+        assert recorded == fresh, (f"lib/er_{corner}.lib describes {name} on another netlist "
+                                   "than signoff extracts now: run make lib")
+
+
+def test_the_specify_delays_are_table_entries():
+    lib = liberty.read(lib_text("tt_025C_1v80"))
+    i = liberty_index(lib, "index_1").index(verilog.STUDY_EDGE_NS)
+    j = liberty_index(lib, "index_2").index(verilog.STUDY_LOAD_PF)
+    for name in characterise.library_cells():
+        (group,) = lib.find("cell", name)
+        model = (ROOT / "verilog" / f"{name}.v").read_text()
+        for pin in group.find("pin"):
+            for t in pin.find("timing"):
+                rise = liberty.table_at(t.find("cell_rise")[0], i, j)
+                fall = liberty.table_at(t.find("cell_fall")[0], i, j)
+                path = f"({t.attrs['related_pin']} => {pin.args[0]}) = ({rise:.6g}, {fall:.6g});"
+                assert path in model, (name, path)
+
+
+def liberty_index(lib, which):
+    (tpl,) = lib.find("lu_table_template", liberty.DELAY)
+    return [float(v) for v in tpl.complex[which][0].split(",")]
+
+
+def inverter_deck(netlist, slew_ns, load_pf):
+    ramp = slew_ns / 0.6
+    return f"""* er_inv_x1 A to Y, a deck of its own
+.lib {os.environ['PDK_ROOT']}/{sim.MODELS} tt
+.temp 25
+.include {netlist}
+X1 A Y VDD VSS er_inv_x1
+V1 VDD 0 1.8
+V2 VSS 0 0
+V3 A 0 pwl(0 0 1n 0 {1 + ramp}n 1.8 6n 1.8 {6 + ramp}n 0)
+C1 Y 0 {load_pf}p
+.tran 1p 12n 0 1p
+.meas tran fall_d trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1
+.meas tran rise_s trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1
+.end
+"""
+
+
+def test_one_delay_and_one_transition_of_the_inverter_against_a_deck_of_its_own(tmp_path):
+    """At 0.15 ns and 12 fF: the fall delay (input rising) and the rise transition, each within
+    2 %; the other edge's entry is further off than that, so a swapped edge is caught."""
+    lib = liberty.read(lib_text("tt_025C_1v80"))
+    i = liberty_index(lib, "index_1").index(0.15)
+    j = liberty_index(lib, "index_2").index(0.012)
+    (t,) = lib.find("cell", "er_inv_x1")[0].find("pin", "Y")[0].find("timing")
+    fall = liberty.table_at(t.find("cell_fall")[0], i, j)
+    rise = liberty.table_at(t.find("cell_rise")[0], i, j)
+    rise_s = liberty.table_at(t.find("rise_transition")[0], i, j)
+    fall_s = liberty.table_at(t.find("fall_transition")[0], i, j)
+    net = tmp_path / "er_inv_x1.spice"
+    run = subprocess.run(["signoff", "extract", "signoff/slices.toml", "er_inv_x1", "--to",
+                          str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    sim.spiceinit(tmp_path, os.environ["PDK_ROOT"])
+    (tmp_path / "deck.sp").write_text(inverter_deck(net, 0.15, 0.012))
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    got = {}
+    for line in out.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("fall_d", "rise_s") and words[1] == "=":
+            got[words[0]] = float(words[2]) * 1e9
+    assert set(got) == {"fall_d", "rise_s"}, out.stdout[-2000:]
+    assert got["fall_d"] == pytest.approx(fall, rel=0.02)
+    assert got["rise_s"] == pytest.approx(rise_s, rel=0.02)
+    assert abs(rise - got["fall_d"]) > 0.02 * got["fall_d"]
+    assert abs(fall_s - got["rise_s"]) > 0.02 * got["rise_s"]
+
+
+def test_the_inverter_pin_capacitance_against_a_hand_calculation(tmp_path):
+    """A's capacitance in Liberty against its gates (pincap.hand_gate_fF on the kit's model
+    card, the pfet's channel as the nfet's, over its own threshold), the drain overlaps once
+    more (Y swings against A), and the extracted capacitors on A: to the supplies once, to Y
+    twice. Within 15 %; twice the hand figure is not."""
+    pdk = os.environ["PDK_ROOT"]
+    run = subprocess.run(["signoff", "extract", "signoff/slices.toml", "er_inv_x1", "--to",
+                          str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    text = (tmp_path / "er_inv_x1.spice").read_text()
+    hand = 0.0
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].startswith("X") and "A" == w[2]:
+            model = w[5].replace("sky130_fd_pr__", "")
+            width = float(next(x for x in w if x.startswith("w=")).split("=")[1])
+            c = pincap.card(pdk, model, width, 0.15)
+            c = dict(c, vth0=abs(c["vth0"]))
+            hand += pincap.hand_gate_fF(c, width, 0.15, 1.8) + width * 1e-6 * c["cgdo"] * 1e15
+        elif w and w[0].startswith("C") and "A" in w[1:3]:
+            other = w[2] if w[1] == "A" else w[1]
+            hand += float(w[3]) * 1e15 * (2 if other == "Y" else 1)
+    lib = liberty.read(lib_text("tt_025C_1v80"))
+    got = float(lib.find("cell", "er_inv_x1")[0].find("pin", "A")[0].attrs["capacitance"]) * 1e3
+    assert got == pytest.approx(hand, rel=0.15), (got, hand)
+    assert abs(2 * hand - got) > 0.15 * got
