@@ -165,7 +165,7 @@ def test_each_cell_was_characterised_on_its_current_extraction(name, tmp_path):
                                    "than signoff extracts now: run make lib")
 
 
-def test_the_specify_delays_are_table_entries():
+def test_the_specify_delays_and_limits_are_the_liberty_s():
     lib = liberty.read(lib_text("tt_025C_1v80"))
     i = liberty_index(lib, "index_1").index(verilog.STUDY_EDGE_NS)
     j = liberty_index(lib, "index_2").index(verilog.STUDY_LOAD_PF)
@@ -174,6 +174,15 @@ def test_the_specify_delays_are_table_entries():
         model = (ROOT / "verilog" / f"{name}.v").read_text()
         for pin in group.find("pin"):
             for t in pin.find("timing"):
+                if t.attrs.get("timing_type") in verilog.CHECKS:
+                    clock, data = t.attrs["related_pin"], pin.args[0]
+                    for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                        value = float(t.find(table)[0].complex["values"][0])
+                        line = (f"$setup({edge} {data}, posedge {clock}, {value:.6g});"
+                                if t.attrs["timing_type"] == "setup_rising" else
+                                f"$hold(negedge {clock}, {edge} {data}, {value:.6g});")
+                        assert line in model, (name, line)
+                    continue
                 rise = liberty.table_at(t.find("cell_rise")[0], i, j)
                 fall = liberty.table_at(t.find("cell_fall")[0], i, j)
                 path = f"({t.attrs['related_pin']} => {pin.args[0]}) = ({rise:.6g}, {fall:.6g});"
@@ -260,3 +269,86 @@ def test_the_inverter_pin_capacitance_against_a_hand_calculation(tmp_path):
     got = float(lib.find("cell", "er_inv_x1")[0].find("pin", "A")[0].attrs["capacitance"]) * 1e3
     assert got == pytest.approx(hand, rel=0.15), (got, hand)
     assert abs(2 * hand - got) > 0.15 * got
+
+
+# SETUP AND HOLD OF THE CONVERTER
+
+def test_the_converter_has_setup_and_hold_on_d_with_the_rail_that_must_stay_low():
+    got = {(c.kind, c.rise): c.wrong for c in characterise.constraints(cell("er_s2d_x1"))}
+    assert got == {("setup_rising", True): ("Y_N",), ("setup_rising", False): ("Y",),
+                   ("hold_falling", True): ("Y",), ("hold_falling", False): ("Y_N",)}
+    assert characterise.constraints(cell("er_xornor_wddl_x1")) == []
+
+
+def test_least_time_interpolates_the_crossing_nearest_the_long_end():
+    sweep = [(0.0, 0.5), (0.01, 0.3), (0.02, 0.1), (0.03, 0.05), (0.04, 0.2), (0.05, 0.04)]
+    # a bump past the limit at 0.04 ns: every longer S must hold, so the crossing is there
+    assert characterise.least_time(sweep, 0.18, "x") == pytest.approx(0.04 + 0.01 * 0.02 / 0.16,
+                                                                     abs=1e-4)   # 0.1 ps
+    assert characterise.least_time(list(reversed(sweep)), 0.18, "x") == \
+        characterise.least_time(sweep, 0.18, "x")
+    # just inside and just past the limit at one point
+    assert characterise.least_time([(0.0, 0.181), (0.01, 0.179)], 0.18, "x") == \
+        pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("sweep, why", [
+    ([(0.0, 0.5), (0.01, 0.3)], "longest"),
+    ([(0.0, 0.1), (0.01, 0.05)], "shortest"),
+])
+def test_a_sweep_that_does_not_hold_the_crossing_fails(sweep, why):
+    with pytest.raises(characterise.CharError, match=why):
+        characterise.least_time(sweep, 0.18, "x")
+
+
+def converter_deck(netlist, kind, rise, s_ns):
+    """D moves s_ns before CLK rises (setup) or after it falls (hold); both at the study edge,
+    5 fF on each output; the peak of the rail that must stay low."""
+    ramp = 0.05 / 0.6
+    tc = 1.0
+    td = tc - s_ns if kind == "setup_rising" else tc + s_ns
+    old, new = (0, 1.8) if rise else (1.8, 0)
+    c0, c1 = (0, 1.8) if kind == "setup_rising" else (1.8, 0)
+    wrong = {("setup_rising", True): "Y_N", ("setup_rising", False): "Y",
+             ("hold_falling", True): "Y", ("hold_falling", False): "Y_N"}[kind, rise]
+    return f"""* er_s2d_x1 {kind}, a deck of its own
+.lib {os.environ['PDK_ROOT']}/{sim.MODELS} tt
+.temp 25
+.include {netlist}
+X1 D CLK Y Y_N VDD VSS er_s2d_x1
+V1 VDD 0 1.8
+V2 VSS 0 0
+V3 CLK 0 pwl(0 {c0} {tc}n {c0} {tc + ramp}n {c1})
+V4 D 0 pwl(0 {old} {td}n {old} {td + ramp}n {new})
+C1 Y 0 5f
+C2 Y_N 0 5f
+.tran 1p 4n 0 1p
+.meas tran peak max v({wrong})
+.end
+"""
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_falling"])
+def test_the_converter_constraint_against_a_deck_of_its_own(kind, tmp_path):
+    """10 ps longer than the Liberty's constraint (D rising) the rail that must stay low stays
+    under 10 % of VDD; 10 ps shorter it does not. The other edge's value lies more than 20 ps
+    away, outside that bracket, so a swapped edge is not taken for this one."""
+    lib = liberty.read(lib_text("tt_025C_1v80"))
+    (d,) = lib.find("cell", "er_s2d_x1")[0].find("pin", "D")
+    (t,) = [t for t in d.find("timing") if t.attrs.get("timing_type") == kind]
+    value = float(t.find("rise_constraint")[0].complex["values"][0])
+    other = float(t.find("fall_constraint")[0].complex["values"][0])
+    assert abs(value - other) > 0.02, (value, other)
+    run = subprocess.run(["signoff", "extract", "signoff/slices.toml", "er_s2d_x1", "--to",
+                          str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    sim.spiceinit(tmp_path, os.environ["PDK_ROOT"])
+    peaks = {}
+    for s in (value + 0.01, value - 0.01):
+        (tmp_path / "deck.sp").write_text(converter_deck(tmp_path / "er_s2d_x1.spice", kind, True, s))
+        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                             text=True)
+        got = [ln.split()[2] for ln in out.stdout.splitlines() if ln.startswith("peak")]
+        assert len(got) == 1, out.stdout[-2000:]
+        peaks[s] = float(got[0])
+    assert peaks[value + 0.01] <= 0.18 < peaks[value - 0.01], peaks

@@ -17,6 +17,11 @@ module er_s2d_x1 (D, CLK, Y, Y_N);
     if (D) (CLK => Y) = (0.198302, 0.140921);
     if (CLK) (D => Y_N) = (0.296367, 0.17889);
     if (~D) (CLK => Y_N) = (0.202373, 0.144561);
+    // setup and hold: the Liberty's scalar constraints (ns)
+    $hold(negedge CLK, posedge D, -0.091);
+    $hold(negedge CLK, negedge D, -0.1399);
+    $setup(posedge D, posedge CLK, 0.0161);
+    $setup(negedge D, posedge CLK, -0.0163);
   endspecify
 endmodule
 `endcelldefine

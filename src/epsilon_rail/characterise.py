@@ -12,7 +12,12 @@ once measured:
             delay from 50 % to 50 %, output transition from 20 % to 80 %, the energy the
             supply gives beyond leakage and the load's C VDD^2 (internal power), and the charge
             the input takes over its swing (pin capacitance);
-  leakage   every legal static state: the power all sources give at the operating point.
+  leakage   every legal static state: the power all sources give at the operating point;
+  setup and hold of a clocked cell's single-rail inputs (the converter's D): D moves a time S
+            before CLK rises (setup) or after it falls (hold), over a sweep of S; the wrong
+            rail, the output that must stay 0, peaks over 10 % of VDD once S is too short (a
+            glitch on a rail that the dual-rail cells after it count as a transition). The
+            constraint is the S where the peak crosses 10 %, between two points of the sweep.
 
 Each side state is its own arc, so a `when` of Liberty names one state and its delay is that
 state's. One ngspice process a corner, one thread; the corners run side by side. The measures go
@@ -48,6 +53,11 @@ START_NS = 0.1             # the first edge
 SETTLE_NS = 5.0            # after each edge, before the next and before the end
 STEP_PS = 2                # the transient's largest time step
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# Setup and hold: both edges at the study edge, 5 fF on each output, the sweep of S
+CONSTRAINT_NS = [round(-0.3 + 0.01 * k, 2) for k in range(81)]     # -0.3 to 0.5 ns
+CLOCK_AT_NS = 1.0
+CONSTRAINT_STOP_NS = 4.0
+GLITCH = 0.1               # of VDD: the wrong rail's peak that a constraint allows
 # Cells of the library that Liberty does not describe
 NOT_CELLS = {"er_abut_column": "an array of abutted slices that checks their junctions"}
 
@@ -106,6 +116,48 @@ def arcs(cell) -> list[Arc]:
                 y0, y1 = fn.evaluate(trees[o], lo), fn.evaluate(trees[o], hi)
                 if y0 != y1:
                     out.append(Arc(p, o, bool(y1), tuple((q, side[q]) for q in others)))
+    return out
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str                   # the single-rail input
+    clock: str
+    kind: str                  # setup_rising or hold_falling
+    rise: bool                 # the input's edge
+    wrong: tuple               # outputs that must stay 0 across it
+
+    def record(self) -> dict:
+        return {"pin": self.pin, "related": self.clock, "type": self.kind,
+                "edge": "rise" if self.rise else "fall", "wrong": list(self.wrong)}
+
+
+def constraints(cell) -> list[Constraint]:
+    """A clocked cell's single-rail inputs against its clock: setup before it rises, hold after
+    it falls, for each edge of the input. Rail pairs have none: they rise after the clock as
+    they come (architecture section 6)."""
+    if not cell.clock:
+        return []
+    trees = verilog.trees(cell)
+    _, outputs = ports(cell)
+    out = []
+    for p in cell.inputs:
+        if cell.rails.get(p):
+            continue
+        others = [q for q in ports(cell)[0] if q not in (p, cell.clock)]
+        if others:
+            raise CharError(f"{cell.name}: setup and hold of {p} with other inputs "
+                            f"({' '.join(others)}) are not built")
+        for kind in ("setup_rising", "hold_falling"):
+            for rise in (True, False):
+                new = {cell.clock: 1, p: int(rise)}
+                # setup: evaluation under the new value; hold: the evaluation the early
+                # change would bring, whose rising rail must stay at 0
+                wrong = tuple(o for o in outputs if fn.evaluate(trees[o], new) == (kind == "hold_falling"))
+                if kind == "hold_falling":
+                    wrong = tuple(o for o in wrong
+                                  if fn.evaluate(trees[o], {cell.clock: 1, p: int(not rise)}) == 0)
+                out.append(Constraint(p, cell.clock, kind, rise, wrong))
     return out
 
 
@@ -199,6 +251,25 @@ def leak_lines(cell, k: int, state: dict, vdd: float) -> list[str]:
                     f"echo LEAK {cell.name} {k} $&pw", "destroy all"]
 
 
+def constraint_lines(cell, k: int, c: Constraint, vdd: float) -> list[str]:
+    """`CON cell k n` and the wrong rails' peak, for each S of the sweep."""
+    _, outputs = ports(cell)
+    ramp = SLEWS_NS[STUDY[0]] / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    tc, stop = CLOCK_AT_NS * 1e-9, CONSTRAINT_STOP_NS * 1e-9
+    lines = [f"alter c{o} {_num(LOADS_PF[STUDY[1]] * 1e-12)}" for o in outputs]
+    old, new = (0, vdd) if c.rise else (vdd, 0)
+    clock = (0, vdd) if c.kind == "setup_rising" else (vdd, 0)
+    for n, s_ns in enumerate(CONSTRAINT_NS):
+        td = tc - s_ns * 1e-9 if c.kind == "setup_rising" else tc + s_ns * 1e-9
+        lines += [_pulse(c.clock, *clock, ramp, tc, stop + 1e-9),
+                  _pulse(c.pin, old, new, ramp, td, stop + 1e-9),
+                  f"tran {STEP_PS}e-12 {_num(stop)} 0 {STEP_PS}e-12"]
+        lines += [f"meas tran p{m} max v({o}) from=0 to={_num(stop)}" for m, o in enumerate(c.wrong)]
+        lines += [f"echo CON {cell.name} {k} {n} "
+                  + " ".join(f"$&p{m}" for m in range(len(c.wrong))), "destroy all"]
+    return lines
+
+
 def session(cells: list, vdd: float) -> str:
     lines = ["* characterisation session: generated by epsilon_rail.characterise", ".control",
              "set num_threads=1"]
@@ -209,6 +280,8 @@ def session(cells: list, vdd: float) -> str:
             lines += arc_lines(cell, k, arc, vdd)
         for k, st in enumerate(states(cell, inputs)):
             lines += leak_lines(cell, k, st, vdd)
+        for k, c in enumerate(constraints(cell)):
+            lines += constraint_lines(cell, k, c, vdd)
         lines.append("remcirc")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -230,10 +303,16 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
     """The session's log as measures: per cell its arcs' tables (ns, pJ, pF) and leakage
     states (nW). A missing point, a failed measure or a stray field fails."""
     vdd = corner["vdd"]
-    got_arc, got_leak = {}, {}
+    got_arc, got_leak, got_con = {}, {}, {}
     for n, line in enumerate(log.splitlines(), 1):
         words = line.split()
-        if not words or words[0] not in ("ARC", "LEAK"):
+        if not words or words[0] not in ("ARC", "LEAK", "CON"):
+            continue
+        if words[0] == "CON":
+            if len(words) < 5:
+                raise CharError(f"session log line {n}: no peak: {line}")
+            got_con[words[1], int(words[2]), int(words[3])] = [
+                _value(w, f"session log line {n}") for w in words[4:]]
             continue
         if words[0] == "ARC":
             if len(words) != 13:
@@ -285,9 +364,38 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
                         caps["rise"].append(-ca / vdd * 1e12)
                         caps["fall"].append(cb / vdd * 1e12)
             recs.append({**arc.record(), "tables": tab, "pin_cap_pf": caps})
+        cons = []
+        for k, c in enumerate(constraints(cell)):
+            sweep = []
+            for n, s_ns in enumerate(CONSTRAINT_NS):
+                peaks = got_con.get((cell.name, k, n))
+                if peaks is None or len(peaks) != len(c.wrong):
+                    raise CharError(f"{cell.name}: {c.kind} of {c.pin} ({'rise' if c.rise else 'fall'}): "
+                                    f"no peak at {s_ns} ns")
+                sweep.append((s_ns, max(peaks)))
+            cons.append({**c.record(), "value_ns": least_time(sweep, GLITCH * vdd,
+                                                              f"{cell.name} {c.kind} {c.pin}"),
+                         "sweep": sweep})
         out["cells"][cell.name] = {"inputs": inputs, "outputs": outputs, "arcs": recs,
-                                   "leakage": leak, "netlist_sha256": hashes[cell.name]}
+                                   "leakage": leak, "constraints": cons,
+                                   "netlist_sha256": hashes[cell.name]}
     return out
+
+
+def least_time(sweep: list, limit: float, what: str) -> float:
+    """The S (ns) from which on every longer S of the sweep keeps the peak at or under the
+    limit: where the peak crosses it, interpolated between the two points around it. A sweep
+    whose longest S is past the limit, or whose shortest is not, fails (it does not hold the
+    crossing)."""
+    sweep = sorted(sweep)
+    if sweep[-1][1] > limit:
+        raise CharError(f"{what}: the peak is {sweep[-1][1]:.3f} V at the sweep's longest "
+                        f"{sweep[-1][0]} ns, past {limit:.3f} V")
+    for (s0, p0), (s1, p1) in zip(reversed(sweep[:-1]), reversed(sweep[1:])):
+        if p0 > limit:
+            return round(s0 + (s1 - s0) * (p0 - limit) / (p0 - p1), 4)
+    raise CharError(f"{what}: the peak stays under {limit:.3f} V down to the sweep's shortest "
+                    f"{sweep[0][0]} ns")
 
 
 # RUN

@@ -100,7 +100,8 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
         out += [f"  pin ({p}) {{", "    direction : input;",
                 f"    capacitance : {_num((rise + fall) / 2)};",
                 f"    rise_capacitance : {_num(rise)};", f"    fall_capacitance : {_num(fall)};",
-                "    related_power_pin : VDD;", "    related_ground_pin : VSS;", "  }"]
+                "    related_power_pin : VDD;", "    related_ground_pin : VSS;"]
+        out += _indent(constraint_groups(name, p, m.get("constraints", [])), 4) + ["  }"]
     for o in m["outputs"]:
         if o not in function:
             raise LibertyError(f"{name}: no function for output {o}")
@@ -133,6 +134,21 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
             out += _indent(["internal_power () {"] + _indent(body, 2) + ["}"], 4)
         out.append("  }")
     return out + ["}"]
+
+
+def constraint_groups(name: str, pin: str, cons: list) -> list[str]:
+    """Setup and hold of an input against the clock, one scalar value an edge of the input."""
+    out = []
+    kinds = sorted({(c["related"], c["type"]) for c in cons if c["pin"] == pin})
+    for related, kind in kinds:
+        edges = {c["edge"]: c["value_ns"] for c in cons
+                 if c["pin"] == pin and (c["related"], c["type"]) == (related, kind)}
+        if set(edges) != {"rise", "fall"}:
+            raise LibertyError(f"{name}: {kind} of {pin} lacks an edge ({sorted(edges)})")
+        out += ["timing () {", f"  related_pin : \"{related}\";", f"  timing_type : {kind};",
+                f"  rise_constraint (scalar) {{ values (\"{_num(edges['rise'])}\"); }}",
+                f"  fall_constraint (scalar) {{ values (\"{_num(edges['fall'])}\"); }}", "}"]
+    return out
 
 
 def _sdf(when: str) -> str:

@@ -113,8 +113,12 @@ def specify(cell, lib) -> list[str]:
     lines = ["  specify",
              f"    // cell_rise, cell_fall of {LIBERTY} at {STUDY_EDGE_NS} ns and "
              f"{STUDY_LOAD_PF} pF (the study point)"]
+    checks = []
     for pin in groups[0].find("pin"):
         for t in pin.find("timing"):
+            if t.attrs.get("timing_type") in CHECKS:
+                checks.append(_check(cell.name, pin.args[0], t))
+                continue
             entry = []
             for name in ("cell_rise", "cell_fall"):
                 table = t.find(name)
@@ -129,7 +133,30 @@ def specify(cell, lib) -> list[str]:
             path = f"({t.attrs['related_pin']} => {pin.args[0]}) = ({entry[0]:.6g}, {entry[1]:.6g});"
             when = t.attrs.get("when")
             lines.append(f"    if ({fn.to_verilog(fn.parse(when))}) {path}" if when else f"    {path}")
+    if checks:
+        lines += ["    // setup and hold: the Liberty's scalar constraints (ns)"] + checks
     return lines + ["  endspecify"]
+
+
+# Liberty's timing_type: the Verilog check, and the clock's edge
+CHECKS = {"setup_rising": ("$setup", "posedge"), "hold_falling": ("$hold", "negedge")}
+
+
+def _check(name: str, pin: str, t) -> str:
+    """Setup or hold from their scalar tables: $setup(data edge, clock edge, limit) and
+    $hold(clock edge, data edge, limit), one line an edge of the data."""
+    task, clock_edge = CHECKS[t.attrs["timing_type"]]
+    clock = t.attrs["related_pin"]
+    parts = []
+    for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        g = t.find(table)
+        if len(g) != 1:
+            raise VerilogError(f"{name}: {pin} {t.attrs['timing_type']} has {len(g)} {table}")
+        limit = float(g[0].complex["values"][0])
+        args = ((f"{edge} {pin}", f"{clock_edge} {clock}") if task == "$setup"
+                else (f"{clock_edge} {clock}", f"{edge} {pin}"))
+        parts.append(f"    {task}({args[0]}, {args[1]}, {limit:.6g});")
+    return "\n".join(parts)
 
 
 def _position(index: str, value: float, name: str) -> int:

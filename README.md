@@ -37,8 +37,8 @@ where missing (as root), and a venv inside the clone (.venv) with the package an
 dependencies (pyproject.toml). `.ci/run` checks that the machine has `signoff` and the process
 kit, calls `make test` and prints signoff/pending. Other targets: `make views` (rebuild and copy
 the views into the committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`,
-`make sim` (the study's sessions alone), `make signoff`, `make clean`; `make lib` and `make
-column` say they are not built yet.
+`make sim` (the study's sessions alone), `make lib` (outside CI: the Liberty, below),
+`make signoff`, `make clean`; `make column` says it is not built yet.
 
 ## Placement and routing
 
@@ -322,6 +322,56 @@ that routed at gap 0.448, so placement stays on one worker. The search now passe
 whose pairs z3 does not prove: without that, er_s2d_x1 (whose placer had a rule it now keeps
 for crossing slices only) settled on a placement whose route z3 refuted, and with it alone on
 18 sites.
+
+### Liberty (issue 12)
+
+`make lib` (outside CI) extracts every library cell with `signoff extract`, characterises it in
+one ngspice session per corner (characterise.py), writes lib/er_tt_025C_1v80.lib and
+lib/er_ss_100C_1v60.lib (liberty.py) and builds the views again, so that each Verilog model
+takes a specify block from the typical Liberty. CI reads the committed files: signoff's
+liberty, arcs and logic checks judge them on every cell but the abutment array, and
+tests/test_liberty.py holds each cell's recorded netlist hash to a fresh extraction.
+
+- Session: one ngspice process and one thread a corner, the corners side by side, each cell its
+  own circuit sourced in turn. Sources and loads change with `alter`; `alterparam` would need
+  `reset`, which reloads the kit's models (about 8 s a point).
+- Tables: 5 x 5, input transition 0.01 to 1.0 ns by 20-80 % (a straight ramp), load 0.5 to
+  30 fF; delay 50 % to 50 %, transition 20 % to 80 %. The study point (0.05 ns, 5 fF) is a grid
+  point, and the specify delays are its entries.
+- One arc a side state: each `when` names one state of the other inputs (rail pairs never at 1
+  and 1), so an arc's delay is that state's, the slowest its `when` allows. 38 arcs in all.
+- Internal energy: the supply's energy over each half of the point's transient, less leakage
+  and the load's C VDD^2 where the output rises. Pin capacitance: the charge the input takes
+  over its swing at the study point, the mean over its arcs. Leakage: every legal state, the
+  power all sources give at the operating point.
+- The converter's D: setup before CLK rises and hold after it falls, where the rail that must
+  stay at 0 peaks at 10 % of VDD, over a sweep of 10 ps steps. signoff's arcs check does not
+  simulate these (its function stores nothing), so a test of our own stands in
+  (signoff/pending `brief:figure:setup_hold_er_s2d_x1`).
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | run |
+|---|---|---|---|
+| `make lib`'s characterisation, both corners side by side | 24 min 53 s (38 arcs, 950 points, 324 sweep points a corner) | the same run | make lib's steps of 2026-12-21 on this machine, with other work on its cores; about 20 min unshared |
+| converter setup, D rising / falling | 16.1 / -16.3 ps | 26.5 / -31.2 ps | the same |
+| converter hold, D rising / falling | -91.0 / -139.9 ps | -135.8 / -204.0 ps | the same |
+| signoff liberty, arcs, logic | 63, 470 and 37 items passed | | signoff run of 2026-12-21 on the committed Liberty |
+
+signoff's arcs check against its own ngspice runs, the worst item of each cell over both
+corners (delay and transition at a grid point and at the bends it finds; capacitance, energy
+and leakage as its ratio):
+
+| cell | delay | transition | capacitance | energy | leakage |
+|---|---|---|---|---|---|
+| er_inv_x1 | 0.20 % (0.5 ps) | 0.81 % (0.08 ps) | 1.000 | 1.003 | 1.000 |
+| er_pcbuf_x4 | 0.06 % (0.1 ps) | 0.42 % (0.3 ps) | 1.000 | 1.000 | 1.000 |
+| er_xornor_static_x1 | 2.51 % (3.4 ps) | 2.05 % (2.4 ps) | 1.015 | 1.007 | 1.000 |
+| er_s2d_x1 | 1.13 % (3.0 ps) | 2.72 % (2.8 ps) | 1.116 | 1.004 | 1.000 |
+| er_xornor_wddl_x1 | 3.09 % (8.7 ps) | 1.02 % (0.7 ps) | 1.021 | 1.007 | 1.000 |
+
+The check allows 5 % or 2 ps for delays and transitions and a factor of 1.35 for the rest. The
+loosest is the converter's CLK capacitance at ss: 3.19 fF in the Liberty (the mean over the CLK
+arcs' side states at the study point) against 3.56 fF in signoff's runs, which choose their
+own states (at tt its runs span 2.86 to 3.60 fF).
 
 ### The study (issue 11)
 
