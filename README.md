@@ -22,8 +22,10 @@ pair constraint and the images the converter extracts at 23.43 %. The placer and
 images and given a crossing band, but no placement routes yet, so it is not in the library
 (below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
 energies, NED, NSD, rms and delays at tt and ss in context, and ranks WDDL before static CMOS
-at both corners (docs/study.md; below, "The study"). Everything of the plan not built or not
-met yet is a row of signoff/pending, which CI prints whole.
+at both corners (docs/study.md; below, "The study"). Every library cell has Liberty at tt and
+ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic checks
+pass (below, "Liberty"). Everything of the plan not built or not met yet is a row of
+signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
 
