@@ -34,7 +34,6 @@ import itertools
 import json
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -427,12 +426,6 @@ def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -
     return out
 
 
-def run(folder: Path) -> int:
-    with open(folder / "session.log", "w") as log:
-        return subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m epsilon_rail.characterise",
                                  description=__doc__.splitlines()[0])
@@ -444,7 +437,8 @@ def main(argv=None) -> int:
         sim.extract(names)
         folders = write(names, R)
         with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-            codes = dict(zip(folders, pool.map(run, [f for f, _ in folders.values()])))
+            codes = dict(zip(folders, (p.returncode for p in
+                                       pool.map(sim.run, [f for f, _ in folders.values()]))))
         cells = [topology.load(ROOT / "cells" / f"{n}.toml", R) for n in names]
         for name, (folder, corner) in folders.items():
             if codes[name] != 0:
