@@ -330,7 +330,7 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
             if (cell.name, k) not in got_leak:
                 raise CharError(f"{cell.name}: no leakage for state {st}")
             leak.append({"state": st, "power_nw": got_leak[cell.name, k] * 1e9})
-        mean_leak = {tuple(sorted(r["state"].items())): r["power_nw"] for r in leak}
+        leak_of = {tuple(sorted(r["state"].items())): r["power_nw"] for r in leak}
         recs = []
         for k, arc in enumerate(arcs(cell)):
             tab = {f: [[None] * len(LOADS_PF) for _ in SLEWS_NS] for f in
@@ -339,8 +339,8 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
             caps = {"rise": [], "fall": []}
             before = dict(arc.state) | {arc.pin: 0}
             after = dict(arc.state) | {arc.pin: 1}
-            p_lo = mean_leak[tuple(sorted(before.items()))] * 1e-9
-            p_hi = mean_leak[tuple(sorted(after.items()))] * 1e-9
+            p_lo = leak_of[tuple(sorted(before.items()))] * 1e-9
+            p_hi = leak_of[tuple(sorted(after.items()))] * 1e-9
             for i, slew in enumerate(SLEWS_NS):
                 ramp, t1, t2, stop = times(slew)
                 for j, load in enumerate(LOADS_PF):
