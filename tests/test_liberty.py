@@ -352,3 +352,12 @@ def test_the_converter_constraint_against_a_deck_of_its_own(kind, tmp_path):
         assert len(got) == 1, out.stdout[-2000:]
         peaks[s] = float(got[0])
     assert peaks[value + 0.01] <= 0.18 < peaks[value - 0.01], peaks
+
+
+def test_the_study_point_is_the_rule_table_s():
+    """The grid point the specify delays, the pin capacitances and the constraints are taken
+    at is the study's edge and load (rules [study], the benches' 5 fF)."""
+    from epsilon_rail import bench
+    i, j = characterise.STUDY
+    assert characterise.SLEWS_NS[i] == R.get("study.edge_ns") == verilog.STUDY_EDGE_NS
+    assert characterise.LOADS_PF[j] == bench.LOAD_FF / 1000 == verilog.STUDY_LOAD_PF

@@ -216,7 +216,8 @@ def write(root: Path = ROOT) -> list[Path]:
         measures = json.loads(src.read_text())
         names = sorted(measures.get("cells") or {})
         cells = {n: topology.load(root / "cells" / f"{n}.toml", R) for n in names}
-        areas = {n: lef_area(root / "lef" / f"{n}.lef", n) for n in names}
+        # the LEF signoff compares the area with: the views just built
+        areas = {n: lef_area(root / "build" / "views" / "lef" / f"{n}.lef", n) for n in names}
         lib = text(measures, {n: functions(c) for n, c in cells.items()}, areas,
                    f"build/lib/{corner['name']}/measures.json, which epsilon_rail.characterise "
                    "measured on signoff's extraction (make lib)")
