@@ -353,7 +353,7 @@ tests/test_liberty.py holds each cell's recorded netlist hash to a fresh extract
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | run |
 |---|---|---|---|
-| `make lib`'s characterisation, both corners side by side | 24 min 53 s (38 arcs, 950 points, 324 sweep points a corner) | the same run | make lib's steps of 2026-12-21 on this machine, with other work on its cores; about 20 min unshared |
+| `make lib`'s characterisation, both corners side by side | 24 min 53 s (38 arcs, 950 points, 324 sweep points a corner) | the same run | make lib's steps of 2026-12-21 on this machine, with other work on its cores; 19 min 55 s in the run before, without the sweep |
 | converter setup, D rising / falling | 16.1 / -16.3 ps | 26.5 / -31.2 ps | the same |
 | converter hold, D rising / falling | -91.0 / -139.9 ps | -135.8 / -204.0 ps | the same |
 | signoff liberty, arcs, logic | 63, 470 and 37 items passed | | signoff run of 2026-12-21 on the committed Liberty |
