@@ -30,10 +30,11 @@ def measures():
            "rise_power": [[0.002, 0.0021], [0.0025, 0.0026]],
            "fall_power": [[0.001, 0.0011], [0.0014, 0.0015]]}
     arc = {"pin": "A", "out": "Y", "sense": "negative_unate", "when": "", "state": {},
-           "tables": tab, "pin_cap_pf": {"rise": [0.003], "fall": [0.002]}}
+           "tables": tab}
     return {"corner": {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25},
             "slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01],
             "cells": {"er_fixture": {"inputs": ["A"], "outputs": ["Y"], "arcs": [arc],
+                                     "pin_cap_pf": {"A": {"rise": [0.003], "fall": [0.002]}},
                                      "leakage": [{"state": {"A": 0}, "power_nw": 0.004},
                                                  {"state": {"A": 1}, "power_nw": 0.5}],
                                      "netlist_sha256": "0" * 64}}}
@@ -64,7 +65,7 @@ def test_the_fixture_reads_back():
     (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["rise_transition"][1].pop(),
      "not 2 x 2"),
     (lambda m: m["cells"]["er_fixture"].pop("leakage"), "lack leakage"),
-    (lambda m: m["cells"]["er_fixture"]["arcs"][0]["pin_cap_pf"].update(rise=[]),
+    (lambda m: m["cells"]["er_fixture"]["pin_cap_pf"]["A"].update(rise=[]),
      "no measured capacitance"),
     (lambda m: m.update(slews_ns=[0.1, 0.01]), "not strictly increasing"),
     (lambda m: m.update(loads_pf=[0.01, 0.01]), "not strictly increasing"),
@@ -109,16 +110,17 @@ def test_dual_rail_side_states_keep_each_pair_off_1_1():
         assert a.positive                          # WDDL is monotone
 
 
-def session_log(cell_, vals=None):
+def session_log(cell_):
     lines = []
     for k, _ in enumerate(characterise.arcs(cell_)):
         for i in range(len(characterise.SLEWS_NS)):
             for j in range(len(characterise.LOADS_PF)):
-                v = vals or "1e-10 2e-11 -1e-14 -3e-15 1.2e-10 2.2e-11 -2e-15 3e-15"
-                lines.append(f"ARC {cell_.name} {k} {i} {j} {v}")
+                lines.append(f"ARC {cell_.name} {k} {i} {j} 1e-10 2e-11 -1e-14 1.2e-10 2.2e-11 -2e-15")
     ins = characterise.ports(cell_)[0]
     lines += [f"LEAK {cell_.name} {k} 5e-10" for k, _ in
               enumerate(characterise.states(cell_, ins))]
+    lines += [f"CAP {cell_.name} {k} -{3 + k}e-15 {2 + k}e-15" for k, _ in
+              enumerate(characterise.cap_cases(cell_))]
     return "\n".join(lines) + "\n"
 
 
@@ -129,12 +131,27 @@ def test_a_whole_log_parses():
     # negative: the input's rise gives the output's fall
     assert arc["tables"]["cell_fall"][0][0] == pytest.approx(0.1)
     assert arc["tables"]["cell_rise"][0][0] == pytest.approx(0.12)
-    assert arc["pin_cap_pf"]["rise"][0] == pytest.approx(3e-15 / 1.8 * 1e12)
+    caps = m["cells"]["er_inv_x1"]["pin_cap_pf"]["A"]
+    assert caps["rise"] == [pytest.approx(3e-15 / 1.8 * 1e12)]
+    assert caps["fall"] == [pytest.approx(2e-15 / 1.8 * 1e12)]
+
+
+def test_every_side_state_of_a_pin_gives_its_capacitance():
+    """The static cell's B takes its charge in all four states of A and D, two of which leave
+    Y where it is; the Liberty's figure is their mean."""
+    c = cell("er_xornor_static_x1")
+    assert [s for p, s in characterise.cap_cases(c) if p == "B"] == [
+        {"A": 0, "D": 0}, {"A": 0, "D": 1}, {"A": 1, "D": 0}, {"A": 1, "D": 1}]
+    m = characterise.parse(session_log(c), [c], {"name": "tt", "vdd": 1.8}, {c.name: "x"})
+    rises = m["cells"][c.name]["pin_cap_pf"]["B"]["rise"]
+    assert len(rises) == 4 and len(set(rises)) == 4
 
 
 @pytest.mark.parametrize("edit, why", [
     (lambda t: t.replace("ARC er_inv_x1 0 4 4 ", "ARC er_inv_x1 0 4 9 "), "no point"),
-    (lambda t: t.replace("-2e-15 3e-15\n", "-2e-15\n", 1), "of 8 measures"),
+    (lambda t: t.replace("2.2e-11 -2e-15\n", "2.2e-11\n", 1), "of 6 measures"),
+    (lambda t: t.replace("CAP er_inv_x1 0 -3e-15 2e-15", "CAP er_inv_x1 0 -3e-15"), "of 2 charges"),
+    (lambda t: t.replace("CAP er_inv_x1 0 -3e-15 2e-15\n", ""), "no charge of A"),
     (lambda t: t.replace("1.2e-10", "$&db", 1), "no number"),
     (lambda t: t.replace("LEAK er_inv_x1 1 5e-10\n", ""), "no leakage"),
     (lambda t: t.replace("LEAK er_inv_x1 1 5e-10", "LEAK er_inv_x1 1"), "no leakage figure"),

@@ -10,8 +10,11 @@ once measured:
             inputs that lets it (rail pairs never both at 1): a transient a grid point (input
             transition x output load), the input rising and then falling as a straight ramp;
             delay from 50 % to 50 %, output transition from 20 % to 80 %, the energy the
-            supply gives beyond leakage and the load's C VDD^2 (internal power), and the charge
-            the input takes over its swing (pin capacitance);
+            supply gives beyond leakage and the load's C VDD^2 (internal power);
+  pin capacitance  each input rising and falling at the study point under every legal side
+            state, whether it switches an output or not: the charge it takes over its swing.
+            Its Liberty figure is the mean over the states (where it switches an output, the
+            Miller charge adds to it);
   leakage   every legal static state: the power all sources give at the operating point;
   setup and hold of a clocked cell's single-rail inputs (the converter's D): D moves a time S
             before CLK rises (setup) or after it falls (hold), over a sweep of S; the wrong
@@ -99,23 +102,31 @@ def states(cell, inputs: list[str]) -> list[dict]:
             if legal(cell, v)]
 
 
+def sides(cell, pin: str) -> list[dict]:
+    """The side states of the other inputs that are legal with the pin at 0 and at 1."""
+    others = [q for q in ports(cell)[0] if q != pin]
+    return [side for side in states(cell, others)
+            if legal(cell, {**side, pin: 0}) and legal(cell, {**side, pin: 1})]
+
+
 def arcs(cell) -> list[Arc]:
     """Every (input, output, side state) in which the output follows the input or its
-    inverse; side states that are legal with the input at 0 and at 1."""
+    inverse."""
     inputs, outputs = ports(cell)
     trees = verilog.trees(cell)
     out = []
     for o in outputs:
         for p in inputs:
-            others = [q for q in inputs if q != p]
-            for side in states(cell, others):
-                lo, hi = {**side, p: 0}, {**side, p: 1}
-                if not (legal(cell, lo) and legal(cell, hi)):
-                    continue
-                y0, y1 = fn.evaluate(trees[o], lo), fn.evaluate(trees[o], hi)
+            for side in sides(cell, p):
+                y0, y1 = fn.evaluate(trees[o], {**side, p: 0}), fn.evaluate(trees[o], {**side, p: 1})
                 if y0 != y1:
-                    out.append(Arc(p, o, bool(y1), tuple((q, side[q]) for q in others)))
+                    out.append(Arc(p, o, bool(y1), tuple(side.items())))
     return out
+
+
+def cap_cases(cell) -> list[tuple[str, dict]]:
+    """(input, side state) for every input and every side state legal around it."""
+    return [(p, side) for p in ports(cell)[0] for side in sides(cell, p)]
 
 
 @dataclass(frozen=True)
@@ -208,9 +219,8 @@ def _pulse(port, lo, hi, ramp, t1, t2) -> str:
 
 
 def arc_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
-    """One arc over the grid: `ARC cell k i j` then delay and transition of the output edge
-    that the input's rise brings, the same for its fall, supply charge and input charge over
-    each half."""
+    """One arc over the grid: `ARC cell k i j` then delay, transition and supply charge of the
+    output edge that the input's rise brings, and the same for its fall."""
     inputs, outputs = ports(cell)
     half, lo, hi = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
@@ -233,11 +243,25 @@ def arc_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
                     f"targ v({arc.out}) val={_num(half)} {edge_out}=1",
                     f"meas tran s{tag} trig v({arc.out}) val={_num(a)} {edge_out}=1 "
                     f"targ v({arc.out}) val={_num(b)} {edge_out}=1"]
-            for tag, frm, to in (("a", t1, t2), ("b", t2, stop)):
-                lines += [f"meas tran q{tag} integ i(vvdd) from={_num(frm)} to={_num(to)}",
-                          f"meas tran c{tag} integ i(v{arc.pin}) from={_num(frm)} to={_num(to)}"]
-            lines += [f"echo ARC {cell.name} {k} {i} {j} $&da $&sa $&qa $&ca $&db $&sb $&qb $&cb",
+            lines += [f"meas tran q{tag} integ i(vvdd) from={_num(frm)} to={_num(to)}"
+                      for tag, frm, to in (("a", t1, t2), ("b", t2, stop))]
+            lines += [f"echo ARC {cell.name} {k} {i} {j} $&da $&sa $&qa $&db $&sb $&qb",
                       "destroy all"]
+    return lines
+
+
+def cap_lines(cell, k: int, pin: str, side: dict, vdd: float) -> list[str]:
+    """`CAP cell k` and the charge the input takes over its rise and over its fall, at the
+    study point, every output loaded alike."""
+    inputs, outputs = ports(cell)
+    ramp, t1, t2, stop = times(SLEWS_NS[STUDY[0]])
+    lines = [_pulse(q, 0, vdd, ramp, t1, t2) if q == pin else
+             _pulse(q, vdd * side[q], vdd * side[q], ramp, t1, t2) for q in inputs]
+    lines += [f"alter c{o} {_num(LOADS_PF[STUDY[1]] * 1e-12)}" for o in outputs]
+    lines += [f"tran {STEP_PS}e-12 {_num(stop)} 0 {STEP_PS}e-12",
+              f"meas tran ca integ i(v{pin}) from={_num(t1)} to={_num(t2)}",
+              f"meas tran cb integ i(v{pin}) from={_num(t2)} to={_num(stop)}",
+              f"echo CAP {cell.name} {k} $&ca $&cb", "destroy all"]
     return lines
 
 
@@ -279,6 +303,8 @@ def session(cells: list, vdd: float) -> str:
             lines += arc_lines(cell, k, arc, vdd)
         for k, st in enumerate(states(cell, inputs)):
             lines += leak_lines(cell, k, st, vdd)
+        for k, (pin, side) in enumerate(cap_cases(cell)):
+            lines += cap_lines(cell, k, pin, side, vdd)
         for k, c in enumerate(constraints(cell)):
             lines += constraint_lines(cell, k, c, vdd)
         lines.append("remcirc")
@@ -302,10 +328,15 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
     """The session's log as measures: per cell its arcs' tables (ns, pJ, pF) and leakage
     states (nW). A missing point, a failed measure or a stray field fails."""
     vdd = corner["vdd"]
-    got_arc, got_leak, got_con = {}, {}, {}
+    got_arc, got_leak, got_con, got_cap = {}, {}, {}, {}
     for n, line in enumerate(log.splitlines(), 1):
         words = line.split()
-        if not words or words[0] not in ("ARC", "LEAK", "CON"):
+        if not words or words[0] not in ("ARC", "LEAK", "CON", "CAP"):
+            continue
+        if words[0] == "CAP":
+            if len(words) != 5:
+                raise CharError(f"session log line {n}: {len(words) - 3} of 2 charges: {line}")
+            got_cap[words[1], int(words[2])] = [_value(w, f"session log line {n}") for w in words[3:]]
             continue
         if words[0] == "CON":
             if len(words) < 5:
@@ -314,8 +345,8 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
                 _value(w, f"session log line {n}") for w in words[4:]]
             continue
         if words[0] == "ARC":
-            if len(words) != 13:
-                raise CharError(f"session log line {n}: {len(words) - 5} of 8 measures: {line}")
+            if len(words) != 11:
+                raise CharError(f"session log line {n}: {len(words) - 5} of 6 measures: {line}")
             key = (words[1], int(words[2]), int(words[3]), int(words[4]))
             got_arc[key] = [_value(w, f"session log line {n}") for w in words[5:]]
         else:
@@ -336,7 +367,6 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
             tab = {f: [[None] * len(LOADS_PF) for _ in SLEWS_NS] for f in
                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                     "rise_power", "fall_power")}
-            caps = {"rise": [], "fall": []}
             before = dict(arc.state) | {arc.pin: 0}
             after = dict(arc.state) | {arc.pin: 1}
             p_lo = leak_of[tuple(sorted(before.items()))] * 1e-9
@@ -349,7 +379,7 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
                         raise CharError(f"{cell.name}: arc {arc.pin} -> {arc.out} "
                                         f"({arc.when() or 'no side input'}): no point "
                                         f"{slew} ns, {load} pF")
-                    da, sa, qa, ca, db, sb, qb, cb = got_arc[key]
+                    da, sa, qa, db, sb, qb = got_arc[key]
                     # energy from the supply in each half, less leakage and the load's charge
                     cv2 = load * 1e-12 * vdd * vdd
                     ea = -vdd * qa - p_hi * (t2 - t1)
@@ -359,10 +389,14 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
                         tab[f"cell_{edge}"][i][j] = d * 1e9
                         tab[f"{edge}_transition"][i][j] = s * 1e9
                         tab[f"{edge}_power"][i][j] = (e - (cv2 if edge == "rise" else 0)) * 1e12
-                    if (i, j) == STUDY:
-                        caps["rise"].append(-ca / vdd * 1e12)
-                        caps["fall"].append(cb / vdd * 1e12)
-            recs.append({**arc.record(), "tables": tab, "pin_cap_pf": caps})
+            recs.append({**arc.record(), "tables": tab})
+        caps = {p: {"rise": [], "fall": []} for p in inputs}
+        for k, (pin, side) in enumerate(cap_cases(cell)):
+            if (cell.name, k) not in got_cap:
+                raise CharError(f"{cell.name}: no charge of {pin} at {side}")
+            ca, cb = got_cap[cell.name, k]
+            caps[pin]["rise"].append(-ca / vdd * 1e12)
+            caps[pin]["fall"].append(cb / vdd * 1e12)
         cons = []
         for k, c in enumerate(constraints(cell)):
             sweep = []
@@ -376,7 +410,7 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
                                                               f"{cell.name} {c.kind} {c.pin}"),
                          "sweep": sweep})
         out["cells"][cell.name] = {"inputs": inputs, "outputs": outputs, "arcs": recs,
-                                   "leakage": leak, "constraints": cons,
+                                   "pin_cap_pf": caps, "leakage": leak, "constraints": cons,
                                    "netlist_sha256": hashes[cell.name]}
     return out
 

@@ -91,10 +91,9 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
         when = " & ".join(p if v else f"!{p}" for p, v in r["state"].items())
         out.append(f"  leakage_power () {{ when : \"{when}\"; value : {_num(r['power_nw'])}; }}")
     for p in m["inputs"]:
-        caps = {e: [c for a in m["arcs"] if a["pin"] == p for c in a["pin_cap_pf"][e]]
-                for e in ("rise", "fall")}
-        if not caps["rise"] or not caps["fall"]:
-            raise LibertyError(f"{name}: input {p} has no measured capacitance (no arc)")
+        caps = (m.get("pin_cap_pf") or {}).get(p) or {}
+        if not caps.get("rise") or not caps.get("fall"):
+            raise LibertyError(f"{name}: input {p} has no measured capacitance")
         rise = sum(caps["rise"]) / len(caps["rise"])
         fall = sum(caps["fall"]) / len(caps["fall"])
         out += [f"  pin ({p}) {{", "    direction : input;",
