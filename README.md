@@ -357,11 +357,13 @@ tests/test_liberty.py holds each cell's recorded netlist hash to a fresh extract
 | `make lib`'s characterisation, both corners side by side | 24 min 25 s (38 arcs, 950 points, 72 pin charges, 324 sweep points a corner) | the same run | make lib's steps of 2026-12-21 on this machine, with a CI run on its cores part of the time; 19 min 55 s in a first run without the pin charges and the sweep |
 | converter setup, D rising / falling | 16.1 / -16.3 ps | 26.5 / -31.2 ps | the same |
 | converter hold, D rising / falling | -91.0 / -139.9 ps | -135.8 / -204.0 ps | the same |
-| signoff liberty, arcs, logic | 63, 470 and 37 items passed | | signoff run of 2026-12-21 on the committed Liberty |
+| signoff liberty, arcs, logic | 63, 470 and 37 items passed | | the CI run of 9ba798c on a clean clone, 2026-12-21 |
 
 signoff's arcs check against its own ngspice runs, the worst item of each cell over both
 corners (delay and transition at a grid point and at the bends it finds; capacitance, energy
-and leakage as a ratio, capacitance against the far end of the range signoff's runs span):
+and leakage as a ratio, capacitance against the far end of the range signoff's runs span),
+read from build/signoff/slices/report.json of the signoff run of 2026-12-21 on the Liberty
+committed in 9ba798c:
 
 | cell | delay | transition | capacitance | energy | leakage |
 |---|---|---|---|---|---|
