@@ -25,7 +25,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import ROOT, measure, sim
+from . import ROOT, liberty, measure, sim
 
 OUT = "build/study"
 DOC = "docs/study.md"
@@ -104,12 +104,11 @@ def rank_rows(cells: dict, area: dict) -> dict:
 
 
 def area_um2(name: str, root: Path = ROOT) -> float:
-    """The LEF's SIZE, width x height."""
-    for line in (root / "lef" / f"{name}.lef").read_text().splitlines():
-        parts = line.split()
-        if parts[:1] == ["SIZE"]:
-            return round(float(parts[1]) * float(parts[3]), 4)
-    raise StudyError(f"lef/{name}.lef has no SIZE")
+    """The committed LEF's SIZE, width x height, as the Liberty takes it."""
+    try:
+        return liberty.lef_area(root / "lef" / f"{name}.lef", name)
+    except (liberty.LibertyError, OSError) as e:
+        raise StudyError(str(e)) from None
 
 
 def commit(root: Path = ROOT) -> str:
