@@ -66,3 +66,37 @@ def test_culprits_are_the_pieces_a_piece_breaks_a_relation_with():
     mz = maze.Maze(rt)
     a, b = rt.G.never[0]
     assert b in mz.culprits(a, {b}) and mz.culprits(a, set()) == []
+
+
+def s2d_router():
+    from epsilon_rail import ROOT
+    cell = topology.load(ROOT / "cells" / "er_s2d_x1.toml", R)
+    return Router(Grid(cell, R, *check_record(cell, R)))
+
+
+def symmetric(plan, pair=("Y", "Y_N")):
+    k = plan[pair[0]]
+    return all((k + 1 - d in plan.values()) == (k + 1 + d in plan.values()) for d in range(1, 14))
+
+
+def test_pin_plans_start_with_the_mazes_own_and_each_holds_the_pin_rule():
+    mz = maze.ImageMaze(s2d_router())
+    plans = mz.pin_plans(4)
+    assert plans[0] == mz.plan and len(plans) == 4 and len({tuple(sorted(p.items())) for p in plans}) == 4
+    for plan in plans:
+        assert symmetric(plan) and plan["Y_N"] == plan["Y"] + 2 and mz._vias_fit(plan)
+    assert mz.pin_plans(1) == [mz.plan]
+
+
+def test_pin_plans_keep_an_image_pair_two_tracks_apart():
+    from epsilon_rail import ROOT
+    cell = topology.load(ROOT / "cells" / "er_xornor_wddl_x1.toml", R)
+    mz = maze.ImageMaze(Router(Grid(cell, R, *check_record(cell, R))))
+    for plan in mz.pin_plans(12)[1:]:
+        assert abs(plan["D"] - plan["D_N"]) >= 2 and symmetric(plan)
+
+
+def test_a_given_plan_is_the_mazes():
+    rt = s2d_router()
+    plan = maze.ImageMaze(rt).pin_plans(2)[1]
+    assert maze.ImageMaze(rt, plan).plan == plan

@@ -197,3 +197,86 @@ def test_estimate_of_one_wire_and_its_sidewall_by_hand():
     expected = 2550 * round(Fraction(200 * 200 * (92 + 34), (68 - 34) + 28))
     assert side[f"c_X_{a}_{b}"] == 100 * expected          # X's weight 1, times 100
     assert abs(expected * 2.5e-7 - 25.5 * 0.63 / (0.17 + 0.14)) < 1e-3   # 51.8 aF, in aF
+
+
+# -- the pair constraint on a maze route, and its mending -------------------------------------
+def s2d():
+    cell = topology.load(ROOT / "cells" / "er_s2d_x1.toml", R)
+    rt = Router(Grid(cell, R, *check_record(cell, R)))
+    seed, _ = maze.ImageMaze(rt).route()
+    return rt, seed
+
+
+def test_a_route_with_more_on_one_rail_breaks_its_pair_in_that_order():
+    rt, seed = s2d()
+    assert seed is not None and rt.unbalanced(seed) == []
+    for rail, other in (("Y", "Y_N"), ("Y_N", "Y")):
+        free = [pid for pid, p in sorted(rt.live.items())
+                if p.kind == "edge" and pid not in seed and rail in rt.G.allowed[pid]][:6]
+        assert len(free) == 6
+        assert rt.unbalanced({**seed, **{pid: rail for pid in free}}) == [(rail, other)]
+
+
+def test_a_balanced_route_is_not_mended():
+    rt, seed = s2d()
+    assert rt.repair(seed, 1.0, 4) == (seed, [])
+
+
+@pytest.fixture(scope="module")
+def sabl():
+    """er_xornor_sabl_x1 on its floorplan under the band the probes of 2026-12-21 routed (met1
+    tracks 9 and 10), with the maze's route under the first pin plan that routes."""
+    from epsilon_rail import crossing, search
+    cell = topology.load(ROOT / "cells" / "er_xornor_sabl_x1.toml", R)
+    NS, placement = search.floorplan(cell, R)
+    rt = Router(Grid(cell, R, NS, placement, crossing.Band("met1", 9, "xt", 9, 10)))
+    for plan in maze.ImageMaze(rt).pin_plans(R.get("solver.pin_plans")):
+        mz = maze.ImageMaze(rt, plan)
+        seed, log = mz.route()
+        if seed is not None:
+            return cell, rt, mz, seed
+    raise AssertionError(f"no pin plan routes: {log[-1]}")
+
+
+def test_no_wire_meets_the_band_from_outside_for_the_pair(sabl):
+    _, rt, mz, _ = sabl
+    G = rt.G
+    layer = G.band.layer
+    band = {v for pid in G.band_pieces for v in G.pieces[pid].ends
+            if G.pieces[pid].kind == "edge" and v[0] == layer}
+    meet = [pid for pid in G.allowed if pid not in G.band_pieces
+            and G.pieces[pid].kind in ("edge", "mcon") and set(G.pieces[pid].ends) & band]
+    assert meet and all(pid in mz.banned_for["xt"] and pid in mz.banned_for["xf"] for pid in meet)
+
+
+@pytest.fixture(scope="module")
+def sabl_mended(sabl):
+    cell, rt, mz, seed = sabl
+    assert rt.unbalanced(seed), "the maze's route holds its pairs already: the test no longer tests"
+    mended, tries = rt.repair(seed, R.get("solver.repair_work"), R.get("solver.repair_groups"))
+    return mended, tries
+
+
+def test_the_sabl_maze_route_is_mended_into_one_that_holds_its_pairs(sabl, sabl_mended):
+    _, rt, mz, seed = sabl
+    mended, tries = sabl_mended
+    assert tries[-1]["status"] in ("OPTIMAL", "FEASIBLE") and rt.unbalanced(mended) == []
+    assert maze.check(rt.G, mended) == [] and mz.image_problems(mended) == []
+    assert rt.repair(seed, R.get("solver.repair_work"), 0) == (seed, [])
+
+
+def test_the_mended_sabl_route_is_proved_or_listed(sabl, sabl_mended):
+    """z3 on the drawn layout (prove.py) against the bound the router keeps on its model: a
+    pair it refutes is a miss while signoff/pending lists brief:figure:proof_er_xornor_sabl_x1,
+    and a listed row with every pair proved is a stale one."""
+    from epsilon_rail import draw, prove
+    from epsilon_rail.route import Solution
+    cell, rt, _, _ = sabl
+    lay = draw.layout(Solution(rt.G, sabl_mended[0]), {})
+    result = prove.prove(lay, build.routed_pairs(lay, cell.pairs), R,
+                         R.get("bounds.solver_balance_pct"), R.get("bounds.proof_tolerance_pct"))
+    refuted = [f"{row['T']}/{row['F']}" for row in result["pairs"] if row["result"] != "proved"]
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    listed = "brief:figure:proof_er_xornor_sabl_x1" in rows
+    assert (refuted == []) != listed, f"refuted: {refuted}, listed: {listed}"

@@ -72,3 +72,55 @@ def test_a_band_is_written_into_the_record_and_loads(tmp_path):
     search.write_record(path, rep, "2026-12-21")
     cell = topology.load(path, R)
     assert cell.placement["band"] == rep["band"]
+
+
+def test_a_pin_plan_is_written_into_the_record_and_loads(tmp_path):
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(INV.read_text())
+    rep = {**report(3), "pins": {"Y": 6, "Y_N": 8, "CLK": 7}}
+    search.write_record(path, rep, "2026-12-21")
+    assert topology.load(path, R).placement["pins"] == rep["pins"]
+    text = path.read_text().replace("pins = { Y = 6, CLK = 7, Y_N = 8 }", "pins = { Y = \"six\" }")
+    path.write_text(text)
+    with pytest.raises(topology.TopologyError, match="placement.pins"):
+        topology.load(path, R)
+
+
+# -- a floorplan drawn by hand ----------------------------------------------------------------
+SABL = ROOT / "cells" / "er_xornor_sabl_x1.toml"
+
+
+def sabl_with(tmp_path, old, new):
+    text = SABL.read_text()
+    assert old in text
+    path = tmp_path / "er_xornor_sabl_x1.toml"
+    path.write_text(text.replace(old, new))
+    return topology.load(path, R)
+
+
+def test_the_sabl_floorplan_is_completed_by_the_map():
+    cell = topology.load(SABL, R)
+    NS, placement = search.floorplan(cell, R)
+    assert NS == 23 and len(placement) == len(cell.devices) > len(cell.floorplan["devices"])
+    assert placement["MXF"] == (23 - 1 - 9, 0) and placement["MON2"] == (11, 1)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("MAN1 = [8, 0]\n", "MAN1 = [8, 0]\nMQ = [1, 0]\n", "MQ, which is no device"),
+    ("MAN1 = [8, 0]\n", "", "leaves MAN1 MBN2 unplaced"),
+    ("MAN1 = [8, 0]\n", "MAN1 = [9, 0]\n", "breaks a placement rule"),
+])
+def test_a_floorplan_that_does_not_fit_is_a_named_failure(tmp_path, old, new, says):
+    cell = sabl_with(tmp_path, old, new)
+    with pytest.raises(search.PlaceError, match=says):
+        search.floorplan(cell, R)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sites = 23\n\n[floorplan.devices]", "sites = \"23\"\n\n[floorplan.devices]"),
+    ("MAN1 = [8, 0]\n", "MAN1 = [8]\n"),
+    ("[floorplan]\nsites = 23\n", "[floorplan]\n"),
+])
+def test_a_garbled_floorplan_fails_to_load(tmp_path, old, new):
+    with pytest.raises(topology.TopologyError, match="floorplan"):
+        sabl_with(tmp_path, old, new)

@@ -31,7 +31,7 @@ def build(cell, R) -> tuple:
     """(Layout, report) of a described cell with a recorded placement."""
     sites, placement, band = check_record(cell, R)
     limit = R.get("solver.route_work")
-    sol, rep = route(Grid(cell, R, sites, placement, band), limit)
+    sol, rep = route(Grid(cell, R, sites, placement, band), limit, cell.placement.get("pins"))
     report = {"cell": cell.name, "seed": R.get("solver.seed"), "workers": R.get("solver.workers"),
               "route_workers": R.get("solver.route_workers"), "route_batch": R.get("solver.route_batch"),
               "route_work": limit, "sites": sites, "placement": placement,

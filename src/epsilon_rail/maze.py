@@ -363,17 +363,20 @@ class ImageMaze(Maze):
     for free, which joins its pin and whatever the spine parts. A piece whose mirror the image
     net may not use, or that meets its own mirror (on the axis) for a net that is not its own
     image, is never taken. Pins follow the router's pin rule (route.py, Router._pin_rule),
-    settled here in advance: the output pair on tracks k and k + 2 with pads off the axis on
-    their own halves' sides, image pairs of input nets, then the others two by two, on tracks
-    k - d and k + 2 + d, kinds alternating so that neighbouring pads are staggered, k as near
-    the middle of the pin tracks as the stack allows."""
+    settled here in advance (plan, or the first of pin_plans()): the output pair on tracks k
+    and k + 2, the other bars on tracks symmetric about k + 1.
 
-    def __init__(self, router):
+    Where a band crosses the axis (crossing.py), a wire or mcon from outside the band that
+    meets one of its vertices on the band's layer is never taken for the pair: its mirror lands
+    on the other crossing's track, where the image net's band is not."""
+
+    def __init__(self, router, plan=None):
         super().__init__(router)
         G = self.G
         self.img = router.image_net
         self.recording, self.bar_joins = None, True
-        self.plan = self._pin_plan()
+        self._vias = {(p.net, p.cols[0], p.track) for p in G.live() if p.kind == "pin"}
+        self.plan = dict(plan) if plan is not None else self._pin_plan()
         self.bar_net = {k: n for n, k in self.plan.items()}
         self.dummy_at = {p.claims[0]: p.id for p in G.live() if p.kind == "dummy"}
         self.via_at = {(p.net, p.cols[0], p.track): p.id for p in G.live() if p.kind == "pin"}
@@ -398,6 +401,17 @@ class ImageMaze(Maze):
                     self.banned_for[n].add(pid)
                 elif k == n and q in self.never[pid]:
                     self.banned_for[n].add(pid)
+        if G.band is not None:
+            layer = G.band.layer
+            crossing_at = {v for pid in G.band_pieces for v in G.pieces[pid].ends
+                           if G.pieces[pid].kind == "edge" and v[0] == layer}
+            pair = set(G.band_pieces.values())
+            for pid in G.allowed:
+                p = G.pieces[pid]
+                if (pid not in G.band_pieces and p.kind in ("edge", "mcon")
+                        and set(p.ends) & crossing_at):
+                    for n in pair:
+                        self.banned_for[n].add(pid)
 
     def _under_pair_bar(self, n, pid) -> int:
         """What a piece of net n under an output rail's planned bar adds to that rail, at
@@ -452,11 +466,67 @@ class ImageMaze(Maze):
                         return plan
         return {}
 
+    def pin_plans(self, count: int) -> list[dict]:
+        """Up to count plans that hold under the pin rule and the band, this maze's own
+        (_pin_plan) first, then the cheapest by the distance from each bar's track to the pad
+        tracks of its net's gates, counted for the net's own track and for its image's: under
+        the map a net reaches both, its own by a via1 and its image's by the mirrored met1 pad.
+        An image pair's bars stand at least two tracks apart, since a via1's pad and the pad
+        at the mirror of its image's are of one net and one column, and a pad on the
+        neighbouring track leaves a notch no wire fills."""
+        G, tracks = self.G, self.G.g.pin_tracks
+        out = [self.plan] if self.plan else []
+        pinned = sorted({t.net for t in G.terminals if t.kind == "pin"})
+        pairs = [(a, b) for a, b in G.cell.pairs if a in pinned and b in pinned]
+        if not pairs:
+            return out[:count]
+        T, F = pairs[0]
+        home = {n: set(tracks) for n in pinned}
+        for t in G.terminals:
+            if t.kind == "gate" and t.net in home:
+                if home[t.net] == set(tracks):
+                    home[t.net] = set()
+                home[t.net] |= {G.pieces[c].ends[1][2] for c in t.candidates}
+        rest = [n for n in pinned if n not in (T, F)]
+        single = [n for n in rest if self.img(n) == n or self.img(n) not in rest]
+        middle = (single or rest)[-1] if len(rest) % 2 else None
+        rest = [n for n in rest if n != middle]
+
+        def far(n, k):
+            return min(abs(k - h) for h in home[n])
+        found = []
+        for k in tracks:
+            slots = [(k - d, k + 2 + d) for d in range(1, len(tracks))
+                     if k - d in tracks and k + 2 + d in tracks]
+            if k + 2 not in tracks or len(slots) < len(rest) // 2:
+                continue
+            for chosen in itertools.combinations(slots, len(rest) // 2):
+                free = sorted(t for slot in chosen for t in slot)
+                taken = set(free) | {k, k + 2} | ({k + 1} if middle else set())
+                if G.band is not None and (G.band.track in taken) != (G.band.track + 1 in taken):
+                    continue
+                for order in itertools.permutations(rest):
+                    plan = dict(zip(order, free))
+                    if any(abs(plan[n] - plan[self.img(n)]) < 2 for n in rest if self.img(n) != n):
+                        continue
+                    cost = sum(far(n, plan[n]) + far(n, plan[self.img(n)]) for n in rest)
+                    plan.update({T: k, F: k + 2})
+                    if middle:
+                        plan[middle] = k + 1
+                    found.append((cost, abs(2 * k + 2 - tracks[0] - tracks[-1]),
+                                  tuple(sorted(plan.items())), plan))
+        found.sort(key=lambda x: x[:3])
+        for _, _, _, plan in found:
+            if len(out) >= count:
+                break
+            if plan not in out and self._vias_fit(plan):
+                out.append(plan)
+        return out[:count]
+
     def _vias_fit(self, plan) -> bool:
         """Every net of the plan has a live via1 on its bar's track, within its window, whose
         image (the image net's via1 on its own planned track, mirrored) is live too."""
-        G = self.G
-        vias = {(p.net, p.cols[0], p.track) for p in G.live() if p.kind == "pin"}
+        G, vias = self.G, self._vias
         for n, k in plan.items():
             lo, hi = G.window.get(n, (0, G.NS))
             m = self.img(n)

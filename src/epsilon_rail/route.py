@@ -87,6 +87,7 @@ class Router:
         self.objective = []            # (coefficient, literal)
         self.aux = []                  # (literal, all of, none of, any of): its defining terms
         self.low, self.box, self.balance = {}, [], []   # the pin rule's and the pair constraint's
+        self.box_of, self.under = {}, {}
         self._pieces()
         self._relations()
         self._terminals()
@@ -576,6 +577,7 @@ class Router:
                     m.Add(mk >= (100 + tol) * expr)
                     worst.append(mk)
                     self.box.append((mk, 100 - tol, 100 + tol, e[key]))
+                    self.box_of.setdefault((A, B), []).append((100 - tol, 100 + tol, e[key]))
                 m.Add(sum(worst) <= 0)
                 self.balance.append((A, B))
 
@@ -625,12 +627,24 @@ class Router:
                     fwd, bwd = self.flow[n, i, ai]
                     m.AddHint(fwd, used.get(ai) is True)
                     m.AddHint(bwd, used.get(ai) is False)
+        value = self.values(nets)
+        for (n, k), lit in self.bars.items():
+            m.AddHint(lit, value[lit.Index()])
+        for z, *_ in self.aux:
+            m.AddHint(z, value[z.Index()])
+        track = {n: self.live[q].track for q, n in nets.items() if self.live[q].kind == "pin"}
+        for k, (lit, (T, F)) in self.low.items():  # the pin rule's pair of tracks
+            m.AddHint(lit, {track.get(T), track.get(F)} == {k, k + 2})
+        for mk, lo, hi, terms in self.box:         # the pair constraint's worst corners
+            e = sum(c * value[lit.Index()] for c, lit in terms)
+            m.AddHint(mk, max(lo * e, hi * e))
+
+    def values(self, nets: dict) -> dict:
+        """{variable index: value} of the bars, pieces and defined terms under a route."""
         value = {}
         for (n, k), lit in self.bars.items():
-            on = any(nets.get(q) == n and self.live[q].kind == "pin" and self.live[q].track == k
-                     for q in nets)
-            m.AddHint(lit, on)
-            value[lit.Index()] = on
+            value[lit.Index()] = any(nets.get(q) == n and self.live[q].kind == "pin"
+                                     and self.live[q].track == k for q in nets)
         for (n, pid), lit in self.u.items():
             value[lit.Index()] = nets.get(pid) == n
         for pid, occ in self.occ.items():
@@ -639,13 +653,60 @@ class Router:
             value[z.Index()] = (all(value[x.Index()] for x in all_of)
                                 and not any(value[x.Index()] for x in none_of)
                                 and (not any_of or any(value[x.Index()] for x in any_of)))
-            m.AddHint(z, value[z.Index()])
-        track = {n: self.live[q].track for q, n in nets.items() if self.live[q].kind == "pin"}
-        for k, (lit, (T, F)) in self.low.items():  # the pin rule's pair of tracks
-            m.AddHint(lit, {track.get(T), track.get(F)} == {k, k + 2})
-        for mk, lo, hi, terms in self.box:         # the pair constraint's worst corners
-            e = sum(c * value[lit.Index()] for c, lit in terms)
-            m.AddHint(mk, max(lo * e, hi * e))
+        return value
+
+    def unbalanced(self, nets: dict) -> list[tuple[str, str]]:
+        """The pairs (A, B) whose constraint (_balance) a route breaks: 100 (C_A - C_B) over
+        b C_B at the worst corner of the box, by the model's own terms."""
+        value = self.values(nets)
+        out = []
+        for A, B in self.balance:
+            worst = 0
+            for lo, hi, terms in self.box_of[A, B]:
+                e = sum(c for c, lit in terms if value[lit.Index()])
+                worst += max(lo * e, hi * e)
+            if worst > 0:
+                out.append((A, B))
+        return out
+
+    def repair(self, nets: dict, work_limit: float, groups: int):
+        """A route that breaks a pair constraint, mended: each of the first `groups` groups of
+        nets in turn (each net with its image, those with most under the unbalanced pair's bars
+        first, then the pair itself) is routed again by CP-SAT with every other net held where
+        the route has it, within work_limit; the first that holds is the new route. Returns
+        (route, [what each try gave]); the route as given if it already holds or none mends it."""
+        bad = self.unbalanced(nets)
+        if not bad:
+            return nets, []
+        bars = {self.live[q].track for q, n in nets.items()
+                if self.live[q].kind == "pin" and n in {x for pr in bad for x in pr}}
+        weight = defaultdict(int)
+        for pid, n in nets.items():
+            for k, c in self.under.get(pid, {}).items():
+                if k in bars:
+                    weight[n] += c
+        order, seen = [], set()
+        pair_nets = sorted({x for pr in bad for x in pr})
+        for n in sorted(weight, key=lambda n: (-weight[n], n)):
+            group = tuple(sorted({n, self.image_net(n)}))
+            if n not in pair_nets and group not in seen:
+                seen.add(group)
+                order.append(group)
+        order.append(tuple(pair_nets))
+        tries = []
+        for group in order[:groups]:
+            model = self.m.clone()
+            for (n, pid), lit in self.u.items():
+                if n not in group and nets.get(pid) not in group:
+                    model.Add(model.get_bool_var_from_proto_index(lit.Index()) == int(nets.get(pid) == n))
+            s = solver(self.R, work_limit, routing=True)
+            st = s.Solve(model)
+            tries.append({"nets": list(group), "status": STATUS.get(st, str(st)),
+                          "work": round(work(s), 3)})
+            if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                return {pid: n for (n, pid), lit in self.u.items()
+                        if s.Value(model.get_bool_var_from_proto_index(lit.Index()))}, tries
+        return nets, tries
 
     # -- solving -------------------------------------------------------------------------
     def solve(self, dtime: float):
@@ -672,14 +733,32 @@ class Solution:
         self.grid, self.nets = grid, nets
 
 
-def route(grid: Grid, work_limit: float):
+def route(grid: Grid, work_limit: float, pins: dict | None = None):
     """Route a placed slice: the model, maze.py's route as its hint, one solve. Returns
-    (Solution or None, report); the report says whether the maze route was found."""
+    (Solution or None, report); the report says whether the maze route was found.
+
+    An imaged slice's maze takes the pin plan given (pins, as the search recorded it), else
+    each of the first solver.pin_plans plans in turn until one routes. A maze route that
+    breaks a pair constraint is mended first (Router.repair), since CP-SAT's search seldom
+    finds a first solution of its own on the larger slices."""
     from .maze import ImageMaze, Maze
+    R = grid.R
     router = Router(grid)
-    seed, log = (ImageMaze if grid.image else Maze)(router).route()
+    plan = None
+    if grid.image:
+        plans = [pins] if pins else ImageMaze(router).pin_plans(R.get("solver.pin_plans"))
+        seed, log = None, ["no pin plan holds"]
+        for plan in plans:
+            seed, log = ImageMaze(router, plan).route()
+            if seed is not None:
+                break
+    else:
+        seed, log = Maze(router).route()
+    repairs = []
     if seed is not None:
+        seed, repairs = router.repair(seed, R.get("solver.repair_work"), R.get("solver.repair_groups"))
         router.hint(seed)
     sol, report = router.solve(work_limit)
-    report["hint"] = {"from": "maze route" if seed is not None else "none", "rounds": log}
+    report["hint"] = {"from": "maze route" if seed is not None else "none", "rounds": log,
+                      "pins": plan, "repairs": repairs}
     return sol, report

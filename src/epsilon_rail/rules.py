@@ -62,6 +62,7 @@ REQUIRED = {
     "solver.route_batch": "int", "solver.search_work": "num",
     "solver.place_work": "num", "solver.route_work": "num",
     "solver.placements_per_width": "int", "solver.bands_per_placement": "int",
+    "solver.pin_plans": "int", "solver.repair_work": "num", "solver.repair_groups": "int",
 }
 CAP_KEYS = [
     "poly_area", "poly_perim", "poly_side", "li1_area", "li1_perim", "li1_side",

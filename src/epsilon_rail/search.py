@@ -62,6 +62,46 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
         report.update(work_used=round(budget - left, 3),
                       seconds=round(time.perf_counter() - t0, 3), **kw)
 
+    def routes(NS, placement, attempt) -> bool:
+        """Try the placement under each of its bands; True once one routes and is proved."""
+        nonlocal left
+        bands = [None]
+        if crossing.crossing_pairs(cell, img):
+            bands = crossing.ranked(cell, img, NS, placement, R)[:R.get("solver.bands_per_placement")]
+            if not bands:
+                report["solves"].append({"sites": NS, "what": "band", "attempt": attempt,
+                                         "status": "NO_BAND", "work": 0,
+                                         "why": "no crossing band fits the placement"})
+        for band in bands:
+            if left < route_work:
+                break
+            tried = {"sites": NS, "what": "routing", "attempt": attempt}
+            if band is not None:
+                tried["band"] = band.record()
+            try:
+                sol, rep = route(Grid(cell, R, NS, placement, band), route_work)
+            except PlaceError as e:
+                report["solves"].append({**tried, "status": "NO_MODEL", "why": str(e), "work": 0})
+                continue
+            left -= rep["work"] + sum(t["work"] for t in rep["hint"]["repairs"])
+            if sol is not None:
+                proof = proved(sol, cell, R)
+                if proof not in (None, "proved"):
+                    # a pair z3 does not prove fails the proof test: the next placement
+                    rep = {**rep, "status": rep["status"] + "_" + proof.upper()}
+            sol = sol if rep["status"] in ("OPTIMAL", "FEASIBLE") else None
+            report["solves"].append({**tried, **rep})
+            if sol is not None:
+                done(sites=NS, placement=placement, band=band and band.record(),
+                     pins=rep["hint"]["pins"], routing=rep)
+                return True
+        return False
+
+    # a floorplan drawn by hand first, at its own width
+    if cell.floorplan is not None:
+        NS, placement = floorplan(cell, R)
+        if routes(NS, placement, "floorplan"):
+            return report
     for NS in widths:
         P = Model(cell, R, NS)
         P.m.Minimize(P.objective())
@@ -78,35 +118,8 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
             if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or left < route_work:
                 break
             placement = P.value(sp)
-            bands = [None]
-            if crossing.crossing_pairs(cell, img):
-                bands = crossing.ranked(cell, img, NS, placement, R)[:R.get("solver.bands_per_placement")]
-                if not bands:
-                    report["solves"].append({"sites": NS, "what": "band", "attempt": attempt,
-                                             "status": "NO_BAND", "work": 0,
-                                             "why": "no crossing band fits the placement"})
-            for band in bands:
-                if left < route_work:
-                    break
-                tried = {"sites": NS, "what": "routing", "attempt": attempt}
-                if band is not None:
-                    tried["band"] = band.record()
-                try:
-                    sol, rep = route(Grid(cell, R, NS, placement, band), route_work)
-                except PlaceError as e:
-                    report["solves"].append({**tried, "status": "NO_MODEL", "why": str(e), "work": 0})
-                    continue
-                left -= rep["work"]
-                if sol is not None:
-                    proof = proved(sol, cell, R)
-                    if proof not in (None, "proved"):
-                        # a pair z3 does not prove fails the proof test: the next placement
-                        rep = {**rep, "status": rep["status"] + "_" + proof.upper()}
-                sol = sol if rep["status"] in ("OPTIMAL", "FEASIBLE") else None
-                report["solves"].append({**tried, **rep})
-                if sol is not None:
-                    done(sites=NS, placement=placement, band=band and band.record(), routing=rep)
-                    return report
+            if routes(NS, placement, attempt):
+                return report
             P.exclude(placement)
         if left < route_work:
             break
@@ -114,6 +127,34 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
     raise SearchError(report, f"{cell.name}: no placement routed within the slice's budget of "
                       f"{budget} units of work (used {budget - left:.1f}): "
                       + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}" for x in report["solves"]))
+
+
+def floorplan(cell, R) -> tuple[int, dict]:
+    """(sites, placement) of the description's floorplan: in an imaged cell each device it
+    leaves out takes the mirror of its partner's site (image.py), and the placement model with
+    every device fixed must find the whole legal. A floorplan that names a device the cell
+    lacks, leaves one unplaced, or breaks a placement rule is a PlaceError."""
+    NS, given = cell.floorplan["sites"], dict(cell.floorplan["devices"])
+    names = {d.name for d in cell.devices}
+    if set(given) - names:
+        raise PlaceError(f"{cell.name}: the floorplan places {' '.join(sorted(set(given) - names))}, "
+                         "which is no device")
+    img = image_mod.of(cell)
+    placement = dict(given)
+    for d, (e, swapped) in sorted(img.devices.items()) if img else ():
+        if d in given and e not in placement:
+            s, f = given[d]
+            placement[e] = (image_mod.mirror_site(NS, s), f if swapped else 1 - f)
+    if set(placement) != names:
+        raise PlaceError(f"{cell.name}: the floorplan leaves {' '.join(sorted(names - set(placement)))} "
+                         "unplaced")
+    P = Model(cell, R, NS, fixed=placement)
+    s = solver(R, R.get("solver.place_work"))
+    st = s.Solve(P.m)
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise PlaceError(f"{cell.name}: the floorplan breaks a placement rule (the placement "
+                         f"model says {s.StatusName(st)})")
+    return NS, placement
 
 
 def proved(sol, cell, R) -> str | None:
@@ -152,6 +193,9 @@ def record_text(report: dict, when: str) -> str:
         lines.insert(-2, f"band = {{ layer = \"{band['layer']}\", track = {band['track']}, "
                          f"low = \"{band['low']}\", columns = [{band['columns'][0]}, "
                          f"{band['columns'][1]}] }}")
+    if report.get("pins"):
+        pins = ", ".join(f"{n} = {k}" for n, k in sorted(report["pins"].items(), key=lambda x: (x[1], x[0])))
+        lines.insert(-2, f"pins = {{ {pins} }}")
     lines += [f"{d} = [{s}, {f}]" for d, (s, f) in sorted(report["placement"].items())]
     return "\n".join(lines) + "\n"
 

@@ -20,7 +20,7 @@ STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter")
 ROWS = ("P", "N1", "N2")
 REQUIRED = ("name", "style", "drive", "ports", "inputs", "outputs", "nets", "function",
             "devices", "pairs", "critical")
-OPTIONAL = ("rails", "clock", "dpdn_nodes", "image", "placement")
+OPTIONAL = ("rails", "clock", "dpdn_nodes", "image", "placement", "floorplan")
 FIELDS = ("name", "type", "d", "g", "s", "b", "W", "L", "row")
 
 
@@ -65,6 +65,7 @@ class Cell:
     path: Path | None = None
     placement: dict | None = None   # [placement] as `make search` recorded it
     image: dict | None = None       # [image]: the rail pairs' halves (image.py reads it)
+    floorplan: dict | None = None   # [floorplan]: a placement drawn by hand, tried first
 
 
 _NUMBER = re.compile(r"\d+(\.\d+)?$")      # W and L: plain decimals in um
@@ -215,6 +216,7 @@ def load(path, rules=None) -> Cell:
     dpdn = raw.get("dpdn_nodes", [])
     check(dpdn, "dpdn_nodes", set(nets), "an internal net")
     placement = _placement(raw.get("placement"), where)
+    floorplan = _floorplan(raw.get("floorplan"), where)
     image = raw.get("image")
     if image is not None:
         if not (isinstance(image, dict) and {"kind", "nets"} <= set(image) <= {"kind", "nets", "centre"}
@@ -230,7 +232,30 @@ def load(path, rules=None) -> Cell:
             if name not in seen:
                 raise TopologyError(f"{where}: image.centre names {name}, which is no device")
     return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
-                devices, pairs, critical, rails, clock, dpdn, path, placement, image)
+                devices, pairs, critical, rails, clock, dpdn, path, placement, image, floorplan)
+
+
+def _sites(devs, where, table):
+    if not isinstance(devs, dict):
+        raise TopologyError(f"{where}: {table}.devices is not a table of name = [site, flipped]")
+    for name, v in devs.items():
+        if not (isinstance(v, list) and len(v) == 2 and type(v[0]) is int and v[1] in (0, 1)
+                and type(v[1]) is int):
+            raise TopologyError(f"{where}: {table}.devices.{name} {v!r} is not [site, 0 or 1]")
+    return {k: (v[0], v[1]) for k, v in devs.items()}
+
+
+def _floorplan(rec, where):
+    """[floorplan]: sites and devices (name = [site, flipped]) of a placement drawn by hand;
+    in an imaged cell one half and the devices on the axis, the image's map gives the rest.
+    The search tries it before the placer's (search.py)."""
+    if rec is None:
+        return None
+    if not isinstance(rec, dict) or set(rec) != {"sites", "devices"}:
+        raise TopologyError(f"{where}: floorplan is not a table of sites and devices")
+    if type(rec["sites"]) is not int or rec["sites"] < 3:
+        raise TopologyError(f"{where}: floorplan.sites {rec['sites']!r} is not a whole number >= 3")
+    return {"sites": rec["sites"], "devices": _sites(rec["devices"], where, "floorplan")}
 
 
 def _placement(rec, where):
@@ -239,9 +264,13 @@ def _placement(rec, where):
     if rec is None:
         return None
     if not isinstance(rec, dict) or not {"sites", "devices", "run"} <= set(rec) <= {
-            "sites", "devices", "run", "band"}:
+            "sites", "devices", "run", "band", "pins"}:
         raise TopologyError(f"{where}: placement is not a table of sites, devices, run and "
-                            "(where a pair crosses the axis) band")
+                            "(where a pair crosses the axis) band and pins")
+    pins = rec.get("pins")
+    if pins is not None and not (isinstance(pins, dict) and pins and all(
+            isinstance(n, str) and type(k) is int for n, k in pins.items())):
+        raise TopologyError(f"{where}: placement.pins is not a table of net = track")
     band = rec.get("band")
     if band is not None and not (
             isinstance(band, dict) and set(band) == {"layer", "track", "low", "columns"}
@@ -254,15 +283,8 @@ def _placement(rec, where):
         raise TopologyError(f"{where}: placement.sites {rec['sites']!r} is not a whole number >= 3")
     if not isinstance(rec["run"], str) or not rec["run"]:
         raise TopologyError(f"{where}: placement.run does not say which run made it")
-    devs = rec["devices"]
-    if not isinstance(devs, dict):
-        raise TopologyError(f"{where}: placement.devices is not a table of name = [site, flipped]")
-    for name, v in devs.items():
-        if not (isinstance(v, list) and len(v) == 2 and type(v[0]) is int and v[1] in (0, 1)
-                and type(v[1]) is int):
-            raise TopologyError(f"{where}: placement.devices.{name} {v!r} is not [site, 0 or 1]")
-    return {"sites": rec["sites"], "devices": {k: (v[0], v[1]) for k, v in devs.items()},
-            "run": rec["run"], "band": band}
+    return {"sites": rec["sites"], "devices": _sites(rec["devices"], where, "placement"),
+            "run": rec["run"], "band": band, "pins": pins}
 
 
 # --- switch-level logic check ---------------------------------------------------------------

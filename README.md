@@ -18,9 +18,9 @@ extraction (WDDL 1.15 %, converter 0.79 %, signoff run of 2026-12-21 after issue
 1.50 % before, then 0.89 % and 1.03 % with the output drains' junctions added). Their invariant benches (every vector through precharge and evaluation on the extracted
 netlist) count no violation at tt or ss. The planted drop_balance fault is caught: without the
 pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
-(3.285 um). SABL F X1 is described under the A/B map (issue 17), its map checked, placed as
-images and given a crossing band, but no placement routes yet, so it is not in the library
-(below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
+(3.285 um). SABL F X1 is described under the A/B map (issue 17), its map checked, and it
+routes on a floorplan drawn by hand, but z3 refutes two of its pairs on the drawn layout, so it
+has no record and is not in the library (below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
 energies, NED, NSD, rms and delays at tt and ss in context, and ranks WDDL before static CMOS
 at both corners (docs/study.md; below, "The study"). Every library cell has Liberty at tt and
 ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic checks
@@ -79,7 +79,12 @@ section 5):
   as images" below. The map may exchange input rails too (SABL: A with B), and a device that
   is its own image stands on the axis, on the middle site of an odd width. A pair that must
   cross the axis (SABL's sense nodes) crosses in a band (crossing.py): the search tries bands
-  for each placement and records the one that routes.
+  for each placement and records the one that routes, with the pin plan the maze routed under
+  (maze.ImageMaze.pin_plans). A description may carry a floorplan drawn by hand, which the
+  search tries first.
+- A maze route that breaks a pair constraint is mended before CP-SAT starts from it:
+  route.Router.repair routes a group of nets again with the rest held (rules/slice.toml
+  [solver] repair_work, repair_groups).
 - CP-SAT: a fixed seed and a limit of its deterministic time (a count of its work, not
   seconds), the same in the search and the build, so that the build repeats the search.
   Placement solves take one worker; routing solves CP-SAT's interleaved search, two workers
@@ -288,7 +293,37 @@ other unfixed net in one half. The crossing pair runs in a band (crossing.py): t
 neighbouring tracks of one layer over mirrored spans, li1 (or met1) across both tracks at each
 end, a zone of four tracks kept free of other nets, bars over both band tracks or neither.
 
-It does not route yet, so it is not in the library:
+It routes on a floorplan drawn by hand, but z3 refutes two of its pairs on the drawn layout,
+so it has no record and is not in the library yet (signoff/pending
+`brief:figure:proof_er_xornor_sabl_x1`). What got it routed:
+
+- The floorplan ([floorplan] in the description, tried by `make search` before the placer's
+  placements): 23 sites, the output inverters at the edges so that Y and Y_N climb their own
+  columns, no N1 gate under an N2 gate of another net beside another such site, and MXT and
+  MXF beside the always-on chain, sharing mt and mf with it.
+- The pin plan. Under the A/B map a net's trees reach its own bar by a via1 and its image's
+  bar by the mirrored met1 pad, so every tree of an input pair reaches both tracks. The maze's
+  own rule nests the image pairs about the output pair and so puts every input pair astride
+  N2: each of its twelve trees crossed the row. ImageMaze.pin_plans adds plans that keep the
+  occupied tracks symmetric but place each net near its gates' pad tracks (A_N and B_N on 3
+  and 5, D and D_N on 9 and 11), image pairs two tracks apart.
+- The band. A wire or mcon from outside the band that meets one of its met1 vertices has its
+  mirror on the other crossing's track; the maze no longer takes one for the pair.
+- The mend. The maze's route bounds the pairs only through its costs, and from a route that
+  breaks the pair constraint CP-SAT found no first solution in 300 units. Router.repair routes
+  one group of nets again (each net with its image) with the rest held, in 2 units at most a
+  group; on SABL the first group, n2, mends it in 0.06 units.
+
+| figure | value | run |
+|---|---|---|
+| maze route on the floorplan, band on met1 tracks 9 and 10 | the maze's own plan: no way for xf after 24 rounds; the second plan: a route in 24 rounds | tests/test_route.py, 2026-12-21 |
+| the route's pairs on the router's model | Y/Y_N broken at the box's worst corner, mended by routing n2 again; xt/xf and mt/mf equal | the same |
+| z3 on the drawn layout (capmodel) | Y/Y_N 3133.22 / 3141.72 aF and xt/xf 2673.44 / 2588.14 aF refuted, mt/mf proved | the same |
+| CP-SAT from an unmended maze route (band with xf low, output bars on tracks 7 and 9, Y/Y_N 1.02 % apart on the model) | UNKNOWN at 20 and at 300 units (11 conflicts); with the pair constraint left out, FEASIBLE at gap 0.515 in 27.0 units | scratch runs of 2026-12-21 |
+
+The refuted terms are those the router's estimate does not match to capmodel where the two
+rails are not images: what lies under the two output bars (tracks 6 and 8), and the pair's own
+wires in the band's zone, which are not half-turn images of each other. Earlier figures:
 
 | figure | value | run |
 |---|---|---|

@@ -17,7 +17,7 @@ handled only where the named test or run covers it in full.
 | DR5 | one circuit a corner for the whole library is 23 times slower | handled: the study (sim.py) and the characterisation (characterise.py) each run one ngspice session a corner, one process and one thread, the corners side by side in their own folders; each cell is its own circuit, sourced in turn and destroyed, on the netlist `signoff extract` writes; the characterisation sets sources and loads with `alter` (alterparam needs reset, which reloads the kit's models, about 8 s a point) | tests/test_study.py; tests/test_liberty.py (the recorded netlist hashes against a fresh extraction; one delay and one transition against a deck of its own); `make study`, `make lib`; signoff arcs on every cell at tt and ss |
 | DR6 | routing forbade overlap only within a track; pins off the met1 grid | handled on the grid router: every piece (wire, mcon with its pad, gate pad, pin) has its drawn shapes, and every pair of pieces that touch or come closer than a layer's spacing (measured square at corners, as Magic does) may carry one net only; a gap of one net must be filled by a third piece or the two are never both used; mcon.2 and via1-on-mcon are never-both rules; rails, taps and contact strips are fixed shapes. The drawn Layout is checked again shape by shape, notches of one net included | tests/test_grid.py (li1 0.16 um fails and 0.17 um passes; met1 0.13 and 0.14 um; a square corner; a notch; every unrelated pair of grid pieces drawn as two nets passes the check); signoff drc on every cell in `make test` |
 | DR7 | the ntap stripe reached the box edge, where the nwell stops | handled: ntap 0.18 um inside the nwell's west, east and north edges; LEF from FIXED_BBOX | signoff drc and lef on er_inv_x1 and er_xornor_static_x1 |
-| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice itself is not routed under the pair constraint yet | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (README, SABL X1); `brief:cell:er_xornor_sabl_x1`, `brief:figure:row_p2` |
+| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice routes on its floorplan but is not proved yet | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (README, SABL X1); `brief:cell:er_xornor_sabl_x1`, `brief:figure:row_p2` |
 | DR9 | equal loads and ideal sources hid the input charge | partly: in the study every input rail passes two er_inv_x1 in series on a supply of their own, which the in-context figures count (bench.study_netlist); each output rail carries 5 fF, not a second copy's input pin | tests/test_study.py (inputs through the drivers, CLK through the buffer); docs/study.md; `brief:figure:study_output_load` |
 | DR10 | two different edges under one name | handled: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), the invariant and study benches' sources use that ramp, and the Liberty's index holds it as a grid point (input transition by 20-80 %, a straight ramp, as signoff's arcs check drives it), from which the Verilog specify delays are taken | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py; tests/test_liberty.py (each specify delay is its table's entry at 0.05 ns and 5 fF); signoff arcs |
 | DR11 | rounded unit caps; UNKNOWN left no layout | handled: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's estimate uses the same integer terms, with the sidewall term rounded to the unit and the pair constraint's coefficients rounded to 0.01 aF (route.py: in 2.5e-7 aF they reach 1e16 and CP-SAT's presolve takes minutes), a term and its image alike, so images cancel exactly; the proof reads the drawn layout's exact terms and proves both imaged cells at b = 0.50 %. INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search` | tests/test_prove.py; tests/test_route.py; tests/test_image.py (the pair constraint turns down fixed routes that differ by more than b); build/proof/*.json checked by tests/test_balance.py |
@@ -46,8 +46,8 @@ handled only where the named test or run covers it in full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| R1 | SABL with only its sense amplifier and inverters imaged did not route under the pair constraint | partly: er_xornor_sabl_x1 is described under the A/B map (footer and A_N/B_N stack each split into mirrored halves, MON2 on the axis, dummy gates on A and B); image.py checks every map device by device and at the switch level, and the placer mirrors it on an odd width. The slice does not route yet: `make search` found no band under which a placement routes (README, "SABL F X1 as images") | tests/test_image.py, tests/test_topology.py, build/search/er_xornor_sabl_x1.json; `brief:cell:er_xornor_sabl_x1` |
-| U1 | the two crossings of the cross-coupled pair lay on different tracks, with different neighbours | partly: crossing.py builds the band (two neighbouring met1 tracks, mirrored spans, li1 across both tracks at each end, a zone of four tracks kept free, bars over both tracks or neither), the search tries bands for each placement and records the one that routes; two crossings built as half turns see equal terms, and a wire beside one of them is refused. No SABL layout carries a band yet | tests/test_crossing.py |
+| R1 | SABL with only its sense amplifier and inverters imaged did not route under the pair constraint | partly: er_xornor_sabl_x1 is described under the A/B map (footer and A_N/B_N stack each split into mirrored halves, MON2 on the axis, dummy gates on A and B); image.py checks every map device by device and at the switch level, and the placer mirrors it on an odd width. The placer's placements did not route; a floorplan drawn by hand routes under a band on met1 tracks 9 and 10 once the maze places each input pair near its gates, and Router.repair mends its pair constraint, but z3 refutes Y/Y_N and xt/xf on the drawn layout (README, "SABL F X1 as images") | tests/test_image.py, tests/test_topology.py, tests/test_route.py (the floorplan's route, its mend, the proof or its listed row), tests/test_search.py (the floorplan); `brief:cell:er_xornor_sabl_x1`, `brief:figure:proof_er_xornor_sabl_x1` |
+| U1 | the two crossings of the cross-coupled pair lay on different tracks, with different neighbours | partly: crossing.py builds the band (two neighbouring met1 tracks, mirrored spans, li1 across both tracks at each end, a zone of four tracks kept free, bars over both tracks or neither), the search tries bands for each placement and records the one that routes; two crossings built as half turns see equal terms, and a wire beside one of them is refused; the maze keeps the pair's other wires from meeting the band's vertices, whose mirrors would land on the other crossing's track. SABL's one routed layout carries a band, but the pair's own wires in the zone are not half-turn images, and z3 refutes xt/xf there (met1 sidewall +64.83 aF) | tests/test_crossing.py, tests/test_route.py; `brief:figure:proof_er_xornor_sabl_x1` |
 | U2 | A has one gate and A_N two, each with its own stub and via | partly: MDA and MDB give A and B two gates each, the placer puts each dummy in the half opposite its net's other gate, and the pin capacitances are measured (T4). Each gate with its own via to its bar is not built: the router joins a net's gates as it finds cheapest | tests/test_topology.py, tests/test_place.py, tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:gate_vias` |
 | U3 | fc-SABL's discharge device has no partner under the A/B map | handled in the plan (architecture section 4); built with er_xornor_sablfc_x1 | `brief:cell:er_xornor_sablfc_x1` |
 | U4 | CI's limit is 60 min, the plan allowed 75 | handled in the plan (section 12); README "Measured" gives each stage's time against 60 min | README "Measured" |
