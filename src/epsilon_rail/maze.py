@@ -375,11 +375,10 @@ class ImageMaze(Maze):
         G = self.G
         self.img = router.image_net
         self.recording, self.bar_joins = None, True
-        self._vias = {(p.net, p.cols[0], p.track) for p in G.live() if p.kind == "pin"}
+        self.via_at = {(p.net, p.cols[0], p.track): p.id for p in G.live() if p.kind == "pin"}
         self.plan = dict(plan) if plan is not None else self._pin_plan()
         self.bar_net = {k: n for n, k in self.plan.items()}
         self.dummy_at = {p.claims[0]: p.id for p in G.live() if p.kind == "dummy"}
-        self.via_at = {(p.net, p.cols[0], p.track): p.id for p in G.live() if p.kind == "pin"}
         self.banned_for = defaultdict(set)
         for pid, nets in G.allowed.items():
             p = G.pieces[pid]
@@ -481,11 +480,9 @@ class ImageMaze(Maze):
         if not pairs:
             return out[:count]
         T, F = pairs[0]
-        home = {n: set(tracks) for n in pinned}
+        home = defaultdict(set)             # a net's gates' pad tracks; none for an output
         for t in G.terminals:
-            if t.kind == "gate" and t.net in home:
-                if home[t.net] == set(tracks):
-                    home[t.net] = set()
+            if t.kind == "gate":
                 home[t.net] |= {G.pieces[c].ends[1][2] for c in t.candidates}
         rest = [n for n in pinned if n not in (T, F)]
         single = [n for n in rest if self.img(n) == n or self.img(n) not in rest]
@@ -493,7 +490,7 @@ class ImageMaze(Maze):
         rest = [n for n in rest if n != middle]
 
         def far(n, k):
-            return min(abs(k - h) for h in home[n])
+            return min((abs(k - h) for h in home[n]), default=0)
         found = []
         for k in tracks:
             slots = [(k - d, k + 2 + d) for d in range(1, len(tracks))
@@ -526,7 +523,7 @@ class ImageMaze(Maze):
     def _vias_fit(self, plan) -> bool:
         """Every net of the plan has a live via1 on its bar's track, within its window, whose
         image (the image net's via1 on its own planned track, mirrored) is live too."""
-        G, vias = self.G, self._vias
+        G, vias = self.G, self.via_at
         for n, k in plan.items():
             lo, hi = G.window.get(n, (0, G.NS))
             m = self.img(n)

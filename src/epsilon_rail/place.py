@@ -308,10 +308,17 @@ def check_record(cell, R) -> tuple[int, dict, object]:
         raise PlaceError(f"{cell.name}: the recorded placement no longer fits the description "
                          f"(records {' '.join(extra) or 'no other device'}, lacks "
                          f"{' '.join(missing) or 'none'}): {again}")
-    P = Model(cell, R, sites, fixed=placed)
+    refused = refuses(cell, R, sites, placed)
+    if refused:
+        raise PlaceError(f"{cell.name}: the recorded placement no longer fits the description "
+                         f"(the placement model says {refused}): {again}")
+    return sites, {d: tuple(v) for d, v in placed.items()}, crossing.from_record(rec.get("band"))
+
+
+def refuses(cell, R, sites: int, placement: dict) -> str | None:
+    """The placement model's status for a placement with every device fixed, or None where it
+    finds it legal."""
+    P = Model(cell, R, sites, fixed=placement)
     s = solver(R, R.get("solver.place_work"))
     st = s.Solve(P.m)
-    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlaceError(f"{cell.name}: the recorded placement no longer fits the description "
-                         f"(the placement model says {s.StatusName(st)}): {again}")
-    return sites, {d: tuple(v) for d, v in placed.items()}, crossing.from_record(rec.get("band"))
+    return None if st in (cp_model.OPTIMAL, cp_model.FEASIBLE) else s.StatusName(st)

@@ -33,7 +33,7 @@ from . import ROOT, crossing, rules as rules_mod, topology
 from . import image as image_mod
 from .geometry import PlaceError
 from .grid import Grid
-from .place import Model, lower_bound_sites
+from .place import Model, lower_bound_sites, refuses
 from .route import STATUS, route, solver, work
 from .views import library_cells
 
@@ -148,12 +148,10 @@ def floorplan(cell, R) -> tuple[int, dict]:
     if set(placement) != names:
         raise PlaceError(f"{cell.name}: the floorplan leaves {' '.join(sorted(names - set(placement)))} "
                          "unplaced")
-    P = Model(cell, R, NS, fixed=placement)
-    s = solver(R, R.get("solver.place_work"))
-    st = s.Solve(P.m)
-    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+    refused = refuses(cell, R, NS, placement)
+    if refused:
         raise PlaceError(f"{cell.name}: the floorplan breaks a placement rule (the placement "
-                         f"model says {s.StatusName(st)})")
+                         f"model says {refused})")
     return NS, placement
 
 
