@@ -86,8 +86,8 @@ class Router:
                        if n not in POWER}
         self.objective = []            # (coefficient, literal)
         self.aux = []                  # (literal, all of, none of, any of): its defining terms
-        self.low, self.box, self.balance = {}, [], []   # the pin rule's and the pair constraint's
-        self.box_of, self.under = {}, {}
+        self.low, self.box, self.balance = {}, {}, []   # the pin rule's and the pair constraint's
+        self.under = {}
         self._pieces()
         self._relations()
         self._terminals()
@@ -576,8 +576,7 @@ class Router:
                     m.Add(mk >= (100 - tol) * expr)
                     m.Add(mk >= (100 + tol) * expr)
                     worst.append(mk)
-                    self.box.append((mk, 100 - tol, 100 + tol, e[key]))
-                    self.box_of.setdefault((A, B), []).append((100 - tol, 100 + tol, e[key]))
+                    self.box.setdefault((A, B), []).append((mk, 100 - tol, 100 + tol, e[key]))
                 m.Add(sum(worst) <= 0)
                 self.balance.append((A, B))
 
@@ -635,9 +634,10 @@ class Router:
         track = {n: self.live[q].track for q, n in nets.items() if self.live[q].kind == "pin"}
         for k, (lit, (T, F)) in self.low.items():  # the pin rule's pair of tracks
             m.AddHint(lit, {track.get(T), track.get(F)} == {k, k + 2})
-        for mk, lo, hi, terms in self.box:         # the pair constraint's worst corners
-            e = sum(c * value[lit.Index()] for c, lit in terms)
-            m.AddHint(mk, max(lo * e, hi * e))
+        for corners in self.box.values():          # the pair constraint's worst corners
+            for mk, lo, hi, terms in corners:
+                e = sum(c * value[lit.Index()] for c, lit in terms)
+                m.AddHint(mk, max(lo * e, hi * e))
 
     def values(self, nets: dict) -> dict:
         """{variable index: value} of the bars, pieces and defined terms under a route."""
@@ -662,7 +662,7 @@ class Router:
         out = []
         for A, B in self.balance:
             worst = 0
-            for lo, hi, terms in self.box_of[A, B]:
+            for _, lo, hi, terms in self.box[A, B]:
                 e = sum(c for c, lit in terms if value[lit.Index()])
                 worst += max(lo * e, hi * e)
             if worst > 0:
@@ -746,10 +746,11 @@ def route(grid: Grid, work_limit: float, pins: dict | None = None):
     router = Router(grid)
     plan = None
     if grid.image:
-        plans = [pins] if pins else ImageMaze(router).pin_plans(R.get("solver.pin_plans"))
+        first = ImageMaze(router, pins)
+        plans = [first.plan] if pins else first.pin_plans(R.get("solver.pin_plans"))
         seed, log = None, ["no pin plan holds"]
         for plan in plans:
-            seed, log = ImageMaze(router, plan).route()
+            seed, log = (first if plan == first.plan else ImageMaze(router, plan)).route()
             if seed is not None:
                 break
     else:

@@ -235,14 +235,18 @@ def load(path, rules=None) -> Cell:
                 devices, pairs, critical, rails, clock, dpdn, path, placement, image, floorplan)
 
 
-def _sites(devs, where, table):
+def _sites(rec, where, table):
+    """(sites, {device: (site, flipped)}) of a [placement] or [floorplan] table."""
+    if type(rec["sites"]) is not int or rec["sites"] < 3:
+        raise TopologyError(f"{where}: {table}.sites {rec['sites']!r} is not a whole number >= 3")
+    devs = rec["devices"]
     if not isinstance(devs, dict):
         raise TopologyError(f"{where}: {table}.devices is not a table of name = [site, flipped]")
     for name, v in devs.items():
         if not (isinstance(v, list) and len(v) == 2 and type(v[0]) is int and v[1] in (0, 1)
                 and type(v[1]) is int):
             raise TopologyError(f"{where}: {table}.devices.{name} {v!r} is not [site, 0 or 1]")
-    return {k: (v[0], v[1]) for k, v in devs.items()}
+    return rec["sites"], {k: (v[0], v[1]) for k, v in devs.items()}
 
 
 def _floorplan(rec, where):
@@ -253,9 +257,8 @@ def _floorplan(rec, where):
         return None
     if not isinstance(rec, dict) or set(rec) != {"sites", "devices"}:
         raise TopologyError(f"{where}: floorplan is not a table of sites and devices")
-    if type(rec["sites"]) is not int or rec["sites"] < 3:
-        raise TopologyError(f"{where}: floorplan.sites {rec['sites']!r} is not a whole number >= 3")
-    return {"sites": rec["sites"], "devices": _sites(rec["devices"], where, "floorplan")}
+    sites, devices = _sites(rec, where, "floorplan")
+    return {"sites": sites, "devices": devices}
 
 
 def _placement(rec, where):
@@ -279,12 +282,10 @@ def _placement(rec, where):
             and len(band["columns"]) == 2 and all(type(x) is int for x in band["columns"])):
         raise TopologyError(f"{where}: placement.band is not a table of layer, track, low and "
                             "columns = [a, e]")
-    if type(rec["sites"]) is not int or rec["sites"] < 3:
-        raise TopologyError(f"{where}: placement.sites {rec['sites']!r} is not a whole number >= 3")
     if not isinstance(rec["run"], str) or not rec["run"]:
         raise TopologyError(f"{where}: placement.run does not say which run made it")
-    return {"sites": rec["sites"], "devices": _sites(rec["devices"], where, "placement"),
-            "run": rec["run"], "band": band, "pins": pins}
+    sites, devices = _sites(rec, where, "placement")
+    return {"sites": sites, "devices": devices, "run": rec["run"], "band": band, "pins": pins}
 
 
 # --- switch-level logic check ---------------------------------------------------------------

@@ -310,9 +310,10 @@ so it has no record and is not in the library yet (signoff/pending
 - The band. A wire or mcon from outside the band that meets one of its met1 vertices has its
   mirror on the other crossing's track; the maze no longer takes one for the pair.
 - The mend. The maze's route bounds the pairs only through its costs, and from a route that
-  breaks the pair constraint CP-SAT found no first solution in 300 units. Router.repair routes
-  one group of nets again (each net with its image) with the rest held, in 2 units at most a
-  group; on SABL the first group, n2, mends it in 0.06 units.
+  breaks the pair constraint CP-SAT found no first solution in 300 units (scratch runs of
+  2026-12-21). Router.repair routes one group of nets again (each net with its image) with the
+  rest held, in 2 units at most a group; on SABL the first group, n2, mends it in 0.055 units
+  (tests/test_route.py, 2026-12-21).
 
 | figure | value | run |
 |---|---|---|
