@@ -122,6 +122,32 @@ def test_one_pin_a_track():
         assert len(nets) >= 2 and {g.pieces[p].track for p in pins} == {track}
 
 
+@pytest.mark.parametrize("gap, clash", [(33, True), (34, False), (0, True), (-10, True),
+                                       (-34, False)])
+def test_two_poly_contacts_closer_than_licon_2_never_stand_together(gap, clash):
+    """0.165 um apart is past licon.2 (0.17 um), whatever the nets; overlapping ones clash too,
+    but two on one spot (two pads jogged onto one boundary) are one contact."""
+    from epsilon_rail.grid import Piece, cuts_clash
+    cut = R.u("contacts.licon")
+    a = Piece(0, "pad", [Rect("pc", 0, 0, cut, cut)])
+    b = Piece(1, "pad", [Rect("pc", cut + gap, 0, 2 * cut + gap, cut)])
+    space = R.u("contacts.licon_space")
+    assert cuts_clash(a, b, R.u("contacts.mcon_space"), space) is clash
+    assert cuts_clash(b, a, R.u("contacts.mcon_space"), space) is clash
+
+
+@pytest.mark.parametrize("gap, found", [(33, 1), (34, 0)])
+def test_two_poly_contacts_of_one_net_closer_than_licon_2_fail_the_drawn_check(gap, found):
+    cut = R.u("contacts.licon")
+    lay = Layout("er_licon_probe", 800, 800)
+    for x in (100, 100 + cut + gap):
+        lay.add("poly", x - 10, 90, x + cut + 10, 100 + cut + 10, "a")
+        lay.add("pc", x, 100, x + cut, 100 + cut, "a")
+        lay.add("locali", x, 100, x + cut, 100 + cut, "a")
+    bad = [v for v in spacing_violations(lay) if v.startswith("licon")]
+    assert len(bad) == found
+
+
 def test_no_mcon_on_a_diffusion_contact():
     g = lroute()
     cuts = [r for r in g.frame_other if r.layer in ("ndc", "pdc")]

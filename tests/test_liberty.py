@@ -182,6 +182,22 @@ def test_each_cell_was_characterised_on_its_current_extraction(name, tmp_path):
                                    "than signoff extracts now: run make lib")
 
 
+def test_only_the_domino_cell_is_refused_a_characterisation():
+    assert characterise.domino(cell("er_xornor_sabl_x1"))
+    assert not characterise.domino(cell("er_s2d_x1"))            # clocked, single-rail D
+    assert not characterise.domino(cell("er_xornor_wddl_x1"))    # rail pairs, no clock
+    with pytest.raises(characterise.CharError, match="er_xornor_sabl_x1: a domino cell"):
+        characterise.write(["er_xornor_wddl_x1", "er_xornor_sabl_x1"], R, pdk_root="/pdk")
+
+
+def test_a_library_cell_the_liberty_leaves_out_is_an_array_or_listed():
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for name in characterise.left_out():
+        assert name in characterise.NOT_CELLS or f"brief:figure:liberty_{name}" in rows, name
+    assert set(characterise.left_out()) | set(characterise.library_cells()) == set(sim.library())
+
+
 def test_the_specify_delays_and_limits_are_the_liberty_s():
     lib = liberty.read(lib_text("tt_025C_1v80"))
     i = liberty_index(lib, "index_1").index(verilog.STUDY_EDGE_NS)

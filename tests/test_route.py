@@ -224,18 +224,14 @@ def test_a_balanced_route_is_not_mended():
 
 @pytest.fixture(scope="module")
 def sabl():
-    """er_xornor_sabl_x1 on its floorplan under the band the probes of 2026-12-21 routed (met1
-    tracks 9 and 10), with the maze's route under the first pin plan that routes."""
-    from epsilon_rail import crossing, search
+    """er_xornor_sabl_x1 on its recorded floorplan, band and pin plan, with the maze's route
+    (the build's hint before it is mended)."""
     cell = topology.load(ROOT / "cells" / "er_xornor_sabl_x1.toml", R)
-    NS, placement = search.floorplan(cell, R)
-    rt = Router(Grid(cell, R, NS, placement, crossing.Band("met1", 9, "xt", 9, 10)))
-    for plan in maze.ImageMaze(rt).pin_plans(R.get("solver.pin_plans")):
-        mz = maze.ImageMaze(rt, plan)
-        seed, log = mz.route()
-        if seed is not None:
-            return cell, rt, mz, seed
-    raise AssertionError(f"no pin plan routes: {log[-1]}")
+    rt = Router(Grid(cell, R, *check_record(cell, R)))
+    mz = maze.ImageMaze(rt, cell.placement["pins"])
+    seed, log = mz.route()
+    assert seed is not None, f"the recorded pin plan does not route: {log[-1]}"
+    return cell, rt, mz, seed
 
 
 def test_no_wire_meets_the_band_from_outside_for_the_pair(sabl):
@@ -247,6 +243,30 @@ def test_no_wire_meets_the_band_from_outside_for_the_pair(sabl):
     meet = [pid for pid in G.allowed if pid not in G.band_pieces
             and G.pieces[pid].kind in ("edge", "mcon") and set(G.pieces[pid].ends) & band]
     assert meet and all(pid in mz.banned_for["xt"] and pid in mz.banned_for["xf"] for pid in meet)
+
+
+def test_the_sabl_route_joins_its_footer_node_across_the_axis(sabl):
+    """w is its own image and has no bar: the mirror of a path in one half reaches the other
+    half's contacts without joining them, so the maze must join the two halves itself."""
+    _, rt, mz, seed = sabl
+    mz._reset()
+    for pid, n in seed.items():
+        maze.Maze._add(mz, n, pid, +1)
+    joined = mz._joined("w")
+    assert all(set(t.access) & joined for t in rt.terms["w"] if t.kind == "contact")
+
+
+def test_a_net_that_is_its_own_image_reaches_a_contact_only_through_its_own_tree(sabl):
+    _, rt, mz, _ = sabl
+    first, *others = [t for t in rt.terms["w"] if t.kind == "contact"]
+    assert rt.terms["w"][0] is first and others
+    other = others[-1]
+    mz._reset()
+    at = [pid for v in other.access for pid, _ in mz.adj[v] if "w" in rt.G.allowed.get(pid, ())]
+    maze.Maze._add(mz, "w", at[0], +1)           # held at the other contact, joined to nothing
+    assert not mz.satisfied("w", other) and mz.satisfied("w", first)
+    maze.Maze._add(mz, "w", at[0], -1)
+    assert set(first.access) <= mz._joined("w")
 
 
 @pytest.fixture(scope="module")
@@ -261,7 +281,9 @@ def test_the_sabl_maze_route_is_mended_into_one_that_holds_its_pairs(sabl, sabl_
     _, rt, mz, seed = sabl
     mended, tries = sabl_mended
     assert tries[-1]["status"] in ("OPTIMAL", "FEASIBLE") and rt.unbalanced(mended) == []
-    assert maze.check(rt.G, mended) == [] and mz.image_problems(mended) == []
+    # the mend may move an image pair's bars (A and B changed tracks): images by its own tracks
+    tracks = {n: rt.G.pieces[pid].track for pid, n in mended.items() if rt.G.pieces[pid].kind == "pin"}
+    assert maze.check(rt.G, mended) == [] and maze.ImageMaze(rt, tracks).image_problems(mended) == []
     assert rt.repair(seed, R.get("solver.repair_work"), 0) == (seed, [])
 
 
@@ -271,7 +293,7 @@ def test_the_mended_sabl_route_is_proved_or_listed(sabl, sabl_mended):
     and a listed row with every pair proved is a stale one."""
     from epsilon_rail import draw, prove
     from epsilon_rail.route import Solution
-    cell, rt, _, _ = sabl
+    cell, rt, _, seed = sabl
     lay = draw.layout(Solution(rt.G, sabl_mended[0]), {})
     result = prove.prove(lay, build.routed_pairs(lay, cell.pairs), R,
                          R.get("bounds.solver_balance_pct"), R.get("bounds.proof_tolerance_pct"))

@@ -54,15 +54,51 @@ def test_every_solve_takes_from_one_budget():
     json.dumps(rep)                                  # the report is written as JSON
 
 
-def test_a_route_z3_does_not_prove_is_no_record(monkeypatch):
-    """A routed placement whose rail pairs z3 refutes is passed over (the proof test would fail
-    on it), its solve named as such, and the search goes on to the next."""
-    monkeypatch.setattr(search, "proved", lambda sol, cell, R: "refuted")
+def verdicts(monkeypatch, *said):
+    """search.proved answers each route in turn as said, the last answer from then on."""
+    said = list(said)
+    monkeypatch.setattr(search, "proved", lambda sol, cell, R: said.pop(0) if len(said) > 1 else said[0])
+
+
+def settled(solve):
+    """A routing solve of the report as the record's routing entry."""
+    return {k: v for k, v in solve.items() if k not in ("sites", "what", "attempt", "proof")}
+
+
+def test_a_route_z3_does_not_prove_gives_way_to_a_proved_one(monkeypatch):
+    verdicts(monkeypatch, "refuted", "proved")
     cell = topology.load(INV, R)
-    with pytest.raises(search.SearchError) as e:
-        search.search(cell, R, budget=40.0, widths=[3], attempts=2)
-    routed = [s for s in e.value.report["solves"] if s["what"] == "routing"]
-    assert routed and all(s["status"] == "OPTIMAL_REFUTED" for s in routed)
+    rep = search.search(cell, R, budget=60.0, widths=[3], attempts=3)
+    routed = [s for s in rep["solves"] if s["what"] == "routing"]
+    assert [s["proof"] for s in routed] == ["refuted", "proved"] and rep["proof"] == "proved"
+    assert rep["routing"] == settled(routed[1]) and routed[0]["attempt"] != routed[1]["attempt"]
+
+
+@pytest.mark.parametrize("said", [("refuted",), ("unknown",), ("refuted", "unknown")])
+def test_with_no_route_proved_the_first_route_is_recorded_with_its_verdict(monkeypatch, tmp_path, said):
+    verdicts(monkeypatch, *said)
+    cell = topology.load(INV, R)
+    rep = search.search(cell, R, budget=60.0, widths=[3], attempts=2)
+    routed = [s for s in rep["solves"] if s["what"] == "routing"]
+    assert len(routed) == 2 and rep["proof"] == said[0]
+    assert rep["routing"] == settled(routed[0])
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(INV.read_text())
+    search.write_record(path, rep, "2026-12-21")
+    assert f"units of work, z3 {said[0]}\"" in path.read_text()
+
+
+def test_a_floorplan_is_the_only_placement_searched(monkeypatch, tmp_path):
+    path = tmp_path / "er_inv_x1.toml"
+    path.write_text(INV.read_text() + "\n[floorplan]\nsites = 3\n\n[floorplan.devices]\n"
+                    "MN = [1, 1]\nMP = [1, 1]\n")
+    cell = topology.load(path, R)
+    monkeypatch.setattr(search, "route", lambda grid, work: (None, {
+        "status": "UNKNOWN", "work": work, "hint": {"repairs": [], "pins": None}}))
+    with pytest.raises(search.SearchError, match="er_inv_x1: no placement routed") as e:
+        search.search(cell, R)
+    assert [(s["what"], s["attempt"], s["status"]) for s in e.value.report["solves"]] == [
+        ("routing", "floorplan", "UNKNOWN")]
 
 
 def test_a_band_is_written_into_the_record_and_loads(tmp_path):
@@ -116,8 +152,24 @@ def test_a_floorplan_that_does_not_fit_is_a_named_failure(tmp_path, old, new, sa
         search.floorplan(cell, R)
 
 
+def test_a_floorplan_that_names_its_band_is_searched_under_it_alone(monkeypatch):
+    cell = topology.load(SABL, R)
+    bands = []
+
+    def route(grid, work):
+        bands.append(grid.band)
+        return None, {"status": "UNKNOWN", "work": work, "hint": {"repairs": [], "pins": None}}
+    monkeypatch.setattr(search, "route", route)
+    with pytest.raises(search.SearchError):
+        search.search(cell, R)
+    assert [b.record() for b in bands] == [cell.floorplan["band"]]
+
+
 @pytest.mark.parametrize("old, new", [
-    ("sites = 23\n\n[floorplan.devices]", "sites = \"23\"\n\n[floorplan.devices]"),
+    ("sites = 23\n", "sites = 23\nbend = 4\n"),
+    ("columns = [10, 9] }", "columns = [10] }"),
+    ("track = 9, low", "track = \"9\", low"),
+    ("sites = 23\n#", "sites = \"23\"\n#"),
     ("MAN1 = [8, 0]\n", "MAN1 = [8]\n"),
     ("[floorplan]\nsites = 23\n", "[floorplan]\n"),
 ])

@@ -21,7 +21,7 @@ def cell(name):
     return topology.load(ROOT / "cells" / f"{name}.toml", R)
 
 
-@pytest.mark.parametrize("name", ["er_xornor_static_x1", "er_xornor_wddl_x1"])
+@pytest.mark.parametrize("name", ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1"])
 def test_the_sequence_holds_each_ordered_transition_once(name):
     sch = bench.study_schedule(cell(name), R)
     vecs = [tuple(c["vector"].values()) for c in sch["cycles"]]
@@ -30,7 +30,8 @@ def test_the_sequence_holds_each_ordered_transition_once(name):
     assert [c["judged"] for c in sch["cycles"]] == [False] + [True] * 64
 
 
-@pytest.mark.parametrize("name", ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_s2d_x1"])
+@pytest.mark.parametrize("name", ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1",
+                                  "er_s2d_x1"])
 def test_committed_study_bench_is_current(name):
     c = cell(name)
     sch = bench.study_schedule(c, R)
@@ -160,9 +161,12 @@ def test_a_circuit_takes_its_corner_and_every_netlist_it_instantiates(tmp_path):
         sim.circuit(cell("er_xornor_wddl_x1"), R, corner, nets, "/pdk")
 
 
-def test_only_built_cells_are_studied():
-    assert sim.built_cells() == [c for c in sim.STUDY_CELLS if c in sim.library()]
-    assert "er_xornor_sabl_x1" not in sim.built_cells()
+def test_only_built_cells_are_studied(tmp_path):
+    assert sim.built_cells() == sim.STUDY_CELLS
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "slices.toml").write_text(
+        '[library]\ncells = ["er_inv_x1", "er_xornor_wddl_x1", "er_s2d_x1"]\n')
+    assert sim.built_cells(tmp_path) == ["er_xornor_wddl_x1", "er_s2d_x1"]
 
 
 def test_signoffs_figures_against_the_studys(tmp_path):

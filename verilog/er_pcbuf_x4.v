@@ -9,7 +9,7 @@ module er_pcbuf_x4 (A, Y);
   assign Y = A;
   specify
     // cell_rise, cell_fall of lib/er_tt_025C_1v80.lib at 0.05 ns and 0.005 pF (the study point)
-    (A => Y) = (0.0954626, 0.123329);
+    (A => Y) = (0.0954325, 0.123312);
   endspecify
 endmodule
 `endcelldefine

@@ -433,8 +433,27 @@ def least_time(sweep: list, limit: float, what: str) -> float:
 
 # RUN
 
+def domino(cell) -> bool:
+    """A clocked cell whose inputs are rail pairs (SABL). Its rails may rise after CLK and its
+    outputs hold when they fall, so the arcs above (an output that follows each edge of its
+    input) do not describe it: its Liberty waits for a characterisation of its own (rise arcs
+    from each rail, CLK to output in evaluation and precharge; architecture section 6, T1)."""
+    return bool(cell.clock) and any(p in cell.rails for p in cell.inputs if p != cell.clock)
+
+
+def left_out(root: Path = ROOT) -> dict[str, str]:
+    """Library cells the Liberty does not describe, each with the reason."""
+    R = rules_mod.load()
+    out = {c: why for c, why in NOT_CELLS.items() if c in sim.library(root)}
+    for c in sim.library(root):
+        if c not in out and domino(topology.load(root / "cells" / f"{c}.toml", R)):
+            out[c] = "a domino cell, whose characterisation is not built"
+    return out
+
+
 def library_cells(root: Path = ROOT) -> list[str]:
-    return [c for c in sim.library(root) if c not in NOT_CELLS]
+    skip = left_out(root)
+    return [c for c in sim.library(root) if c not in skip]
 
 
 def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -> dict:
@@ -442,6 +461,9 @@ def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -
     if not pdk_root:
         raise CharError("PDK_ROOT is not set: the kit's models are the machine's")
     cells = [topology.load(root / "cells" / f"{n}.toml", R) for n in names]
+    refused = [c.name for c in cells if domino(c)]
+    if refused:
+        raise CharError(f"{' '.join(refused)}: a domino cell, whose characterisation is not built")
     nets = {n: (root / sim.EXTRACTED / f"{n}.spice").resolve() for n in names}
     missing = [n for n, p in nets.items() if not p.exists()]
     if missing:
@@ -467,6 +489,8 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     R = rules_mod.load()
     names = args.cells or library_cells()
+    for name, why in ([] if args.cells else sorted(left_out().items())):
+        print(f"characterise: {name} left out: {why}")
     try:
         sim.extract(names)
         folders = write(names, R)

@@ -60,6 +60,7 @@ class Geometry:
         self.bar_hh = u("pins.bar_h") // 2
         self.space = {k: u(f"spacing.{k}") for k in ("poly", "li1", "met1", "met2")}
         self.space["mcon"] = u("contacts.mcon_space")
+        self.space["licon"] = u("contacts.licon_space")
         self.pad_from_diff = u("gate.pad_min_from_diff")
         self.pad_from_pdiff = u("gate.pad_min_from_pdiff")
         self.tracks = list(range(R.get("tracks.first"), R.get("tracks.last") + 1))

@@ -25,7 +25,9 @@ and the rule table's spacings (Chebyshev distance, the stricter of the two corne
   near   closer than the layer's spacing without touching: if both are used, one net, and a
          third used piece fills the gap between them (it contains the gap and touches both),
          else the two would leave a notch; where no piece can, never both;
-  cut    two mcon cuts closer than mcon.2, or a via1 on an mcon: never both, whatever the net.
+  cut    two mcon cuts closer than mcon.2, two poly contacts closer than licon.2 (the pads of
+         two gates of one net, jogged onto neighbouring sites, overlap in poly but not their
+         contacts), or a via1 on an mcon: never both, whatever the net.
 Pins on one track exclude each other (a bar runs to the east edge over the other's pad).
 Pieces that a fixed shape rules out are dropped; pieces beside a fixed shape of a net may carry
 only that net (and need a fill if they are near it).
@@ -82,11 +84,17 @@ def contains(r: Rect, g: tuple) -> bool:
     return r.x0 <= x0 and r.y0 <= y0 and r.x1 >= x1 and r.y1 >= y1
 
 
-def cuts_clash(a: "Piece", b: "Piece", mcon_space: int) -> bool:
-    """A cut rule between two pieces, whatever their nets: two mcon cuts closer than mcon.2 (or
-    overlapping), or a via1 on an mcon (one Magic plane holds both)."""
+def cuts_clash(a: "Piece", b: "Piece", mcon_space: int, licon_space: int) -> bool:
+    """A cut rule between two pieces, whatever their nets: two mcon cuts closer than mcon.2, or
+    two poly contacts closer than licon.2 or overlapping (two gates' pads jogged onto one
+    boundary share one contact, which is no clash), or a via1 on an mcon (one Magic plane
+    holds both)."""
     for x in a.rects:
         for y in b.rects:
+            if x.layer == y.layer == "pc" and (x.x0, x.y0) != (y.x0, y.y0):   # one spot: one contact
+                kind, d = relation(x, y)
+                if kind == "touch" or d < licon_space:
+                    return True
             if x.layer not in ("mcon", "via1") or y.layer not in ("mcon", "via1"):
                 continue
             kind, d = relation(x, y)
@@ -459,7 +467,7 @@ class Grid:
         """Drop the pieces a fixed shape rules out; note the one net a fixed shape beside a
         piece leaves it, and the fills a piece near a fixed shape needs (frame_fill)."""
         self.only, dead, needs = {}, set(), []
-        mcon_space = self.g.space["mcon"]
+        mcon_space, licon_space = self.g.space["mcon"], self.g.space["licon"]
         for f, p in self._pairs(lambda i: True):
             if (f.kind == "frame") == (p.kind == "frame"):
                 continue
@@ -474,7 +482,7 @@ class Grid:
                     dead.add(p.id)
                 elif rel[0] == "near":
                     needs.append((f, p, layer, rel[1]))
-            if cuts_clash(f, p, mcon_space):                    # the rails' mcons
+            if cuts_clash(f, p, mcon_space, licon_space):                    # the rails' mcons
                 dead.add(p.id)
         licons = [r for r in self.frame_other if r.layer in LICONS]
         for p in self.pieces:            # no mcon over a diffusion or tap contact
@@ -563,7 +571,7 @@ class Grid:
         """Pairs of live pieces: same (touch or near: one net if both used), fill (near: a
         third piece between them), never (no fill possible, or a cut rule)."""
         self.same, self.fill, never = [], [], set()
-        mcon_space = self.g.space["mcon"]
+        mcon_space, licon_space = self.g.space["mcon"], self.g.space["licon"]
         for pa, pb in self._pairs(lambda i: i in self.allowed):
             a, b = pa.id, pb.id
             if pa.term is not None and pa.term == pb.term:
@@ -590,7 +598,7 @@ class Grid:
                             self.fill.append((a, b, covers))
                         else:
                             never.add((a, b))
-            if cuts_clash(pa, pb, mcon_space):
+            if cuts_clash(pa, pb, mcon_space, licon_space):
                 never.add((a, b))
         self.never = sorted(never)
         self.pin_tracks = defaultdict(list)     # one pin a track

@@ -58,6 +58,7 @@ CHECKED = {
     "poly": (("poly", "pc", "nmos", "pmos", "nmoslvt"), 42),      # poly.2 0.21
     "li1": (("locali", "ndc", "pdc", "psc", "nsc", "pc", "mcon"), 34),  # li.3 0.17
     "mcon": (("mcon",), 38),                                         # mcon.2 0.19
+    "licon": (("pc",), 34),                                          # licon.2 0.17
     "met1": (("metal1", "mcon", "via1"), 28),                        # met1.2 0.14
     "met2": (("metal2", "via1"), 28),                                # met2.2 0.14
 }
@@ -147,7 +148,7 @@ def spacing_violations(layout: Layout) -> list[str]:
                 if a.net != b.net:
                     out.append(f"{name}: {a.net} {a} and {b.net} {b} are {d / 200:.3f} um "
                                f"apart, under {space / 200:.3f} um")
-                elif relation(a, b)[0] != "touch" and (name == "mcon"
+                elif relation(a, b)[0] != "touch" and (name in ("mcon", "licon")
                                                        or not _filled(a, b, by_net[a.net])):
                     out.append(f"{name}: {a.net} {a} and {b} leave a notch of {d / 200:.3f} um, "
                                f"under {space / 200:.3f} um")

@@ -27,7 +27,9 @@ from collections import Counter, defaultdict
 
 STEP = 10_000_000          # the fixed cost of a piece (2.5 aF), so that fewer pieces win ties
 HISTORY = 100_000_000      # what a round of conflict adds to a piece's cost (25 aF)
-ROUNDS = 60                # rounds of negotiation before giving up (a count, not seconds)
+ROUNDS = 240               # rounds of negotiation before giving up (a count, not seconds).
+                           # 60 until er_xornor_sabl_x1 kept licon.2: its floorplan then
+                           # routed in 161 (scratch run of 2026-12-21, README)
 BANS = 60                  # pieces a net may lose to its own paths' conflicts in a round
 
 
@@ -533,10 +535,37 @@ class ImageMaze(Maze):
         return True
 
     def satisfied(self, n, t) -> bool:
+        """A terminal the net's pieces reach, its image's included. A net that is its own image
+        and has no bar (SABL's footer node w) counts only what joins its first terminal: the
+        mirror of a path in one half reaches the other half's terminals without joining them."""
+        if self.img(n) == n and not any(u.kind == "pin" for u in self.rt.terms[n]):
+            joined = self._joined(n)
+            if t.kind == "contact":
+                return any(v in joined for v in t.access)
+            return t.kind == "gate" and any(self.holds[c][n] > 0
+                                            and self.G.pieces[c].ends[1] in joined
+                                            for c in t.candidates)
         if t.kind == "contact":
             return any(self.holds[pid][n] > 0 and v in self.G.pieces[pid].ends
                        for v in t.access for pid, _ in self.adj[v])
         return t.kind == "gate" and any(self.holds[c][n] > 0 for c in t.candidates)
+
+    def _joined(self, n) -> set:
+        """The grid vertices that the net's pieces join to its first terminal."""
+        first = self.rt.terms[n][0]
+        strips = [set(t.access) for t in self.rt.terms[n] if t.kind == "contact"]
+        todo = list(first.access) if first.kind == "contact" else [
+            self.G.pieces[c].ends[1] for c in first.candidates if self.holds[c][n] > 0]
+        seen = set(todo)
+        while todo:
+            v = todo.pop()
+            step = [w for pid, w in self.adj[v] if self.holds[pid][n] > 0]
+            step += [w for strip in strips if v in strip for w in strip]   # a contact's strip
+            for w in step:
+                if w not in seen:
+                    seen.add(w)
+                    todo.append(w)
+        return seen
 
     def _fills(self, n, pieces, whole, banned) -> list:
         """As for any slice, counting what the net holds and, for a net that is its own image,

@@ -8,10 +8,16 @@ One budget a slice: every solve, placement or routing, at every width, takes its
 deterministic time, a count) from solver.search_work; a placement solve may take at most
 solver.place_work of it, and each routing solve is given exactly solver.route_work, the build's
 limit, so that the build repeats the search's solve; when less than that is left, the search
-stops. The first placement that routes, with every routed rail pair proved by z3 (prove.py; a
-refuted route fails the proof test), is written to cells/NAME.toml as its [placement] table,
-with the run that settled it; `make views` builds from that record with one routing solve
-(build.py).
+stops. The first placement that routes, with every routed rail pair proved by z3 (prove.py), is
+written to cells/NAME.toml as its [placement] table, with the run that settled it; `make views`
+builds from that record with one routing solve (build.py). When the budget ends with routes
+but none proved, the first of them is written, and the run names z3's verdict: the layout is
+written proved or not (architecture section 5), and the proof test fails on it unless
+signoff/pending lists it.
+
+A description with a floorplan drawn by hand is searched on that floorplan alone, under the
+band it names or else each of its bands: the floorplan is the designer's placement, and the
+placer is for the cells without one.
 
     python -m epsilon_rail.search [cells/NAME.toml ...] [--widths 11 12] [--dry-run]
 (default: every cell signoff/slices.toml lists that has a description)
@@ -56,17 +62,19 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
               "route_workers": R.get("solver.route_workers"), "route_batch": R.get("solver.route_batch"),
               "budget": budget, "route_work": route_work, "solves": []}
     left = budget
+    unproved = None                          # the first route z3 did not prove, as its record
     t0 = time.perf_counter()
 
     def done(**kw):
         report.update(work_used=round(budget - left, 3),
                       seconds=round(time.perf_counter() - t0, 3), **kw)
 
-    def routes(NS, placement, attempt) -> bool:
-        """Try the placement under each of its bands; True once one routes and is proved."""
-        nonlocal left
-        bands = [None]
-        if crossing.crossing_pairs(cell, img):
+    def routes(NS, placement, attempt, band=None) -> bool:
+        """Try the placement under each of its bands (or the one given); True once one routes
+        and is proved."""
+        nonlocal left, unproved
+        bands = [band]
+        if band is None and crossing.crossing_pairs(cell, img):
             bands = crossing.ranked(cell, img, NS, placement, R)[:R.get("solver.bands_per_placement")]
             if not bands:
                 report["solves"].append({"sites": NS, "what": "band", "attempt": attempt,
@@ -84,24 +92,32 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
                 report["solves"].append({**tried, "status": "NO_MODEL", "why": str(e), "work": 0})
                 continue
             left -= rep["work"] + sum(t["work"] for t in rep["hint"]["repairs"])
-            if sol is not None:
-                proof = proved(sol, cell, R)
-                if proof not in (None, "proved"):
-                    # a pair z3 does not prove fails the proof test: the next placement
-                    rep = {**rep, "status": rep["status"] + "_" + proof.upper()}
-            sol = sol if rep["status"] in ("OPTIMAL", "FEASIBLE") else None
-            report["solves"].append({**tried, **rep})
-            if sol is not None:
-                done(sites=NS, placement=placement, band=band and band.record(),
-                     pins=rep["hint"]["pins"], routing=rep)
+            proof = proved(sol, cell, R) if sol is not None else None
+            report["solves"].append({**tried, **rep, **({"proof": proof} if proof else {})})
+            if sol is None:
+                continue
+            found = dict(sites=NS, placement=placement, band=band and band.record(),
+                         pins=rep["hint"]["pins"], routing=rep, proof=proof)
+            if proof in (None, "proved"):
+                done(**found)
                 return True
+            unproved = unproved or found
         return False
 
-    # a floorplan drawn by hand first, at its own width
+    def unproved_or_fail():
+        if unproved is None:
+            done()
+            raise SearchError(report, f"{cell.name}: no placement routed within the slice's "
+                              f"budget of {budget} units of work (used {budget - left:.1f}): "
+                              + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}"
+                                          for x in report["solves"]))
+        done(**unproved)
+        return report
+
     if cell.floorplan is not None:
         NS, placement = floorplan(cell, R)
-        if routes(NS, placement, "floorplan"):
-            return report
+        routes(NS, placement, "floorplan", crossing.from_record(cell.floorplan["band"]))
+        return report if "routing" in report else unproved_or_fail()
     for NS in widths:
         P = Model(cell, R, NS)
         P.m.Minimize(P.objective())
@@ -123,10 +139,7 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
             P.exclude(placement)
         if left < route_work:
             break
-    done()
-    raise SearchError(report, f"{cell.name}: no placement routed within the slice's budget of "
-                      f"{budget} units of work (used {budget - left:.1f}): "
-                      + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}" for x in report["solves"]))
+    return unproved_or_fail()
 
 
 def floorplan(cell, R) -> tuple[int, dict]:
@@ -179,9 +192,10 @@ BLOCK = re.compile(r"\n*# -- placement, recorded by `make search`.*\Z", re.S)
 def record_text(report: dict, when: str) -> str:
     """The [placement] table for the description, with the run that settled it."""
     rt = report["routing"]
+    proof = report.get("proof")
     run = (f"make search of {when}: {report['sites']} sites, routing {rt['status']} "
            f"(gap {rt['gap']:.3f}), {report['work_used']} of the slice's {report['budget']} "
-           f"units of work")
+           f"units of work" + (f", z3 {proof}" if proof else ""))
     lines = ["", "# -- placement, recorded by `make search` (epsilon_rail.search); do not edit by",
              "# hand: run `make search` again when the devices or the rule table change.",
              "[placement]", f"sites = {report['sites']}", f"run = \"{run}\"",
@@ -233,7 +247,8 @@ def main(argv=None) -> int:
         out.write_text(json.dumps(report, indent=1) + "\n")
         rt = report["routing"]
         print(f"search: {cell.name}: {report['sites']} sites, routing {rt['status']} gap "
-              f"{rt['gap']:.3f}, {report['work_used']} units of work, {report['seconds']} s")
+              f"{rt['gap']:.3f}, z3 {report['proof'] or 'not asked (no pair)'}, "
+              f"{report['work_used']} units of work, {report['seconds']} s")
         if not args.dry_run:
             write_record(path, report, when)
     return 1 if failed else 0

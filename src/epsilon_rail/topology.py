@@ -251,14 +251,27 @@ def _sites(rec, where, table):
 
 def _floorplan(rec, where):
     """[floorplan]: sites and devices (name = [site, flipped]) of a placement drawn by hand;
-    in an imaged cell one half and the devices on the axis, the image's map gives the rest.
-    The search tries it before the placer's (search.py)."""
+    in an imaged cell one half and the devices on the axis, the image's map gives the rest,
+    and a band (as [placement]'s) where a pair crosses the axis. The search tries it alone
+    (search.py)."""
     if rec is None:
         return None
-    if not isinstance(rec, dict) or set(rec) != {"sites", "devices"}:
-        raise TopologyError(f"{where}: floorplan is not a table of sites and devices")
+    if not isinstance(rec, dict) or not {"sites", "devices"} <= set(rec) <= {"sites", "devices", "band"}:
+        raise TopologyError(f"{where}: floorplan is not a table of sites, devices and (where a "
+                            "pair crosses the axis) band")
+    band = rec.get("band")
+    if band is not None and not _band_ok(band):
+        raise TopologyError(f"{where}: floorplan.band is not a table of layer, track, low and "
+                            "columns = [a, e]")
     sites, devices = _sites(rec, where, "floorplan")
-    return {"sites": sites, "devices": devices}
+    return {"sites": sites, "devices": devices, "band": band}
+
+
+def _band_ok(band) -> bool:
+    return (isinstance(band, dict) and set(band) == {"layer", "track", "low", "columns"}
+            and isinstance(band["layer"], str) and type(band["track"]) is int
+            and isinstance(band["low"], str) and isinstance(band["columns"], list)
+            and len(band["columns"]) == 2 and all(type(x) is int for x in band["columns"]))
 
 
 def _placement(rec, where):
@@ -275,11 +288,7 @@ def _placement(rec, where):
             isinstance(n, str) and type(k) is int for n, k in pins.items())):
         raise TopologyError(f"{where}: placement.pins is not a table of net = track")
     band = rec.get("band")
-    if band is not None and not (
-            isinstance(band, dict) and set(band) == {"layer", "track", "low", "columns"}
-            and isinstance(band["layer"], str) and type(band["track"]) is int
-            and isinstance(band["low"], str) and isinstance(band["columns"], list)
-            and len(band["columns"]) == 2 and all(type(x) is int for x in band["columns"])):
+    if band is not None and not _band_ok(band):
         raise TopologyError(f"{where}: placement.band is not a table of layer, track, low and "
                             "columns = [a, e]")
     if not isinstance(rec["run"], str) or not rec["run"]:

@@ -18,13 +18,13 @@ extraction (WDDL 1.15 %, converter 0.79 %, signoff run of 2026-12-21 after issue
 1.50 % before, then 0.89 % and 1.03 % with the output drains' junctions added). Their invariant benches (every vector through precharge and evaluation on the extracted
 netlist) count no violation at tt or ss. The planted drop_balance fault is caught: without the
 pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
-(3.285 um). SABL F X1 is described under the A/B map (issue 17), its map checked, and it
-routes on a floorplan drawn by hand, but z3 refutes two of its pairs on the drawn layout, so it
-has no record and is not in the library (below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
-energies, NED, NSD, rms and delays at tt and ss in context, and ranks WDDL before static CMOS
-at both corners (docs/study.md; below, "The study"). Every library cell has Liberty at tt and
-ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic checks
-pass (below, "Liberty"). Everything of the plan not built or not met yet is a row of
+(3.285 um). SABL F X1 is laid out under the A/B map on a floorplan drawn by hand (issue
+17) and passes signoff, its output rails at 1.10 % extracted; z3 refutes its xt/xf pair
+(below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
+energies, NED, NSD, rms and delays at tt and ss in context, and ranks SABL, then WDDL, then
+static CMOS at both corners (docs/study.md; below, "The study"). Every library cell but SABL has Liberty at
+tt and ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic
+checks pass (below, "Liberty"). Everything of the plan not built or not met yet is a row of
 signoff/pending, which CI prints whole.
 
 ## Set-up and use on a fresh machine
@@ -62,9 +62,9 @@ section 5):
   from one terminal to each of the others (the multi-commodity form of the SMT-based cell
   generators); each design rule is a local relation between two pieces found from their drawn
   shapes and the rule table (touching or closer than the spacing: one net; a gap of one net:
-  filled by a third piece, or never both; mcon.2 and via1 on mcon: never both; one pin a
-  track). The objective is the critical nets' capacitance by the capacitance model's integer
-  terms (area, perimeter, overlap, sidewall).
+  filled by a third piece, or never both; mcon.2, licon.2 between poly contacts and via1 on
+  mcon: never both; one pin a track). The objective is the critical nets' capacitance by the
+  capacitance model's integer terms (area, perimeter, overlap, sidewall).
 - A negotiated-congestion maze route on the same pieces and relations (maze.py) is CP-SAT's
   starting point (a hint); from it, the one solve returns OPTIMAL or FEASIBLE with its gap.
   Without the hint, at the same limit, CP-SAT found no route for er_xornor_static_x1 or
@@ -80,15 +80,17 @@ section 5):
   is its own image stands on the axis, on the middle site of an odd width. A pair that must
   cross the axis (SABL's sense nodes) crosses in a band (crossing.py): the search tries bands
   for each placement and records the one that routes, with the pin plan the maze routed under
-  (maze.ImageMaze.pin_plans). A description may carry a floorplan drawn by hand, which the
-  search tries first.
+  (maze.ImageMaze.pin_plans). A description may carry a floorplan drawn by hand, the only
+  placement its search tries.
 - A maze route that breaks a pair constraint is mended before CP-SAT starts from it:
   route.Router.repair routes a group of nets again with the rest held (rules/slice.toml
   [solver] repair_work, repair_groups).
 - CP-SAT: a fixed seed and a limit of its deterministic time (a count of its work, not
   seconds), the same in the search and the build, so that the build repeats the search.
   Placement solves take one worker; routing solves CP-SAT's interleaved search, two workers
-  in batches of four (U5). The search passes over a route whose rail pairs z3 does not prove.
+  in batches of four (U5). The search passes over a route whose rail pairs z3 does not prove;
+  when the budget ends with no route proved, it records the first route and names z3's
+  verdict in the record's run (the proof test then fails on it unless it is listed).
 
 ## Tools the project needs
 
@@ -293,38 +295,58 @@ other unfixed net in one half. The crossing pair runs in a band (crossing.py): t
 neighbouring tracks of one layer over mirrored spans, li1 (or met1) across both tracks at each
 end, a zone of four tracks kept free of other nets, bars over both band tracks or neither.
 
-It routes on a floorplan drawn by hand, but z3 refutes two of its pairs on the drawn layout,
-so it has no record and is not in the library yet (signoff/pending
-`brief:figure:proof_er_xornor_sabl_x1`). What got it routed:
+It routes on a floorplan drawn by hand and stands in the library: signoff's drc, lvs, pex,
+lef, original, rebuilt and logic pass on it (logic with the configured legal and precharge),
+its output rails extract at 1.10 % (`railcap_er_xornor_sabl_x1`, under the 2.0 % row), and its
+invariant bench counts 0 at tt and ss, inputs on time and 0.3 ns late (signoff run of
+2026-12-21). z3 proves Y/Y_N and mt/mf and refutes xt/xf (below); its Liberty is not built
+(characterise.py refuses a domino cell). The floorplan ([floorplan] in the description;
+`make search` searches a cell that has one on it alone, under the band it names) puts the
+output inverters at the edges, so that Y and Y_N climb their own columns, keeps no N1 gate
+under an N2 gate of another net beside another such site, and sets MXT and MXF beside the
+always-on chain, sharing mt and mf with it. Its route needs pin plans that place each input
+pair near its gates' pad tracks (maze.ImageMaze.pin_plans; the maze's own rule put every
+input pair astride N2), the band kept from the pair's other wires, and the mend
+(route.Router.repair, which routes one group of nets again with the rest held).
 
-- The floorplan ([floorplan] in the description, tried by `make search` before the placer's
-  placements): 23 sites, the output inverters at the edges so that Y and Y_N climb their own
-  columns, no N1 gate under an N2 gate of another net beside another such site, and MXT and
-  MXF beside the always-on chain, sharing mt and mf with it.
-- The pin plan. Under the A/B map a net's trees reach its own bar by a via1 and its image's
-  bar by the mirrored met1 pad, so every tree of an input pair reaches both tracks. The maze's
-  own rule nests the image pairs about the output pair and so puts every input pair astride
-  N2: each of its twelve trees crossed the row. ImageMaze.pin_plans adds plans that keep the
-  occupied tracks symmetric but place each net near its gates' pad tracks (A_N and B_N on 3
-  and 5, D and D_N on 9 and 11), image pairs two tracks apart.
-- The band. A wire or mcon from outside the band that meets one of its met1 vertices has its
-  mirror on the other crossing's track; the maze no longer takes one for the pair.
-- The mend. The maze's route bounds the pairs only through its costs, and from a route that
-  breaks the pair constraint CP-SAT found no first solution in 300 units (scratch runs of
-  2026-12-21). Router.repair routes one group of nets again (each net with its image) with the
-  rest held, in 2 units at most a group; on SABL the first group, n2, mends it in 0.055 units
-  (tests/test_route.py, 2026-12-21).
+The first build, on the route of the band with xt low, drew two faults that no check before
+signoff had seen:
+
+- Two poly contacts of xf, 0.06 um apart, on the pads of MPX (site 8, jogged east) and MXT
+  (site 9), which overlap in poly (Magic's DRC feedback in `make views`: licon.2, twice).
+  The grid now holds any two poly contacts closer than licon.2 never both, whatever their
+  nets; two pads jogged onto one boundary share one contact and stay allowed (grid.py), and
+  the drawn-layout check looks for licon.2 as well (layout.py). Under the rule
+  er_xornor_static_x1 and er_pcbuf_x4 route otherwise (gap 0.101 and 0.126, against 0.099
+  and 0.123); `make search` settles the same placements, and their Liberty was made again
+  (`make search` and make lib's characterisation and liberty steps of 2026-12-21).
+- The footer node w is its own image and has no bar. The maze counted a contact as reached
+  when the mirror of a path in the other half reached it, so w was two unjoined halves, and
+  CP-SAT held every mend INFEASIBLE in presolve. The maze now counts, for such a net, only
+  what joins its first terminal (ImageMaze.satisfied).
+
+Under both mends the maze routes the floorplan under the band with xf low on met1 track 9,
+with the third pin plan, in 161 rounds: maze.ROUNDS went from 60 to 240 and solver.pin_plans
+from 2 to 3, which change no other slice (each routes under its first plan in fewer rounds).
 
 | figure | value | run |
 |---|---|---|
-| maze route on the floorplan, band on met1 tracks 9 and 10 | the maze's own plan: no way for xf after 24 rounds; the second plan: a route in 24 rounds | tests/test_route.py, 2026-12-21 |
-| the route's pairs on the router's model | Y/Y_N broken at the box's worst corner, mended by routing n2 again; xt/xf and mt/mf equal | the same |
-| z3 on the drawn layout (capmodel) | Y/Y_N 3133.22 / 3141.72 aF and xt/xf 2673.44 / 2588.14 aF refuted, mt/mf proved | the same |
+| sites and area | 23 sites, 57.56 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | make search of 2026-12-21 |
+| search and build | maze route in 161 rounds; Y/Y_N broken on the router's model, mended by routing A and B again (OPTIMAL, 1.07 units; the groups A_N/B_N and w INFEASIBLE); CP-SAT FEASIBLE, gap 0.515, 26.65 units, 0 conflicts; the build repeats it | make search and make views of 2026-12-21 |
+| model C_T and C_F (capmodel), z3 over the +-20 % box at b = 0.50 % | Y/Y_N 3111.42 / 3110.32 aF proved; mt/mf 547.77 / 547.77 aF proved; xt/xf 3331.70 / 3442.62 aF refuted | make views of 2026-12-21, build/proof |
+| extracted Y/Y_N | 1.10 % | signoff run of 2026-12-21, `railcap_er_xornor_sabl_x1` |
+| invariant violations, tt / ss | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
+| before the mends: the band with xt low, the second pin plan | a route in 24 rounds, mended by routing n2 again, CP-SAT FEASIBLE at gap 0.512; z3 refuted Y/Y_N (3133.22 / 3141.72 aF) and xt/xf (2673.44 / 2588.14 aF) | make views of 2026-12-21 |
+| with both mends, 60 rounds | no route: six pin plans under each of the four bands with k = 9 or 10 end with no way for xf, or 8 to 158 pieces in conflict | scratch runs of 2026-12-21 |
 | CP-SAT from an unmended maze route (band with xf low, output bars on tracks 7 and 9, Y/Y_N 1.02 % apart on the model) | UNKNOWN at 20 and at 300 units (11 conflicts); with the pair constraint left out, FEASIBLE at gap 0.515 in 27.0 units | scratch runs of 2026-12-21 |
 
-The refuted terms are those the router's estimate does not match to capmodel where the two
-rails are not images: what lies under the two output bars (tracks 6 and 8), and the pair's own
-wires in the band's zone, which are not half-turn images of each other. Earlier figures:
+z3 refutes xt/xf on the met1 sidewall (-111.57 aF of their -110.92 aF difference; every
+other term within 1.3 aF), with every unit cap at 80 % of the table's. Capmodel takes each edge's
+sidewall and fringe from the first shape in its line of sight, up to 8 um away, and the
+band's zone keeps other nets off tracks k - 1 to k + 2 but leaves what the pair draws there,
+and what lies beyond, unlike for the two crossings. A zone that gave both crossings equal
+terms would need its met1 symmetric about the band's middle line as well as about the axis,
+and its outer tracks closed over the band's span; that is not built. Earlier figures:
 
 | figure | value | run |
 |---|---|---|
@@ -336,8 +358,9 @@ wires in the band's zone, which are not half-turn images of each other. Earlier 
 
 Input rail pairs (T4, pincap.py: charge over swing on signoff's extraction, tt, every other
 input at 0): er_xornor_wddl_x1's A/A_N 6.271/6.765 fF (7.89 %), B/B_N 6.955/6.465 fF
-(7.59 %), D/D_N 6.640/6.670 fF (0.46 %), the first two listed (tests/test_pincap.py,
-2026-12-21). The measurement against a hand calculation from the kit's model card on one
+(7.59 %), D/D_N 6.640/6.670 fF (0.46 %), the first two listed; er_xornor_sabl_x1's A/A_N
+6.569/4.544 fF (44.56 %), B/B_N 6.513/5.150 fF (26.48 %), D/D_N 4.084/4.696 fF (14.99 %),
+all three listed (tests/test_pincap.py, 2026-12-21). The measurement against a hand calculation from the kit's model card on one
 nfet gate of W 0.5 um (the channel over the swing above vth0, plus the two overlaps): 0.629 fF
 measured, 0.599 fF by hand, 4.9 % apart (tests/test_pincap.py, 2026-12-21).
 
@@ -369,6 +392,10 @@ lib/er_ss_100C_1v60.lib (liberty.py) and builds the views again, so that each Ve
 takes a specify block from the typical Liberty. CI reads the committed files: signoff's
 liberty, arcs and logic checks judge them on every cell but the abutment array, and
 tests/test_liberty.py holds each cell's recorded netlist hash to a fresh extraction.
+A domino cell (SABL: a clock and input rail pairs, characterise.domino) is refused: its
+rails may rise after CLK and its outputs hold when they fall, which the arcs here (an
+output that follows each edge of its input) do not describe. Its characterisation is
+pending (`brief:figure:liberty_er_xornor_sabl_x1`).
 
 - Session: one ngspice process and one thread a corner, the corners side by side, each cell its
   own circuit sourced in turn. Sources and loads change with `alter`; `alterparam` would need

@@ -2,34 +2,35 @@
 
 # The study
 
-Every figure below is from `make study` run study-20261221T131342Z of commit 90154fa: one ngspice session per corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on the drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
-
-Not built yet, so no figure of theirs is given: er_xornor_sabl_x1 (signoff/pending brief:cell:er_xornor_sabl_x1).
+Every figure below is from `make study` run study-20261222T002642Z of commit 3bb13ca+changes: one ngspice session per corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on the drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
 
 ## tt_025C_1v80
 
 | cell | area um2 | E fJ (E_pre / E_eval), cell | in context | in context, no clock buffer | NED(E) cell, context | NSD(E) cell, context | NSD(E_eval), context | NSD(E_pre), context | rms uA, context | rms_dd uA, context | worst delay ps | arc | invariant violations |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| er_xornor_static_x1 (static CMOS) | 27.53 | 19.11 (0.05 / 19.05) | 46.90 (0.06 / 46.84) | 46.90 (0.06 / 46.84) | 1.0700, 0.9999 | 0.8195, 0.5700 | 0.5707 | 0.8295 | 30.69 | 17.45 | 286.1 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
+| er_xornor_static_x1 (static CMOS) | 27.53 | 19.12 (0.05 / 19.07) | 46.95 (0.06 / 46.89) | 46.95 (0.06 / 46.89) | 1.0698, 0.9999 | 0.8203, 0.5718 | 0.5725 | 0.8285 | 30.66 | 17.48 | 286.9 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
 | er_xornor_wddl_x1 (WDDL) | 50.05 | 61.52 (41.71 / 19.81) | 188.17 (92.44 / 95.72) | 188.17 (92.44 / 95.72) | 0.2224, 0.1311 | 0.0521, 0.0329 | 0.0619 | 0.0230 | 68.96 | 5.23 | 239.2 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
-| er_s2d_x1 (converter) | 40.04 | 62.67 (29.92 / 32.75) | 142.75 (74.25 / 68.50) | 72.43 (39.59 / 32.84) | 0.3359, 0.2703 | 0.1774, 0.1436 | 0.0235 | 0.2666 | 52.71 | 11.94 | 196.4 | CLK rise -> Y_N rise (D=0) | 0 |
+| er_xornor_sabl_x1 (SABL) | 57.56 | 83.79 (43.98 / 39.82) | 280.43 (131.23 / 149.20) | 201.46 (96.39 / 105.07) | 0.0632, 0.0274 | 0.0152, 0.0062 | 0.0081 | 0.0117 | 85.42 | 3.31 | 411.9 | D_N rise -> Y_N rise (A=0 B=1 D=0) | 0 |
+| er_s2d_x1 (converter) | 40.04 | 62.67 (29.92 / 32.75) | 142.59 (74.17 / 68.42) | 72.43 (39.59 / 32.84) | 0.3359, 0.2705 | 0.1774, 0.1438 | 0.0236 | 0.2669 | 52.67 | 11.94 | 196.4 | CLK rise -> Y_N rise (D=0) | 0 |
 
 Ranking at tt_025C_1v80 (least first: NSD(E) in context, then NED(E), rms, E, worst delay, area):
 
-1. er_xornor_wddl_x1 (WDDL)
-2. er_xornor_static_x1 (static CMOS)
+1. er_xornor_sabl_x1 (SABL)
+2. er_xornor_wddl_x1 (WDDL)
+3. er_xornor_static_x1 (static CMOS)
 
 | column | order |
 |---|---|
-| NSD(E) | er_xornor_wddl_x1, er_xornor_static_x1 |
-| NED(E) | er_xornor_wddl_x1, er_xornor_static_x1 |
-| rms | er_xornor_static_x1, er_xornor_wddl_x1 |
-| E | er_xornor_static_x1, er_xornor_wddl_x1 |
-| worst delay | er_xornor_wddl_x1, er_xornor_static_x1 |
-| area | er_xornor_static_x1, er_xornor_wddl_x1 |
+| NSD(E) | er_xornor_sabl_x1, er_xornor_wddl_x1, er_xornor_static_x1 |
+| NED(E) | er_xornor_sabl_x1, er_xornor_wddl_x1, er_xornor_static_x1 |
+| rms | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
+| E | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
+| worst delay | er_xornor_wddl_x1, er_xornor_static_x1, er_xornor_sabl_x1 |
+| area | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
 
 Derived, not a pass mark: the current-flattening paper's empirical relation, DPA traces proportional to 1 / rms^2, gives for each candidate (rms_static / rms_candidate)^2 on the in-context rms:
 
+- er_xornor_sabl_x1: 0.129
 - er_xornor_wddl_x1: 0.198
 - er_xornor_static_x1: 1.000
 
@@ -37,25 +38,28 @@ Derived, not a pass mark: the current-flattening paper's empirical relation, DPA
 
 | cell | area um2 | E fJ (E_pre / E_eval), cell | in context | in context, no clock buffer | NED(E) cell, context | NSD(E) cell, context | NSD(E_eval), context | NSD(E_pre), context | rms uA, context | rms_dd uA, context | worst delay ps | arc | invariant violations |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| er_xornor_static_x1 (static CMOS) | 27.53 | 15.43 (0.07 / 15.36) | 37.92 (0.09 / 37.84) | 37.92 (0.09 / 37.84) | 1.0678, 0.9994 | 0.8134, 0.5677 | 0.5690 | 0.6425 | 23.27 | 13.48 | 408.4 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
+| er_xornor_static_x1 (static CMOS) | 27.53 | 15.44 (0.07 / 15.38) | 37.97 (0.09 / 37.88) | 37.97 (0.09 / 37.88) | 1.0675, 0.9994 | 0.8142, 0.5695 | 0.5708 | 0.6408 | 23.26 | 13.50 | 409.6 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
 | er_xornor_wddl_x1 (WDDL) | 50.05 | 49.58 (33.22 / 16.36) | 150.90 (74.00 / 76.90) | 150.90 (74.00 / 76.90) | 0.2313, 0.1338 | 0.0547, 0.0334 | 0.0623 | 0.0251 | 50.27 | 4.51 | 378.9 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
-| er_s2d_x1 (converter) | 40.04 | 49.87 (23.73 / 26.14) | 114.02 (59.04 / 54.98) | 57.78 (31.57 / 26.21) | 0.3330, 0.2693 | 0.1758, 0.1436 | 0.0238 | 0.2675 | 39.10 | 8.90 | 281.8 | CLK rise -> Y_N rise (D=0) | 0 |
+| er_xornor_sabl_x1 (SABL) | 57.56 | 65.49 (34.25 / 31.23) | 222.73 (104.08 / 118.66) | 159.61 (76.37 / 83.24) | 0.0641, 0.0291 | 0.0153, 0.0063 | 0.0080 | 0.0124 | 60.76 | 2.94 | 691.6 | D_N rise -> Y_N rise (A=0 B=1 D=0) | 0 |
+| er_s2d_x1 (converter) | 40.04 | 49.87 (23.73 / 26.14) | 113.89 (58.98 / 54.91) | 57.78 (31.57 / 26.22) | 0.3330, 0.2695 | 0.1758, 0.1438 | 0.0238 | 0.2677 | 39.06 | 8.90 | 281.8 | CLK rise -> Y_N rise (D=0) | 0 |
 
 Ranking at ss_100C_1v60 (least first: NSD(E) in context, then NED(E), rms, E, worst delay, area):
 
-1. er_xornor_wddl_x1 (WDDL)
-2. er_xornor_static_x1 (static CMOS)
+1. er_xornor_sabl_x1 (SABL)
+2. er_xornor_wddl_x1 (WDDL)
+3. er_xornor_static_x1 (static CMOS)
 
 | column | order |
 |---|---|
-| NSD(E) | er_xornor_wddl_x1, er_xornor_static_x1 |
-| NED(E) | er_xornor_wddl_x1, er_xornor_static_x1 |
-| rms | er_xornor_static_x1, er_xornor_wddl_x1 |
-| E | er_xornor_static_x1, er_xornor_wddl_x1 |
-| worst delay | er_xornor_wddl_x1, er_xornor_static_x1 |
-| area | er_xornor_static_x1, er_xornor_wddl_x1 |
+| NSD(E) | er_xornor_sabl_x1, er_xornor_wddl_x1, er_xornor_static_x1 |
+| NED(E) | er_xornor_sabl_x1, er_xornor_wddl_x1, er_xornor_static_x1 |
+| rms | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
+| E | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
+| worst delay | er_xornor_wddl_x1, er_xornor_static_x1, er_xornor_sabl_x1 |
+| area | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1 |
 
 Derived, not a pass mark: the current-flattening paper's empirical relation, DPA traces proportional to 1 / rms^2, gives for each candidate (rms_static / rms_candidate)^2 on the in-context rms:
 
+- er_xornor_sabl_x1: 0.146
 - er_xornor_wddl_x1: 0.214
 - er_xornor_static_x1: 1.000
