@@ -450,22 +450,27 @@ spinit beside it), measures (measure.py) and ranks (study.py), and writes docs/s
 holds every figure of the built cells at tt and ss with the run that made it. Each input rail
 of the cell passes two er_inv_x1 on a supply of their own, dual-rail pairs come from er_s2d_x1
 (its supply left out), CLK of a clocked cell comes through er_pcbuf_x4 on a supply of its own,
-and each output rail carries 5 fF. The figures in short, run study-20261221T131342Z of 90154fa:
+and each output rail carries 5 fF. The figures in short, run study-20261222T004601Z of a881b9d:
 
 | cell | corner | E in context fJ (E_pre / E_eval) | NSD(E) cell, context | rms, rms_dd in context uA | worst delay ps |
 |---|---|---|---|---|---|
-| er_xornor_static_x1 | tt | 46.90 (0.06 / 46.84) | 0.8195, 0.5700 | 30.69, 17.45 | 286.1 |
+| er_xornor_static_x1 | tt | 46.95 (0.06 / 46.89) | 0.8203, 0.5718 | 30.66, 17.48 | 286.9 |
 | er_xornor_wddl_x1 | tt | 188.17 (92.44 / 95.72) | 0.0521, 0.0329 | 68.96, 5.23 | 239.2 |
-| er_s2d_x1 | tt | 142.75 (74.25 / 68.50), 72.43 without the buffer | 0.1774, 0.1436 | 52.71, 11.94 | 196.4 |
-| er_xornor_static_x1 | ss | 37.92 (0.09 / 37.84) | 0.8134, 0.5677 | 23.27, 13.48 | 408.4 |
+| er_xornor_sabl_x1 | tt | 280.43 (131.23 / 149.20), 201.46 without the buffer | 0.0152, 0.0062 | 85.42, 3.31 | 411.9 |
+| er_s2d_x1 | tt | 142.59 (74.17 / 68.42), 72.43 without the buffer | 0.1774, 0.1438 | 52.67, 11.94 | 196.4 |
+| er_xornor_static_x1 | ss | 37.97 (0.09 / 37.88) | 0.8142, 0.5695 | 23.26, 13.50 | 409.6 |
 | er_xornor_wddl_x1 | ss | 150.90 (74.00 / 76.90) | 0.0547, 0.0334 | 50.27, 4.51 | 378.9 |
-| er_s2d_x1 | ss | 114.02 (59.04 / 54.98), 57.78 without the buffer | 0.1758, 0.1436 | 39.10, 8.90 | 281.8 |
+| er_xornor_sabl_x1 | ss | 222.73 (104.08 / 118.66), 159.61 without the buffer | 0.0153, 0.0063 | 60.76, 2.94 | 691.6 |
+| er_s2d_x1 | ss | 113.89 (58.98 / 54.91), 57.78 without the buffer | 0.1758, 0.1438 | 39.06, 8.90 | 281.8 |
 
-At both corners WDDL ranks before static CMOS: its in-context NSD(E) is 17 times smaller and
-its data-dependent rms a third, at four times the energy and 1.8 times the area. The paper's
-rms (the current's deviation from its cycle mean) is larger for WDDL, whose every cycle swings
-both halves, so the derived DPA ratio, printed in docs/study.md under its line, is 0.20 at tt.
-SABL is not built, and docs/study.md names it pending.
+At both corners SABL ranks first, WDDL second and static CMOS third. WDDL's in-context NSD(E)
+is 17 times smaller than static CMOS's and its data-dependent rms a third, at four times the
+energy and 1.8 times the area. SABL's NSD(E) in context is about a fifth of WDDL's and its
+data-dependent rms two thirds, at 1.5 times WDDL's energy in context (the clock buffer
+included), 1.15 times its area and 1.7 times its worst delay (a D_N rise to Y_N). The paper's
+rms (the current's deviation from its cycle mean) grows from static CMOS to WDDL to SABL,
+whose every cycle swings both halves and the clock, so the derived DPA ratio, printed in
+docs/study.md under its line, is 0.20 for WDDL and 0.13 for SABL at tt.
 
 | figure | value | run |
 |---|---|---|
