@@ -235,8 +235,8 @@ whatever its width (image.py, place.py), and a net with terminals on both sides 
 
 er_xornor_sabl_x1 (cells/er_xornor_sabl_x1.toml, 22 devices: sense amplifier, DPDN of
 F = D xor NOR(A,B), clocked footer, output inverters; every device 0.46 um) computes F at the
-switch level, and precharges to 0/0 (tests/test_topology.py). It is not in the library yet: no
-placement routes under the pair constraint (signoff/pending `brief:cell:er_xornor_sabl_x1`).
+switch level, and precharges to 0/0 (tests/test_topology.py). In issue 10 no placement of
+it routed under the pair constraint (issue 17 laid it out, below).
 Scratch runs of 2026-12-21 (not committed; layouts routed with the pair constraint left out,
 only to judge the rows, the tie and the circuit after extraction):
 
