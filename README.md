@@ -130,10 +130,11 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its study benches and its fault | 8 min 40 s (7 min 22 s on 2d59daa, before the study benches; 9 min 54 s on 2e74833, with scratch solves sharing the machine) | 60 min, planned to 50 (U4) | clean clone of 362e3a9, 2026-12-21 |
-| pytest (457 tests) | 295.3 s | part of 60 min | same run |
-| signoff, its spec benches (the invariants and the three study benches at both corners) | 61 s | part of 60 min | same run |
-| the drop_balance fault | 55 s | under 5 min | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its study benches and its fault | 21 min 46 s (8 min 40 s on 362e3a9, before er_xornor_sabl_x1) | 60 min, planned to 50 (U4) | clean clone of 89a25f8, 2026-12-22 |
+| building er_xornor_sabl_x1's layout (161 maze rounds, the mend, one CP-SAT solve, the proof) | 288.7 s | part of 60 min | same run (build/views/times.json) |
+| pytest (538 tests; the SABL route's tests route the floorplan again) | 773.5 s | part of 60 min | same run |
+| signoff, its spec benches (the invariants and the four study benches at both corners) | 126 s | part of 60 min | same run |
+| the drop_balance fault | 67 s | under 5 min | same run |
 | `make study` on a fresh clone (no venv): set-up, views, extraction, both sessions, figures | 3 min 50 s | 20 min | clean clone of 90154fa, 2026-12-21 |
 | one CP-SAT routing solve of an imaged slice (20 units of work) | 50.7 s (er_s2d_x1), 56.8 s (er_xornor_wddl_x1) | under 2 min | `make views` of 2026-12-21 |
 
@@ -299,7 +300,7 @@ It routes on a floorplan drawn by hand and stands in the library: signoff's drc,
 lef, original, rebuilt and logic pass on it (logic with the configured legal and precharge),
 its output rails extract at 1.10 % (`railcap_er_xornor_sabl_x1`, under the 2.0 % row), and its
 invariant bench counts 0 at tt and ss, inputs on time and 0.3 ns late (signoff run of
-2026-12-21). z3 proves Y/Y_N and mt/mf and refutes xt/xf (below); its Liberty is not built
+2026-12-22). z3 proves Y/Y_N and mt/mf and refutes xt/xf (below); its Liberty is not built
 (characterise.py refuses a domino cell). The floorplan ([floorplan] in the description;
 `make search` searches a cell that has one on it alone, under the band it names) puts the
 output inverters at the edges, so that Y and Y_N climb their own columns, keeps no N1 gate
@@ -332,9 +333,9 @@ from 2 to 3, which change no other slice (each routes under its first plan in fe
 | figure | value | run |
 |---|---|---|
 | sites and area | 23 sites, 57.56 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | make search of 2026-12-21 |
-| search and build | maze route in 161 rounds; Y/Y_N broken on the router's model, mended by routing A and B again (OPTIMAL, 1.07 units; the groups A_N/B_N and w INFEASIBLE); CP-SAT FEASIBLE, gap 0.515, 26.65 units, 0 conflicts; the build repeats it | make search and make views of 2026-12-21 |
-| model C_T and C_F (capmodel), z3 over the +-20 % box at b = 0.50 % | Y/Y_N 3111.42 / 3110.32 aF proved; mt/mf 547.77 / 547.77 aF proved; xt/xf 3331.70 / 3442.62 aF refuted | make views of 2026-12-21, build/proof |
-| extracted Y/Y_N | 1.10 % | signoff run of 2026-12-21, `railcap_er_xornor_sabl_x1` |
+| search and build | maze route in 161 rounds; Y/Y_N broken on the router's model, mended by routing A and B again (OPTIMAL, 1.07 units; the groups A_N/B_N and w INFEASIBLE); CP-SAT FEASIBLE, gap 0.515, 26.65 units, 0 conflicts; the build repeats it | make search of 2026-12-21, make views of 2026-12-22 |
+| model C_T and C_F (capmodel), z3 over the +-20 % box at b = 0.50 % | Y/Y_N 3111.42 / 3110.32 aF proved; mt/mf 547.77 / 547.77 aF proved; xt/xf 3331.70 / 3442.62 aF refuted | make views of 2026-12-22, build/proof |
+| extracted Y/Y_N | 1.10 % | signoff run of 2026-12-22, `railcap_er_xornor_sabl_x1` |
 | invariant violations, tt / ss | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
 | before the mends: the band with xt low, the second pin plan | a route in 24 rounds, mended by routing n2 again, CP-SAT FEASIBLE at gap 0.512; z3 refuted Y/Y_N (3133.22 / 3141.72 aF) and xt/xf (2673.44 / 2588.14 aF) | make views of 2026-12-21 |
 | with both mends, 60 rounds | no route: six pin plans under each of the four bands with k = 9 or 10 end with no way for xf, or 8 to 158 pieces in conflict | scratch runs of 2026-12-21 |
@@ -360,7 +361,7 @@ Input rail pairs (T4, pincap.py: charge over swing on signoff's extraction, tt, 
 input at 0): er_xornor_wddl_x1's A/A_N 6.271/6.765 fF (7.89 %), B/B_N 6.955/6.465 fF
 (7.59 %), D/D_N 6.640/6.670 fF (0.46 %), the first two listed; er_xornor_sabl_x1's A/A_N
 6.569/4.544 fF (44.56 %), B/B_N 6.513/5.150 fF (26.48 %), D/D_N 4.084/4.696 fF (14.99 %),
-all three listed (tests/test_pincap.py, 2026-12-21). The measurement against a hand calculation from the kit's model card on one
+all three listed (tests/test_pincap.py, 2026-12-21, and for SABL 2026-12-22). The measurement against a hand calculation from the kit's model card on one
 nfet gate of W 0.5 um (the channel over the swing above vth0, plus the two overlaps): 0.629 fF
 measured, 0.599 fF by hand, 4.9 % apart (tests/test_pincap.py, 2026-12-21).
 
