@@ -333,7 +333,7 @@ from 2 to 3, which change no other slice (each routes under its first plan in fe
 | figure | value | run |
 |---|---|---|
 | sites and area | 23 sites, 57.56 um2 (er_xornor_wddl_x1 50.05, er_xornor_static_x1 27.53, the kit-built WDDL F 40.04) | make search of 2026-12-21 |
-| search and build | maze route in 161 rounds; Y/Y_N broken on the router's model, mended by routing A and B again (OPTIMAL, 1.07 units; the groups A_N/B_N and w INFEASIBLE); CP-SAT FEASIBLE, gap 0.515, 26.65 units, 0 conflicts; the build repeats it | make search of 2026-12-21, make views of 2026-12-22 |
+| search and build | maze route in 161 rounds; Y/Y_N broken on the router's model, mended by routing A and B again (OPTIMAL, 1.07 units; the groups A_N/B_N and w INFEASIBLE); CP-SAT FEASIBLE, gap 0.515, 26.65 units, 1 conflict; the build repeats it | make search of 2026-12-21, make views of 2026-12-22 |
 | model C_T and C_F (capmodel), z3 over the +-20 % box at b = 0.50 % | Y/Y_N 3111.42 / 3110.32 aF proved; mt/mf 547.77 / 547.77 aF proved; xt/xf 3331.70 / 3442.62 aF refuted | make views of 2026-12-22, build/proof |
 | extracted Y/Y_N | 1.10 % | signoff run of 2026-12-22, `railcap_er_xornor_sabl_x1` |
 | invariant violations, tt / ss | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
