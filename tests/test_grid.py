@@ -136,7 +136,7 @@ def test_two_poly_contacts_closer_than_licon_2_never_stand_together(gap, clash):
     assert cuts_clash(b, a, R.u("contacts.mcon_space"), space) is clash
 
 
-@pytest.mark.parametrize("gap, found", [(33, 1), (34, 0)])
+@pytest.mark.parametrize("gap, found", [(33, 1), (34, 0), (-10, 1), (-34, 0)])
 def test_two_poly_contacts_of_one_net_closer_than_licon_2_fail_the_drawn_check(gap, found):
     cut = R.u("contacts.licon")
     lay = Layout("er_licon_probe", 800, 800)

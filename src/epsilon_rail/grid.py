@@ -91,7 +91,8 @@ def cuts_clash(a: "Piece", b: "Piece", mcon_space: int, licon_space: int) -> boo
     holds both)."""
     for x in a.rects:
         for y in b.rects:
-            if x.layer == y.layer == "pc" and (x.x0, x.y0) != (y.x0, y.y0):   # one spot: one contact
+            # two pads on one spot share one contact
+            if x.layer == y.layer == "pc" and (x.x0, x.y0) != (y.x0, y.y0):
                 kind, d = relation(x, y)
                 if kind == "touch" or d < licon_space:
                     return True
@@ -482,7 +483,7 @@ class Grid:
                     dead.add(p.id)
                 elif rel[0] == "near":
                     needs.append((f, p, layer, rel[1]))
-            if cuts_clash(f, p, mcon_space, licon_space):                    # the rails' mcons
+            if cuts_clash(f, p, mcon_space, licon_space):    # the rails' mcons, fixed contacts
                 dead.add(p.id)
         licons = [r for r in self.frame_other if r.layer in LICONS]
         for p in self.pieces:            # no mcon over a diffusion or tap contact

@@ -145,6 +145,10 @@ def spacing_violations(layout: Layout) -> list[str]:
                     continue
                 if a.net == b.net and (id(a) in inner or id(b) in inner):
                     continue
+                if name == "licon" and a.net == b.net and (a.x0, a.y0) != (b.x0, b.y0) \
+                        and relation(a, b)[0] == "touch":
+                    out.append(f"licon: {a.net} {a} and {b} overlap off one spot")
+                    continue
                 if a.net != b.net:
                     out.append(f"{name}: {a.net} {a} and {b.net} {b} are {d / 200:.3f} um "
                                f"apart, under {space / 200:.3f} um")

@@ -116,8 +116,9 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
 
     if cell.floorplan is not None:
         NS, placement = floorplan(cell, R)
-        routes(NS, placement, "floorplan", crossing.from_record(cell.floorplan["band"]))
-        return report if "routing" in report else unproved_or_fail()
+        if routes(NS, placement, "floorplan", crossing.from_record(cell.floorplan["band"])):
+            return report
+        return unproved_or_fail()
     for NS in widths:
         P = Model(cell, R, NS)
         P.m.Minimize(P.objective())

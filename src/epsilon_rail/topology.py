@@ -256,7 +256,7 @@ def _floorplan(rec, where):
     (search.py)."""
     if rec is None:
         return None
-    if not isinstance(rec, dict) or not {"sites", "devices"} <= set(rec) <= {"sites", "devices", "band"}:
+    if not (isinstance(rec, dict) and {"sites", "devices"} <= set(rec) <= {"sites", "devices", "band"}):
         raise TopologyError(f"{where}: floorplan is not a table of sites, devices and (where a "
                             "pair crosses the axis) band")
     band = rec.get("band")

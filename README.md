@@ -310,8 +310,8 @@ pair near its gates' pad tracks (maze.ImageMaze.pin_plans; the maze's own rule p
 input pair astride N2), the band kept from the pair's other wires, and the mend
 (route.Router.repair, which routes one group of nets again with the rest held).
 
-The first build, on the route of the band with xt low, drew two faults that no check before
-signoff had seen:
+The first build, on the route of the band with xt low (make views of 2026-12-21), drew two
+faults that no check before signoff had seen:
 
 - Two poly contacts of xf, 0.06 um apart, on the pads of MPX (site 8, jogged east) and MXT
   (site 9), which overlap in poly (Magic's DRC feedback in `make views`: licon.2, twice).
@@ -323,12 +323,14 @@ signoff had seen:
   (`make search` and make lib's characterisation and liberty steps of 2026-12-21).
 - The footer node w is its own image and has no bar. The maze counted a contact as reached
   when the mirror of a path in the other half reached it, so w was two unjoined halves, and
-  CP-SAT held every mend INFEASIBLE in presolve. The maze now counts, for such a net, only
+  CP-SAT held every mend INFEASIBLE in presolve (make search and scratch runs of 2026-12-21,
+  under the band with xf low). The maze now counts, for such a net, only
   what joins its first terminal (ImageMaze.satisfied).
 
 Under both mends the maze routes the floorplan under the band with xf low on met1 track 9,
 with the third pin plan, in 161 rounds: maze.ROUNDS went from 60 to 240 and solver.pin_plans
-from 2 to 3, which change no other slice (each routes under its first plan in fewer rounds).
+from 2 to 3, which change no other slice (each routes under its first plan in fewer rounds; signoff's
+rebuilt check passes on each in the CI runs of 89a25f8 and 32214d0).
 
 | figure | value | run |
 |---|---|---|
