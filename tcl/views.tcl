@@ -89,10 +89,12 @@ if {[catch {
             puts "VIEWS DRC $cell: $why ([llength $boxes])"
         }
     }
-    # LEF: the slice box from FIXED_BBOX; everything but the pins becomes obstruction.
+    # LEF: the slice box from FIXED_BBOX; each port's connected shapes on every layer make its
+    # PIN, every other shape an obstruction. Not -hide: it cut the via1 pads out of the
+    # obstruction but left them out of the PIN too, so a router saw no metal there.
     set lef [file join $env(LEFDIR) $cell.lef]
     file delete -force $lef
-    lef write $lef -hide
+    lef write $lef
     gds write [file join $env(GDSDIR) $cell.gds]
     if {![file exists $lef]} {
         fail $cell "Magic wrote no $lef"

@@ -49,9 +49,22 @@ def test_no_pdk_root_fails_plainly(tmp_path, monkeypatch):
         views.run_magic("er_inv_x1", *folders(tmp_path))
 
 
+# A filler without taps (er_fill_x1) holds an nwell with no tap of its own: Magic's nwell.4
+# marks it alone, and its neighbours in a row tap it (V5; signoff's abutment and routed judge).
+UNTAPPED = ["All nwells must contain metal-connected N+ taps (nwell.4) (1)"]
+
+
+def untapped(name):
+    path = ROOT / "cells" / f"{name}.toml"
+    return path.exists() and topology.load(path).style == "filler" and not topology.load(path).taps
+
+
 @pytest.mark.parametrize("name", sorted(p.stem for p in (ROOT / "layout").glob("*.mag")))
 def test_every_committed_slice_reads_back_and_gives_its_lef(tmp_path, name):
     _, lefdir, gdsdir = folders(tmp_path)
     count, why = views.run_magic(name, ROOT / "layout", lefdir, gdsdir)
-    assert count == 0, why                          # generation feedback: every slice is clean
+    if untapped(name):
+        assert (count, why) == (1, UNTAPPED)
+    else:
+        assert count == 0, why                      # generation feedback: every slice is clean
     assert f"MACRO {name}" in (lefdir / f"{name}.lef").read_text()

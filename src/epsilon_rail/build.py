@@ -28,7 +28,10 @@ from .route import route
 
 
 def build(cell, R) -> tuple:
-    """(Layout, report) of a described cell with a recorded placement."""
+    """(Layout, report) of a described cell with a recorded placement, or of a filler."""
+    if cell.style == "filler":
+        lay = draw.filler(cell, R)
+        return lay, lay.report
     sites, placement, band = check_record(cell, R)
     limit = R.get("solver.route_work")
     sol, rep = route(Grid(cell, R, sites, placement, band), limit, cell.placement.get("pins"))
@@ -121,6 +124,9 @@ def main(argv=None) -> int:
         (Path(args.report) / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
         (Path(args.report) / f"{cell.name}.layout.json").write_text(
             json.dumps(layout_mod.to_json(lay)) + "\n")
+        if cell.style == "filler":
+            print(f"{cell.name}: {report['sites']} site(s), a filler {'with' if cell.taps else 'without'} taps")
+            continue
         rt = report["routing"]
         print(f"{cell.name}: {report['sites']} sites, routing {rt['status']} gap {rt['gap']:.3f}, "
               f"{rt['work']} units of work, {rt['seconds']} s"

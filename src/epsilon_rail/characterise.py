@@ -446,7 +446,12 @@ def left_out(root: Path = ROOT) -> dict[str, str]:
     R = rules_mod.load()
     out = {c: why for c, why in NOT_CELLS.items() if c in sim.library(root)}
     for c in sim.library(root):
-        if c not in out and domino(topology.load(root / "cells" / f"{c}.toml", R)):
+        if c in out:
+            continue
+        cell = topology.load(root / "cells" / f"{c}.toml", R)
+        if cell.style == "filler":
+            out[c] = "a filler slice, with no logic: its Liberty group (area, no pins) is not built"
+        elif domino(cell):
             out[c] = "a domino cell, whose characterisation is not built"
     return out
 

@@ -10,7 +10,8 @@ from __future__ import annotations
 
 from collections import defaultdict
 
-from .geometry import POWER, PlaceError
+from .geometry import POWER, Geometry, PlaceError
+from .grid import supply_frame
 from . import verilog
 from .layout import Label, Layout, Rect, spacing_violations
 
@@ -77,10 +78,7 @@ def layout(sol, report: dict) -> Layout:
     pins = {G.pieces[pid].net: G.pieces[pid] for pid in sol.nets if G.pieces[pid].kind == "pin"}
     for i, n in enumerate(cell.ports, start=1):
         if n in POWER:
-            y0, y1 = (0, g.rail) if n == "VSS" else (G.H - g.rail, G.H)
-            use = "ground" if n == "VSS" else "power"
-            L.labels.append(Label(n, "metal1", Rect("metal1", 0, y0, G.W, y1, n), i, use,
-                                  "bidirectional"))
+            L.labels.append(rail_label(g, n, i, G.W))
             continue
         if n not in pins:
             raise PlaceError(f"{cell.name}: the solution has no pin for {n}")
@@ -88,6 +86,7 @@ def layout(sol, report: dict) -> Layout:
         L.labels.append(Label(n, "metal2", Rect("metal2", G.W - 2 * g.bar_hh, bar.y0, G.W, bar.y1, n),
                               i, "signal", directions.get(n, "inout")))
 
+    L.properties = row_properties(g, G.W, cell)
     bad = spacing_violations(L)
     if bad:
         raise PlaceError(f"{cell.name}: the drawn layout breaks spacing the router should have "
@@ -95,4 +94,43 @@ def layout(sol, report: dict) -> Layout:
     report["width_um"] = G.W / 200
     report["height_um"] = G.H / 200
     report["area_um2"] = round(G.W * G.H / 40000, 4)
+    return L
+
+
+def rail_label(g, net: str, port: int, width: int) -> Label:
+    y0, y1 = (0, g.rail) if net == "VSS" else (g.height - g.rail, g.height)
+    use = "ground" if net == "VSS" else "power"
+    return Label(net, "metal1", Rect("metal1", 0, y0, width, y1, net), port, use, "bidirectional")
+
+
+def row_properties(g, width: int, cell) -> dict[str, str]:
+    """Magic's properties of a row cell: its LEF class, site and symmetry (rules [site]), and
+    the implants over the tap stripes carried to the west, east and rail edges (V2)."""
+    R = g.R
+    grow = R.u("implants.grow")
+    return {"LEFclass": "CORE SPACER" if cell.style == "filler" else R.get("site.class"),
+            "LEFsite": R.get("site.name"),
+            "LEFsymmetry": R.get("site.symmetry"),
+            "MASKHINTS_PSDM": f"0 0 {width} {g.ptap[1] + grow}",
+            "MASKHINTS_NSDM": f"0 {g.ntap[0] - grow} {width} {g.height}"}
+
+
+def filler(cell, R) -> Layout:
+    """A filler slice: the supply frame of its sites, with or without the tap stripes."""
+    g = Geometry(R)
+    W = cell.sites * g.site
+    L = Layout(cell.name, W, g.height, report={"cell": cell.name, "sites": cell.sites,
+                                               "taps": cell.taps})
+    for rect, net in supply_frame(g, cell.sites, cell.taps):
+        L.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, net if net is not None else rect.net)
+    cuts = {r.layer for r in L.rects if r.layer in ("psc", "nsc")}
+    if cell.taps and cuts != {"psc", "nsc"}:
+        raise PlaceError(f"{cell.name}: {cell.sites} site(s) hold no contacted tap stripe "
+                         "(licon.7, diff/tap.1): a filler this narrow takes taps = false (V5)")
+    L.labels = [rail_label(g, n, i, W) for i, n in enumerate(cell.ports, start=1)]
+    L.properties = row_properties(g, W, cell)
+    bad = spacing_violations(L)
+    if bad:
+        raise PlaceError(f"{cell.name}: the filler breaks spacing:\n  " + "\n  ".join(bad[:10]))
+    L.report.update(width_um=W / 200, height_um=g.height / 200, area_um2=round(W * g.height / 40000, 4))
     return L

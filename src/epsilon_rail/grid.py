@@ -106,6 +106,31 @@ def cuts_clash(a: "Piece", b: "Piece", mcon_space: int, licon_space: int) -> boo
     return False
 
 
+def supply_frame(g: Geometry, sites: int, taps: bool = True) -> list[tuple]:
+    """What every slice holds whatever its devices, as (Rect, net) in drawing order: the rails,
+    the nwell and, with taps, each tap stripe with its contacts, its li1 tie and the rail mcons.
+    net is the piece's net for the router's frame pieces, None for the other shapes (well,
+    diffusion and cuts, a cut carrying its own net)."""
+    W, H, R = sites * g.site, g.height, Rect
+    out = [(R("metal1", 0, 0, W, g.rail), "VSS"), (R("metal1", 0, H - g.rail, W, H), "VDD"),
+           (R("nwell", 0, g.y_nw, W, H), None)]
+    if not taps:
+        return out
+    for net, tap, diff, cont, li, mc, inset, lc in (
+            ("VSS", g.ptap, "psd", "psc", g.li_vss, g.mcon_vss, g.ptap_inset, g.licon_vss),
+            ("VDD", g.ntap, "nsd", "nsc", g.li_vdd, g.mcon_vdd, g.ntap_inset, g.licon_vdd)):
+        out.append((R(diff, inset, tap[0], W - inset, tap[1]), None))
+        out.append((R("locali", g.li_inset, li[0], W - g.li_inset, li[1]), net))
+        for j in range(sites):
+            xc = g.gate_x(j)
+            if xc - g.hc - g.tap_licon_margin >= inset and xc + g.hc + g.tap_licon_margin <= W - inset:
+                out.append((R(cont, xc - g.hc, lc[0], xc + g.hc, lc[1], net), None))
+        for b in range(1, sites):
+            xb = g.bound_x(b)
+            out.append((R("mcon", xb - g.hc, mc[0], xb + g.hc, mc[1]), net))
+    return out
+
+
 class Grid:
     """The frame, the pieces, the terminals and the relations of one placed slice."""
 
@@ -202,22 +227,12 @@ class Grid:
 
     # -- the fixed frame ------------------------------------------------------
     def _frame(self):
-        g, W, H, R = self.g, self.W, self.H, Rect
-        self.add("frame", [R("metal1", 0, 0, W, g.rail)], net="VSS")
-        self.add("frame", [R("metal1", 0, H - g.rail, W, H)], net="VDD")
-        self.frame_other.append(R("nwell", 0, g.y_nw, W, H))
-        for net, tap, diff, cont, li, mc, inset, lc in (
-                ("VSS", g.ptap, "psd", "psc", g.li_vss, g.mcon_vss, g.ptap_inset, g.licon_vss),
-                ("VDD", g.ntap, "nsd", "nsc", g.li_vdd, g.mcon_vdd, g.ntap_inset, g.licon_vdd)):
-            self.frame_other.append(R(diff, inset, tap[0], W - inset, tap[1]))
-            self.add("frame", [R("locali", g.li_inset, li[0], W - g.li_inset, li[1])], net=net)
-            for j in range(self.NS):
-                xc = g.gate_x(j)
-                if xc - g.hc - g.tap_licon_margin >= inset and xc + g.hc + g.tap_licon_margin <= W - inset:
-                    self.frame_other.append(R(cont, xc - g.hc, lc[0], xc + g.hc, lc[1], net))
-            for b in range(1, self.NS):
-                xb = g.bound_x(b)
-                self.add("frame", [R("mcon", xb - g.hc, mc[0], xb + g.hc, mc[1])], net=net)
+        g, R = self.g, Rect
+        for rect, net in supply_frame(g, self.NS):
+            if net is None:
+                self.frame_other.append(rect)
+            else:
+                self.add("frame", [rect], net=net)
         # Devices: diffusion and channel; the gate's poly past the far side of its row.
         magic = self.R.get("devices.magic")
         for d in self.cell.devices:

@@ -44,6 +44,7 @@ class Layout:
     rects: list[Rect] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     report: dict = field(default_factory=dict)
+    properties: dict[str, str] = field(default_factory=dict)   # Magic's, after FIXED_BBOX
 
     def add(self, layer, x0, y0, x1, y1, net=None):
         self.rects.append(Rect(layer, x0, y0, x1, y1, net))

@@ -93,9 +93,9 @@ def text(layout: Layout, source: str = "") -> str:
         r = lb.rect
         lines.append(f"flabel {lb.layer} s {r.x0} {r.y0} {r.x1} {r.y1} 0 FreeSans 200 0 0 0 {lb.net}")
         lines.append(f"port {lb.port} nsew {lb.use} {lb.direction}")
-    lines += ["<< properties >>",
-              f"string FIXED_BBOX 0 0 {layout.width} {layout.height}",
-              "<< end >>"]
+    lines += ["<< properties >>", f"string FIXED_BBOX 0 0 {layout.width} {layout.height}"]
+    lines += [f"string {k} {v}" for k, v in layout.properties.items()]
+    lines.append("<< end >>")
     return "\n".join(lines) + "\n"
 
 

@@ -26,6 +26,7 @@ class RulesError(ValueError):
 REQUIRED = {
     "grid.unit_um": "num",
     "slice.pitch": "len", "slice.width_grid": "len", "slice.max_sites": "int",
+    "site.name": "str", "site.class": "str", "site.symmetry": "str",
     "gate.pitch": "len", "gate.length": "len", "gate.endcap": "len", "gate.pad_w": "len",
     "gate.pad_h": "len", "gate.pad_offsets": "ilist", "gate.pad_min_from_diff": "len",
     "gate.pad_min_from_pdiff": "len",
@@ -160,6 +161,11 @@ def validate(raw: dict) -> Rules:
     if not set(offsets) <= {-1, 0, 1} or len(set(offsets)) != len(offsets):
         raise RulesError(f"gate.pad_offsets: {offsets} is not a list of distinct -1, 0, +1 "
                          "(half a site west, on the gate, half a site east)")
+    symmetry = rules.get("site.symmetry").split()
+    if not symmetry or not set(symmetry) <= {"X", "Y", "R90"} or len(set(symmetry)) != len(symmetry):
+        raise RulesError(f"site.symmetry: {rules.get('site.symmetry')!r} is not LEF's X, Y, R90")
+    if rules.get("site.class") not in ("CORE", "PAD"):
+        raise RulesError(f"site.class: {rules.get('site.class')!r} is not a LEF site class (CORE, PAD)")
     if rules.u("slice.pitch") % rules.u("tracks.pitch") != 0:
         raise RulesError("slice.pitch: not a whole number of track pitches")
     magic = rules.get("devices.magic")

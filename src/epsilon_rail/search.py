@@ -237,6 +237,10 @@ def main(argv=None) -> int:
     for c in args.cells:
         path = Path(c) if Path(c).is_absolute() else ROOT / c
         cell = topology.load(path, R)
+        if cell.style == "filler":
+            print(f"search: {cell.name}: a filler, {cell.sites} site(s) by its description: "
+                  "nothing to place")
+            continue
         out = ROOT / REPORTS / f"{cell.name}.json"
         try:
             report = search(cell, R, widths=args.widths)

@@ -16,11 +16,12 @@ from pathlib import Path
 from . import function as fn
 from . import rules as rules_mod
 
-STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter")
+STYLES = ("static", "wddl", "sabl", "sablfc", "buffer", "converter", "filler")
 ROWS = ("P", "N1", "N2")
 REQUIRED = ("name", "style", "drive", "ports", "inputs", "outputs", "nets", "function",
             "devices", "pairs", "critical")
 OPTIONAL = ("rails", "clock", "dpdn_nodes", "image", "placement", "floorplan")
+FILLER = ("name", "style", "drive", "ports", "sites", "taps")   # a filler slice's keys, all needed
 FIELDS = ("name", "type", "d", "g", "s", "b", "W", "L", "row")
 
 
@@ -66,6 +67,8 @@ class Cell:
     placement: dict | None = None   # [placement] as `make search` recorded it
     image: dict | None = None       # [image]: the rail pairs' halves (image.py reads it)
     floorplan: dict | None = None   # [floorplan]: a placement drawn by hand, tried first
+    sites: int | None = None        # a filler's width in sites
+    taps: bool = True               # a filler's tap stripes
 
 
 _NUMBER = re.compile(r"\d+(\.\d+)?$")      # W and L: plain decimals in um
@@ -130,6 +133,8 @@ def load(path, rules=None) -> Cell:
         raise TopologyError(f"{where}: no such topology description") from None
     except tomllib.TOMLDecodeError as e:
         raise TopologyError(f"{where}: not valid TOML: {e}") from None
+    if raw.get("style") == "filler":
+        return _filler(raw, path, where)
     for k in REQUIRED:
         if k not in raw:
             raise TopologyError(f"{where}: missing key {k}")
@@ -233,6 +238,32 @@ def load(path, rules=None) -> Cell:
                 raise TopologyError(f"{where}: image.centre names {name}, which is no device")
     return Cell(raw["name"], raw["style"], raw["drive"], ports, inputs, outputs, nets, func,
                 devices, pairs, critical, rails, clock, dpdn, path, placement, image, floorplan)
+
+
+def _filler(raw, path, where) -> Cell:
+    """A filler slice (architecture section 2): supplies, a width in sites, taps or none; no
+    devices and no logic."""
+    missing = [k for k in FILLER if k not in raw]
+    if missing:
+        raise TopologyError(f"{where}: missing key {', '.join(missing)} (a filler has "
+                            f"{', '.join(FILLER)})")
+    extra = set(raw) - set(FILLER)
+    if extra:
+        raise TopologyError(f"{where}: key(s) {', '.join(sorted(extra))} in a filler, which has "
+                            "no devices and no logic")
+    if raw["name"] != path.stem or not raw["name"].startswith("er_"):
+        raise TopologyError(f"{where}: name {raw['name']!r} is not er_... and the file's stem")
+    if raw["ports"] != ["VDD", "VSS"]:
+        raise TopologyError(f"{where}: a filler's ports are [\"VDD\", \"VSS\"], not {raw['ports']!r}")
+    if type(raw["sites"]) is not int or raw["sites"] < 1:
+        raise TopologyError(f"{where}: sites {raw['sites']!r} is not a positive whole number")
+    if type(raw["drive"]) is not int or raw["drive"] != raw["sites"]:
+        raise TopologyError(f"{where}: drive {raw['drive']!r} is not the filler's sites "
+                            f"({raw['sites']}), the kit's fill_N convention")
+    if type(raw["taps"]) is not bool:
+        raise TopologyError(f"{where}: taps {raw['taps']!r} is not true or false")
+    return Cell(raw["name"], "filler", raw["drive"], list(raw["ports"]), [], [], [], {}, [], [],
+                {}, path=path, sites=raw["sites"], taps=raw["taps"])
 
 
 def _sites(rec, where, table):

@@ -103,24 +103,26 @@ trimmed er_s2d_x1 of the first grid router (error 1.338 points), 0.95 % on the f
 
 Implants are not drawn (implants.drawn = false); Magic derives nsdm/psdm from the diffusion
 types when it writes GDS (sky130A.tech, cifoutput style gdsii: `bloat-or allnactivetap * 125 ...`,
-`grow 125`, distances in nm under `scalefactor 10 nanometers`). Run: build/gds/er_inv_x1.gds from
-`make views` (Magic 8.3.629 batch via tcl/views.tcl, GDS access time 2026-12-20 17:51:57; the
-1.38 x 5.44 um slice pictured above), read with klayout.db 0.30.12:
+`grow 125`, distances in nm under `scalefactor 10 nanometers`), and adds the MASKHINTS_PSDM
+and MASKHINTS_NSDM properties of the slice (draw.row_properties) over the tap stripes, so that
+those two reach the west, east and rail edges (V2). Run: build/gds/er_inv_x1.gds from
+`make views` of 2026-12-22 (Magic 8.3.629 batch via tcl/views.tcl), read with klayout.db 0.30.12:
 
     $PYTHON_EXE -c 'import klayout.db as db; l=db.Layout(); l.read("build/gds/er_inv_x1.gds"); [print(n, p.bbox().to_dtype(l.dbu)) for n,a,b in (("nsdm",93,44),("psdm",94,20)) for p in db.Region(l.top_cell().begin_shapes_rec(l.layer(a,b))).merged().each()]'
 
 | implant (GDS) | around | drawn y (um) | implant y (um) | implant x (um) |
 |---|---|---|---|---|
-| psdm 94/20 | ptap stripe | 0.18 - 0.48 | 0.055 - 0.605 | 0.015 - 1.365 |
+| psdm 94/20 | ptap stripe | 0.18 - 0.48 | 0 - 0.605 | 0 - 1.38 |
 | nsdm 93/44 | NMOS diffusion (N1) | 0.75 - 1.40 | 0.625 - 1.525 | 0.21 - 1.17 |
 | psdm 94/20 | PMOS diffusion (P) | 3.69 - 4.69 | 3.565 - 4.815 | 0.21 - 1.17 |
-| nsdm 93/44 | ntap stripe | 4.96 - 5.26 | 4.835 - 5.385 | 0.055 - 1.325 |
+| nsdm 93/44 | ntap stripe | 4.96 - 5.26 | 4.835 - 5.44 | 0 - 1.38 |
 
-Every edge is the diffusion or tap edge grown by 0.125 um (implants.grow): diffusion x
-0.335 - 1.045 um, ptap x 0.14 - 1.24 um, ntap x 0.18 - 1.20 um. Opposite implants do not
-overlap: 0.02 um between the ptap's psdm and the NMOS nsdm, and between the PMOS psdm and the
-ntap's nsdm. All four lie inside the 1.38 x 5.44 um box, the ptap's psdm 0.015 um inside its
-west and east edges.
+The diffusion implants are the diffusion grown by 0.125 um (implants.grow): x 0.335 - 1.045 um.
+The tap implants run the slice's full width, from the rail edge to the tap's edge grown by
+0.125 um; grown alone, as before the hints, they stopped 0.015 to 0.055 um inside the box and
+two abutted slices left a gap against nsdm.1 and psdm.1. Opposite implants do not overlap:
+0.02 um between the ptap's psdm and the NMOS nsdm, and between the PMOS psdm and the ntap's
+nsdm.
 
 ## [grid]
 
@@ -135,6 +137,14 @@ west and east edges.
 | pitch | 5.44 um | slice height: two sky130_fd_sc_hd rows; room for one PMOS row, two NMOS rows and 12 pin tracks |
 | width_grid | 0.46 um | the hd site width; every slice width is a multiple |
 | max_sites | 24 sites | widest slice the placer may try (11.04 um) |
+
+## [site]
+
+| entry | value | why |
+|---|---|---|
+| name | er_slice | the project's own site, width_grid by pitch (0.46 x 5.44 um), in lef/er_site.lef (views.site_lef). With the kit's unithddbl, signoff framed each slice with the kit's tap, whose rails put VDD in the middle (V1) |
+| class | CORE | every slice's LEF is CLASS CORE on this site (fillers CORE SPACER); the abutted array stays CLASS BLOCK |
+| symmetry | X | rows flip about x only. With X Y the placer turned cells to MY, and two east edges met with their pin bars on the same tracks (V4) |
 
 ## [gate]
 
@@ -236,7 +246,9 @@ merges rails and wells.
 | tap_licon_margin | 0.12 um | tap past a tap contact in x (licon.7) |
 | contact_pitch | 0.46 um | tap licons on site centres, rail mcons on site boundaries |
 
-No tap cells: the kit's 15 um tap distance holds in any slice (DR7).
+No tap cells: the kit's 15 um tap distance holds in any slice (DR7). The one-site filler
+er_fill_x1 has no tap stripes: one site leaves an ntap 0.10 um wide against diff/tap.1's
+0.15 um and no room for licon.7, so its neighbours tap it (V5; draw.filler refuses taps on it).
 
 ## [rows]
 
