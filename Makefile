@@ -15,7 +15,7 @@ PENDING := signoff/pending
 # (signoff ignores brief: and next: keys).
 ROW_column := brief:cell:er_piccolo_col_
 
-.PHONY: setup search views build-views layout test study extract signoff sim lib column clean
+.PHONY: setup search views build-views layout block build-block test study extract signoff sim lib column clean
 
 setup: $(SETUP)
 
@@ -40,12 +40,22 @@ build-views: $(SETUP)
 layout: $(SETUP)
 	$(PY) -m epsilon_rail.views --place-only
 
-# The views, pytest (some tests read the built views, proofs and layouts), then signoff; only
-# PASS or OPEN (all that fails is pending) gets through.
+# The routed block (architecture section 9): flow/er_block.v from the library's row cells, then
+# OpenROAD (flow/block.tcl) and Magic (flow/merge.tcl) into build/block/; signoff's [routed]
+# judges it. make block also copies the netlist to flow/er_block.v.
+block: build-views
+	$(PY) -m epsilon_rail.block --commit
+
+build-block: build-views
+	$(PY) -m epsilon_rail.block
+
+# The views, the routed block, pytest (some tests read the built views, proofs, layouts and
+# the block's DEF), then signoff; only PASS or OPEN (all that fails is pending) gets through.
 # pytest exits 5 when it collects no tests: make stops on that as on any failure. tee hides
 # signoff's exit status, so its verdict is read from its last line.
 test: $(SETUP)
 	$(MAKE) build-views
+	$(MAKE) build-block
 	$(PY) -m pytest -q
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.out
@@ -64,7 +74,7 @@ study: sim
 extract: build-views
 	signoff extract $(CONFIG)
 
-signoff: build-views
+signoff: build-block
 	signoff run $(CONFIG)
 
 # $(1): the target; $(2): what it will build. Prints its pending row and exits 2.
