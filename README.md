@@ -24,13 +24,16 @@ pair constraint and the images the converter extracts at 23.43 %. The placer and
 energies, NED, NSD, rms and delays at tt and ss in context, and ranks SABL, then WDDL, then
 static CMOS at both corners (docs/study.md; below, "The study"). Every library cell but SABL has Liberty at
 tt and ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic
-checks pass (below, "Liberty"). Everything of the plan not built or not met yet is a row of
-signoff/pending, which CI prints whole.
+checks pass (below, "Liberty"). Every slice is a row cell on the project's site er_slice,
+with two fillers (er_fill_x4, er_fill_x1); `make block` places and routes all of them in
+OpenROAD, and signoff's abutment and routed checks pass (below, "The routed block").
+Everything of the plan not built or not met yet is a row of signoff/pending, which CI prints
+whole.
 
 ## Set-up and use on a fresh machine
 
     make study     # the main job: the views, one ngspice session per corner, the figures, docs/study.md
-    make test      # what CI runs: pytest, the views, then signoff
+    make test      # what CI runs: the views, the routed block, pytest, then signoff
     make search    # outside CI: settle each slice's width and placement, recorded in cells/NAME.toml
 
 Both `make study` and `make test` first make the set-up (tools/setup.sh, run again only when
@@ -38,7 +41,8 @@ pyproject.toml or the script changes): Magic, Netgen, ngspice and Icarus Verilog
 where missing (as root), and a venv inside the clone (.venv) with the package and its pinned
 dependencies (pyproject.toml). `.ci/run` checks that the machine has `signoff` and the process
 kit, calls `make test` and prints signoff/pending. Other targets: `make views` (rebuild and copy
-the views into the committed layout/, cdl/, lef/, verilog/), `make layout`, `make extract`,
+the views into the committed layout/, cdl/, lef/, verilog/), `make block` (the routed block,
+and its netlist copied to flow/er_block.v), `make layout`, `make extract`,
 `make sim` (the study's sessions alone), `make lib` (outside CI: the Liberty, below),
 `make signoff`, `make clean`; `make column` says it is not built yet.
 
@@ -100,6 +104,8 @@ section 5):
   through on SIGNOFF PASS or SIGNOFF OPEN (everything that fails is on signoff/pending); it
   is not a sign-off.
 - Magic 8.3 with the sky130A tech from `$PDK_ROOT`, for the LEF and GDS views (tcl/views.tcl).
+- OpenROAD, in batch, for the routed block (flow/block.tcl), with the kit's hd tech LEF from
+  `$PDK_ROOT`; `.ci/run` checks that it is installed.
 - Python 3.11 or newer with OR-Tools CP-SAT, z3, numpy and pytest (pinned in pyproject.toml).
 - Icarus Verilog for the functional-model test; KLayout's Python module (`$PYTHON_EXE`) for the
   layout pictures (src/epsilon_rail/picture.py).
@@ -112,10 +118,12 @@ cells/*.toml            topology descriptions (section 4), each with its recorde
                         cells/arrays/abut.toml: abutted arrays
 src/epsilon_rail/       rules topology function cdl geometry image crossing place grid route
                         maze search build draw layout mag capmodel prove junction pincap stack
-                        verilog views bench sim measure study report picture
-tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS for pictures
+                        verilog views block bench sim measure study report picture
+tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS
+flow/                   the routed block: er_block.v (generated), block.tcl (OpenROAD), merge.tcl (Magic)
 tools/setup.sh          the set-up that make runs first: Debian tools where missing, .venv
-layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated
+layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generated;
+                        lef/er_site.lef the site
 benches/                signoff's bench decks, schedules and post scripts (invariants, study, railcap)
 signoff/                slices.toml (the configuration), pending (every open item)
 docs/                   rules.md, review.md (the project's review table), study.md (generated), stacking.md
@@ -386,6 +394,51 @@ that routed at gap 0.448, so placement stays on one worker. The search now passe
 whose pairs z3 does not prove: without that, er_s2d_x1 (whose placer had a rule it now keeps
 for crossing slices only) settled on a placement whose route z3 refuted, and with it alone on
 18 sites.
+
+### The routed block (issue 22)
+
+Every slice is a row cell on the site er_slice, one hd site wide and a slice tall (0.46 x
+5.44 um, rules/slice.toml [site], lef/er_site.lef). Its LEF says CLASS CORE, SITE er_slice and
+SYMMETRY X, written by Magic from the properties draw.py gives the layout; the fillers are CORE
+SPACER, and er_abut_column stays CLASS BLOCK. The same properties carry the tap implants out to
+the west, east and rail edges (MASKHINTS; docs/rules.md, implant edges).
+
+- Pins. Magic's LEF writer puts everything joined to a port under its PIN, down to li1. A
+  router that reached a pin there, inside the slice's wiring, left met2 spacing faults in a
+  trial block, so each signal pin keeps its met2 bar and the rest joins OBS
+  (views.signal_pins_on). `lef write` runs without -hide, which left via1 pads out of both PIN
+  and OBS and failed signoff's lef cover item.
+- Netlist (flow/er_block.v, block.py). er_pcbuf_x4 drives every CLK, one er_s2d_x1 each for A,
+  B and D gives the rail pairs, two er_inv_x1 in series drive each input of the static cell,
+  and every output rail is a block pin. A row cell of signoff/slices.toml that the block has
+  no place for, or leaves out, fails naming it; so does a master no LEF describes, before
+  OpenROAD starts.
+- OpenROAD (flow/block.tcl). The kit's hd tech LEF, the site LEF, the cells' LEFs and the tt
+  Liberty; a floorplan on er_slice rows that flip every second row (N, FS); pdngen's met1
+  followpins, 0.60 um wide since each slice's rail lies 0.30 um inside its edge, and met4
+  stripes; pins on met3 and met2; placement with two free sites east of every cell; the
+  fillers; routing on met2 to met5; DEF and ODB. The pins are met2 bars ending on the east
+  edge, on 0.34 um tracks, and a via onto a bar between two others breaks met2.2, so the
+  router leaves along the bar into the gap: without the padding, 6 violations were left in a
+  trial run of 2026-12-22.
+- GDS (flow/merge.tcl). Magic reads each cell's GDS as it is, then the tech LEF and the DEF,
+  and writes the block. signoff's [routed] judges the ODB and the GDS.
+
+| figure | value |
+|---|---|
+| core | 24.84 x 21.76 um, 540.518 um2; 4 rows of 54 sites |
+| utilisation (cells without fillers over the core) | 58.8 % |
+| instances | er_inv_x1 6, er_s2d_x1 3, er_pcbuf_x4 1, er_xornor_static_x1 1, er_xornor_wddl_x1 1, er_xornor_sabl_x1 1; fillers er_fill_x4 14, er_fill_x1 33 |
+| wire length, vias | 420 um (met2 145, met3 211, met4 63), 67 vias |
+| router violations | 0, after 27, 6 and 11 in the first three of its four iterations |
+| OpenROAD wall time | 34.8 s, of which pin access 32 s |
+| signoff abutment | 136 side-by-side junctions in 16 rows, no violation |
+| signoff routed | 11 of 11 items: each of the 8 masters as drawn, LVS 133 devices, Magic and KLayout DRC clean; 60 instances |
+
+Runs: `make block` of 2026-12-22 (build/block/report.json and openroad.log) and
+`signoff run signoff/slices.toml --only routed,lef,drc,abutment` of 2026-12-22, both on the
+tree of issue 22. signoff's routed check notes that the block's timing, antennas and density
+are not checked.
 
 ### Liberty (issue 12)
 

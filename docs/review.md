@@ -2,9 +2,10 @@
 
 Each finding of the design review of the architecture (DR1-DR12) and of the second review of
 the plan (cases S1-S3, filed as an issue), of the review at the first landing (R0, T1-T5) and
-of the review after the third landing (R1, U1-U5), with the test or run that shows it handled, or
-'not yet' with where it will be handled and its row on signoff/pending. A finding counts as
-handled only where the named test or run covers it in full.
+of the reviews after the third and sixth landings (R1, U1-U5; R2, R3, V1-V5), with the test
+or run that shows it handled, or 'not yet' with where it will be handled and its row on
+signoff/pending. A finding counts as handled only where the named test or run covers it in
+full.
 
 ## Design review (DR1-DR12)
 
@@ -52,3 +53,15 @@ handled only where the named test or run covers it in full.
 | U3 | fc-SABL's discharge device has no partner under the A/B map | handled in the plan (architecture section 4); built with er_xornor_sablfc_x1 | `brief:cell:er_xornor_sablfc_x1` |
 | U4 | CI's limit is 60 min, the plan allowed 75 | handled in the plan (section 12); README "Measured" gives each stage's time against 60 min | README "Measured" |
 | U5 | interleaved CP-SAT repeats itself only for fixed workers and batch size | handled: routing solves use CP-SAT's interleaved search with the table's two workers and batches of four (rules/slice.toml [solver]); placement solves stay on one worker. On every slice's recorded placement it routed at least as well as one worker did; the build repeats the search | tests/test_route.py (the same layout twice in one process, and one slice built twice from scratch in two processes with equal .mag bytes); README "Measured" |
+
+## Review after the sixth landing (R2, R3, V1-V5)
+
+| id | finding, in short | status | shown by |
+|---|---|---|---|
+| R2 | no cell shown to route: abutment and routed N/A, OpenROAD placed none of the CLASS BLOCK slices and its router stopped on an off-grid pin (DRT-0416) | handled: every slice is a row cell (CLASS CORE on er_slice, SYMMETRY X), with two fillers; `make block` places and routes every row cell in OpenROAD on er_slice rows (flow/block.tcl), with no router violation, and merges its GDS in Magic. signoff's abutment (136 side-by-side junctions in 16 rows) and routed checks (Magic and KLayout DRC, LVS of 133 devices, every cell as drawn) pass | tests/test_block.py; signoff's abutment and routed in every `make test` |
+| R3 | SABL X1's xt/xf refuted: the band's free outer tracks let the crossings face different far shapes | not yet: a VSS shield on each outer track of the band is built with the fully connected SABL (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
+| V1 | with the kit's unithddbl, signoff frames each slice with the kit's tap, whose rails put VDD in the middle | handled: the site er_slice (0.46 x 5.44, CLASS CORE) of rules/slice.toml [site], written to lef/er_site.lef, named by every slice's LEF and by the block's rows | tests/test_row.py (the site LEF, each slice's CLASS, SITE and SYMMETRY); signoff's lef and abutment |
+| V2 | Magic's grown implants stop 0.015 to 0.055 inside the box, so abutted slices break nsdm.1 and psdm.1 | handled: MASKHINTS_PSDM and MASKHINTS_NSDM carry the tap implants to the west, east and rail edges (draw.row_properties); er_inv_x1's GDS shows both full width and to the rail edge (docs/rules.md, implant edges) | tests/test_row.py (the hints); signoff's abutment (136 side-by-side junctions in 16 rows; above and below, each cell against itself and a sample of the others) |
+| V3 | a shield on the band's outer track lies under Y_N's bar and under no Y bar | not yet: built with the shields of R3 (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
+| V4 | SYMMETRY X Y let the placer turn cells to MY, two east edges meeting with their pin bars on the same tracks | handled: SYMMETRY X in the site and every slice's LEF; the block's rows alternate N and FS, and its placement holds only N and FS | tests/test_block.py (orientations on hand-made DEFs and on the built block's DEF); tests/test_row.py |
+| V5 | one site can't hold a contacted tap (diff/tap.1, licon.7) | handled: er_fill_x1 has rails, nwell and implants only, er_fill_x4 both tap stripes; draw.filler refuses taps on one site. Both are in signoff's library (drc, lvs, lef, original, abutment) and fill the block's gaps | tests/test_row.py; signoff in every `make test` |
