@@ -109,3 +109,19 @@ def test_garbled_function_fails_at_load(tmp_path, capsys):
     assert verilog.main([str(bad), "--out", str(out)]) == 1
     assert "er_xornor_static_x1.toml" in capsys.readouterr().err
     assert not out.exists()                      # nothing written
+
+
+def test_array_netlist_links_in_opensta(tmp_path):
+    """er_abut_column.v is a netlist of library masters: OpenSTA links it on the tt Liberty
+    (it stopped at the first `assign` when the slices' models were carried inside)."""
+    assert shutil.which("sta"), "sta is not on PATH"
+    script = tmp_path / "link.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {ROOT / 'lib' / 'er_tt_025C_1v80.lib'}",
+        f"read_verilog {ROOT / 'verilog' / 'er_abut_column.v'}",
+        "link_design er_abut_column",
+        'puts "LINKED [llength [get_cells *]] [get_property [get_cells s2] ref_name]"',
+        "exit"]) + "\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    assert "LINKED 4 er_inv_x1" in run.stdout.splitlines(), run.stdout + run.stderr
