@@ -138,7 +138,8 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, pytest, signoff with its study benches and its fault | 21 min 46 s (8 min 40 s on 362e3a9, before er_xornor_sabl_x1) | 60 min, planned to 50 (U4) | clean clone of 89a25f8, 2026-12-22 |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, the routed block, pytest, signoff with its study benches and its fault | 10 min 59 s (21 min 46 s on 89a25f8, whose pytest routed SABL's floorplan again; 8 min 40 s on 362e3a9, before er_xornor_sabl_x1) | 60 min, planned to 50 (U4) | clean clone of 69df46a, 2026-12-22 |
+| `make build-block` in that run: OpenROAD (floorplan to routed DEF and ODB) | 30.1 s | part of 60 min | same run |
 | building er_xornor_sabl_x1's layout (161 maze rounds, the mend, one CP-SAT solve, the proof) | 288.7 s | part of 60 min | same run (build/views/times.json) |
 | pytest (538 tests; the SABL route's tests route the floorplan again) | 773.5 s | part of 60 min | same run |
 | signoff, its spec benches (the invariants and the four study benches at both corners) | 126 s | part of 60 min | same run |
