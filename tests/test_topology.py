@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from epsilon_rail import ROOT
-from epsilon_rail.topology import TopologyError, check_function, load, switch_level
+from epsilon_rail.topology import TopologyError, check_function, load, switch_level, undischarged
 
 FIXTURES = Path(__file__).parent / "fixtures"
 INV = ROOT / "cells" / "er_inv_x1.toml"
@@ -238,3 +238,43 @@ def test_a_device_with_drain_on_source_is_only_a_dummy_gate(tmp_path):
     path.write_text(text.replace(line, line + "\n" + shorted))
     with pytest.raises(TopologyError, match="only a dummy gate"):
         load(path)
+
+
+# DISCHARGE (architecture section 8): every DPDN node of a fully connected cell joined to mt or
+# mf in every evaluation
+
+SABLFC = ROOT / "cells" / "er_xornor_sablfc_x1.toml"
+MCB = '"MCB   nfet_01v8  nb   B    n1   VSS  0.46  0.15  N1"'
+
+
+def test_fully_connected_sabl_joins_every_node_in_every_vector():
+    cell = load(SABLFC)
+    assert (cell.style, cell.dpdn_nodes) == ("sablfc", ["n1", "n2", "na", "nb", "w"])
+    assert check_function(cell) == []
+    assert undischarged(cell) == {}
+
+
+def test_sabl_names_the_nodes_that_float_and_when():
+    assert undischarged(load(SABL)) == {"A=1 B=1 D=0": ["na", "nb"], "A=1 B=1 D=1": ["na", "nb"]}
+
+
+def test_a_node_joined_in_seven_vectors_of_eight_fails_naming_the_vector(tmp_path):
+    cell = load(variant(tmp_path, MCB, MCB.replace(" B ", " D "), SABLFC))
+    assert undischarged(cell) == {"A=1 B=1 D=0": ["nb"]}
+
+
+def test_fully_connected_sabl_without_dpdn_nodes_fails(tmp_path):
+    text = 'dpdn_nodes = ["n1", "n2", "na", "nb", "w"]'
+    with pytest.raises(TopologyError, match="names its DPDN's internal nodes"):
+        load(variant(tmp_path, text, "", SABLFC))
+
+
+def test_discharge_rule_on_a_cell_without_a_dpdn_fails():
+    with pytest.raises(TopologyError, match="no dpdn_nodes"):
+        undischarged(load(XORNOR))
+
+
+def test_each_input_rail_of_fully_connected_sabl_has_two_gates():
+    cell = load(SABLFC)
+    gates = {r: sum(d.g == r for d in cell.devices) for r in ("A", "A_N", "B", "B_N", "D", "D_N")}
+    assert gates == dict.fromkeys(gates, 2)

@@ -220,6 +220,9 @@ def load(path, rules=None) -> Cell:
             raise TopologyError(f"{where}: critical.{n} weight {wt!r} is not a positive number")
     dpdn = raw.get("dpdn_nodes", [])
     check(dpdn, "dpdn_nodes", set(nets), "an internal net")
+    if raw["style"] == "sablfc" and not dpdn:
+        raise TopologyError(f"{where}: a fully connected SABL cell names its DPDN's internal "
+                            "nodes in dpdn_nodes, which the discharge rule reads")
     placement = _placement(raw.get("placement"), where)
     floorplan = _floorplan(raw.get("floorplan"), where)
     image = raw.get("image")
@@ -449,3 +452,44 @@ def check_function(cell: Cell) -> list[str]:
         got = switch_level(cell, _ports(cell, env, False), pre if cell.clock else None)
         compare("evaluate", env, got, {o: fn.evaluate(trees[o], env) for o in cell.outputs})
     return errors
+
+
+def dpdn_tops(cell: Cell) -> set[str]:
+    """The DPDN's tops: the nets, supplies and dpdn_nodes aside, that a device joins to a node
+    of the DPDN (SABL: mt and mf)."""
+    inner = set(cell.dpdn_nodes)
+    return {m for d in cell.devices if not always_on(d) for n, m in ((d.d, d.s), (d.s, d.d))
+            if n in inner and m not in inner and m not in ("VDD", "VSS")}
+
+
+def undischarged(cell: Cell) -> dict[str, list[str]]:
+    """For each legal evaluation vector (CLK at 1, rails complementary), the nodes of dpdn_nodes
+    that no conducting path inside the DPDN joins to one of its tops; vectors where every node
+    is joined are left out. The fully connected style needs an empty result (section 8): a node
+    left out keeps the charge of an earlier evaluation. A cell without dpdn_nodes or without
+    tops is a TopologyError."""
+    tops = dpdn_tops(cell)
+    if not cell.dpdn_nodes or not tops:
+        raise TopologyError(f"{cell.name}: no dpdn_nodes, or none joined to a top, to judge")
+    inner = set(cell.dpdn_nodes)
+    logic = [p for p in cell.inputs if p != cell.clock]
+    out = {}
+    for values in fn.vectors(logic):
+        env = _ports(cell, values, False)
+        if cell.clock:
+            env[cell.clock] = 1
+        on = [d for d in cell.devices if not always_on(d) and {d.d, d.s} <= inner | tops
+              and env.get(d.g, {"VDD": 1, "VSS": 0}.get(d.g)) == (0 if d.pfet else 1)]
+        joined, todo = set(tops), list(tops)
+        while todo:
+            n = todo.pop()
+            for d in on:
+                if n in (d.d, d.s):
+                    m = d.s if n == d.d else d.d
+                    if m not in joined:
+                        joined.add(m)
+                        todo.append(m)
+        left = [n for n in cell.dpdn_nodes if n not in joined]
+        if left:
+            out[" ".join(f"{k}={v}" for k, v in values.items())] = left
+    return out
