@@ -13,7 +13,7 @@ from collections import defaultdict
 from .geometry import POWER, Geometry, PlaceError
 from .grid import supply_frame
 from . import verilog
-from .layout import Label, Layout, Rect, spacing_violations
+from .layout import Label, Layout, Rect, holes, spacing_violations
 
 
 def _runs(rects: list[Rect], axis: int) -> list[Rect]:
@@ -47,6 +47,20 @@ def _merge(rects: list[Rect]) -> list[Rect]:
                                       and o.x1 >= r.x1 and o.y1 >= r.y1 for o in out)]
 
 
+def fill_holes(L: Layout, R) -> list[dict]:
+    """Fill each hole of one net's met1 under met1.7's least area with that net's metal, and
+    say which: the router's relations see pieces two by two and can't see a hole that four of
+    them close."""
+    unit = R.get("grid.unit_um")
+    least = round(R.get("min_area.met1_hole") / unit ** 2)
+    filled = []
+    for n, area, part in holes(L, "met1"):
+        if area < least:
+            L.rects += _merge([Rect("metal1", c.x0, c.y0, c.x1, c.y1, n) for c in part])
+            filled.append({"net": n, "area_um2": round(area * unit ** 2, 6)})
+    return filled
+
+
 def layout(sol, report: dict) -> Layout:
     """sol: a route.Solution."""
     G = sol.grid
@@ -71,6 +85,8 @@ def layout(sol, report: dict) -> Layout:
             L.add("metal2", p.bar.x0, p.bar.y0, p.bar.x1, p.bar.y1, n)
     for (n, layer), rects in sorted(wires.items()):
         L.rects += _merge(rects)
+
+    report["filled_holes"] = fill_holes(L, g.R)
 
     # Labels: the rails, and each pin at the east end of its bar.
     # every rail and the clock by its own direction, as in the Verilog model and the Liberty

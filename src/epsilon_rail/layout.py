@@ -8,6 +8,7 @@ net; shapes of two nets on one conducting layer must be at least that layer's sp
 
 from __future__ import annotations
 
+from collections import defaultdict
 from dataclasses import dataclass, field
 
 
@@ -157,6 +158,59 @@ def spacing_violations(layout: Layout) -> list[str]:
                                                        or not _filled(a, b, by_net[a.net])):
                     out.append(f"{name}: {a.net} {a} and {b} leave a notch of {d / 200:.3f} um, "
                                f"under {space / 200:.3f} um")
+    return out
+
+
+# Material on met1 for its hole rule (met1.7): wires, contacts and vias alike
+HOLE_TYPES = {"met1": ("metal1", "mcon", "via1")}
+
+
+def holes(layout: Layout, layer: str = "met1") -> list[tuple[str, int, list[Rect]]]:
+    """(net, area in grid units squared, rectangles that fill it) of every hole on a layer: an
+    empty region that one net's material encloses, with no other net's material inside. On the
+    grid of the shapes' own edges, the cells that one net leaves empty and that can't reach the
+    box's border through empty cells are its holes."""
+    by_net = defaultdict(list)
+    for r in layout.rects:
+        if r.layer in HOLE_TYPES[layer] and r.net is not None:
+            by_net[r.net].append(r)
+    others = [r for r in layout.rects if r.layer in HOLE_TYPES[layer]]
+    out = []
+    for net, rects in sorted(by_net.items()):
+        xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+        ys = sorted({v for r in rects for v in (r.y0, r.y1)})
+        nx, ny = len(xs) - 1, len(ys) - 1
+        full = [[False] * ny for _ in range(nx)]
+        for r in rects:
+            for i in range(xs.index(r.x0), xs.index(r.x1)):
+                for j in range(ys.index(r.y0), ys.index(r.y1)):
+                    full[i][j] = True
+        outside, todo = set(), [(i, j) for i in range(nx) for j in range(ny)
+                                if (i in (0, nx - 1) or j in (0, ny - 1)) and not full[i][j]]
+        outside.update(todo)
+        while todo:
+            i, j = todo.pop()
+            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if 0 <= a < nx and 0 <= b < ny and not full[a][b] and (a, b) not in outside:
+                    outside.add((a, b))
+                    todo.append((a, b))
+        seen = set()
+        for start in [(i, j) for i in range(nx) for j in range(ny)]:
+            if full[start[0]][start[1]] or start in outside or start in seen:
+                continue
+            part, todo = [], [start]
+            seen.add(start)
+            while todo:
+                i, j = todo.pop()
+                part.append(Rect(layer, xs[i], ys[j], xs[i + 1], ys[j + 1], net))
+                for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                    if 0 <= a < nx and 0 <= b < ny and not full[a][b] and (a, b) not in seen:
+                        seen.add((a, b))
+                        todo.append((a, b))
+            inside = any(o.net != net and any(o.x0 < c.x1 and o.x1 > c.x0 and o.y0 < c.y1
+                                              and o.y1 > c.y0 for c in part) for o in others)
+            if not inside:
+                out.append((net, sum((c.x1 - c.x0) * (c.y1 - c.y0) for c in part), part))
     return out
 
 

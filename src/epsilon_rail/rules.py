@@ -54,6 +54,7 @@ REQUIRED = {
     "spacing.diff": "len", "spacing.poly": "len", "spacing.li1": "len", "spacing.met1": "len",
     "spacing.met2": "len", "spacing.poly_diff": "len",
     "min_area.li1": "num", "min_area.met1": "num", "min_area.met2": "num",
+    "min_area.met1_hole": "num",
     "capacitance.unit_aF": "num",
     "bounds.rail_balance_pct": "num", "bounds.solver_balance_pct": "num",
     "bounds.proof_tolerance_pct": "num",
