@@ -212,3 +212,28 @@ def test_the_post_script_fails_without_its_inputs(tmp_path):
                                         "1e-9 0 1e-9 0 1e-9 0\n")
     out = post(sch, "--waves", tmp_path / "short.txt", "--vdd", "1.8")
     assert out.returncode != 0 and "cut short" in out.stderr
+
+
+# FLAGS OF THE FULLY CONNECTED CELL (section 8)
+
+def test_fcsabl_bounds_are_the_locked_rows():
+    assert study.fcsabl_bounds() == {"nsd_ratio": 0.5, "undischarged": 0}
+
+
+@pytest.mark.parametrize("figures, flagged", [
+    ({"nsd_ratio": 0.4999, "undischarged": 0}, []),
+    ({"nsd_ratio": 0.5001, "undischarged": 0}, ["nsd_ratio"]),
+    ({"nsd_ratio": 0.5, "undischarged": 1}, ["undischarged"]),
+    ({"nsd_ratio": 0.9, "undischarged": 3}, ["nsd_ratio", "undischarged"]),
+])
+def test_fcsabl_flags_just_past_each_bound(figures, flagged):
+    got = study.fcsabl_flags(figures, study.fcsabl_bounds())
+    assert [f.split()[0] for f in got] == flagged
+
+
+@pytest.mark.parametrize("missing", ["nsd_ratio", "undischarged"])
+def test_fcsabl_flags_fail_on_a_missing_figure(missing):
+    figures = {"nsd_ratio": 0.3, "undischarged": 0}
+    del figures[missing]
+    with pytest.raises(study.StudyError, match=f"gave no {missing}"):
+        study.fcsabl_flags(figures, study.fcsabl_bounds())

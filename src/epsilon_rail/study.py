@@ -23,6 +23,7 @@ import datetime
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import ROOT, liberty, measure, sim
@@ -71,6 +72,30 @@ def figures(sch: dict, times, cols: dict) -> dict:
     if sch["dual"]:
         out["violations"] = len(measure.violations(sch, times, cols, vdd))
     return out
+
+
+FCSABL_ROWS = "signoff/slices.limits.toml"       # the locked rows fcsabl_nsd_ratio, fcsabl_undischarged
+
+
+def fcsabl_bounds(root: Path = ROOT) -> dict[str, float]:
+    """figure -> max of the locked fcsabl rows (architecture section 8): nsd_ratio, undischarged."""
+    rows = tomllib.loads((root / FCSABL_ROWS).read_text()).get("spec", [])
+    out = {r["figure"].split(".", 1)[1]: r["max"] for r in rows
+           if r.get("figure", "").startswith("fcsabl.")}
+    if set(out) != {"nsd_ratio", "undischarged"}:
+        raise StudyError(f"{FCSABL_ROWS}: the fcsabl rows are {sorted(out)}, not nsd_ratio and "
+                         "undischarged")
+    return out
+
+
+def fcsabl_flags(figures: dict, bounds: dict) -> list[str]:
+    """The flags of a fully connected SABL cell (section 8): each fcsabl figure past its locked
+    max. A figure the bench did not give is a StudyError, never a pass."""
+    absent = sorted(set(bounds) - set(figures))
+    if absent:
+        raise StudyError(f"the fcsabl bench gave no {' '.join(absent)}")
+    return [f"{k} {figures[k]:.6g} over its max {bounds[k]:g}" for k in sorted(bounds)
+            if figures[k] > bounds[k]]
 
 
 def mean(values) -> float:
