@@ -45,7 +45,9 @@ def test_wired_as_a_designer_would():
               if port.startswith("Y")]
     assert sorted(driven) == sorted(set(driven))                # one driver a net
     assert set(d.outputs) <= set(driven)
-    assert len(d.outputs) == 5                                  # static Y, two pairs for WDDL and SABL
+    f_cells = [m for m, name, _ in d.instances if name.startswith("f_")]
+    assert len(d.outputs) == sum(len(cells[m].rails.get("Y", ["Y"])) for m in f_cells)
+    assert len(d.outputs) >= 5                                  # static Y, a pair each dual-rail F
 
 
 def library_with(tmp_path, extra: str, copy_of: str) -> Path:

@@ -31,7 +31,8 @@ def macro_words(name):
 
 
 @pytest.mark.parametrize("name", ["er_inv_x1", "er_xornor_static_x1", "er_s2d_x1",
-                                  "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_pcbuf_x4"])
+                                  "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_xornor_sablfc_x1",
+                                  "er_pcbuf_x4"])
 def test_slice_lef_is_a_core_cell_on_er_slice(name):
     assert macro_words(name) == {"CLASS": "CORE", "SITE": "er_slice", "SYMMETRY": "X"}
 

@@ -20,7 +20,10 @@ netlist) count no violation at tt or ss. The planted drop_balance fault is caugh
 pair constraint and the images the converter extracts at 23.43 %. The placer and router take a second NMOS row (N2) and the nwell edge is settled
 (3.285 um). SABL F X1 is laid out under the A/B map on a floorplan drawn by hand (issue
 17) and passes signoff, its output rails at 1.10 % extracted; z3 refutes its xt/xf pair
-(below, "SABL F X1 as images"). The study runs on the built cells: `make study` gives their
+(below, "SABL F X1 as images"). SABL F X1 with a fully connected DPDN
+(er_xornor_sablfc_x1, issue 23) is built from the same floorplan with its two discharge devices
+as images; it is in signoff's library, and z3 refutes its xt/xf as SABL's, for the same
+reason. The study runs on the built cells: `make study` gives their
 energies, NED, NSD, rms and delays at tt and ss in context, and ranks SABL, then WDDL, then
 static CMOS at both corners (docs/study.md; below, "The study"). Every library cell but SABL has Liberty at
 tt and ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic
@@ -396,6 +399,33 @@ whose pairs z3 does not prove: without that, er_s2d_x1 (whose placer had a rule 
 for crossing slices only) settled on a placement whose route z3 refuted, and with it alone on
 18 sites.
 
+### SABL F X1 with a fully connected DPDN (issue 23, in progress)
+
+er_xornor_sablfc_x1 is er_xornor_sabl_x1 with MCA (na to n1, gated by A) and MCB (nb to n1,
+gated by B) in place of the two dummy gates: images of each other under the A/B map, and each
+input rail keeps two gates. topology.undischarged shows every DPDN node joined to mt or mf in all
+8 evaluations; in er_xornor_sabl_x1, na and nb float for A = B = 1. The slice takes SABL's
+floorplan with N1's west half placed again by the placement model (MCA can't take a dummy's
+site). Its maze route breaks xt/xf and mends on the fifth group, xt and xf themselves, so
+solver.repair_groups went from 4 to 5.
+
+The first build drew two met1 rings, of xt and of xf, round holes of 0.0606 and 0.0573 um2,
+under met1.7's 0.14 um2: signoff's KLayout deck marked them in the slice, in the abutment rows
+and in the block, and Magic's DRC did not. draw.fill_holes now fills such a hole with its ring's
+net (tests/test_layout.py); no other slice has one.
+
+| figure | value | run |
+|---|---|---|
+| sites and area | 23 sites, 57.56 um2 (er_xornor_sabl_x1 the same, er_xornor_wddl_x1 50.05) | make search of 2026-12-22 |
+| search and build | maze route in 170 rounds, mended by routing xt and xf again (OPTIMAL, 1.40 units; the four groups before it INFEASIBLE); CP-SAT FEASIBLE, gap 0.558, 26.78 units | make search and make views of 2026-12-22 |
+| model C_T and C_F, z3 at b = 0.50 % | Y/Y_N 3212.09 / 3211.73 aF proved; mt/mf 843.44 / 845.88 aF proved; xt/xf 3355.29 / 3439.79 aF refuted | make views of 2026-12-22, build/proof |
+| extracted Y/Y_N | 0.13 % | signoff run of 2026-12-22, `railcap_er_xornor_sablfc_x1` |
+| invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sablfc_x1` |
+
+Not built yet, each a row of signoff/pending: the VSS shields of the crossing band (R3, V3),
+the fcsabl bench and its two locked rows, the cut_discharge fault, the study with four
+topologies and sigma(E) by supply, the mutant cases, and the domino Liberty.
+
 ### The routed block (issue 22)
 
 Every slice is a row cell on the site er_slice, one hd site wide and a slice tall (0.46 x
@@ -425,21 +455,22 @@ the west, east and rail edges (MASKHINTS; docs/rules.md, implant edges).
 - GDS (flow/merge.tcl). Magic reads each cell's GDS as it is, then the tech LEF and the DEF,
   and writes the block. signoff's [routed] judges the ODB and the GDS.
 
-| figure | value |
-|---|---|
-| core | 24.84 x 21.76 um, 540.518 um2; 4 rows of 54 sites |
-| utilisation (cells without fillers over the core) | 58.8 % |
-| instances | er_inv_x1 6, er_s2d_x1 3, er_pcbuf_x4 1, er_xornor_static_x1 1, er_xornor_wddl_x1 1, er_xornor_sabl_x1 1; fillers er_fill_x4 14, er_fill_x1 33 |
-| wire length, vias | 420 um (met2 145, met3 211, met4 63), 67 vias |
-| router violations | 0, after 27, 6 and 11 in the first three of its four iterations |
-| OpenROAD wall time | 34.8 s, of which pin access 32 s |
-| signoff abutment | 136 side-by-side junctions in 16 rows, no violation |
-| signoff routed | 11 of 11 items: each of the 8 masters as drawn, LVS 133 devices, Magic and KLayout DRC clean; 60 instances |
+| figure | issue 22 | with er_xornor_sablfc_x1 |
+|---|---|---|
+| core | 24.84 x 21.76 um, 540.518 um2; 4 rows of 54 sites | 27.14 x 27.20 um, 738.208 um2; 5 rows of 59 sites |
+| utilisation (cells without fillers over the core) | 58.8 % | 50.85 % |
+| instances | er_inv_x1 6, er_s2d_x1 3, er_pcbuf_x4 1, er_xornor_static_x1 1, er_xornor_wddl_x1 1, er_xornor_sabl_x1 1; fillers er_fill_x4 14, er_fill_x1 33 | the same and er_xornor_sablfc_x1 1; er_fill_x4 28, er_fill_x1 33 |
+| wire length, vias | 420 um (met2 145, met3 211, met4 63), 67 vias | 510 um (met2 158, met3 261, met4 90), 73 vias |
+| router violations | 0, after 27, 6 and 11 in the first three of its four iterations | 0, after 25, 10, 6, 3 and 3 in the first five of six |
+| OpenROAD wall time | 34.8 s, of which pin access 32 s | 77.4 s |
+| signoff abutment | 136 side-by-side junctions in 16 rows, no violation | 171 junctions in 17 rows, no violation |
+| signoff routed | 11 of 11 items: each of the 8 masters as drawn, LVS 133 devices, Magic and KLayout DRC clean; 60 instances | 12 of 12 items, LVS 160 devices; 75 instances |
 
 Runs: `make block` of 2026-12-22 (build/block/report.json and openroad.log) and
-`signoff run signoff/slices.toml --only routed,lef,drc,abutment` of 2026-12-22, both on the
-tree of issue 22. signoff's routed check notes that the block's timing, antennas and density
-are not checked.
+`signoff run signoff/slices.toml --only routed,lef,drc,abutment` of 2026-12-22 on the tree of
+issue 22; `make block` and a whole `signoff run` of 2026-12-22 with er_xornor_sablfc_x1 in
+the library. signoff's
+routed check notes that the block's timing, antennas and density are not checked.
 
 ### Liberty (issue 12)
 

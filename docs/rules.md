@@ -396,5 +396,5 @@ under any load, which a limit in seconds would not (T3).
 | route_work | 20 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit). 10 until the imaged slices: their model (images, bars, the pair constraint) spends about 10 units in CP-SAT's presolve before the maze's route, given as a complete hint, is its first solution (er_xornor_wddl_x1, scratch runs of 2026-12-21) |
 | pin_plans | 3 | pin plans the maze tries a band before it gives up: its own rule's (the output pair on k and k + 2, image pairs nested about them), then the cheapest by the distance from each bar's track to its net's pad tracks, counted for the net's own track and its image's. Its own rule put every input pair of er_xornor_sabl_x1 astride N2, and each of the pairs' four trees had to cross the row (56 to 206 pieces in conflict after 60 rounds on the floorplan); the second routed it until the grid kept licon.2 between poly contacts. Since then the third routes it under the band with xf low on met1 track 9 (D_N on track 9, D on 11) in 161 rounds of maze.ROUNDS' 240, where the first two do not (make search of 2026-12-21); in 60 rounds none of the first six plans routed under any of the four bands with k = 9 or 10 (scratch runs of 2026-12-21, README) |
 | repair_work | 2 | one mending solve (route.Router.repair): a maze route that breaks a pair constraint, routed again by CP-SAT for one group of nets, every other net held. On er_xornor_sabl_x1's floorplan CP-SAT found no first solution in 300 units from an unmended route (scratch runs of 2026-12-21), and the mend by its first group, n2, took 0.055 units (tests/test_route.py, 2026-12-21) |
-| repair_groups | 4 | groups tried before the route goes to CP-SAT unmended: each net with its image, those with most under the unbalanced pair's bars first, then the pair itself |
+| repair_groups | 5 | groups tried before the route goes to CP-SAT unmended: each net with its image, those with most under the unbalanced pair's bars first, then the pair itself. 4 until er_xornor_sablfc_x1, whose maze route mends on the fifth, xt and xf (make search of 2026-12-22); the other slices mend on an earlier group or need none |
 | placements_per_width | 6 placements | placements tried a width before the next width: a placement that does not route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the search's report (build/search/CELL.json) |
