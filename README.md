@@ -469,8 +469,8 @@ the west, east and rail edges (MASKHINTS; docs/rules.md, implant edges).
 Runs: `make block` of 2026-12-22 (build/block/report.json and openroad.log) and
 `signoff run signoff/slices.toml --only routed,lef,drc,abutment` of 2026-12-22 on the tree of
 issue 22; `make block` and a whole `signoff run` of 2026-12-22 with er_xornor_sablfc_x1 in
-the library. signoff's
-routed check notes that the block's timing, antennas and density are not checked.
+the library. signoff's routed check notes that the block's timing, antennas and density are
+not checked.
 
 ### Liberty (issue 12)
 

@@ -317,6 +317,7 @@ Two pieces of the router closer than these (square at corners) carry one net if 
 | li1 | 0.0561 um^2 | li.6 |
 | met1 | 0.083 um^2 | met1.6 |
 | met2 | 0.0676 um^2 | met2.6 |
+| met1_hole | 0.14 um^2 | met1.7: a hole in met1 holds at least this. draw.fill_holes fills a smaller one with its ring's net. er_xornor_sablfc_x1's first build had two, of 0.0606 and 0.0573 um^2, which signoff's KLayout deck marked and Magic's DRC feedback did not (make views and signoff run of 2026-12-22) |
 
 ## [capacitance]
 
