@@ -98,6 +98,34 @@ def fcsabl_flags(figures: dict, bounds: dict) -> list[str]:
             if figures[k] > bounds[k]]
 
 
+def fcsabl_figures(sch: dict, times, cols: dict) -> dict:
+    """The fcsabl bench's figures (section 8): each cell's in-context NSD(E) (nsd_plain,
+    nsd_fc), their ratio nsd_ratio, and undischarged, the count of (cycle, DPDN node) of the
+    fully connected cell above 10 % of VDD at the end of a judged evaluation; `left` names
+    them (at most ten)."""
+    vdd = sch["corner"]["vdd"]
+    half = sch["half_ns"] * 1e-9
+    judged = [c for c in sch["cycles"] if c["judged"]]
+    starts = [c["t_start_ns"] * 1e-9 for c in judged]
+    out = {}
+    for tag in sch["tags"]:
+        cur = [-sum(vals) for vals in zip(*(cols[f"{p}_{tag}"] for p in CURRENTS["context"]))]
+        out[f"nsd_{tag}"] = measure.nsd([a + b for a, b in
+                                         measure.energies(times, cur, vdd, starts, half)])
+    out["nsd_ratio"] = out["nsd_fc"] / out["nsd_plain"]
+    left = []
+    for c in judged:
+        t = c["t_evaluate_end_ns"] * 1e-9
+        for node in sch["dpdn"]:
+            v = measure.at(times, cols[node], t)
+            if v > measure.LOW * vdd:
+                side = " ".join(f"{k}={x}" for k, x in c["vector"].items())
+                left.append(f"{node} {v:.3f} V at {c['t_evaluate_end_ns']:.1f} ns ({side})")
+    out["undischarged"] = len(left)
+    out["left"] = left[:10]
+    return out
+
+
 def mean(values) -> float:
     values = list(values)
     return sum(values) / len(values)
