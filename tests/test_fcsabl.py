@@ -55,7 +55,8 @@ def waves(plain_spread: float, fc_spread: float, node_volts: float):
                "t_precharge_end_ns": 4.0 * k + half, "t_evaluate_end_ns": 4.0 * (k + 1),
                "judged": k > 0} for k in range(4)]
     sch = {"tags": ["plain", "fc"], "half_ns": half, "tclk_ns": 2 * half, "corner": {"vdd": 1.8},
-           "dpdn": ["x1_fc.na", "x1_fc.nb"], "cycles": cycles}
+           "dpdn": ["x1_fc.na", "x1_fc.nb"], "cycles": cycles,
+           "currents": ["cell", "drivers_A", "clock"]}
     halves = [(2e-9 * h, 2e-9 * (h + 1), h // 2, h % 2 == 1) for h in range(8)]
     times = [t for t0, t1, _, _ in halves for t in (t0 + eps if t0 else t0, t1 - eps)]
     times[-1] = 16e-9
@@ -63,7 +64,7 @@ def waves(plain_spread: float, fc_spread: float, node_volts: float):
     for tag, spread in (("plain", plain_spread), ("fc", fc_spread)):
         cols[f"i_cell_{tag}"] = [-(1e-6 + (spread * k * 1e-6 if ev else 0.0))
                                  for _, _, k, ev in halves for _ in (0, 1)]
-        cols[f"i_drivers_{tag}"] = [0.0] * len(times)
+        cols[f"i_drivers_A_{tag}"] = [0.0] * len(times)
         cols[f"i_clock_{tag}"] = [0.0] * len(times)
     for n in sch["dpdn"]:
         cols[n] = [node_volts] * len(times)

@@ -31,7 +31,7 @@ def test_the_sequence_holds_each_ordered_transition_once(name):
 
 
 @pytest.mark.parametrize("name", ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1",
-                                  "er_s2d_x1"])
+                                  "er_xornor_sablfc_x1", "er_s2d_x1"])
 def test_committed_study_bench_is_current(name):
     c = cell(name)
     sch = bench.study_schedule(c, R)
@@ -44,7 +44,7 @@ def test_inputs_arrive_through_the_drivers_and_clock_through_the_buffer():
     lines = bench.study_netlist(cell("er_s2d_x1"), R, bench.study_schedule(cell("er_s2d_x1"), R),
                                 sim.drivers(R))
     x = [ln for ln in lines if ln.startswith("X")]
-    assert "XdDa D_src D_m VDRV VSS er_inv_x1" in x and "XdDb D_m D VDRV VSS er_inv_x1" in x
+    assert "XdDa D_src D_m VDRVD VSS er_inv_x1" in x and "XdDb D_m D VDRVD VSS er_inv_x1" in x
     assert "Xbuf clk_src CLK VBUF VSS er_pcbuf_x4" in x
     assert x[-1].endswith("VCELL VSS er_s2d_x1")
     wddl = bench.study_netlist(cell("er_xornor_wddl_x1"), R,
@@ -237,3 +237,58 @@ def test_fcsabl_flags_fail_on_a_missing_figure(missing):
     del figures[missing]
     with pytest.raises(study.StudyError, match=f"gave no {missing}"):
         study.fcsabl_flags(figures, study.fcsabl_bounds())
+
+
+def cells_with(ratio: float, left: int, violations: int = 0) -> dict:
+    plain = {"currents": {"context": {"NSD_E": 0.01}}, "violations": 0}
+    fc = {"currents": {"context": {"NSD_E": 0.01 * ratio}}, "violations": violations,
+          "undischarged": left}
+    return {"er_xornor_sabl_x1": plain, "er_xornor_sablfc_x1": fc}
+
+
+@pytest.mark.parametrize("ratio, left, violations, flagged", [
+    (0.49, 0, 0, []),
+    (0.51, 0, 0, ["nsd_ratio"]),
+    (0.49, 1, 0, ["undischarged"]),
+    (0.49, 0, 2, ["cycles"]),
+])
+def test_the_studys_flags(ratio, left, violations, flagged):
+    got = study.flags(cells_with(ratio, left, violations), study.fcsabl_bounds())
+    assert [line.split(": ", 1)[1].split()[0] if "cycles" not in line else "cycles"
+            for line in got] == flagged
+
+
+def test_a_fully_connected_cell_without_its_plain_cell_fails():
+    cells = cells_with(0.3, 0)
+    del cells["er_xornor_sabl_x1"]
+    with pytest.raises(study.StudyError, match="need er_xornor_sabl_x1's figures"):
+        study.flags(cells, study.fcsabl_bounds())
+
+
+# SIGMA(E) BY SUPPLY (section 8)
+
+def split_waves():
+    """Two cycles of 4 ns; the cell draws 1 uA throughout, A's drivers 2 uA in cycle 0 and
+    4 uA in cycle 1, the clock buffer nothing; values at the ends and middle of each half."""
+    times = [i * 1e-9 for i in range(9)]
+    cols = {"i_cell": [-1e-6] * 9, "i_drivers_A": [-2e-6] * 4 + [-3e-6] + [-4e-6] * 4,
+            "i_clock": [0.0] * 9}
+    return {"currents": ["cell", "drivers_A", "clock"]}, times, cols
+
+
+def test_the_split_by_supply_by_hand_and_its_parts_add_up():
+    sch, times, cols = split_waves()
+    means, sigmas = study.split(sch, times, cols, 1.8, [0.0, 4e-9], 2e-9)
+    # cell: 1.8 V x 1 uA x 4 ns = 7.2 fJ each cycle; A's drivers: 1.8 x (2 x 3 + 2.5) = 15.3 fJ
+    # and 1.8 x (3.5 + 4 x 3) = 27.9 fJ (trapezoids over 3 to 4 ns and 4 to 5 ns), sigma 6.3
+    assert means["cell"] == pytest.approx(7.2) and sigmas["cell"] == pytest.approx(0.0, abs=1e-9)
+    assert means["drivers_A"] == pytest.approx((15.3 + 27.9) / 2)
+    assert sigmas["drivers_A"] == pytest.approx(6.3, rel=1e-6)
+    context = [-sum(v) for v in zip(*cols.values())]
+    total = [a + b for a, b in measure.energies(times, context, 1.8, [0.0, 4e-9], 2e-9)]
+    assert sum(means.values()) == pytest.approx(study.mean(total) * 1e15)
+
+
+def test_a_schedule_without_cell_and_clock_currents_fails():
+    with pytest.raises(study.StudyError, match="not cell, drivers, clock"):
+        study.parts({"currents": ["drivers_A", "cell"]})

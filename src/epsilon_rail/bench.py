@@ -123,10 +123,19 @@ def deck(cell, R, sch) -> str:
 
 
 # -- the study (architecture sections 3 and 8) ----------------------------------------------------
-# Supplies: the cell's own (Vcell), its input drivers' (Vdrv: two er_inv_x1 in series on every
-# input rail), the clock buffer's (Vbuf: er_pcbuf_x4 on a clocked cell's CLK) and the
-# converters' (Vconv, left out of every figure: second review, case 1).
-SUPPLIES = {"cell": "Vcell", "drivers": "Vdrv", "clock": "Vbuf", "converters": "Vconv"}
+# Supplies: the cell's own (Vcell), the drivers of each input pin or rail pair (VdrvA, VdrvB,
+# VdrvD: two er_inv_x1 in series on every rail of it), the clock buffer's (Vbuf: er_pcbuf_x4 on
+# a clocked cell's CLK) and the converters' (Vconv, left out of every figure: second review,
+# case 1). Each input's drivers have a supply of their own, so that sigma(E) splits by supply
+# (architecture section 8).
+SUPPLIES = {"cell": "Vcell", "clock": "Vbuf", "converters": "Vconv"}
+
+
+def supply(current: str) -> str:
+    """The voltage source of a schedule's current: cell, clock or drivers_PIN."""
+    if current.startswith("drivers_"):
+        return f"Vdrv{current.removeprefix('drivers_')}"
+    return SUPPLIES[current]
 DRIVER, CONVERTER, CLOCK_BUFFER = "er_inv_x1", "er_s2d_x1", "er_pcbuf_x4"
 
 
@@ -153,12 +162,16 @@ def study_schedule(cell, R) -> dict:
     if cell.clock:
         pins.append(cell.clock)
     outs = [r for o in cell.outputs for r in cell.rails.get(o, [o])]
-    currents = ["cell", "drivers", "clock"]
-    return {"cell": cell.name, "tclk_ns": 2 * half, "half_ns": half, "load_fF": LOAD_FF,
-            "dual": bool(cell.rails.get(cell.outputs[0])), "clocked": bool(cell.clock),
-            "pairs": [cell.rails[o] for o in cell.outputs if o in cell.rails],
-            "inputs": pins, "outputs": outs, "currents": currents,
-            "columns": [f"i_{c}" for c in currents] + pins + outs, "cycles": cycles}
+    currents = ["cell"] + [f"drivers_{p}" for p in cell.inputs] + ["clock"]
+    sch = {"cell": cell.name, "tclk_ns": 2 * half, "half_ns": half, "load_fF": LOAD_FF,
+           "dual": bool(cell.rails.get(cell.outputs[0])), "clocked": bool(cell.clock),
+           "pairs": [cell.rails[o] for o in cell.outputs if o in cell.rails],
+           "inputs": pins, "outputs": outs, "currents": currents,
+           "columns": [f"i_{c}" for c in currents] + pins + outs, "cycles": cycles}
+    if cell.style == "sablfc":           # the study's flag reads the DPDN nodes (section 8)
+        sch["dpdn"] = [f"x1.{n}" for n in cell.dpdn_nodes]
+        sch["columns"] += sch["dpdn"]
+    return sch
 
 
 def _inst(name, cell, conn) -> str:
@@ -173,7 +186,8 @@ def study_netlist(cell, R, sch, drivers: dict) -> list[str]:
     drivers: {name: Cell} of er_inv_x1, er_s2d_x1 and er_pcbuf_x4."""
     half, ramp = R.get("clock.precharge_ns"), R.get("study.ramp_ns")
     inv, conv, buf = drivers[DRIVER], drivers[CONVERTER], drivers[CLOCK_BUFFER]
-    lines = [f"{v} {v.upper()} 0 {{vdd}}" for v in SUPPLIES.values()] + ["Vss VSS 0 0"]
+    lines = [f"{v} {v.upper()} 0 {{vdd}}" for v in [supply(c) for c in sch["currents"]]
+             + [SUPPLIES["converters"]]] + ["Vss VSS 0 0"]
     waves = {}
     clock = [(c["t_start_ns"], 0) for c in sch["cycles"]] + \
             [(c["t_start_ns"] + half, 1) for c in sch["cycles"]]
@@ -190,10 +204,11 @@ def study_netlist(cell, R, sch, drivers: dict) -> list[str]:
             heads = [(t, f"{t}_c"), (f, f"{f}_c")]
         else:
             heads = [(p, f"{p}_src")]
+        rail = supply(f"drivers_{p}").upper()
         for pin, head in heads:
-            lines.append(_inst(f"d{pin}a", inv, {"A": head, "Y": f"{pin}_m", "VDD": "VDRV",
+            lines.append(_inst(f"d{pin}a", inv, {"A": head, "Y": f"{pin}_m", "VDD": rail,
                                                   "VSS": "VSS"}))
-            lines.append(_inst(f"d{pin}b", inv, {"A": f"{pin}_m", "Y": pin, "VDD": "VDRV",
+            lines.append(_inst(f"d{pin}b", inv, {"A": f"{pin}_m", "Y": pin, "VDD": rail,
                                                   "VSS": "VSS"}))
     if cell.clock:
         lines.append(_inst("buf", buf, {"A": "clk_src", "Y": cell.clock, "VDD": "VBUF",
@@ -209,9 +224,8 @@ def study_netlist(cell, R, sch, drivers: dict) -> list[str]:
 
 def study_vectors(sch) -> str:
     """The wrdata vectors, in the order of the schedule's columns."""
-    names = {"cell": SUPPLIES["cell"], "drivers": SUPPLIES["drivers"], "clock": SUPPLIES["clock"]}
-    return " ".join([f"i({names[c]})" for c in sch["currents"]]
-                    + [f"v({n})" for n in sch["inputs"] + sch["outputs"]])
+    return " ".join([f"i({supply(c)})" for c in sch["currents"]]
+                    + [f"v({n})" for n in sch["inputs"] + sch["outputs"] + sch.get("dpdn", [])])
 
 
 def study_deck(cell, R, sch, drivers) -> str:
@@ -250,8 +264,8 @@ def tagged(lines: list[str], tag: str) -> list[str]:
 
 
 def fcsabl_schedule(cells: dict, R) -> dict:
-    """The study's cycles, and the deck's columns: each context's three currents, input pins
-    and output rails, tagged, then the fully connected cell's DPDN nodes (v(x1_fc.NODE))."""
+    """The study's cycles, and the deck's columns: each context's currents (the cell, each
+    input's drivers, the clock buffer), input pins and output rails, tagged, then the fully connected cell's DPDN nodes (v(x1_fc.NODE))."""
     plain, fc = cells["plain"], cells["fc"]
     sch = study_schedule(plain, R)
     if study_schedule(fc, R)["cycles"] != sch["cycles"] or plain.ports != fc.ports:
@@ -274,10 +288,9 @@ def fcsabl_deck(cells: dict, R, sch, drivers) -> str:
         body = study_netlist(cell, R, study_schedule(cell, R), drivers)
         tran = [ln for ln in body if ln.startswith(".tran")]
         lines += tagged([ln for ln in body if not ln.startswith(".tran")], tag)
-    names = {"cell": SUPPLIES["cell"], "drivers": SUPPLIES["drivers"], "clock": SUPPLIES["clock"]}
     vectors = []
     for t in cells:
-        vectors += [f"i({names[c]}_{t})" for c in sch["currents"]]
+        vectors += [f"i({supply(c)}_{t})" for c in sch["currents"]]
         vectors += [f"v({n}_{t})" for n in sch["inputs"] + sch["outputs"]]
     vectors += [f"v({n})" for n in sch["dpdn"]]
     lines += tran + [".control", "set num_threads=1", "run", f"wrdata fcsabl.txt {' '.join(vectors)}",

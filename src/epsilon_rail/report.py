@@ -6,7 +6,8 @@ from __future__ import annotations
 from . import study
 
 NAMES = {"er_xornor_static_x1": "static CMOS", "er_xornor_wddl_x1": "WDDL",
-         "er_xornor_sabl_x1": "SABL", "er_s2d_x1": "converter"}
+         "er_xornor_sabl_x1": "SABL", "er_xornor_sablfc_x1": "SABL, fully connected",
+         "er_s2d_x1": "converter"}
 LABELS = {"NSD_E.context": "NSD(E)", "NED_E.context": "NED(E)", "rms_uA.context": "rms",
           "E_fJ.context": "E", "delay_ps": "worst delay", "area_um2": "area"}
 
@@ -23,7 +24,7 @@ def markdown(data: dict) -> str:
            "netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence "
            "(64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, "
            "5 fF on each output rail (architecture section 8). In context, every input rail "
-           "passes two er_inv_x1 on the drivers' supply (dual-rail rails from er_s2d_x1, whose "
+           "passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose "
            "supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the "
            "figures in context count the cell, the drivers and the clock buffer.", ""]
     pending = data["pending"]
@@ -45,7 +46,24 @@ def markdown(data: dict) -> str:
                 f"| {_f(x['NSD_E_eval'], 4)} | {_f(x['NSD_E_pre'], 4)} "
                 f"| {_f(x['rms_uA'])} | {_f(x['rms_dd_uA'])} | {_f(f['delay_ps'], 1)} | {f['arc']} "
                 f"| {f.get('violations', 'n/a (single rail)')} |")
+        drivers = sorted({p for f in cells.values() for p in f["sigma_fJ"]
+                          if p.startswith("drivers_")})
+        out += ["", f"sigma(E) in fJ over the 64 transitions at {corner}, split by supply: the cell, "
+                "the drivers of each input (their own supply each), the clock buffer, and the "
+                "context as a whole (the parts' energies add up to it; their sigmas need not):", "",
+                "| cell | context | cell alone | " + " | ".join(f"drivers of {d[8:]}" for d in drivers)
+                + " | clock buffer |", "|---|---|---|" + "---|" * len(drivers) + "---|"]
+        for cell, f in cells.items():
+            sg = f["sigma_fJ"]
+            out.append(f"| {cell} | {_f(sg['context'], 3)} | {_f(sg['cell'], 3)} | "
+                       + " | ".join(_f(sg[d], 3) if d in sg else "" for d in drivers)
+                       + f" | {_f(sg['clock'], 3)} |")
         rk = data["ranking"][corner]
+        flagged = data.get("flags", {}).get(corner, [])
+        out += ["", f"Flags at {corner} (section 8: an invariant broken; a fully connected cell "
+                "with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context "
+                "NSD(E) not below half of the plain SABL's): "
+                + ("; ".join(flagged) if flagged else "none") + "."]
         out += ["", f"Ranking at {corner} (least first: NSD(E) in context, then NED(E), rms, E, "
                 "worst delay, area):", ""]
         out += [f"{i}. {cell} ({NAMES.get(cell, '')})" for i, cell in enumerate(rk["order"], 1)]

@@ -29,7 +29,8 @@ MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPINIT = "sky130A/libs.tech/combined/spinit"   # the kit's: copied beside a deck as .spiceinit
 LIMITS = "signoff/slices.limits.toml"
 # The first central cells (R11) whose study figures the plan asks for, in the ranking's order.
-STUDY_CELLS = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_s2d_x1"]
+STUDY_CELLS = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1",
+               "er_xornor_sablfc_x1", "er_s2d_x1"]
 
 
 class SimError(RuntimeError):

@@ -30,10 +30,19 @@ from . import ROOT, liberty, measure, sim
 
 OUT = "build/study"
 DOC = "docs/study.md"
-CANDIDATES = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1"]
+CANDIDATES = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_xornor_sablfc_x1"]
+FULLY_CONNECTED = {"er_xornor_sablfc_x1": "er_xornor_sabl_x1"}   # and the plain cell it is judged against
 REFERENCE = "er_xornor_static_x1"          # the DPA ratio's unprotected reference
-CURRENTS = {"cell": ("i_cell",), "context": ("i_cell", "i_drivers", "i_clock"),
-            "context_noclock": ("i_cell", "i_drivers")}
+CURRENTS = ("cell", "context", "context_noclock")    # the figures' currents, of parts()
+
+
+def parts(sch: dict) -> dict[str, list[str]]:
+    """Each figure current's columns: the cell's own supply; in context the cell, the drivers
+    of every input (a supply each) and the clock buffer; and context without the buffer."""
+    cols = [f"i_{c}" for c in sch["currents"]]
+    if cols[0] != "i_cell" or cols[-1] != "i_clock":
+        raise StudyError(f"the schedule's currents {sch['currents']} are not cell, drivers, clock")
+    return {"cell": cols[:1], "context": cols, "context_noclock": cols[:-1]}
 # The ranking's columns, in its order: (figure, current); least is best in each.
 COLUMNS = [("NSD_E", "context"), ("NED_E", "context"), ("rms_uA", "context"),
            ("E_fJ", "context"), ("delay_ps", None), ("area_um2", None)]
@@ -50,8 +59,9 @@ def figures(sch: dict, times, cols: dict) -> dict:
     judged = [c for c in sch["cycles"] if c["judged"]]
     starts = [c["t_start_ns"] * 1e-9 for c in judged]
     out = {"currents": {}}
-    for name, parts in CURRENTS.items():
-        cur = [-sum(vals) for vals in zip(*(cols[p] for p in parts))]
+    out["mean_fJ"], out["sigma_fJ"] = split(sch, times, cols, vdd, starts, half)
+    for name, columns in parts(sch).items():
+        cur = [-sum(vals) for vals in zip(*(cols[p] for p in columns))]
         e = measure.energies(times, cur, vdd, starts, half)
         pre, ev = [a for a, _ in e], [b for _, b in e]
         tot = [a + b for a, b in e]
@@ -62,6 +72,8 @@ def figures(sch: dict, times, cols: dict) -> dict:
              "rms_uA": measure.rms(times, cur, starts, tclk) * 1e6,
              "rms_dd_uA": measure.rms_dd(times, cur, starts, tclk) * 1e6}
         out["currents"][name] = f
+        if name == "context":
+            out["sigma_fJ"]["context"] = sigma(tot) * 1e15
     halves = []
     for c in judged:
         side = " ".join(f"{k}={v}" for k, v in c["vector"].items())
@@ -71,7 +83,33 @@ def figures(sch: dict, times, cols: dict) -> dict:
     out["delay_ps"], out["arc"] = d * 1e12, arc
     if sch["dual"]:
         out["violations"] = len(measure.violations(sch, times, cols, vdd))
+    if sch.get("dpdn"):
+        out["undischarged"] = len(undischarged(sch, times, cols, vdd))
     return out
+
+
+def split(sch: dict, times, cols: dict, vdd: float, starts: list[float], half: float) -> tuple:
+    """({supply: mean E in fJ}, {supply: sigma(E) in fJ}) over the cycles at starts, for each of
+    the schedule's currents (section 8: the cell, each input's drivers, the clock buffer)."""
+    means, sigmas = {}, {}
+    for part in sch["currents"]:
+        e = [a + b for a, b in measure.energies(times, [-i for i in cols[f"i_{part}"]], vdd,
+                                                 starts, half)]
+        means[part], sigmas[part] = mean(e) * 1e15, sigma(e) * 1e15
+    return means, sigmas
+
+
+def undischarged(sch: dict, times, cols: dict, vdd: float) -> list[str]:
+    """Each (judged cycle, DPDN node) above 10 % of VDD at the end of the evaluation."""
+    left = []
+    for c in (c for c in sch["cycles"] if c["judged"]):
+        t = c["t_evaluate_end_ns"] * 1e-9
+        for node in sch["dpdn"]:
+            v = measure.at(times, cols[node], t)
+            if v > measure.LOW * vdd:
+                side = " ".join(f"{k}={x}" for k, x in c["vector"].items())
+                left.append(f"{node} {v:.3f} V at {c['t_evaluate_end_ns']:.1f} ns ({side})")
+    return left
 
 
 FCSABL_ROWS = "signoff/slices.limits.toml"       # the locked rows fcsabl_nsd_ratio, fcsabl_undischarged
@@ -109,26 +147,44 @@ def fcsabl_figures(sch: dict, times, cols: dict) -> dict:
     starts = [c["t_start_ns"] * 1e-9 for c in judged]
     out = {}
     for tag in sch["tags"]:
-        cur = [-sum(vals) for vals in zip(*(cols[f"{p}_{tag}"] for p in CURRENTS["context"]))]
+        cur = [-sum(vals) for vals in zip(*(cols[f"{p}_{tag}"] for p in parts(sch)["context"]))]
         out[f"nsd_{tag}"] = measure.nsd([a + b for a, b in
                                          measure.energies(times, cur, vdd, starts, half)])
     out["nsd_ratio"] = out["nsd_fc"] / out["nsd_plain"]
-    left = []
-    for c in judged:
-        t = c["t_evaluate_end_ns"] * 1e-9
-        for node in sch["dpdn"]:
-            v = measure.at(times, cols[node], t)
-            if v > measure.LOW * vdd:
-                side = " ".join(f"{k}={x}" for k, x in c["vector"].items())
-                left.append(f"{node} {v:.3f} V at {c['t_evaluate_end_ns']:.1f} ns ({side})")
+    left = undischarged(sch, times, cols, vdd)
     out["undischarged"] = len(left)
     out["left"] = left[:10]
+    return out
+
+
+def flags(cells: dict, bounds: dict) -> list[str]:
+    """The study's flags at one corner (section 8): a dual-rail cell that breaks an invariant,
+    and a fully connected cell past a locked fcsabl row against its plain cell's figures."""
+    out = [f"{c}: {f['violations']} cycles break the dual-rail rules" for c, f in cells.items()
+           if f.get("violations")]
+    for fc, plain in FULLY_CONNECTED.items():
+        if fc not in cells:
+            continue
+        if plain not in cells or "undischarged" not in cells[fc]:
+            raise StudyError(f"{fc}: its flags need {plain}'s figures and its own DPDN nodes")
+        ratio = (cells[fc]["currents"]["context"]["NSD_E"]
+                 / cells[plain]["currents"]["context"]["NSD_E"])
+        out += [f"{fc}: {x}" for x in fcsabl_flags({"nsd_ratio": ratio,
+                                                     "undischarged": cells[fc]["undischarged"]},
+                                                    bounds)]
     return out
 
 
 def mean(values) -> float:
     values = list(values)
     return sum(values) / len(values)
+
+
+def sigma(values) -> float:
+    """The population's standard deviation, as NSD's (measure.nsd)."""
+    values = list(values)
+    mu = mean(values)
+    return (sum((v - mu) ** 2 for v in values) / len(values)) ** 0.5
 
 
 def ranking(rows: dict) -> dict:
@@ -207,7 +263,10 @@ def agreement(values_csv: Path, data: dict) -> list[tuple]:
         f = data["figures"][where][cell]
         cur = next((c for c in sorted(CURRENTS, key=len, reverse=True) if key.startswith(c + "_")),
                    None)
-        ours = f["currents"].get(cur, {}).get(key[len(cur) + 1:]) if cur else f.get(key)
+        if key.startswith("sigma_") and key.endswith("_fJ"):
+            ours = f["sigma_fJ"].get(key[len("sigma_"):-len("_fJ")])
+        else:
+            ours = f["currents"].get(cur, {}).get(key[len(cur) + 1:]) if cur else f.get(key)
         if ours is None:
             raise StudyError(f"signoff's {row} at {where}: the study has no {key}")
         theirs = float(value)
@@ -250,18 +309,22 @@ def main(argv=None) -> int:
         ranks = {corner: ranking(rank_rows({c: f for c, f in cells.items() if c in CANDIDATES},
                                            area))
                  for corner, cells in result.items()}
+        flagged = {corner: flags(cells, fcsabl_bounds()) for corner, cells in result.items()}
     except StudyError as e:
         print(f"study: {e}", file=sys.stderr)
         return 1
     out = ROOT / OUT
     out.mkdir(parents=True, exist_ok=True)
-    data = {**run, "area_um2": area, "figures": result, "ranking": ranks}
+    data = {**run, "area_um2": area, "figures": result, "ranking": ranks, "flags": flagged}
     (out / "study.json").write_text(json.dumps(data, indent=1) + "\n")
     write_csv(out / "study.csv", data)
     if not args.no_docs:
         from . import report
         (ROOT / DOC).write_text(report.markdown(data))
     print(f"study: {run['run']} of {run['commit']}: {' '.join(names)}")
+    for corner, lines in flagged.items():
+        for line in lines:
+            print(f"study: flag at {corner}: {line}")
     print("study: still pending:")
     for line in pending_rows():
         print(f"  {line[:160]}")
@@ -277,7 +340,7 @@ def write_csv(path: Path, data: dict) -> None:
                 for cur, figs in f["currents"].items():
                     for k, v in figs.items():
                         w.writerow([data["run"], data["commit"], corner, cell, cur, k, f"{v:.6g}"])
-                for k in ("delay_ps", "arc", "violations"):
+                for k in ("delay_ps", "arc", "violations", "undischarged"):
                     if k in f:
                         w.writerow([data["run"], data["commit"], corner, cell, "", k, f[k]])
 
