@@ -14,7 +14,7 @@ full.
 | DR1 | solver and z3 balanced only substrate terms; extraction keeps overlap and coupling | handled on the two imaged dual-rail cells: each is laid out as one half and its mirror image (image.py: devices, wires, via1s with mirrored met1 pads, and pins as full-width met2 bars, each its own mirror), and the CP-SAT pair constraint bounds each pair within b at every corner of the +-20 % box on the router's estimate (area, perimeter, overlap, sidewall, bars over routed and fixed shapes); trim.py is gone. Extracted by signoff: er_xornor_wddl_x1 1.15 %, er_s2d_x1 0.79 % (rows `railcap_*` pass; 1.18 % and 1.50 % before issue 10); the model error of 1.49 points (er_s2d_x1, issue 9) set b = 0.50 %, the floor; z3 proves every pair of both cells. drop_balance (constraint and images left out) is caught since the converter's search of issue 10: signoff's fault run rebuilds er_s2d_x1 at 23.43 % (0.30 % on the record before, then a listed miss) | tests/test_image.py, tests/test_balance.py, tests/test_prove.py; signoff spec `railcap_er_xornor_wddl_x1`, `railcap_er_s2d_x1` and the drop_balance fault in `make test` |
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
-| DR4 | cut_discharge re-ran the whole study | not yet: no fully connected cell | `brief:fault:cut_discharge`, `brief:figure:fcsabl` |
+| DR4 | cut_discharge re-ran the whole study | partly: the fcsabl bench holds er_xornor_sabl_x1 and er_xornor_sablfc_x1 alone and signoff re-simulates it at each corner (nsd_ratio 1.96 at tt, 1.94 at ss; undischarged 0); the study's flag uses the same rule (study.flags). tests/faults/cut_discharge.patch is in signoff's fault list, but fcsabl_nsd_ratio already fails on the clean design, so signoff holds the fault as unable to catch anything until that row passes | tests/test_fcsabl.py, tests/test_study.py (the flag rule), tests/test_faults.py; `slices:faults:cut_discharge`, `slices:spec:fcsabl_nsd_ratio` |
 | DR5 | one circuit a corner for the whole library is 23 times slower | handled: the study (sim.py) and the characterisation (characterise.py) each run one ngspice session a corner, one process and one thread, the corners side by side in their own folders; each cell is its own circuit, sourced in turn and destroyed, on the netlist `signoff extract` writes; the characterisation sets sources and loads with `alter` (alterparam needs reset, which reloads the kit's models, about 8 s a point) | tests/test_study.py; tests/test_liberty.py (the recorded netlist hashes against a fresh extraction; one delay and one transition against a deck of its own); `make study`, `make lib`; signoff arcs on every cell at tt and ss |
 | DR6 | routing forbade overlap only within a track; pins off the met1 grid | handled on the grid router: every piece (wire, mcon with its pad, gate pad, pin) has its drawn shapes, and every pair of pieces that touch or come closer than a layer's spacing (measured square at corners, as Magic does) may carry one net only; a gap of one net must be filled by a third piece or the two are never both used; mcon.2, licon.2 between two poly contacts (two gates of one net whose pads jog toward each other: Magic's DRC feedback in `make views` found two on the first build of er_xornor_sabl_x1) and via1-on-mcon are never-both rules; rails, taps and contact strips are fixed shapes. The drawn Layout is checked again shape by shape, notches of one net included | tests/test_grid.py (li1 0.16 um fails and 0.17 um passes; met1 0.13 and 0.14 um; poly contacts 0.165 um apart clash and 0.17 um do not, in the grid and in the drawn check; a square corner; a notch; every unrelated pair of grid pieces drawn as two nets passes the check); signoff drc on every cell in `make test` |
 | DR7 | the ntap stripe reached the box edge, where the nwell stops | handled: ntap 0.18 um inside the nwell's west, east and north edges; LEF from FIXED_BBOX | signoff drc and lef on er_inv_x1 and er_xornor_static_x1 |
