@@ -24,8 +24,9 @@ pair constraint and the images the converter extracts at 23.43 %. The placer and
 (er_xornor_sablfc_x1, issue 23) is built from the same floorplan with its two discharge devices
 as images; it is in signoff's library, and z3 refutes its xt/xf as SABL's, for the same
 reason. The study runs on the built cells: `make study` gives their
-energies, NED, NSD, rms and delays at tt and ss in context, and ranks SABL, then WDDL, then
-static CMOS at both corners (docs/study.md; below, "The study"). Every library cell but SABL has Liberty at
+energies, NED, NSD, rms and delays at tt and ss in context, and ranks SABL first, the fully
+connected SABL second (flagged), then WDDL and static CMOS at both corners (docs/study.md;
+below, "The study"). Every library cell but the two SABL slices and the fillers has Liberty at
 tt and ss and a Verilog model with its specify block, which signoff's liberty, arcs and logic
 checks pass (below, "Liberty"). Every slice is a row cell on the project's site er_slice,
 with two fillers (er_fill_x4, er_fill_x1); `make block` places and routes all of them in
@@ -559,6 +560,17 @@ included), 1.15 times its area and 1.7 times its worst delay (a D_N rise to Y_N)
 rms (the current's deviation from its cycle mean) grows from static CMOS to WDDL to SABL,
 whose every cycle swings both halves and the clock, so the derived DPA ratio, printed in
 docs/study.md under its line, is 0.20 for WDDL and 0.13 for SABL at tt.
+
+With er_xornor_sablfc_x1 (run study-20261222T053455Z of d636611, issue 23) the other cells'
+figures are as above. The fully connected cell ranks second at both corners, after SABL: in
+context at tt it takes 289.94 fJ (138.86 / 151.08), NSD(E) 0.0184 alone and 0.0122 in context,
+rms 88.77 and rms_dd 3.86 uA, worst delay 446.2 ps (B_N rise to Y_N rise). Its in-context NSD(E)
+is 1.96 times SABL's at tt and 1.94 times at ss, so the study flags it (the bound is under half).
+Each input's drivers now have a supply of their own, and sigma(E) splits by supply. At tt the
+context's sigma is 1.743 fJ for SABL and 3.539 fJ for the fully connected cell: the cell alone
+1.273 against 1.571, the clock buffer 0.099 against 0.604, and the drivers of A, B and D 2.135,
+2.396 and 2.695 against 1.642, 1.543 and 2.763 (docs/study.md). Where the extra spread comes
+from inside the cell is not yet measured.
 
 | figure | value | run |
 |---|---|---|
