@@ -423,9 +423,25 @@ net (tests/test_layout.py); no other slice has one.
 | extracted Y/Y_N | 0.13 % | signoff run of 2026-12-22, `railcap_er_xornor_sablfc_x1` |
 | invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sablfc_x1` |
 
+The fcsabl bench (benches/fcsabl.sp and fcsabl.py) holds both SABL slices in the study's
+context on one deck, and signoff runs it at each corner:
+
+| figure | tt | ss | run |
+|---|---|---|---|
+| in-context NSD(E), er_xornor_sabl_x1 / er_xornor_sablfc_x1 | 0.0062134 / 0.012204 | 0.0062948 / 0.012188 | signoff run of 2026-12-22, `fcsabl` |
+| nsd_ratio (locked max 0.5) | 1.964 | 1.936 | the same |
+| undischarged (locked max 0) | 0 | 0 | the same |
+| the same with cut_discharge applied | 3.214 and 0 | 3.113 and 0 | a scratch copy, 2026-12-22 |
+
+The plain cell's NSD on this deck matches the study's (0.0062134 against 0.0062136 at tt).
+Taking MCA and MCB out raises the ratio, but the DPDN nodes they leave floating sit near 0 V,
+so undischarged stays 0. Because fcsabl_nsd_ratio already fails on the clean design, signoff
+holds cut_discharge as unable to catch anything; it is pending.
+
 Not built yet, each a row of signoff/pending: the VSS shields of the crossing band (R3, V3),
-the fcsabl bench and its two locked rows, the cut_discharge fault, the study with four
-topologies and sigma(E) by supply, the mutant cases, and the domino Liberty.
+one driver's energy checked against a second simulation, and the domino Liberty. The review's
+surviving mutants are cases in tests/cases; what the full flow made of each is in the
+brief:figure:mutants row.
 
 ### The routed block (issue 22)
 
