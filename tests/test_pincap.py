@@ -12,7 +12,7 @@ from epsilon_rail import ROOT, pincap, rules, topology
 
 R = rules.load()
 BOUND = R.get("bounds.rail_balance_pct")
-PAIRED = ["er_xornor_wddl_x1", "er_xornor_sabl_x1"]   # library cells with input rail pairs
+PAIRED = ["er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_xornor_sablfc_x1"]   # cells with input rail pairs
 
 
 def cell(name):

@@ -422,6 +422,7 @@ net (tests/test_layout.py); no other slice has one.
 | model C_T and C_F, z3 at b = 0.50 % | Y/Y_N 3212.09 / 3211.73 aF proved; mt/mf 843.44 / 845.88 aF proved; xt/xf 3355.29 / 3439.79 aF refuted | make views of 2026-12-22, build/proof |
 | extracted Y/Y_N | 0.13 % | signoff run of 2026-12-22, `railcap_er_xornor_sablfc_x1` |
 | invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sablfc_x1` |
+| input pairs' pin capacitances (T4, 2.0 %), A/A_N, B/B_N, D/D_N | 5.399/4.893 fF (10.36 %), 5.452/5.507 fF (1.01 %), 4.156/4.797 fF (15.44 %); two listed | tests/test_pincap.py, 2026-12-22 |
 
 The fcsabl bench (benches/fcsabl.sp and fcsabl.py) holds both SABL slices in the study's
 context on one deck, and signoff runs it at each corner:

@@ -40,7 +40,7 @@ full.
 | T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on er_xornor_sabl_x1's layout, signoff's `invariants_er_xornor_sabl_x1` counts 0 at tt and ss (signoff run of 2026-12-22). The Liberty has no SABL cell: characterise.py refuses a domino cell, whose arcs it does not build; what it builds for the other clocked cell is setup and hold only on the converter's single-rail D, none on rail pairs (characterise.constraints) | tests/test_invariants.py; tests/test_liberty.py (the converter has setup and hold on D, WDDL none; the domino cell refused); `brief:figure:liberty_er_xornor_sabl_x1`, `brief:figure:liberty_er_xornor_sabl_x1` |
 | T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
 | T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, README) | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
-| T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 % (both listed); no fully connected cell | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:cell:er_xornor_sablfc_x1` |
+| T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 %, er_xornor_sablfc_x1 on A/A_N and D/D_N, 10.36 and 15.44 % (all listed) | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:figure:pincap_er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | handled in the benches: a clocked cell's CLK comes through er_pcbuf_x4 on a supply of its own, counted in context, and E, E_pre and E_eval are given with and without it (tt, run study-20261222T004601Z: the converter 142.59 fJ in context, 72.43 fJ without the buffer; er_xornor_sabl_x1 280.43 and 201.46 fJ) | docs/study.md; tests/test_study.py; signoff's `study_er_xornor_sabl_x1` |
 
 ## Review after the third landing (R1, U1-U5)
