@@ -5,8 +5,11 @@ For each cell and corner, from build/sim/CORNER/NAME.txt and its schedule:
   currents   cell (its own supply), context (the cell, its input drivers and its clock buffer)
              and context without the clock buffer; the converters' supply is left out (S1)
   figures    E, E_pre, E_eval (fJ, means over the judged cycles); NED and NSD of E, E_eval and
-             E_pre; rms and rms_dd (uA) (measure.py); for the cell, the worst delay and its arc,
-             and, for a dual-rail cell, the cycles that break the invariants (R7)
+             E_pre; rms and rms_dd (uA) (measure.py); sigma(E) in fJ of each supply (the cell,
+             each input's drivers, the clock buffer) and of the context; for the cell, the
+             worst delay and its arc, for a dual-rail cell the cycles that break the
+             invariants (R7), and for a fully connected cell its DPDN nodes left charged
+  flags      a broken invariant; a fully connected cell past a locked fcsabl row
 The ranking orders the candidates of F at each corner by NSD(E) in context, then NED(E), rms,
 E, worst delay and area (least first), and ranks each column alone too. The derived DPA ratio is
 printed only under the line that says what it is. Outputs: build/study/study.json and
@@ -43,6 +46,8 @@ def parts(sch: dict) -> dict[str, list[str]]:
     if cols[0] != "i_cell" or cols[-1] != "i_clock":
         raise StudyError(f"the schedule's currents {sch['currents']} are not cell, drivers, clock")
     return {"cell": cols[:1], "context": cols, "context_noclock": cols[:-1]}
+
+
 # The ranking's columns, in its order: (figure, current); least is best in each.
 COLUMNS = [("NSD_E", "context"), ("NED_E", "context"), ("rms_uA", "context"),
            ("E_fJ", "context"), ("delay_ps", None), ("area_um2", None)]
@@ -340,6 +345,9 @@ def write_csv(path: Path, data: dict) -> None:
                 for cur, figs in f["currents"].items():
                     for k, v in figs.items():
                         w.writerow([data["run"], data["commit"], corner, cell, cur, k, f"{v:.6g}"])
+                for part, v in f["sigma_fJ"].items():
+                    w.writerow([data["run"], data["commit"], corner, cell, part,
+                                "sigma_E_fJ", f"{v:.6g}"])
                 for k in ("delay_ps", "arc", "violations", "undischarged"):
                     if k in f:
                         w.writerow([data["run"], data["commit"], corner, cell, "", k, f[k]])
