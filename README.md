@@ -142,8 +142,9 @@ builds as many layouts at a time as there are cores.
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, the routed block, pytest, signoff with its study benches and its fault | 10 min 59 s (21 min 46 s on 89a25f8, whose pytest routed SABL's floorplan again; 8 min 40 s on 362e3a9, before er_xornor_sabl_x1) | 60 min, planned to 50 (U4) | clean clone of 69df46a, 2026-12-22 |
-| `make build-block` in that run: OpenROAD (floorplan to routed DEF and ODB) | 30.1 s | part of 60 min | same run |
+| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, the routed block, pytest, signoff with its study benches and its two faults | 15 min 22 s with er_xornor_sablfc_x1 (10 min 59 s on 69df46a, the routed block without it; 21 min 46 s on 89a25f8, whose pytest routed SABL's floorplan again) | 60 min, planned to 50 (U4) | clean clone of 5dfdb0f, 2026-12-22 |
+| `make build-block` in that run: OpenROAD (floorplan to routed DEF and ODB) | 83.0 s (30.1 s on 69df46a, four rows) | part of 60 min | same run |
+| pytest in that run (663 tests) | 378 s | part of 60 min | same run |
 | building er_xornor_sabl_x1's layout (161 maze rounds, the mend, one CP-SAT solve, the proof) | 288.7 s | part of 60 min | same run (build/views/times.json) |
 | pytest (538 tests; the SABL route's tests route the floorplan again) | 773.5 s | part of 60 min | same run |
 | signoff, its spec benches (the invariants and the four study benches at both corners) | 126 s | part of 60 min | same run |
@@ -586,8 +587,9 @@ is 1.96 times SABL's at tt and 1.94 times at ss, so the study flags it (the boun
 Each input's drivers now have a supply of their own, and sigma(E) splits by supply. At tt the
 context's sigma is 1.743 fJ for SABL and 3.539 fJ for the fully connected cell: the cell alone
 1.273 against 1.571, the clock buffer 0.099 against 0.604, and the drivers of A, B and D 2.135,
-2.396 and 2.695 against 1.642, 1.543 and 2.763 (docs/study.md). Where the extra spread comes
-from inside the cell is not yet measured.
+2.396 and 2.695 against 1.642, 1.543 and 2.763 (docs/study.md). On the two cells' schematics
+(no wiring, the drivers extracted) the fcsabl deck gives a ratio of 1.406 at tt (a scratch
+run of 2026-12-22), so the miss is in the network as sized, and the wiring adds to it.
 
 | figure | value | run |
 |---|---|---|
