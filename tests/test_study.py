@@ -292,3 +292,51 @@ def test_the_split_by_supply_by_hand_and_its_parts_add_up():
 def test_a_schedule_without_cell_and_clock_currents_fails():
     with pytest.raises(study.StudyError, match="not cell, drivers, clock"):
         study.parts({"currents": ["drivers_A", "cell"]})
+
+
+# ONE DRIVER'S ENERGY, A SECOND SIMULATION (section 8, the split by supply)
+
+def run_deck(tmp_path, name: str, body: list[str], vectors: str, names: list[str]):
+    """ngspice on the kit's tt models, the extracted netlists and body; the wrdata columns."""
+    nets = ROOT / "build" / "extracted"
+    deck = ([f"* {name}", f".lib {os.environ['PDK_ROOT']}/{sim.MODELS} tt", ".temp 25",
+             f".param vdd={VDD}"]
+            + [f".include {nets / n}.spice" for n in ("er_inv_x1", "er_xornor_static_x1")]
+            + body + [".control", "set num_threads=1", "run", f"wrdata {name}.txt {vectors}",
+                      ".endc", ".end"])
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    sim.spiceinit(folder, os.environ["PDK_ROOT"])
+    out = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout[-2000:]
+    return measure.read(folder / f"{name}.txt", names)
+
+
+def test_one_drivers_energy_against_a_second_simulation(tmp_path):
+    """er_xornor_static_x1 in the study's context for two cycles, A rising in the second with
+    B and D at 0: the energy A's drivers draw in that cycle (their own supply, study.split)
+    against a second run of A's two inverters alone driving the cell, B and D tied to VSS."""
+    static = cell("er_xornor_static_x1")
+    for n in ("er_inv_x1", "er_xornor_static_x1"):
+        run = subprocess.run(["signoff", "extract", "signoff/slices.toml", n], cwd=ROOT,
+                             capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+    sch = bench.study_schedule(static, R)
+    sch["cycles"] = [dict(sch["cycles"][0], vector={"A": a, "B": 0, "D": 0},
+                          t_start_ns=4.0 * k, t_precharge_end_ns=4.0 * k + 2,
+                          t_evaluate_end_ns=4.0 * (k + 1)) for k, a in enumerate((0, 1))]
+    body = bench.study_netlist(static, R, sch, sim.drivers(R))
+    times, cols = run_deck(tmp_path, "context", body, bench.study_vectors(sch), sch["columns"])
+    means, _ = study.split(sch, times, cols, VDD, [4e-9], 2e-9)
+
+    alone = [ln for ln in body if ln.split()[0] in ("VdrvA", "Vss", "VAsrc", "XdAa", "XdAb", "ClY")
+             or ln.startswith((".tran", "X1 "))]
+    alone.append("Vcell VCELL 0 {vdd}")
+    alone = [ln.replace(" B ", " VSS ").replace(" D ", " VSS ") if ln.startswith("X1 ") else ln
+             for ln in alone]
+    times2, cols2 = run_deck(tmp_path, "alone", alone, "i(VdrvA)", ["i"])
+    (pre, ev), = measure.energies(times2, [-i for i in cols2["i"]], VDD, [4e-9], 2e-9)
+    second = (pre + ev) * 1e15
+    assert means["drivers_A"] > 1.0                       # a rise costs femtojoules, with sense
+    assert means["drivers_A"] == pytest.approx(second, rel=0.05), (means["drivers_A"], second)

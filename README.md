@@ -440,8 +440,12 @@ Taking MCA and MCB out raises the ratio, but the DPDN nodes they leave floating 
 so undischarged stays 0. Because fcsabl_nsd_ratio already fails on the clean design, signoff
 holds cut_discharge as unable to catch anything; it is pending.
 
+One driver's energy is checked against a second simulation: in er_xornor_static_x1's context
+A's two inverters draw 19.190 fJ in a cycle where A rises, and the same two inverters alone
+driving the cell draw 19.191 fJ (tests/test_study.py, 2026-12-22, within 5 %).
+
 Not built yet, each a row of signoff/pending: the VSS shields of the crossing band (R3, V3),
-one driver's energy checked against a second simulation, and the domino Liberty. The review's
+and the domino Liberty. The review's
 surviving mutants are cases in tests/cases; what the full flow made of each is in the
 brief:figure:mutants row.
 
