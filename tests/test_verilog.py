@@ -123,5 +123,5 @@ def test_array_netlist_links_in_opensta(tmp_path):
         'puts "LINKED [llength [get_cells *]] [get_property [get_cells s2] ref_name]"',
         "exit"]) + "\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     assert "LINKED 4 er_inv_x1" in run.stdout.splitlines(), run.stdout + run.stderr

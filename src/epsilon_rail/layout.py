@@ -179,39 +179,34 @@ def holes(layout: Layout, layer: str = "met1") -> list[tuple[str, int, list[Rect
     for net, rects in sorted(by_net.items()):
         xs = sorted({v for r in rects for v in (r.x0, r.x1)})
         ys = sorted({v for r in rects for v in (r.y0, r.y1)})
-        nx, ny = len(xs) - 1, len(ys) - 1
-        full = [[False] * ny for _ in range(nx)]
+        full = set()
         for r in rects:
-            for i in range(xs.index(r.x0), xs.index(r.x1)):
-                for j in range(ys.index(r.y0), ys.index(r.y1)):
-                    full[i][j] = True
-        outside, todo = set(), [(i, j) for i in range(nx) for j in range(ny)
-                                if (i in (0, nx - 1) or j in (0, ny - 1)) and not full[i][j]]
-        outside.update(todo)
-        while todo:
-            i, j = todo.pop()
-            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-                if 0 <= a < nx and 0 <= b < ny and not full[a][b] and (a, b) not in outside:
-                    outside.add((a, b))
-                    todo.append((a, b))
-        seen = set()
-        for start in [(i, j) for i in range(nx) for j in range(ny)]:
-            if full[start[0]][start[1]] or start in outside or start in seen:
-                continue
-            part, todo = [], [start]
-            seen.add(start)
-            while todo:
-                i, j = todo.pop()
-                part.append(Rect(layer, xs[i], ys[j], xs[i + 1], ys[j + 1], net))
-                for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-                    if 0 <= a < nx and 0 <= b < ny and not full[a][b] and (a, b) not in seen:
-                        seen.add((a, b))
-                        todo.append((a, b))
+            full |= {(i, j) for i in range(xs.index(r.x0), xs.index(r.x1))
+                     for j in range(ys.index(r.y0), ys.index(r.y1))}
+        empty = {(i, j) for i in range(len(xs) - 1) for j in range(len(ys) - 1)} - full
+        border = {(i, j) for i, j in empty if i in (0, len(xs) - 2) or j in (0, len(ys) - 2)}
+        left = empty - _reach(border, empty)
+        while left:
+            part = [Rect(layer, xs[i], ys[j], xs[i + 1], ys[j + 1], net)
+                    for i, j in _reach({min(left)}, left)]
+            left -= {(xs.index(c.x0), ys.index(c.y0)) for c in part}
             inside = any(o.net != net and any(o.x0 < c.x1 and o.x1 > c.x0 and o.y0 < c.y1
                                               and o.y1 > c.y0 for c in part) for o in others)
             if not inside:
                 out.append((net, sum((c.x1 - c.x0) * (c.y1 - c.y0) for c in part), part))
     return out
+
+
+def _reach(seeds: set, cells: set) -> set:
+    """The cells joined to the seeds through neighbouring cells of the set."""
+    seen, todo = set(seeds), list(seeds)
+    while todo:
+        i, j = todo.pop()
+        for step in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+            if step in cells and step not in seen:
+                seen.add(step)
+                todo.append(step)
+    return seen
 
 
 def to_json(layout: Layout) -> dict:

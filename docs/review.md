@@ -40,7 +40,7 @@ full.
 | T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on er_xornor_sabl_x1's layout, signoff's `invariants_er_xornor_sabl_x1` counts 0 at tt and ss (signoff run of 2026-12-22). The Liberty has no SABL cell: characterise.py refuses a domino cell, whose arcs it does not build; what it builds for the other clocked cell is setup and hold only on the converter's single-rail D, none on rail pairs (characterise.constraints) | tests/test_invariants.py; tests/test_liberty.py (the converter has setup and hold on D, WDDL none; the domino cell refused); `brief:figure:liberty_er_xornor_sabl_x1`, `brief:figure:liberty_er_xornor_sabl_x1` |
 | T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
 | T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, README) | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
-| T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 %, er_xornor_sablfc_x1 on A/A_N and D/D_N, 10.36 and 15.44 % (all listed) | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:figure:pincap_er_xornor_sablfc_x1` |
+| T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 %, er_xornor_sablfc_x1 on A/A_N and D/D_N, 10.36 and 15.44 % (tests/test_pincap.py, 2026-12-22; all listed) | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:figure:pincap_er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | handled in the benches: a clocked cell's CLK comes through er_pcbuf_x4 on a supply of its own, counted in context, and E, E_pre and E_eval are given with and without it (tt, run study-20261222T004601Z: the converter 142.59 fJ in context, 72.43 fJ without the buffer; er_xornor_sabl_x1 280.43 and 201.46 fJ) | docs/study.md; tests/test_study.py; signoff's `study_er_xornor_sabl_x1` |
 
 ## Review after the third landing (R1, U1-U5)
@@ -58,10 +58,10 @@ full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| R2 | no cell shown to route: abutment and routed N/A, OpenROAD placed none of the CLASS BLOCK slices and its router stopped on an off-grid pin (DRT-0416) | handled: every slice is a row cell (CLASS CORE on er_slice, SYMMETRY X), with two fillers; `make block` places and routes every row cell in OpenROAD on er_slice rows (flow/block.tcl), with no router violation, and merges its GDS in Magic. signoff's abutment (136 side-by-side junctions in 16 rows) and routed checks (Magic and KLayout DRC, LVS of 133 devices, every cell as drawn) pass | tests/test_block.py; signoff's abutment and routed in every `make test` |
+| R2 | no cell shown to route: abutment and routed N/A, OpenROAD placed none of the CLASS BLOCK slices and its router stopped on an off-grid pin (DRT-0416) | handled: every slice is a row cell (CLASS CORE on er_slice, SYMMETRY X), with two fillers; `make block` places and routes every row cell in OpenROAD on er_slice rows (flow/block.tcl), with no router violation, and merges its GDS in Magic. signoff's abutment and routed checks pass (Magic and KLayout DRC, LVS, every cell as drawn): 136 side-by-side junctions in 16 rows and LVS of 133 devices in the signoff run of 2026-12-22 on issue 22's tree; 171 and 160 with er_xornor_sablfc_x1 in the whole signoff run of 2026-12-22 | tests/test_block.py; signoff's abutment and routed in every `make test` |
 | R3 | SABL X1's xt/xf refuted: the band's free outer tracks let the crossings face different far shapes | not yet: a VSS shield on each outer track of the band is built with the fully connected SABL (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
 | V1 | with the kit's unithddbl, signoff frames each slice with the kit's tap, whose rails put VDD in the middle | handled: the site er_slice (0.46 x 5.44, CLASS CORE) of rules/slice.toml [site], written to lef/er_site.lef, named by every slice's LEF and by the block's rows | tests/test_row.py (the site LEF, each slice's CLASS, SITE and SYMMETRY); signoff's lef and abutment |
-| V2 | Magic's grown implants stop 0.015 to 0.055 inside the box, so abutted slices break nsdm.1 and psdm.1 | handled: MASKHINTS_PSDM and MASKHINTS_NSDM carry the tap implants to the west, east and rail edges (draw.row_properties); er_inv_x1's GDS shows both full width and to the rail edge (docs/rules.md, implant edges) | tests/test_row.py (the hints); signoff's abutment (136 side-by-side junctions in 16 rows; above and below, each cell against itself and a sample of the others) |
+| V2 | Magic's grown implants stop 0.015 to 0.055 inside the box, so abutted slices break nsdm.1 and psdm.1 | handled: MASKHINTS_PSDM and MASKHINTS_NSDM carry the tap implants to the west, east and rail edges (draw.row_properties); er_inv_x1's GDS shows both full width and to the rail edge (docs/rules.md, implant edges) | tests/test_row.py (the hints); signoff's abutment in every `make test` (above and below, each cell against itself and a sample of the others; 171 side-by-side junctions in 17 rows in the whole signoff run of 2026-12-22) |
 | V3 | a shield on the band's outer track lies under Y_N's bar and under no Y bar | not yet: built with the shields of R3 (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
 | V4 | SYMMETRY X Y let the placer turn cells to MY, two east edges meeting with their pin bars on the same tracks | handled: SYMMETRY X in the site and every slice's LEF; the block's rows alternate N and FS, and its placement holds only N and FS | tests/test_block.py (orientations on hand-made DEFs and on the built block's DEF); tests/test_row.py |
 | V5 | one site can't hold a contacted tap (diff/tap.1, licon.7) | handled: er_fill_x1 has rails, nwell and implants only, er_fill_x4 both tap stripes; draw.filler refuses taps on one site. Both are in signoff's library (drc, lvs, lef, original, abutment) and fill the block's gaps | tests/test_row.py; signoff in every `make test` |
