@@ -24,8 +24,8 @@ def markdown(data: dict) -> str:
            "netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence "
            "(64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, "
            "5 fF on each output rail (architecture section 8). In context, every input rail "
-           "passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose "
-           "supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the "
+           "passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from "
+           "er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the "
            "figures in context count the cell, the drivers and the clock buffer.", ""]
     pending = data["pending"]
     if pending:
@@ -59,7 +59,7 @@ def markdown(data: dict) -> str:
                        + " | ".join(_f(sg[d], 3) if d in sg else "" for d in drivers)
                        + f" | {_f(sg['clock'], 3)} |")
         rk = data["ranking"][corner]
-        flagged = data.get("flags", {}).get(corner, [])
+        flagged = data["flags"][corner]
         out += ["", f"Flags at {corner} (section 8: an invariant broken; a fully connected cell "
                 "with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context "
                 "NSD(E) not below half of the plain SABL's): "
