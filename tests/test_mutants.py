@@ -6,7 +6,10 @@ import tomllib
 
 import pytest
 
-from epsilon_rail import ROOT, image, topology
+from epsilon_rail import ROOT, crossing, image, rules, search, topology
+from epsilon_rail.geometry import PlaceError
+from epsilon_rail.grid import Grid
+from epsilon_rail.route import route
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "mutants.toml").read_text())["mutant"]
 FIELDS = ("name", "type", "d", "g", "s", "b")
@@ -52,3 +55,20 @@ def test_the_survivor_passes_the_switch_level_and_image_checks(tmp_path, case):
 def test_a_case_that_does_not_fit_its_cell_fails(case, says):
     with pytest.raises(ValueError, match=says):
         mutate((ROOT / "cells" / f"{case['cell']}.toml").read_text(), case)
+
+
+def test_dropping_mon2_is_refused_before_any_solve(tmp_path):
+    # Without MON2 nothing stands on the axis, so the floorplan takes 24 sites (an imaged slice
+    # with no axis device takes an even count); MON1 and MON3 then each leave a net of one
+    # terminal, which the router refuses before it builds a model.
+    case = next(c for c in CASES if c["device"] == "MON2")
+    text = mutate((ROOT / "cells" / "er_xornor_sabl_x1.toml").read_text(), case)
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("MON2 ="))
+    text = text.replace("[floorplan]\nsites = 23", "[floorplan]\nsites = 24")
+    path = tmp_path / "er_xornor_sabl_x1.toml"
+    path.write_text(text)
+    R = rules.load()
+    cell = topology.load(path, R)
+    NS, placement = search.floorplan(cell, R)
+    with pytest.raises(PlaceError, match="net mo1 has 1 terminal"):
+        route(Grid(cell, R, NS, placement, crossing.from_record(cell.floorplan["band"])), 1.0)

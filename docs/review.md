@@ -59,7 +59,7 @@ full.
 | id | finding, in short | status | shown by |
 |---|---|---|---|
 | R2 | no cell shown to route: abutment and routed N/A, OpenROAD placed none of the CLASS BLOCK slices and its router stopped on an off-grid pin (DRT-0416) | handled: every slice is a row cell (CLASS CORE on er_slice, SYMMETRY X), with two fillers; `make block` places and routes every row cell in OpenROAD on er_slice rows (flow/block.tcl), with no router violation, and merges its GDS in Magic. signoff's abutment and routed checks pass (Magic and KLayout DRC, LVS, every cell as drawn): 136 side-by-side junctions in 16 rows and LVS of 133 devices in the signoff run of 2026-12-22 on issue 22's tree; 171 and 160 with er_xornor_sablfc_x1 in the whole signoff run of 2026-12-22 | tests/test_block.py; signoff's abutment and routed in every `make test` |
-| R3 | SABL X1's xt/xf refuted: the band's free outer tracks let the crossings face different far shapes | not yet: a VSS shield on each outer track of the band is built with the fully connected SABL (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
+| R3 | SABL X1's xt/xf refuted: the band's free outer tracks let the crossings face different far shapes | not yet: the shields are not built in either SABL slice. The pair's own wiring runs on the band's outer tracks in the zone, and the router routes no VSS to join a shield to the rail | `brief:figure:proof_er_xornor_sabl_x1` |
 | V1 | with the kit's unithddbl, signoff frames each slice with the kit's tap, whose rails put VDD in the middle | handled: the site er_slice (0.46 x 5.44, CLASS CORE) of rules/slice.toml [site], written to lef/er_site.lef, named by every slice's LEF and by the block's rows | tests/test_row.py (the site LEF, each slice's CLASS, SITE and SYMMETRY); signoff's lef and abutment |
 | V2 | Magic's grown implants stop 0.015 to 0.055 inside the box, so abutted slices break nsdm.1 and psdm.1 | handled: MASKHINTS_PSDM and MASKHINTS_NSDM carry the tap implants to the west, east and rail edges (draw.row_properties); er_inv_x1's GDS shows both full width and to the rail edge (docs/rules.md, implant edges) | tests/test_row.py (the hints); signoff's abutment in every `make test` (above and below, each cell against itself and a sample of the others; 171 side-by-side junctions in 17 rows in the whole signoff run of 2026-12-22) |
 | V3 | a shield on the band's outer track lies under Y_N's bar and under no Y bar | not yet: built with the shields of R3 (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
