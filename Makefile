@@ -15,7 +15,8 @@ PENDING := signoff/pending
 # (signoff ignores brief: and next: keys).
 ROW_column := brief:cell:er_piccolo_col_
 
-.PHONY: setup search views build-views layout block build-block test study extract signoff sim lib column clean
+.PHONY: setup search views build-views layout block build-block pictures build-pictures test study \
+        datasheets extract signoff sim lib column clean
 
 setup: $(SETUP)
 
@@ -49,12 +50,20 @@ block: build-views
 build-block: build-views
 	$(PY) -m epsilon_rail.block
 
-# The views, the routed block, pytest (some tests read the built views, proofs, layouts and
+# Every cell's layout picture, build/pictures/NAME.png from build/gds, copied to docs/img/.
+pictures: build-views
+	$(PY) -m epsilon_rail.picture --commit
+
+build-pictures: build-views
+	$(PY) -m epsilon_rail.picture
+
+# The views, the pictures, the routed block, pytest (some tests read the built views, proofs, layouts and
 # the block's DEF), then signoff; only PASS or OPEN (all that fails is pending) gets through.
 # pytest exits 5 when it collects no tests: make stops on that as on any failure. tee hides
 # signoff's exit status, so its verdict is read from its last line.
 test: $(SETUP)
 	$(MAKE) build-views
+	$(MAKE) build-pictures
 	$(MAKE) build-block
 	$(PY) -m pytest -q
 	mkdir -p build
@@ -70,6 +79,11 @@ sim: build-views
 
 study: sim
 	$(PY) -m epsilon_rail.study
+
+# A datasheet a library cell, docs/datasheets/NAME.md, from the committed Liberty, the views,
+# the pictures and the study's run.
+datasheets: study
+	$(PY) -m epsilon_rail.datasheet
 
 extract: build-views
 	signoff extract $(CONFIG)
@@ -87,7 +101,7 @@ define not_built
 endef
 
 # Outside CI (the plan gives the library 60 minutes): signoff's extraction of every library
-# cell, the characterisation session of each corner, the Liberty of each corner, then the
+# cell, one characterisation session a cell and corner, the Liberty of each corner, then the
 # views again, so that the Verilog models take their specify blocks from it (make views).
 lib: build-views
 	$(PY) -m epsilon_rail.characterise

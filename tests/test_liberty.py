@@ -32,6 +32,7 @@ def measures():
     arc = {"pin": "A", "out": "Y", "sense": "negative_unate", "when": "", "state": {},
            "tables": tab}
     return {"corner": {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25},
+            "run": "lib-20261222T000000Z", "commit": "0000000",
             "slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01],
             "cells": {"er_fixture": {"inputs": ["A"], "outputs": ["Y"], "arcs": [arc],
                                      "pin_cap_pf": {"A": {"rise": [0.003], "fall": [0.002]}},
@@ -69,6 +70,9 @@ def test_the_fixture_reads_back():
      "no measured capacitance"),
     (lambda m: m.update(slews_ns=[0.1, 0.01]), "not strictly increasing"),
     (lambda m: m.update(loads_pf=[0.01, 0.01]), "not strictly increasing"),
+    (lambda m: m.pop("run"), "name no run of make lib"),
+    (lambda m: m["cells"]["er_fixture"]["arcs"][0].update(edges=["fall"]),
+     "neither both nor the rise alone"),
     (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["cell_rise"][0].__setitem__(
         0, float("nan")), "not a finite number"),
     (lambda m: m["cells"]["er_fixture"]["arcs"][0]["tables"]["fall_power"][1].__setitem__(
@@ -182,20 +186,20 @@ def test_each_cell_was_characterised_on_its_current_extraction(name, tmp_path):
                                    "than signoff extracts now: run make lib")
 
 
-def test_only_the_domino_cell_is_refused_a_characterisation():
+def test_only_the_clocked_rail_pair_cells_are_domino():
     assert characterise.domino(cell("er_xornor_sabl_x1"))
+    assert characterise.domino(cell("er_xornor_sablfc_x1"))
     assert not characterise.domino(cell("er_s2d_x1"))            # clocked, single-rail D
     assert not characterise.domino(cell("er_xornor_wddl_x1"))    # rail pairs, no clock
-    with pytest.raises(characterise.CharError, match="er_xornor_sabl_x1: a domino cell"):
-        characterise.write(["er_xornor_wddl_x1", "er_xornor_sabl_x1"], R, pdk_root="/pdk")
 
 
-def test_a_library_cell_the_liberty_leaves_out_is_an_array_or_listed():
-    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-            if line.strip() and not line.startswith("#")}
-    for name in characterise.left_out():
-        assert name in characterise.NOT_CELLS or f"brief:figure:liberty_{name}" in rows, name
-    assert set(characterise.left_out()) | set(characterise.library_cells()) == set(sim.library())
+def test_every_library_cell_but_the_array_has_a_liberty_group():
+    """Fillers are left out of the characterisation alone: liberty.py writes their group."""
+    for corner in CORNERS:
+        lib = liberty.read(lib_text(corner))
+        got = {g.args[0] for g in lib.find("cell")}
+        assert got == set(sim.library()) - set(characterise.NOT_CELLS), corner
+    assert set(characterise.left_out()) == set(characterise.NOT_CELLS) | {"er_fill_x1", "er_fill_x4"}
 
 
 def test_the_specify_delays_and_limits_are_the_liberty_s():
@@ -216,9 +220,13 @@ def test_the_specify_delays_and_limits_are_the_liberty_s():
                                 f"$hold(negedge {clock}, {edge} {data}, {value:.6g});")
                         assert line in model, (name, line)
                     continue
+                related = t.attrs["related_pin"]
                 rise = liberty.table_at(t.find("cell_rise")[0], i, j)
-                fall = liberty.table_at(t.find("cell_fall")[0], i, j)
-                path = f"({t.attrs['related_pin']} => {pin.args[0]}) = ({rise:.6g}, {fall:.6g});"
+                if t.find("cell_fall"):
+                    fall = liberty.table_at(t.find("cell_fall")[0], i, j)
+                    path = f"({related} => {pin.args[0]}) = ({rise:.6g}, {fall:.6g});"
+                else:
+                    path = f"(posedge {related} => ({pin.args[0]} +: {related})) = {rise:.6g};"
                 assert path in model, (name, path)
 
 
@@ -394,3 +402,213 @@ def test_the_study_point_is_the_rule_table_s():
     i, j = characterise.STUDY
     assert characterise.SLEWS_NS[i] == R.get("study.edge_ns") == verilog.STUDY_EDGE_NS
     assert characterise.LOADS_PF[j] == bench.LOAD_FF / 1000 == verilog.STUDY_LOAD_PF
+
+
+# DOMINO CELLS
+
+def test_a_sabl_output_falls_by_the_clock_alone():
+    """Every arc from an input rail is the output's rise, positive: the output that falls as a
+    rail falls (in precharge, by the clock) is no arc, and its session measures no fall."""
+    c = cell("er_xornor_sabl_x1")
+    arcs = characterise.arcs(c)
+    rails = [a for a in arcs if a.pin != "CLK"]
+    assert len(rails) == 16 and len(arcs) == 24
+    for a in rails:
+        assert a.rise_only and a.positive and a.record()["edges"] == ["rise"], a
+        lines = characterise.rise_lines(c, 0, a, 1.8)
+        assert not any("fall=" in x for x in lines if x.startswith("meas")), a
+    clocks = [a for a in arcs if a.pin == "CLK"]
+    assert {a.out for a in clocks} == {"Y", "Y_N"}
+    assert all(not a.rise_only and a.positive for a in clocks)
+
+
+def pulses(lines):
+    """port -> (low, high, start s, ramp s, width s) of each alter of a pulse source."""
+    out = {}
+    for x in lines:
+        if x.startswith("alter @v") and "[pulse]" in x:
+            port = x.split("@v")[1].split("[")[0]
+            v = [float(w) for w in x.split("[ ")[1].split(" ]")[0].split()]
+            out[port] = (v[0], v[1], v[2], v[3], v[5])
+    return out
+
+
+def test_an_input_rail_is_measured_only_after_the_clock_has_risen():
+    """In each rail arc CLK is 1; it rises first and stays up past the transient's end, and the
+    rail starts to rise once the clock's edge is over."""
+    c = cell("er_xornor_sabl_x1")
+    for a in (a for a in characterise.arcs(c) if a.rise_only):
+        assert dict(a.state)["CLK"] == 1, a
+        lines = characterise.rise_lines(c, 0, a, 1.8)
+        src = pulses(lines[:7])
+        stop = float(next(x for x in lines if x.startswith("tran")).split()[2])
+        lo, hi, start, ramp, width = src["CLK"]
+        rail = src[a.pin]
+        assert (lo, hi) == (0, 1.8) and rail[:2] == (0, 1.8)
+        assert start + ramp < rail[2], a
+        assert start + ramp + width > stop and rail[2] + rail[3] + rail[4] > stop
+
+
+def domino_measures():
+    """A hand-made domino cell: one rail pair, Y = CLK & A, Y_N = CLK & A_N."""
+    rise = {"cell_rise": [[0.1, 0.2], [0.15, 0.25]], "rise_transition": [[0.06, 0.3], [0.1, 0.33]],
+            "rise_power": [[0.002, 0.0021], [0.0025, 0.0026]]}
+    both = {**rise, "cell_fall": [[0.05, 0.1], [0.08, 0.12]],
+            "fall_transition": [[0.04, 0.2], [0.07, 0.22]],
+            "fall_power": [[0.001, 0.0011], [0.0014, 0.0015]]}
+    arcs = [{"pin": "A", "out": "Y", "sense": "positive_unate", "when": "!A_N & CLK",
+             "edges": ["rise"], "tables": rise},
+            {"pin": "A_N", "out": "Y_N", "sense": "positive_unate", "when": "!A & CLK",
+             "edges": ["rise"], "tables": rise},
+            {"pin": "CLK", "out": "Y", "sense": "positive_unate", "when": "A & !A_N",
+             "edges": ["rise", "fall"], "tables": both},
+            {"pin": "CLK", "out": "Y_N", "sense": "positive_unate", "when": "!A & A_N",
+             "edges": ["rise", "fall"], "tables": both}]
+    return {"inputs": ["A", "A_N", "CLK"], "outputs": ["Y", "Y_N"], "arcs": arcs,
+            "pin_cap_pf": {p: {"rise": [0.003], "fall": [0.002]} for p in ("A", "A_N", "CLK")},
+            "leakage": [{"state": {"A": 0, "A_N": 0, "CLK": 0}, "power_nw": 0.1}],
+            "netlist_sha256": "0" * 64, "domino": {"clock": "CLK"}}
+
+
+def domino_group(m):
+    return liberty.cell_group("er_domino", m, {"Y": "CLK & A", "Y_N": "CLK & A_N"}, 5.0, 2, 2,
+                              0.01)
+
+
+def test_a_domino_rail_arc_has_rise_tables_alone():
+    text = "\n".join(domino_group(domino_measures()))
+    lib = liberty.read("library (x) {\n" + text + "\n}")
+    (y,) = lib.find("cell", "er_domino")[0].find("pin", "Y")
+    by = {t.attrs["related_pin"]: t for t in y.find("timing")}
+    assert by["A"].find("cell_rise") and not by["A"].find("cell_fall")
+    assert by["CLK"].find("cell_rise") and by["CLK"].find("cell_fall")
+
+
+@pytest.mark.parametrize("break_it, why", [
+    (lambda m: m["arcs"].pop(2), "output Y of a domino cell has no arc from CLK"),
+    (lambda m: m["arcs"][3].update(edges=["rise"]), "output Y_N of a domino cell has no arc from CLK"),
+    (lambda m: m["arcs"][0].update(edges=["rise", "fall"],
+                                   tables={**m["arcs"][2]["tables"]}), "not a positive-unate rise alone"),
+    (lambda m: m["arcs"][1].update(sense="negative_unate"), "not a positive-unate rise alone"),
+])
+def test_a_missing_clock_arc_or_a_falling_rail_arc_fails_the_writer(break_it, why):
+    m = copy.deepcopy(domino_measures())
+    break_it(m)
+    with pytest.raises(liberty.LibertyError, match=why):
+        domino_group(m)
+
+
+def domino_log(cell_):
+    lines = []
+    for k, a in enumerate(characterise.arcs(cell_)):
+        for i in range(len(characterise.SLEWS_NS)):
+            for j in range(len(characterise.LOADS_PF)):
+                lines.append(f"RISE {cell_.name} {k} {i} {j} 4e-10 2e-10 -3e-14" if a.rise_only else
+                             f"ARC {cell_.name} {k} {i} {j} 3e-10 2e-11 -2e-14 1.2e-10 2.2e-11 -2e-15")
+    lines += [f"LEAK {cell_.name} {k} {1 + k}e-10" for k, _ in
+              enumerate(characterise.leak_states(cell_))]
+    lines += [f"CAP {cell_.name} {k} -1.2e-14 1.1e-14" for k, _ in
+              enumerate(characterise.cap_cases(cell_))]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_domino_log_parses_into_rise_and_clock_arcs():
+    """The rail arc's energy is the supply's charge times VDD, less the evaluation state's
+    leakage over the window and the load's C VDD^2."""
+    c = cell("er_xornor_sabl_x1")
+    m = characterise.parse(domino_log(c), [c], {"name": "tt", "vdd": 1.8}, {c.name: "x"})["cells"][c.name]
+    assert m["domino"] == {"clock": "CLK"}
+    assert len(m["leakage"]) == 17 and sum(1 for r in m["leakage"] if r["state"]["CLK"]) == 8
+    assert set(m["pin_cap_pf"]) == {"A", "A_N", "B", "B_N", "D", "D_N", "CLK"}
+    assert [len(v["rise"]) for v in m["pin_cap_pf"].values()] == [4, 4, 4, 4, 4, 4, 8]
+    first = m["arcs"][0]
+    assert set(first["tables"]) == {"cell_rise", "rise_transition", "rise_power"}
+    assert first["tables"]["cell_rise"][0][0] == pytest.approx(0.4)
+    k = characterise.leak_states(c).index({**first["state"], "A": 1})
+    _, _, _, t1, stop = characterise.clock_times(characterise.SLEWS_NS[0])
+    load = characterise.LOADS_PF[0] * 1e-12
+    hand = 1.8 * 3e-14 - (1 + k) * 1e-10 * (stop - t1) - load * 1.8 ** 2
+    assert first["tables"]["rise_power"][0][0] == pytest.approx(hand * 1e12)
+    assert set(m["arcs"][-1]["tables"]) == {"cell_rise", "cell_fall", "rise_transition",
+                                            "fall_transition", "rise_power", "fall_power"}
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: t.replace("4e-10 2e-10 -3e-14\n", "4e-10 2e-10\n", 1), "2 of 3 measures"),
+    (lambda t: t.replace("RISE er_xornor_sabl_x1 0 0 0 ", "ARC er_xornor_sabl_x1 0 0 0 ", 1),
+     "of 6 measures"),
+    (lambda t: t.replace("RISE er_xornor_sabl_x1 3 4 4 4e-10 2e-10 -3e-14\n", ""), "no point"),
+    (lambda t: t.replace("LEAK er_xornor_sabl_x1 16 ", "LEAK er_xornor_sabl_x1 17 "),
+     "no leakage"),
+])
+def test_a_missing_or_garbled_domino_log_fails(edit, why):
+    c = cell("er_xornor_sabl_x1")
+    with pytest.raises(characterise.CharError, match=why):
+        characterise.parse(edit(domino_log(c)), [c], {"name": "tt", "vdd": 1.8}, {c.name: "x"})
+
+
+SABL_WHEN = "!A_N & !B & B_N & D & !D_N & CLK"
+
+
+def sabl_deck(netlist, order):
+    """CLK rises at 0.5 ns, A 1.5 ns later, B_N and D at 1, the rest at 0; 5 fF on Y alone."""
+    ramp = 0.05 / 0.6
+    level = {"A_N": 0, "B": 0, "B_N": 1.8, "D": 1.8, "D_N": 0}
+    sources = [f"VA A 0 pwl(0 0 2n 0 {2 + ramp}n 1.8)",
+               f"VCLK CLK 0 pwl(0 0 0.5n 0 {0.5 + ramp}n 1.8)"]
+    sources += [f"V{p} {p} 0 {v}" for p, v in level.items()]
+    return "\n".join([
+        "* er_xornor_sabl_x1 A to Y in evaluation, a deck of its own",
+        f".lib {os.environ['PDK_ROOT']}/{sim.MODELS} tt", ".temp 25", f".include {netlist}",
+        f"X1 {' '.join(order)} er_xornor_sabl_x1", "V1 VDD 0 1.8", "V2 VSS 0 0", *sources,
+        "C1 Y 0 5f", ".tran 1p 8n 0 1p",
+        ".meas tran rise_d trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 rise=1",
+        ".meas tran rise_s trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1",
+        ".meas tran yn_peak max v(Y_N)", ".end"]) + "\n"
+
+
+def test_one_sabl_rail_arc_against_a_deck_of_its_own(tmp_path):
+    """A rising to Y under B = 0, D = 1 at the study point: delay and transition within 2 % of
+    the Liberty's; Y_N stays low, and the delay is not the transition (a swapped table)."""
+    lib = liberty.read(lib_text("tt_025C_1v80"))
+    i = liberty_index(lib, "index_1").index(verilog.STUDY_EDGE_NS)
+    j = liberty_index(lib, "index_2").index(verilog.STUDY_LOAD_PF)
+    (y,) = lib.find("cell", "er_xornor_sabl_x1")[0].find("pin", "Y")
+    (t,) = [t for t in y.find("timing") if t.attrs["related_pin"] == "A"
+            and t.attrs.get("when") == SABL_WHEN]
+    delay = liberty.table_at(t.find("cell_rise")[0], i, j)
+    slew = liberty.table_at(t.find("rise_transition")[0], i, j)
+    assert not t.find("cell_fall")
+    run = subprocess.run(["signoff", "extract", "signoff/slices.toml", "er_xornor_sabl_x1", "--to",
+                          str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    net = tmp_path / "er_xornor_sabl_x1.spice"
+    sim.spiceinit(tmp_path, os.environ["PDK_ROOT"])
+    (tmp_path / "deck.sp").write_text(sabl_deck(net, characterise.subckt_ports(net, "er_xornor_sabl_x1")))
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    got = {}
+    for line in out.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("rise_d", "rise_s", "yn_peak") and words[1] == "=":
+            got[words[0]] = float(words[2])
+    assert set(got) == {"rise_d", "rise_s", "yn_peak"}, out.stdout[-2000:]
+    assert got["rise_d"] * 1e9 == pytest.approx(delay, rel=0.02)
+    assert got["rise_s"] * 1e9 == pytest.approx(slew, rel=0.02)
+    assert got["yn_peak"] < 0.18
+    assert abs(slew - delay) > 0.02 * delay
+
+
+def test_a_domino_cell_leaks_at_its_operating_point_in_precharge_and_settled_in_evaluation():
+    """Evaluation has a latch with more than one DC solution, so its leakage is a transient's
+    mean once settled; precharge keeps the operating point."""
+    c = cell("er_xornor_sabl_x1")
+    states = characterise.leak_states(c)
+    assert states[0] == {p: 0 for p in states[0]}
+    for k, st in enumerate(states):
+        lines = characterise.leak_lines(c, k, st, 1.8)
+        if st["CLK"]:
+            assert "op" not in lines and any(x.startswith("meas tran pl avg pw") for x in lines)
+            frm, to = characterise.LEAK_WINDOW_NS
+            assert f"from={frm * 1e-9:.6g} to={to * 1e-9:.6g}" in " ".join(lines)
+        else:
+            assert "op" in lines and not any(x.startswith("tran") for x in lines)

@@ -1,21 +1,27 @@
 """Characterisation of the library's cells for Liberty (architecture section 6; DR5): `make lib`.
 
-For each corner of the specification, build/lib/CORNER/ holds one circuit a cell (NAME.cir: the
-kit's models, libs.tech/combined, section tt or ss; the netlist `signoff extract` wrote; a pulse
-source on each input and a capacitor on each output) and the session (session.sp) that sources
-each in turn, sets its sources and load with `alter` for every point and destroys each plot
-once measured:
+For each corner of the specification, build/lib/CORNER/ holds a circuit and a session a cell
+(NAME.cir: the kit's models, libs.tech/combined, section tt or ss; the netlist `signoff extract`
+wrote; a pulse source on each input and a capacitor on each output; NAME.sp: sets its sources
+and load with `alter` for every point and destroys each plot once measured):
 
   arcs      each input port to each output port it switches, at every side state of the other
             inputs that lets it (rail pairs never both at 1): a transient a grid point (input
             transition x output load), the input rising and then falling as a straight ramp;
             delay from 50 % to 50 %, output transition from 20 % to 80 %, the energy the
             supply gives beyond leakage and the load's C VDD^2 (internal power);
+  domino    a clocked cell of rail pairs (SABL): each input rail rising in evaluation to the
+            output rail it raises, under each complete state of the other pairs, the rise
+            alone (the rail falls in precharge, where the clock has already lowered the
+            output); the clock under each complete state, its rise evaluating and its fall
+            precharging. The clock rises before the rail, which never moves in precharge;
   pin capacitance  each input rising and falling at the study point under every legal side
             state, whether it switches an output or not: the charge it takes over its swing.
             Its Liberty figure is the mean over the states (where it switches an output, the
-            Miller charge adds to it);
-  leakage   every legal static state: the power all sources give at the operating point;
+            Miller charge adds to it). A domino rail rises in evaluation and falls in precharge;
+  leakage   every legal static state: the power all sources give at the operating point. A
+            domino cell's: precharge with every rail at 0, and precharge and evaluation under
+            each complete state;
   setup and hold of a clocked cell's single-rail inputs (the converter's D): D moves a time S
             before CLK rises (setup) or after it falls (hold), over a sweep of S; the wrong
             rail, the output that must stay 0, peaks over 10 % of VDD once S is too short (a
@@ -23,21 +29,26 @@ once measured:
             constraint is the S where the peak crosses 10 %, between two points of the sweep.
 
 Each side state is its own arc, so a `when` of Liberty names one state and its delay is that
-state's. One ngspice process a corner, one thread; the corners run side by side. The measures go
-to build/lib/CORNER/measures.json, from which liberty.py writes the Liberty.
+state's. One ngspice process a cell and corner, one thread each, as many side by side as there
+are cores. The measures go to build/lib/CORNER/measures.json with the run's name, from which
+liberty.py writes the Liberty.
 
-    python -m epsilon_rail.characterise [NAME ...]    (default: every cell of the library)
+    python -m epsilon_rail.characterise [NAME ...] [--jobs N]   (default: every cell of the library)
 """
 
 from __future__ import annotations
 
 import argparse
+import datetime
 import hashlib
 import itertools
 import json
 import math
 import os
+import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -60,6 +71,10 @@ CONSTRAINT_NS = [round(-0.3 + 0.01 * k, 2) for k in range(81)]     # -0.3 to 0.5
 CLOCK_AT_NS = 1.0
 CONSTRAINT_STOP_NS = 4.0
 GLITCH = 0.1               # of VDD: the wrong rail's peak that a constraint allows
+# Domino: a rail rises this long after the clock's edge has ended; leakage in evaluation is
+# the mean power over this window after the clock rose (ns)
+EVALUATE_NS = 1.0
+LEAK_WINDOW_NS = (10.0, 20.0)
 # Cells of the library that Liberty does not describe
 NOT_CELLS = {"er_abut_column": "an array of abutted slices that checks their junctions"}
 
@@ -74,6 +89,7 @@ class Arc:
     out: str                   # the output it switches
     positive: bool             # the output follows the input (else it is inverted)
     state: tuple               # ((port, level), ...) of the other inputs, in port order
+    rise_only: bool = False    # a domino rail arc: the output rises and never falls by it
 
     def when(self) -> str:
         return " & ".join(p if v else f"!{p}" for p, v in self.state)
@@ -81,7 +97,8 @@ class Arc:
     def record(self) -> dict:
         return {"pin": self.pin, "out": self.out,
                 "sense": "positive_unate" if self.positive else "negative_unate",
-                "when": self.when(), "state": dict(self.state)}
+                "when": self.when(), "state": dict(self.state),
+                "edges": ["rise"] if self.rise_only else ["rise", "fall"]}
 
 
 def ports(cell) -> tuple[list[str], list[str]]:
@@ -111,7 +128,9 @@ def sides(cell, pin: str) -> list[dict]:
 
 def arcs(cell) -> list[Arc]:
     """Every (input, output, side state) in which the output follows the input or its
-    inverse."""
+    inverse; a domino cell's are domino_arcs."""
+    if domino(cell):
+        return domino_arcs(cell)
     inputs, outputs = ports(cell)
     trees = verilog.trees(cell)
     out = []
@@ -125,8 +144,89 @@ def arcs(cell) -> list[Arc]:
 
 
 def cap_cases(cell) -> list[tuple[str, dict]]:
-    """(input, side state) for every input and every side state legal around it."""
+    """(input, side state) for every input and every side state legal around it; a domino
+    cell's rails under each complete state of the other pairs, the partner at 0, and its clock
+    under each complete state."""
+    if domino(cell):
+        return ([(p, side) for p, side in rail_sides(cell)]
+                + [(cell.clock, s) for s in complete(cell)])
     return [(p, side) for p in ports(cell)[0] for side in sides(cell, p)]
+
+
+def leak_states(cell) -> list[dict]:
+    """Every legal static state; a domino cell's are precharge with every rail at 0, then
+    precharge and evaluation under each complete state."""
+    if not domino(cell):
+        return states(cell, ports(cell)[0])
+    inputs = ports(cell)[0]
+    zero = {p: 0 for p in inputs}
+    out = [zero]
+    for clock in (0, 1):
+        out += [{p: {**s, cell.clock: clock}[p] for p in inputs} for s in complete(cell)]
+    return out
+
+
+# DOMINO CELLS
+
+def domino(cell) -> bool:
+    """A clocked cell whose inputs are rail pairs (SABL): its rails rise only in evaluation and
+    its outputs fall only with the clock (architecture section 6, T1)."""
+    return bool(cell.clock) and any(p in cell.rails for p in cell.inputs if p != cell.clock)
+
+
+def complete(cell) -> list[dict]:
+    """Every state of the input pairs with one rail of each at 1, in port order."""
+    pairs = [cell.rails[i] for i in cell.inputs]
+    out = []
+    for bits in itertools.product((1, 0), repeat=len(pairs)):
+        levels = {}
+        for (t, f), b in zip(pairs, bits):
+            levels[t], levels[f] = b, 1 - b
+        out.append({p: levels[p] for p in ports(cell)[0] if p in levels})
+    return out
+
+
+def rail_sides(cell) -> list[tuple[str, dict]]:
+    """(rail, side state) for each input rail in evaluation: the clock at 1, the rail's partner
+    at 0 and every other pair complete."""
+    inputs = ports(cell)[0]
+    out = []
+    for i in cell.inputs:
+        pair = cell.rails[i]
+        for p in pair:
+            partner = pair[1 - pair.index(p)]
+            seen = []
+            for s in complete(cell):
+                side = {q: s[q] for q in inputs if q in s and q not in pair}
+                if side not in seen:
+                    seen.append(side)
+            out += [(p, {q: {**side, partner: 0, cell.clock: 1}[q] for q in inputs if q != p})
+                    for side in seen]
+    return out
+
+
+def domino_arcs(cell) -> list[Arc]:
+    """Each input rail rising in evaluation to the output rail it raises (one rise-only arc a
+    side state; the rail's fall in precharge moves no output), then the clock to each output
+    rail under each complete state: its rise evaluates, its fall precharges. A rail that lowers
+    an output as it rises is no domino cell and fails."""
+    _, outputs = ports(cell)
+    trees = verilog.trees(cell)
+    out = []
+    for p, side in rail_sides(cell):
+        for o in outputs:
+            y0, y1 = fn.evaluate(trees[o], {**side, p: 0}), fn.evaluate(trees[o], {**side, p: 1})
+            if y0 and not y1:
+                raise CharError(f"{cell.name}: {p} rising lowers {o} at {side}: not domino")
+            if y1 and not y0:
+                out.append(Arc(p, o, True, tuple(side.items()), rise_only=True))
+    for s in complete(cell):
+        for o in outputs:
+            y0 = fn.evaluate(trees[o], {**s, cell.clock: 0})
+            y1 = fn.evaluate(trees[o], {**s, cell.clock: 1})
+            if y0 != y1:
+                out.append(Arc(cell.clock, o, bool(y1), tuple(s.items())))
+    return out
 
 
 @dataclass(frozen=True)
@@ -250,9 +350,72 @@ def arc_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
     return lines
 
 
+def clock_times(slew_ns: float) -> tuple[float, float, float, float, float]:
+    """A domino rail's edge after the clock's: (clock ramp, clock rise, rail ramp, rail rise,
+    stop) in seconds. The clock rises first at the study edge, since with no path the sense
+    nodes of an evaluating cell have no DC solution, and a rail moving in precharge is no arc."""
+    clock_ramp = SLEWS_NS[STUDY[0]] / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    tc = START_NS * 1e-9
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    t1 = tc + clock_ramp + EVALUATE_NS * 1e-9
+    return clock_ramp, tc, ramp, t1, t1 + ramp + SETTLE_NS * 1e-9
+
+
+def rise_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
+    """One domino rail arc over the grid: `RISE cell k i j` then delay, transition and supply
+    charge of the output's rise as the rail rises in evaluation."""
+    inputs, outputs = ports(cell)
+    half, lo, hi = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    state = dict(arc.state)
+    lines = []
+    for i, slew in enumerate(SLEWS_NS):
+        clock_ramp, tc, ramp, t1, stop = clock_times(slew)
+        for q in inputs:
+            if q == arc.pin:
+                lines.append(_pulse(q, 0, vdd, ramp, t1, stop + 1e-9))
+            elif q == cell.clock:
+                lines.append(_pulse(q, 0, vdd, clock_ramp, tc, stop + 1e-9))
+            else:
+                lines.append(_pulse(q, vdd * state[q], vdd * state[q], ramp, t1, stop + 1e-9))
+        for j, load in enumerate(LOADS_PF):
+            lines += [f"alter c{o} {_num(load * 1e-12 if o == arc.out else 0)}" for o in outputs]
+            lines += [f"tran {STEP_PS}e-12 {_num(stop)} 0 {STEP_PS}e-12",
+                      f"meas tran d trig v({arc.pin}) val={_num(half)} rise=1 "
+                      f"targ v({arc.out}) val={_num(half)} rise=1",
+                      f"meas tran s trig v({arc.out}) val={_num(lo)} rise=1 "
+                      f"targ v({arc.out}) val={_num(hi)} rise=1",
+                      f"meas tran q integ i(vvdd) from={_num(t1)} to={_num(stop)}",
+                      f"echo RISE {cell.name} {k} {i} {j} $&d $&s $&q", "destroy all"]
+    return lines
+
+
+def rail_cap_lines(cell, k: int, pin: str, side: dict, vdd: float) -> list[str]:
+    """`CAP cell k` of a domino rail: its charge as it rises in evaluation, then as it falls
+    once the clock has fallen (precharge), every output loaded alike."""
+    inputs, outputs = ports(cell)
+    clock_ramp, tc, ramp, t1, t2 = clock_times(SLEWS_NS[STUDY[0]])
+    t3 = t2 + clock_ramp + EVALUATE_NS * 1e-9
+    stop = t3 + ramp + SETTLE_NS * 1e-9
+    lines = []
+    for q in inputs:
+        if q == pin:
+            lines.append(_pulse(q, 0, vdd, ramp, t1, t3))
+        elif q == cell.clock:
+            lines.append(_pulse(q, 0, vdd, clock_ramp, tc, t2))
+        else:
+            lines.append(_pulse(q, vdd * side[q], vdd * side[q], ramp, t1, t3))
+    lines += [f"alter c{o} {_num(LOADS_PF[STUDY[1]] * 1e-12)}" for o in outputs]
+    return lines + [f"tran {STEP_PS}e-12 {_num(stop)} 0 {STEP_PS}e-12",
+                    f"meas tran ca integ i(v{pin}) from={_num(t1)} to={_num(t2)}",
+                    f"meas tran cb integ i(v{pin}) from={_num(t3)} to={_num(stop)}",
+                    f"echo CAP {cell.name} {k} $&ca $&cb", "destroy all"]
+
+
 def cap_lines(cell, k: int, pin: str, side: dict, vdd: float) -> list[str]:
     """`CAP cell k` and the charge the input takes over its rise and over its fall, at the
     study point, every output loaded alike."""
+    if domino(cell) and pin != cell.clock:
+        return rail_cap_lines(cell, k, pin, side, vdd)
     inputs, outputs = ports(cell)
     ramp, t1, t2, stop = times(SLEWS_NS[STUDY[0]])
     lines = [_pulse(q, 0, vdd, ramp, t1, t2) if q == pin else
@@ -266,10 +429,25 @@ def cap_lines(cell, k: int, pin: str, side: dict, vdd: float) -> list[str]:
 
 
 def leak_lines(cell, k: int, state: dict, vdd: float) -> list[str]:
-    """`LEAK cell k` and the power every source gives at the operating point."""
-    lines = [_pulse(q, vdd * v, vdd * v, 1e-11, 1e-10, 1e-9) for q, v in state.items()]
+    """`LEAK cell k` and the power every source gives at the operating point. A domino cell in
+    evaluation has a latch with more than one DC solution (its sides meet through the
+    always-on chain), and the operating point may take the wrong one or the metastable one:
+    it evaluates from precharge instead, in the arcs' time step, and its power is the mean over
+    a window once settled. On both SABL slices at tt that mean equals, to five digits, the one
+    from 20 to 40 ns and the operating point where it took the right state (scratch run of
+    2026-12-22); read at 6 ns, before settling, it was off by up to 0.3 nW."""
     terms = [f"{_num(vdd)}*vvdd#branch"] + [f"{_num(vdd)}*v{q}#branch"
                                             for q, v in state.items() if v]
+    if domino(cell) and state.get(cell.clock):
+        clock_ramp, tc, _, _, _ = clock_times(SLEWS_NS[STUDY[0]])
+        frm, to = LEAK_WINDOW_NS
+        lines = [_pulse(q, 0, vdd, clock_ramp, tc, 2 * to * 1e-9) if q == cell.clock else
+                 _pulse(q, vdd * v, vdd * v, 1e-11, 1e-10, 2 * to * 1e-9) for q, v in state.items()]
+        return lines + [f"tran {STEP_PS}e-12 {_num(to * 1e-9)} 0 {STEP_PS}e-12",
+                        f"let pw = -({' + '.join(terms)})",
+                        f"meas tran pl avg pw from={_num(frm * 1e-9)} to={_num(to * 1e-9)}",
+                        f"echo LEAK {cell.name} {k} $&pl", "destroy all"]
+    lines = [_pulse(q, vdd * v, vdd * v, 1e-11, 1e-10, 1e-9) for q, v in state.items()]
     return lines + ["op", f"let pw = -({' + '.join(terms)})",
                     f"echo LEAK {cell.name} {k} $&pw", "destroy all"]
 
@@ -297,11 +475,10 @@ def session(cells: list, vdd: float) -> str:
     lines = ["* characterisation session: generated by epsilon_rail.characterise", ".control",
              "set num_threads=1"]
     for cell in cells:
-        inputs, _ = ports(cell)
         lines.append(f"source {cell.name}.cir")
         for k, arc in enumerate(arcs(cell)):
-            lines += arc_lines(cell, k, arc, vdd)
-        for k, st in enumerate(states(cell, inputs)):
+            lines += (rise_lines if arc.rise_only else arc_lines)(cell, k, arc, vdd)
+        for k, st in enumerate(leak_states(cell)):
             lines += leak_lines(cell, k, st, vdd)
         for k, (pin, side) in enumerate(cap_cases(cell)):
             lines += cap_lines(cell, k, pin, side, vdd)
@@ -331,7 +508,7 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
     got_arc, got_leak, got_con, got_cap = {}, {}, {}, {}
     for n, line in enumerate(log.splitlines(), 1):
         words = line.split()
-        if not words or words[0] not in ("ARC", "LEAK", "CON", "CAP"):
+        if not words or words[0] not in ("ARC", "RISE", "LEAK", "CON", "CAP"):
             continue
         if words[0] == "CAP":
             if len(words) != 5:
@@ -344,10 +521,12 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
             got_con[words[1], int(words[2]), int(words[3])] = [
                 _value(w, f"session log line {n}") for w in words[4:]]
             continue
-        if words[0] == "ARC":
-            if len(words) != 11:
-                raise CharError(f"session log line {n}: {len(words) - 5} of 6 measures: {line}")
-            key = (words[1], int(words[2]), int(words[3]), int(words[4]))
+        if words[0] in ("ARC", "RISE"):
+            want = 6 if words[0] == "ARC" else 3
+            if len(words) != 5 + want:
+                raise CharError(f"session log line {n}: {len(words) - 5} of {want} measures: "
+                                f"{line}")
+            key = (words[0], words[1], int(words[2]), int(words[3]), int(words[4]))
             got_arc[key] = [_value(w, f"session log line {n}") for w in words[5:]]
         else:
             if len(words) != 4:
@@ -357,31 +536,40 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
     for cell in cells:
         inputs, outputs = ports(cell)
         leak = []
-        for k, st in enumerate(states(cell, inputs)):
+        for k, st in enumerate(leak_states(cell)):
             if (cell.name, k) not in got_leak:
                 raise CharError(f"{cell.name}: no leakage for state {st}")
             leak.append({"state": st, "power_nw": got_leak[cell.name, k] * 1e9})
         leak_of = {tuple(sorted(r["state"].items())): r["power_nw"] for r in leak}
         recs = []
         for k, arc in enumerate(arcs(cell)):
-            tab = {f: [[None] * len(LOADS_PF) for _ in SLEWS_NS] for f in
-                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                    "rise_power", "fall_power")}
+            edges = ("rise",) if arc.rise_only else ("rise", "fall")
+            tab = {f"{kind}_{e}" if kind == "cell" else f"{e}_{kind}":
+                   [[None] * len(LOADS_PF) for _ in SLEWS_NS]
+                   for e in edges for kind in ("cell", "transition", "power")}
             before = dict(arc.state) | {arc.pin: 0}
             after = dict(arc.state) | {arc.pin: 1}
-            p_lo = leak_of[tuple(sorted(before.items()))] * 1e-9
+            p_lo = leak_of[tuple(sorted(before.items()))] * 1e-9 if not arc.rise_only else 0.0
             p_hi = leak_of[tuple(sorted(after.items()))] * 1e-9
             for i, slew in enumerate(SLEWS_NS):
                 ramp, t1, t2, stop = times(slew)
                 for j, load in enumerate(LOADS_PF):
-                    key = (cell.name, k, i, j)
+                    key = ("RISE" if arc.rise_only else "ARC", cell.name, k, i, j)
                     if key not in got_arc:
                         raise CharError(f"{cell.name}: arc {arc.pin} -> {arc.out} "
                                         f"({arc.when() or 'no side input'}): no point "
                                         f"{slew} ns, {load} pF")
+                    cv2 = load * 1e-12 * vdd * vdd
+                    if arc.rise_only:
+                        d, sl, q = got_arc[key]
+                        _, _, _, t1, stop = clock_times(slew)
+                        e = -vdd * q - p_hi * (stop - t1) - cv2
+                        tab["cell_rise"][i][j] = d * 1e9
+                        tab["rise_transition"][i][j] = sl * 1e9
+                        tab["rise_power"][i][j] = e * 1e12
+                        continue
                     da, sa, qa, db, sb, qb = got_arc[key]
                     # energy from the supply in each half, less leakage and the load's charge
-                    cv2 = load * 1e-12 * vdd * vdd
                     ea = -vdd * qa - p_hi * (t2 - t1)
                     eb = -vdd * qb - p_lo * (stop - t2)
                     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
@@ -412,6 +600,8 @@ def parse(log: str, cells: list, corner: dict, hashes: dict) -> dict:
         out["cells"][cell.name] = {"inputs": inputs, "outputs": outputs, "arcs": recs,
                                    "pin_cap_pf": caps, "leakage": leak, "constraints": cons,
                                    "netlist_sha256": hashes[cell.name]}
+        if domino(cell):
+            out["cells"][cell.name]["domino"] = {"clock": cell.clock}
     return out
 
 
@@ -433,26 +623,13 @@ def least_time(sweep: list, limit: float, what: str) -> float:
 
 # RUN
 
-def domino(cell) -> bool:
-    """A clocked cell whose inputs are rail pairs (SABL). Its rails may rise after CLK and its
-    outputs hold when they fall, so the arcs above (an output that follows each edge of its
-    input) do not describe it: its Liberty waits for a characterisation of its own (rise arcs
-    from each rail, CLK to output in evaluation and precharge; architecture section 6, T1)."""
-    return bool(cell.clock) and any(p in cell.rails for p in cell.inputs if p != cell.clock)
-
-
 def left_out(root: Path = ROOT) -> dict[str, str]:
-    """Library cells the Liberty does not describe, each with the reason."""
+    """Library cells with no characterisation, each with the reason."""
     R = rules_mod.load()
     out = {c: why for c, why in NOT_CELLS.items() if c in sim.library(root)}
     for c in sim.library(root):
-        if c in out:
-            continue
-        cell = topology.load(root / "cells" / f"{c}.toml", R)
-        if cell.style == "filler":
-            out[c] = "a filler slice, with no logic: its Liberty group (area, no pins) is not built"
-        elif domino(cell):
-            out[c] = "a domino cell, whose characterisation is not built"
+        if c not in out and topology.load(root / "cells" / f"{c}.toml", R).style == "filler":
+            out[c] = "a filler slice, with no logic: liberty.py writes its group (area, no pins)"
     return out
 
 
@@ -462,13 +639,12 @@ def library_cells(root: Path = ROOT) -> list[str]:
 
 
 def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -> dict:
+    """build/lib/CORNER/ of each corner: a circuit and a session a cell (NAME.cir, NAME.sp).
+    Returns corner -> (folder, corner)."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharError("PDK_ROOT is not set: the kit's models are the machine's")
     cells = [topology.load(root / "cells" / f"{n}.toml", R) for n in names]
-    refused = [c.name for c in cells if domino(c)]
-    if refused:
-        raise CharError(f"{' '.join(refused)}: a domino cell, whose characterisation is not built")
     nets = {n: (root / sim.EXTRACTED / f"{n}.spice").resolve() for n in names}
     missing = [n for n, p in nets.items() if not p.exists()]
     if missing:
@@ -480,38 +656,66 @@ def write(names: list[str], R, root: Path = ROOT, pdk_root: str | None = None) -
         folder.mkdir(parents=True, exist_ok=True)
         for c in cells:
             (folder / f"{c.name}.cir").write_text(circuit(c, corner, nets[c.name], pdk_root))
-        (folder / "session.sp").write_text(session(cells, corner["vdd"]))
+            (folder / f"{c.name}.sp").write_text(session([c], corner["vdd"]))
         (folder / "cells.json").write_text(json.dumps({"cells": names, "hashes": hashes}) + "\n")
         sim.spiceinit(folder, pdk_root)
         out[corner["name"]] = (folder, corner)
     return out
 
 
+def run(folder: Path, name: str) -> tuple[int, float]:
+    """One cell's session on one thread: its exit status and seconds."""
+    begin = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    return code, time.monotonic() - begin
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m epsilon_rail.characterise",
                                  description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="sessions side by side, each on one thread (default: every core)")
     args = ap.parse_args(argv)
     R = rules_mod.load()
     names = args.cells or library_cells()
     for name, why in ([] if args.cells else sorted(left_out().items())):
         print(f"characterise: {name} left out: {why}")
+    stamp = {"run": datetime.datetime.now(datetime.timezone.utc).strftime("lib-%Y%m%dT%H%M%SZ"),
+             "commit": sim.commit()}
     try:
         sim.extract(names)
         folders = write(names, R)
-        with ThreadPoolExecutor(max_workers=len(folders)) as pool:
-            codes = dict(zip(folders, (p.returncode for p in
-                                       pool.map(sim.run, [f for f, _ in folders.values()]))))
         cells = [topology.load(ROOT / "cells" / f"{n}.toml", R) for n in names]
+        # the longest sessions first, so that the last to start are short
+        work = sorted(((c, n) for c in folders for n in names),
+                      key=lambda job: -len(session([cells[names.index(job[1])]], 1.8)))
+        lock = threading.Lock()
+
+        def job(corner_name, name):
+            with lock:
+                print(f"characterise: {name} at {corner_name}: started", flush=True)
+            code, seconds = run(folders[corner_name][0], name)
+            with lock:
+                print(f"characterise: {name} at {corner_name}: ended in {seconds:.0f} s"
+                      + (f", ngspice exited {code}" if code else ""), flush=True)
+            return code
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            codes = dict(zip(work, pool.map(lambda j: job(*j), work)))
+        failed = [f"{n} at {c} (build/lib/{c}/{n}.log)" for (c, n), code in codes.items() if code]
+        if failed:
+            raise CharError(f"ngspice failed: {', '.join(failed)}")
         for name, (folder, corner) in folders.items():
-            if codes[name] != 0:
-                raise CharError(f"ngspice exited {codes[name]} at {name} "
-                                f"(build/lib/{name}/session.log)")
             hashes = json.loads((folder / "cells.json").read_text())["hashes"]
-            measures = parse((folder / "session.log").read_text(), cells, corner, hashes)
+            log = "".join((folder / f"{n}.log").read_text() for n in names)
+            measures = {**stamp, **parse(log, cells, corner, hashes)}
             (folder / "measures.json").write_text(json.dumps(measures, indent=1) + "\n")
-            print(f"characterise: {name}: {sum(len(c['arcs']) for c in measures['cells'].values())} "
-                  f"arcs, {len(names)} cells, build/lib/{name}/measures.json")
+            print(f"characterise: {stamp['run']} of {stamp['commit']} at {name}: "
+                  f"{sum(len(c['arcs']) for c in measures['cells'].values())} arcs, "
+                  f"{len(names)} cells, build/lib/{name}/measures.json")
     except (CharError, sim.SimError, topology.TopologyError) as e:
         print(f"characterise: {e}", file=sys.stderr)
         return 1

@@ -3,8 +3,10 @@ characterise.py wrote (`make lib`), and a small reader for what is built from it
 specify blocks, the tests).
 
 Each cell's group names the sha256 of the extracted netlist it was characterised on, so that a
-Liberty older than its layout is found (tests/test_liberty.py). Its area is the LEF's width
-times height. Units: ns, pF, V, nW; energies in pJ (pF x V^2).
+Liberty older than its layout is found (tests/test_liberty.py), and the header names the make
+lib run. Its area is the LEF's width times height. A domino cell's rail arcs have rise tables
+alone; a filler's group has its area and supplies, no pins. Units: ns, pF, V, nW; energies in
+pJ (pF x V^2).
 
     python -m epsilon_rail.liberty          (every corner with build/lib/CORNER/measures.json)
 """
@@ -19,13 +21,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, function as fn, rules as rules_mod, sim, topology, verilog
+from . import ROOT, characterise, function as fn, rules as rules_mod, sim, topology, verilog
 
 OUT = "lib"
 DELAY = "er_delay"
 ENERGY = "er_energy"
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-POWER = ("rise_power", "fall_power")
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+POWER = {"rise": "rise_power", "fall": "fall_power"}
 HASH = re.compile(r"/\* extracted netlist sha256 ([0-9a-f]{64})")
 
 
@@ -101,12 +103,15 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
                 f"    rise_capacitance : {_num(rise)};", f"    fall_capacitance : {_num(fall)};",
                 "    related_power_pin : VDD;", "    related_ground_pin : VSS;"]
         out += _indent(constraint_groups(name, p, m.get("constraints", [])), 4) + ["  }"]
+    clock = (m.get("domino") or {}).get("clock")
     for o in m["outputs"]:
         if o not in function:
             raise LibertyError(f"{name}: no function for output {o}")
         arcs = [a for a in m["arcs"] if a["out"] == o]
         if not arcs:
             raise LibertyError(f"{name}: output {o} has no arc")
+        if clock:
+            domino_arcs(name, clock, o, arcs)
         out += [f"  pin ({o}) {{", "    direction : output;",
                 f"    function : \"{function[o]}\";", f"    max_capacitance : {_num(max_load)};",
                 "    related_power_pin : VDD;", "    related_ground_pin : VSS;"]
@@ -116,7 +121,7 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
                     "timing_type : combinational;"]
             if a["when"]:
                 body += [f"when : \"{a['when']}\";", f"sdf_cond : \"{_sdf(a['when'])}\";"]
-            for t in TABLES:
+            for t in (t for e in edges(a, where) for t in TABLES[e]):
                 if t not in a["tables"]:
                     raise LibertyError(f"{where}: no {t}")
                 body += _table(t, DELAY, a["tables"][t], n_i, n_j, where)
@@ -126,13 +131,43 @@ def cell_group(name: str, m: dict, function: dict, area: float, n_i: int, n_j: i
             body = [f"related_pin : \"{a['pin']}\";"]
             if a["when"]:
                 body.append(f"when : \"{a['when']}\";")
-            for t in POWER:
+            for t in (POWER[e] for e in edges(a, where)):
                 if t not in a["tables"]:
                     raise LibertyError(f"{where}: no {t}")
                 body += _table(t, ENERGY, a["tables"][t], n_i, n_j, where)
             out += _indent(["internal_power () {"] + _indent(body, 2) + ["}"], 4)
         out.append("  }")
     return out + ["}"]
+
+
+def edges(arc: dict, where: str) -> list[str]:
+    """The output edges an arc has tables for: both, or the rise alone (a domino rail)."""
+    got = arc.get("edges", ["rise", "fall"])
+    if got not in (["rise", "fall"], ["rise"]):
+        raise LibertyError(f"{where}: output edges {got} are neither both nor the rise alone")
+    return got
+
+
+def domino_arcs(name: str, clock: str, out: str, arcs: list) -> None:
+    """A domino output rises from its input rails and from the clock, and falls by the clock
+    alone (precharge): each arc of a rail is a positive-unate rise, and the clock has one
+    with both edges."""
+    if not any(a["pin"] == clock and a.get("edges", ["rise", "fall"]) == ["rise", "fall"]
+               for a in arcs):
+        raise LibertyError(f"{name}: output {out} of a domino cell has no arc from {clock} "
+                           "with both edges")
+    for a in arcs:
+        if a["pin"] != clock and (a.get("edges") != ["rise"] or a["sense"] != "positive_unate"):
+            raise LibertyError(f"{name}: {a['pin']} -> {out} ({a['when']}) of a domino cell is "
+                               "not a positive-unate rise alone")
+
+
+def filler_group(name: str, area: float) -> list[str]:
+    """A filler slice: area and supplies, no pins, never chosen by synthesis."""
+    return [f"cell ({name}) {{", f"  area : {_num(area)};", "  dont_touch : true;",
+            "  dont_use : true;",
+            "  pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+            "  pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }", "}"]
 
 
 def constraint_groups(name: str, pin: str, cons: list) -> list[str]:
@@ -156,17 +191,22 @@ def _sdf(when: str) -> str:
     return " && ".join(f"{t[1:]} == 1'b0" if t.startswith("!") else f"{t} == 1'b1" for t in terms)
 
 
-def text(measures: dict, functions: dict, areas: dict, source: str) -> str:
-    """The whole Liberty of one corner."""
+def text(measures: dict, functions: dict, areas: dict, source: str,
+         fillers: tuple = ()) -> str:
+    """The whole Liberty of one corner; fillers are the filler slices, by name."""
     corner = measures.get("corner") or {}
     for key in ("name", "vdd", "temp"):
         if key not in corner:
             raise LibertyError(f"the measures name no corner {key}")
+    for key in ("run", "commit"):
+        if not measures.get(key):
+            raise LibertyError(f"the measures name no {key} of make lib")
     slews = _index(measures.get("slews_ns"), "the input transition index")
     loads = _index(measures.get("loads_pf"), "the load index")
     n_i, n_j = len(measures["slews_ns"]), len(measures["loads_pf"])
     name = corner["name"]
-    head = [f"/* generated by epsilon_rail.liberty from {source}; do not edit */",
+    head = [f"/* generated by epsilon_rail.liberty from {source}, make lib run "
+            f"{measures['run']} of commit {measures['commit']}; do not edit */",
             f"library (er_{name}) {{",
             "  delay_model : table_lookup;", "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";",
             "  current_unit : \"1mA\";", "  pulling_resistance_unit : \"1kohm\";",
@@ -193,7 +233,12 @@ def text(measures: dict, functions: dict, areas: dict, source: str) -> str:
     cells = measures.get("cells") or {}
     if not cells:
         raise LibertyError("the measures hold no cell")
-    for cname in sorted(cells):
+    for cname in sorted(set(cells) | set(fillers)):
+        if cname in fillers:
+            if cname in cells or cname not in areas:
+                raise LibertyError(f"{cname}: a filler with measures or with no area")
+            body += _indent(filler_group(cname, areas[cname]), 2)
+            continue
         if cname not in areas or cname not in functions:
             raise LibertyError(f"{cname}: no area or function")
         body += _indent(cell_group(cname, cells[cname], functions[cname], areas[cname], n_i, n_j,
@@ -215,11 +260,14 @@ def write(root: Path = ROOT) -> list[Path]:
         measures = json.loads(src.read_text())
         names = sorted(measures.get("cells") or {})
         cells = {n: topology.load(root / "cells" / f"{n}.toml", R) for n in names}
+        fillers = tuple(n for n in sim.library(root) if n not in characterise.NOT_CELLS
+                        and topology.load(root / "cells" / f"{n}.toml", R).style == "filler")
         # the LEF signoff compares the area with: the views just built
-        areas = {n: lef_area(root / "build" / "views" / "lef" / f"{n}.lef", n) for n in names}
+        areas = {n: lef_area(root / "build" / "views" / "lef" / f"{n}.lef", n)
+                 for n in names + list(fillers)}
         lib = text(measures, {n: functions(c) for n, c in cells.items()}, areas,
                    f"build/lib/{corner['name']}/measures.json, which epsilon_rail.characterise "
-                   "measured on signoff's extraction (make lib)")
+                   "measured on signoff's extraction (make lib)", fillers)
         out = path(corner["name"], root)
         out.parent.mkdir(exist_ok=True)
         out.write_text(lib)

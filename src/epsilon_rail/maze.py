@@ -29,7 +29,8 @@ STEP = 10_000_000          # the fixed cost of a piece (2.5 aF), so that fewer p
 HISTORY = 100_000_000      # what a round of conflict adds to a piece's cost (25 aF)
 ROUNDS = 240               # rounds of negotiation before giving up (a count, not seconds).
                            # 60 until er_xornor_sabl_x1 kept licon.2: its floorplan then
-                           # routed in 161 (scratch run of 2026-12-21, README)
+                           # routed in 161 (make search of 2026-12-21; layout notes,
+                           # "SABL F X1 as images")
 BANS = 60                  # pieces a net may lose to its own paths' conflicts in a round
 
 

@@ -1,15 +1,24 @@
-"""Render a slice's GDS (as written by Magic) to a small PNG for the docs.
+"""Layout pictures of the library's cells: build/gds/NAME.gds (as Magic writes it for `make
+views`) to a small PNG, build/pictures/NAME.png; `make pictures` copies them to docs/img/, and
+signoff's rebuilt check compares the two.
 
-Run with an interpreter that has KLayout's Python module (the venv does not):
-    $PYTHON_EXE -m epsilon_rail.picture build/gds/CELL.gds docs/img/CELL.png [HEIGHT_PX]
-Imports only the standard library and klayout, so it runs outside the venv.
+    python -m epsilon_rail.picture [NAME ...] [--commit]    (default: every library cell)
 """
 
+import argparse
+import shutil
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+from . import ROOT, characterise, sim
+
+GDS = "build/gds"
+OUT = "build/pictures"
+COMMITTED = "docs/img"
+HEIGHT_PX = 600
 
 # sky130 GDS layer/datatype, colour, KLayout dither pattern (0 solid, 1 hollow, 2.. hatches).
 # Listed top first: KLayout paints the first entry of the layer list on top. Cuts are solid so
@@ -34,12 +43,16 @@ LAYERS = [
 ]
 
 
+class PictureError(RuntimeError):
+    pass
+
+
 def render(gds: Path, png: Path, height: int = 600) -> None:
     layout = db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
     if box.empty():
-        raise SystemExit(f"{gds}: empty layout")
+        raise PictureError(f"{gds}: empty layout")
     margin = 1.08                      # zoom_fit leaves about 4 % each side
     width = max(1, round(height * box.width() / box.height() * margin))
 
@@ -65,18 +78,27 @@ def render(gds: Path, png: Path, height: int = 600) -> None:
     view.save_image(str(png), width, height)
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) not in (2, 3):
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    gds, png = Path(argv[0]), Path(argv[1])
-    if not gds.is_file():
-        print(f"{gds}: no such GDS", file=sys.stderr)
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.picture",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--commit", action="store_true", help=f"copy the pictures to {COMMITTED}/")
+    args = ap.parse_args(argv)
+    names = args.cells or [c for c in sim.library() if c not in characterise.NOT_CELLS]
+    missing = [n for n in names if not (ROOT / GDS / f"{n}.gds").is_file()]
+    if missing:
+        print(f"picture: no {GDS}/NAME.gds of {' '.join(missing)}: run make build-views",
+              file=sys.stderr)
         return 1
-    render(gds, png, int(argv[2]) if len(argv) == 3 else 600)
-    print(f"{png}: written")
+    for n in names:
+        png = ROOT / OUT / f"{n}.png"
+        render(ROOT / GDS / f"{n}.gds", png, HEIGHT_PX)
+        if args.commit:
+            (ROOT / COMMITTED).mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(png, ROOT / COMMITTED / f"{n}.png")
+        print(f"picture: {n}: {png.relative_to(ROOT)}" + (f" and {COMMITTED}/{n}.png" if args.commit else ""))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

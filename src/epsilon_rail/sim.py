@@ -131,6 +131,15 @@ def extract(names: list[str], root: Path = ROOT) -> None:
         raise SimError(f"signoff extract exited {out.returncode}: {out.stdout[-500:]}{out.stderr[-500:]}")
 
 
+def commit(root: Path = ROOT) -> str:
+    """The short hash of HEAD, and +changes where tracked files differ from it."""
+    out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                         text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return (out.stdout.strip() or "unknown") + ("+changes" if dirty else "")
+
+
 def run(folder: Path) -> subprocess.CompletedProcess:
     for old in folder.glob("*.txt"):
         old.unlink()

@@ -24,7 +24,6 @@ import argparse
 import csv
 import datetime
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -225,14 +224,6 @@ def area_um2(name: str, root: Path = ROOT) -> float:
         raise StudyError(str(e)) from None
 
 
-def commit(root: Path = ROOT) -> str:
-    out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                         text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return (out.stdout.strip() or "unknown") + ("+changes" if dirty else "")
-
-
 def collect(names: list[str], root: Path = ROOT) -> dict:
     """{corner: {cell: figures}} from build/sim."""
     out = {}
@@ -309,7 +300,7 @@ def main(argv=None) -> int:
         result = collect(names)
         area = {n: area_um2(n) for n in names}
         run = {"run": datetime.datetime.now(datetime.timezone.utc).strftime("study-%Y%m%dT%H%M%SZ"),
-               "commit": commit(), "cells": names,
+               "commit": sim.commit(), "cells": names,
                "pending": [c for c in sim.STUDY_CELLS if c not in names]}
         ranks = {corner: ranking(rank_rows({c: f for c, f in cells.items() if c in CANDIDATES},
                                            area))

@@ -119,8 +119,12 @@ def specify(cell, lib) -> list[str]:
             if t.attrs.get("timing_type") in CHECKS:
                 checks.append(_check(cell.name, pin.args[0], t))
                 continue
+            related = t.attrs["related_pin"]
+            # a domino rail's arc has the rise alone: an edge-sensitive path whose one delay
+            # is that rise, since the rail's fall moves no output
+            names = ("cell_rise", "cell_fall") if t.find("cell_fall") else ("cell_rise",)
             entry = []
-            for name in ("cell_rise", "cell_fall"):
+            for name in names:
                 table = t.find(name)
                 if len(table) != 1:
                     raise VerilogError(f"{cell.name}: {pin.args[0]} has {len(table)} {name}")
@@ -130,7 +134,12 @@ def specify(cell, lib) -> list[str]:
                 i = _position(tpl.complex["index_1"][0], STUDY_EDGE_NS, cell.name)
                 j = _position(tpl.complex["index_2"][0], STUDY_LOAD_PF, cell.name)
                 entry.append(liberty_mod.table_at(table[0], i, j))
-            path = f"({t.attrs['related_pin']} => {pin.args[0]}) = ({entry[0]:.6g}, {entry[1]:.6g});"
+            if len(entry) == 2:
+                path = f"({related} => {pin.args[0]}) = ({entry[0]:.6g}, {entry[1]:.6g});"
+            else:
+                path = f"(posedge {related} => ({pin.args[0]} +: {related})) = {entry[0]:.6g};"
+                if not any("posedge" in x for x in lines):
+                    lines.append("    // a domino rail's arc: its rise, as the output's")
             when = t.attrs.get("when")
             lines.append(f"    if ({fn.to_verilog(fn.parse(when))}) {path}" if when else f"    {path}")
     if checks:

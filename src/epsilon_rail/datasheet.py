@@ -1,0 +1,334 @@
+"""Datasheets of the library's cells (architecture section 8, outputs): docs/datasheets/NAME.md
+for every library cell, `make datasheets`.
+
+Each sheet holds the cell's function, its pins with their capacitance, its size, the delay,
+transition and internal energy of each arc at the study point, its leakage, a layout picture
+(docs/img, `make pictures`) and, where they exist, the study's figures with a supply-current plot
+over a few cycles (docs/datasheets/img/NAME_current.png) and the rail balance of a dual-rail
+output. Every figure names the run it comes from: the Liberty's make lib run, the study's run,
+or the extraction this run made. A cell that a corner's Liberty does not describe, or a source
+that names no run, fails.
+
+    python -m epsilon_rail.datasheet [NAME ...]    (default: every library cell)
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import ROOT, characterise, liberty, rules as rules_mod, sim, topology, verilog
+
+OUT = "docs/datasheets"
+PLOTS = "docs/datasheets/img"
+STUDY = "build/study/study.json"
+PICTURES = "docs/img"
+PLOT_CYCLES = 4
+RUN = re.compile(r"make lib run (\S+) of commit (\S+);")
+STYLES = {"static": "static CMOS", "wddl": "WDDL (wave dynamic differential logic)",
+          "sabl": "SABL (sense-amplifier based logic)",
+          "sablfc": "SABL with a fully connected pull-down network",
+          "converter": "single-rail to dual-rail converter", "buffer": "precharge clock buffer",
+          "filler": "filler"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# SOURCES
+
+def libraries(root: Path = ROOT) -> dict:
+    """corner -> (Liberty group, run, commit) of each corner's committed Liberty."""
+    out = {}
+    for corner in sim.corners(root):
+        path = liberty.path(corner["name"], root)
+        if not path.exists():
+            raise DatasheetError(f"no {path.relative_to(root)}: run make lib")
+        text = path.read_text()
+        run = RUN.search(text)
+        if not run:
+            raise DatasheetError(f"{path.relative_to(root)} names no make lib run: run make lib")
+        out[corner["name"]] = (liberty.read(text), run.group(1), run.group(2))
+    return out
+
+
+def study(root: Path = ROOT) -> dict | None:
+    """The study's run, or None where make study has not run; a run with no name fails."""
+    path = root / STUDY
+    if not path.exists():
+        return None
+    data = json.loads(path.read_text())
+    if not data.get("run") or not data.get("commit"):
+        raise DatasheetError(f"{STUDY} names no run: run make study")
+    return data
+
+
+def group(libs: dict, name: str) -> dict:
+    """corner -> the cell's Liberty group; a corner without one fails, naming the cell."""
+    out = {}
+    for corner, (lib, _, _) in libs.items():
+        found = lib.find("cell", name)
+        if len(found) != 1:
+            raise DatasheetError(f"{name}: the Liberty of {corner} does not describe it "
+                                 "(run make lib, or list the cell in signoff/pending)")
+        out[corner] = found[0]
+    return out
+
+
+def study_point(lib) -> tuple[int, int]:
+    (tpl,) = lib.find("lu_table_template", liberty.DELAY)
+    return (verilog._position(tpl.complex["index_1"][0], verilog.STUDY_EDGE_NS, "the Liberty"),
+            verilog._position(tpl.complex["index_2"][0], verilog.STUDY_LOAD_PF, "the Liberty"))
+
+
+def rail_balance(name: str, netlist: Path, rails: tuple) -> tuple[float, float, float]:
+    """(C_T, C_F in fF, mismatch %) of an output pair by benches/railcap.py."""
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "railcap.py"), *rails,
+                          "--netlist", str(netlist)], capture_output=True, text=True)
+    got = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    if run.returncode != 0 or set(got) != {"C_T_fF", "C_F_fF", "mismatch_pct"}:
+        raise DatasheetError(f"{name}: railcap failed: {run.stdout[-300:]}{run.stderr[-300:]}")
+    return float(got["C_T_fF"]), float(got["C_F_fF"]), float(got["mismatch_pct"])
+
+
+def lef_size(lef: Path, name: str) -> tuple[float, float]:
+    m = re.search(r"MACRO\s+" + re.escape(name) + r"\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                  lef.read_text(), re.S)
+    if not m:
+        raise DatasheetError(f"{lef.name}: no SIZE for {name}")
+    return float(m.group(1)), float(m.group(2))
+
+
+# TABLES
+
+def arcs(groups: dict, points: dict) -> list[dict]:
+    """Each (related pin, output, output edge) with its slowest side state at the study point:
+    delay, transition and internal energy at each corner."""
+    rows = {}
+    for corner, g in groups.items():
+        i, j = points[corner]
+        for pin in g.find("pin"):
+            powers = {(p.attrs.get("related_pin"), p.attrs.get("when", "")): p
+                      for p in pin.find("internal_power")}
+            for t in pin.find("timing"):
+                if t.attrs.get("timing_type") in verilog.CHECKS:
+                    continue
+                related, when = t.attrs["related_pin"], t.attrs.get("when", "")
+                for edge in ("rise", "fall"):
+                    table = t.find(f"cell_{edge}")
+                    if not table:
+                        continue
+                    power = powers.get((related, when))
+                    if power is None or not power.find(f"{edge}_power"):
+                        raise DatasheetError(f"{g.args[0]} {related} -> {pin.args[0]} ({when}): "
+                                             f"no {edge}_power at {corner}")
+                    figure = {"delay": liberty.table_at(table[0], i, j) * 1e3,
+                              "transition": liberty.table_at(t.find(f"{edge}_transition")[0], i, j) * 1e3,
+                              "energy": liberty.table_at(power.find(f"{edge}_power")[0], i, j) * 1e3,
+                              "when": when}
+                    key = (related, pin.args[0], edge)
+                    row = rows.setdefault(key, {})
+                    if corner not in row or figure["delay"] > row[corner]["delay"]:
+                        row[corner] = figure
+    return [{"pin": k[0], "out": k[1], "edge": k[2], **v} for k, v in rows.items()]
+
+
+def _f(x: float, digits: int = 1) -> str:
+    return f"{x:.{digits}f}"
+
+
+def sheet(cell, groups: dict, libs: dict, size: tuple, data: dict | None,
+          balance: tuple | None, plot: str | None, extraction: str) -> str:
+    width, height = size
+    area = width * height
+    corners = list(groups)
+    points = {c: study_point(libs[c][0]) for c in corners}
+    lib_runs = ", ".join(f"{c} make lib run {libs[c][1]} of commit {libs[c][2]}" for c in corners)
+    name = cell.name
+    out = [f"<!-- generated by epsilon_rail.datasheet (make datasheets); do not edit -->", "",
+           f"# {name}", "",
+           f"{STYLES.get(cell.style, cell.style)}, drive X{cell.drive}."]
+    out += ["", f"![layout of {name}](../img/{name}.png)", "",
+            f"Liberty: {lib_runs}; lib/er_CORNER.lib.", ""]
+
+    # FUNCTION AND PINS
+    dirs = verilog.directions(cell)
+    if cell.style != "filler":
+        out += ["## Function", "", "| output | function |", "|---|---|"]
+        out += [f"| {o} | `{e}` |" for o, e in verilog.assigns(cell).items()]
+        if cell.clock:
+            out += ["", f"Outputs are 0 while {cell.clock} is 0 (precharge) and evaluate while it "
+                    "is 1."]
+        out += ["", "## Pins", "",
+                "| pin | direction | " + " | ".join(f"capacitance fF, {c}" for c in corners) + " |",
+                "|---|---|" + "---|" * len(corners)]
+        for p, d in dirs.items():
+            caps = []
+            for c in corners:
+                pin = groups[c].find("pin", p)
+                caps.append(_f(float(pin[0].attrs["capacitance"]) * 1e3, 2)
+                            if d == "input" and pin else "")
+            out.append(f"| {p} | {d} | " + " | ".join(caps) + " |")
+    out += ["", "## Size", "",
+            f"{width:.2f} x {height:.2f} um, {area:.2f} um2 (LEF).", ""]
+    if cell.style == "filler":
+        out += ["A filler: supplies only, no pins and no arcs; its Liberty group gives the area "
+                "and keeps synthesis from choosing it.", ""]
+        return "\n".join(out) + "\n"
+
+    # TIMING, ENERGY, LEAKAGE
+    rows = arcs(groups, points)
+    out += ["## Delay, transition and energy at the study point", "",
+            f"Input edge {verilog.STUDY_EDGE_NS} ns (20 % to 80 %), {verilog.STUDY_LOAD_PF * 1e3:g} fF "
+            "on the output; the slowest side state of each arc, with its condition at "
+            f"{corners[0]}. Energy is the internal energy, less leakage and the load's C VDD^2.", "",
+            "| from | to | edge | condition | " + " | ".join(
+                f"delay ps, {c} | transition ps, {c} | energy fJ, {c}" for c in corners) + " |",
+            "|---|---|---|---|" + "---|---|---|" * len(corners)]
+    for r in rows:
+        missing = [c for c in corners if c not in r]
+        if missing:
+            raise DatasheetError(f"{name}: {r['pin']} -> {r['out']} {r['edge']} has no arc at "
+                                 f"{' '.join(missing)}")
+        out.append(f"| {r['pin']} | {r['out']} | {r['edge']} | {r[corners[0]]['when'] or '-'} | "
+                   + " | ".join(f"{_f(r[c]['delay'])} | {_f(r[c]['transition'])} | "
+                                f"{_f(r[c]['energy'], 2)}" for c in corners) + " |")
+    out += ["", "| leakage nW | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, pick in (("mean of the states", None), ("least state", min), ("greatest state", max)):
+        vals = []
+        for c in corners:
+            g = groups[c]
+            if pick is None:
+                vals.append(float(g.attrs["cell_leakage_power"]))
+            else:
+                vals.append(pick(float(x.attrs["value"]) for x in g.find("leakage_power")))
+        out.append(f"| {label} | " + " | ".join(_f(v, 3) for v in vals) + " |")
+    out.append("")
+
+    # STUDY
+    if data is not None and name in data.get("cells", []):
+        out += study_section(name, data, plot)
+    if balance is not None:
+        t, f, pct = balance
+        rails = cell.rails[cell.outputs[0]]
+        out += ["## Rail balance", "",
+                f"Wiring capacitance of the output rails on `signoff extract` ({extraction}), by "
+                "benches/railcap.py: "
+                f"{rails[0]} {_f(t, 3)} fF, {rails[1]} {_f(f, 3)} fF, mismatch {_f(pct, 2)} %.", ""]
+    return "\n".join(out) + "\n"
+
+
+def study_section(name: str, data: dict, plot: str | None) -> list[str]:
+    out = ["## Study figures", "",
+           f"`make study` run {data['run']} of commit {data['commit']} (architecture section 8: "
+           "the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the "
+           "input drivers and clock buffer).", "",
+           "| figure | " + " | ".join(data["figures"]) + " |", "|---|" + "---|" * len(data["figures"])]
+    figs = {c: data["figures"][c][name] for c in data["figures"]}
+
+    def row(label, get, digits):
+        out.append(f"| {label} | " + " | ".join(_f(get(f), digits) for f in figs.values()) + " |")
+
+    row("E fJ, cell", lambda f: f["currents"]["cell"]["E_fJ"], 2)
+    row("E_pre fJ, cell", lambda f: f["currents"]["cell"]["E_pre_fJ"], 2)
+    row("E_eval fJ, cell", lambda f: f["currents"]["cell"]["E_eval_fJ"], 2)
+    row("E fJ, in context", lambda f: f["currents"]["context"]["E_fJ"], 2)
+    row("NED(E), cell", lambda f: f["currents"]["cell"]["NED_E"], 4)
+    row("NED(E), in context", lambda f: f["currents"]["context"]["NED_E"], 4)
+    row("NSD(E), cell", lambda f: f["currents"]["cell"]["NSD_E"], 4)
+    row("NSD(E), in context", lambda f: f["currents"]["context"]["NSD_E"], 4)
+    row("rms uA, in context", lambda f: f["currents"]["context"]["rms_uA"], 2)
+    row("sigma(E) fJ, cell", lambda f: f["sigma_fJ"]["cell"], 3)
+    row("sigma(E) fJ, in context", lambda f: f["sigma_fJ"]["context"], 3)
+    row("worst delay ps", lambda f: f["delay_ps"], 1)
+    out.append("")
+    if plot:
+        out += [f"![supply current of {name}](img/{Path(plot).name})", "",
+                f"The cell's own supply current over the first {PLOT_CYCLES} judged cycles at "
+                f"{next(iter(data['figures']))}, same run.", ""]
+    return out
+
+
+def current_plot(name: str, corner: str, png: Path, root: Path = ROOT) -> None:
+    """The cell's supply current over the first judged cycles of its study waveform."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from . import measure
+    folder = root / sim.SIM / corner
+    sch = json.loads((folder / f"{name}.json").read_text())
+    times, cols = measure.read(folder / f"{name}.txt", sch["columns"])
+    judged = [c for c in sch["cycles"] if c["judged"]][:PLOT_CYCLES]
+    if len(judged) < PLOT_CYCLES:
+        raise DatasheetError(f"{name}: {len(judged)} judged cycles, not {PLOT_CYCLES}")
+    t0 = judged[0]["t_start_ns"]
+    t1 = t0 + PLOT_CYCLES * sch["tclk_ns"]
+    pts = [(t * 1e9, -i * 1e6) for t, i in zip(times, cols["i_cell"]) if t0 <= t * 1e9 <= t1]
+    fig, ax = plt.subplots(figsize=(6.4, 2.4), dpi=100)
+    ax.plot([p[0] for p in pts], [p[1] for p in pts], linewidth=0.8, color="#2060ff")
+    for c in judged:
+        ax.axvline(c["t_start_ns"], color="#999999", linewidth=0.5)
+    ax.set_xlabel("time, ns")
+    ax.set_ylabel("supply current, uA")
+    ax.set_title(f"{name}, {corner}", fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, metadata={"Software": None})
+    plt.close(fig)
+
+
+# RUN
+
+def write(names: list[str], root: Path = ROOT) -> list[Path]:
+    R = rules_mod.load()
+    libs = libraries(root)
+    data = study(root)
+    cells = {n: topology.load(root / "cells" / f"{n}.toml", R) for n in names}
+    groups = {n: group(libs, n) for n in names}
+    extraction = f"commit {sim.commit(root)}"
+    need = [n for n, c in cells.items() if c.style != "filler"]
+    sim.extract(need, root)
+    texts = {}
+    for n, cell in cells.items():
+        size = lef_size(root / "lef" / f"{n}.lef", n)
+        balance = None
+        out = cell.outputs[0] if cell.outputs else None
+        if out in cell.rails:
+            balance = rail_balance(n, root / sim.EXTRACTED / f"{n}.spice", tuple(cell.rails[out]))
+        plot = None
+        if data is not None and n in data.get("cells", []):
+            plot = f"{PLOTS}/{n}_current.png"
+            current_plot(n, next(iter(data["figures"])), root / plot, root)
+        texts[n] = sheet(cell, groups[n], libs, size, data, balance, plot, extraction)
+    done = []
+    (root / OUT).mkdir(parents=True, exist_ok=True)
+    for n, text in texts.items():
+        path = root / OUT / f"{n}.md"
+        path.write_text(text)
+        done.append(path)
+    return done
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.datasheet",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    names = args.cells or [c for c in sim.library() if c not in characterise.NOT_CELLS]
+    try:
+        for p in write(names):
+            print(f"datasheet: wrote {p.relative_to(ROOT)}")
+    except (DatasheetError, liberty.LibertyError, sim.SimError, topology.TopologyError,
+            OSError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,7 +18,7 @@ full.
 | DR5 | one circuit a corner for the whole library is 23 times slower | handled: the study (sim.py) and the characterisation (characterise.py) each run one ngspice session a corner, one process and one thread, the corners side by side in their own folders; each cell is its own circuit, sourced in turn and destroyed, on the netlist `signoff extract` writes; the characterisation sets sources and loads with `alter` (alterparam needs reset, which reloads the kit's models, about 8 s a point) | tests/test_study.py; tests/test_liberty.py (the recorded netlist hashes against a fresh extraction; one delay and one transition against a deck of its own); `make study`, `make lib`; signoff arcs on every cell at tt and ss |
 | DR6 | routing forbade overlap only within a track; pins off the met1 grid | handled on the grid router: every piece (wire, mcon with its pad, gate pad, pin) has its drawn shapes, and every pair of pieces that touch or come closer than a layer's spacing (measured square at corners, as Magic does) may carry one net only; a gap of one net must be filled by a third piece or the two are never both used; mcon.2, licon.2 between two poly contacts (two gates of one net whose pads jog toward each other: Magic's DRC feedback in `make views` found two on the first build of er_xornor_sabl_x1) and via1-on-mcon are never-both rules; rails, taps and contact strips are fixed shapes. The drawn Layout is checked again shape by shape, notches of one net included | tests/test_grid.py (li1 0.16 um fails and 0.17 um passes; met1 0.13 and 0.14 um; poly contacts 0.165 um apart clash and 0.17 um do not, in the grid and in the drawn check; a square corner; a notch; every unrelated pair of grid pieces drawn as two nets passes the check); signoff drc on every cell in `make test` |
 | DR7 | the ntap stripe reached the box edge, where the nwell stops | handled: ntap 0.18 um inside the nwell's west, east and north edges; LEF from FIXED_BBOX | signoff drc and lef on er_inv_x1 and er_xornor_static_x1 |
-| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice routes on its floorplan and passes signoff drc and lvs (signoff run of 2026-12-22) | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (README, SABL X1); `brief:figure:row_p2` |
+| DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice routes on its floorplan and passes signoff drc and lvs (signoff run of 2026-12-22) | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (layout notes, "Second NMOS row and SABL X1"); `brief:figure:row_p2` |
 | DR9 | equal loads and ideal sources hid the input charge | partly: in the study every input rail passes two er_inv_x1 in series on a supply of their own, which the in-context figures count (bench.study_netlist); each output rail carries 5 fF, not a second copy's input pin | tests/test_study.py (inputs through the drivers, CLK through the buffer); docs/study.md; `brief:figure:study_output_load` |
 | DR10 | two different edges under one name | handled: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), the invariant and study benches' sources use that ramp, and the Liberty's index holds it as a grid point (input transition by 20-80 %, a straight ramp, as signoff's arcs check drives it), from which the Verilog specify delays are taken | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py; tests/test_liberty.py (each specify delay is its table's entry at 0.05 ns and 5 fF); signoff arcs |
 | DR11 | rounded unit caps; UNKNOWN left no layout | handled: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's estimate uses the same integer terms, with the sidewall term rounded to the unit and the pair constraint's coefficients rounded to 0.01 aF (route.py: in 2.5e-7 aF they reach 1e16 and CP-SAT's presolve takes minutes), a term and its image alike, so images cancel exactly; the proof reads the drawn layout's exact terms and proves both imaged cells at b = 0.50 %. INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search` | tests/test_prove.py; tests/test_route.py; tests/test_image.py (the pair constraint turns down fixed routes that differ by more than b); build/proof/*.json checked by tests/test_balance.py |
@@ -36,10 +36,10 @@ full.
 
 | id | finding, in short | status | shown by |
 |---|---|---|---|
-| R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 is in the library at 20 sites, its placement's lower bound, and er_s2d_x1 at 16 (13 before it was laid out as images); the pair constraint is in the model and z3 proves both cells (DR1, T2). The WDDL area aim (the kit-built 40.04 um2) waits for second rows | README "Measured"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
+| R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 is in the library at 20 sites, its placement's lower bound, and er_s2d_x1 at 16 (13 before it was laid out as images); the pair constraint is in the model and z3 proves both cells (DR1, T2). The WDDL area aim (the kit-built 40.04 um2) waits for second rows | layout notes, "The grid router against the first" and "Rail pairs as images"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
 | T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on er_xornor_sabl_x1's layout, signoff's `invariants_er_xornor_sabl_x1` counts 0 at tt and ss (signoff run of 2026-12-22). The Liberty has no SABL cell: characterise.py refuses a domino cell, whose arcs it does not build; what it builds for the other clocked cell is setup and hold only on the converter's single-rail D, none on rail pairs (characterise.constraints) | tests/test_invariants.py; tests/test_liberty.py (the converter has setup and hold on D, WDDL none; the domino cell refused); `brief:figure:liberty_er_xornor_sabl_x1`, `brief:figure:liberty_er_xornor_sabl_x1` |
 | T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
-| T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, README) | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
+| T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, layout notes, "Second NMOS row and SABL X1") | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
 | T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 %, er_xornor_sablfc_x1 on A/A_N and D/D_N, 10.36 and 15.44 % (tests/test_pincap.py, 2026-12-22; all listed) | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:figure:pincap_er_xornor_sablfc_x1` |
 | T5 | SABL's precharge energy on CLK was never counted | handled in the benches: a clocked cell's CLK comes through er_pcbuf_x4 on a supply of its own, counted in context, and E, E_pre and E_eval are given with and without it (tt, run study-20261222T004601Z: the converter 142.59 fJ in context, 72.43 fJ without the buffer; er_xornor_sabl_x1 280.43 and 201.46 fJ) | docs/study.md; tests/test_study.py; signoff's `study_er_xornor_sabl_x1` |
 
@@ -52,7 +52,7 @@ full.
 | U2 | A has one gate and A_N two, each with its own stub and via | partly: MDA and MDB give A and B two gates each, the placer puts each dummy in the half opposite its net's other gate, and the pin capacitances are measured (T4). Each gate with its own via to its bar is not built: the router joins a net's gates as it finds cheapest | tests/test_topology.py, tests/test_place.py, tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:gate_vias` |
 | U3 | fc-SABL's discharge device has no partner under the A/B map | handled: er_xornor_sablfc_x1 has MCA (na to n1, gated by A) and MCB (nb to n1, gated by B), images of each other under the A/B map, in place of the dummy gates, so each input rail carries two gates; every DPDN node is joined to mt or mf in all 8 evaluations, where er_xornor_sabl_x1 leaves na and nb floating for A = B = 1. The slice is laid out as images and in signoff's library | tests/test_topology.py (the discharge rule, two gates a rail, the switch-level function); image.check in every build; signoff in every `make test` |
 | U4 | CI's limit is 60 min, the plan allowed 75 | handled in the plan (section 12); README "Measured" gives each stage's time against 60 min | README "Measured" |
-| U5 | interleaved CP-SAT repeats itself only for fixed workers and batch size | handled: routing solves use CP-SAT's interleaved search with the table's two workers and batches of four (rules/slice.toml [solver]); placement solves stay on one worker. On every slice's recorded placement it routed at least as well as one worker did; the build repeats the search | tests/test_route.py (the same layout twice in one process, and one slice built twice from scratch in two processes with equal .mag bytes); README "Measured" |
+| U5 | interleaved CP-SAT repeats itself only for fixed workers and batch size | handled: routing solves use CP-SAT's interleaved search with the table's two workers and batches of four (rules/slice.toml [solver]); placement solves stay on one worker. On every slice's recorded placement it routed at least as well as one worker did; the build repeats the search | tests/test_route.py (the same layout twice in one process, and one slice built twice from scratch in two processes with equal .mag bytes); layout notes, "SABL F X1 as images" |
 
 ## Review after the sixth landing (R2, R3, V1-V5)
 

@@ -221,7 +221,7 @@ merges rails and wells.
 
 | entry | value | why |
 |---|---|---|
-| y_nw | 3.285 um | nwell from y_nw to the north, west and east edges exactly. Two NMOS rows fit below it (DR8): N2's top (rows.n2_bottom 2.485 + W 0.46 um) + diff/tap.9 (0.34 um). Settled by signoff's DRC of er_xornor_sabl_x1 (18 sites, both NMOS rows full) in scratch runs of 2026-12-21: at 3.285 um clean; the same layout with the nwell edge at 3.280 um fails diff/tap.9 18 times (N-diffusion to nwell < 0.34 um, along N2). Every slice uses it; no other slice's placement or routing depends on it (make search of every slice, README) |
+| y_nw | 3.285 um | nwell from y_nw to the north, west and east edges exactly. Two NMOS rows fit below it (DR8): N2's top (rows.n2_bottom 2.485 + W 0.46 um) + diff/tap.9 (0.34 um). Settled by signoff's DRC of er_xornor_sabl_x1 (18 sites, both NMOS rows full) in scratch runs of 2026-12-21: at 3.285 um clean; the same layout with the nwell edge at 3.280 um fails diff/tap.9 18 times (N-diffusion to nwell < 0.34 um, along N2). Every slice uses it; no other slice's placement or routing depends on it (make search of every slice, layout notes, "Second NMOS row and SABL X1") |
 
 ## [implants]
 
@@ -389,13 +389,13 @@ under any load, which a limit in seconds would not (T3).
 |---|---|---|
 | seed | 1 | reproducible CP-SAT runs |
 | workers | 1 | a placement solve's one worker: the same search every run. Interleaved, the placement solves settled er_xornor_static_x1 on another placement, which routed at gap 0.448 against 0.135 (make search of 2026-12-21) |
-| route_workers | 2 | a routing solve's workers, in CP-SAT's interleaved search (U5): they take turns in fixed batches, so a fixed count and batch size give the same route on any machine and under any load (the same route twice on each slice, and the same .mag bytes from two processes, tests/test_route.py). On every slice's recorded placement each routed at least as well as with one worker (README, "Measured") |
+| route_workers | 2 | a routing solve's workers, in CP-SAT's interleaved search (U5): they take turns in fixed batches, so a fixed count and batch size give the same route on any machine and under any load (the same route twice on each slice, and the same .mag bytes from two processes, tests/test_route.py). On every slice's recorded placement each routed at least as well as with one worker (layout notes, "SABL F X1 as images") |
 | route_batch | 4 | the interleaved search's batch size |
 | bands_per_placement | 8 | crossing bands tried a placement in `make search` (crossing.py), best placed first: both tracks where the crossing pair's gates take their pads, then the ends on the pair's own contacts and gates, then the shortest |
 | search_work | 600 | one slice's `make search`, shared by every width and placement tried (T3); the search stops before a routing solve the rest can't pay for |
 | place_work | 10 | the most one placement solve of the search may take |
 | route_work | 20 | one routing solve: the build's one, and each of the search's, so that the build repeats the search's solve (same model, same hint, same limit). 10 until the imaged slices: their model (images, bars, the pair constraint) spends about 10 units in CP-SAT's presolve before the maze's route, given as a complete hint, is its first solution (er_xornor_wddl_x1, scratch runs of 2026-12-21) |
-| pin_plans | 3 | pin plans the maze tries a band before it gives up: its own rule's (the output pair on k and k + 2, image pairs nested about them), then the cheapest by the distance from each bar's track to its net's pad tracks, counted for the net's own track and its image's. Its own rule put every input pair of er_xornor_sabl_x1 astride N2, and each of the pairs' four trees had to cross the row (56 to 206 pieces in conflict after 60 rounds on the floorplan); the second routed it until the grid kept licon.2 between poly contacts. Since then the third routes it under the band with xf low on met1 track 9 (D_N on track 9, D on 11) in 161 rounds of maze.ROUNDS' 240, where the first two do not (make search of 2026-12-21); in 60 rounds none of the first six plans routed under any of the four bands with k = 9 or 10 (scratch runs of 2026-12-21, README) |
+| pin_plans | 3 | pin plans the maze tries a band before it gives up: its own rule's (the output pair on k and k + 2, image pairs nested about them), then the cheapest by the distance from each bar's track to its net's pad tracks, counted for the net's own track and its image's. Its own rule put every input pair of er_xornor_sabl_x1 astride N2, and each of the pairs' four trees had to cross the row (56 to 206 pieces in conflict after 60 rounds on the floorplan); the second routed it until the grid kept licon.2 between poly contacts. Since then the third routes it under the band with xf low on met1 track 9 (D_N on track 9, D on 11) in 161 rounds of maze.ROUNDS' 240, where the first two do not (make search of 2026-12-21); in 60 rounds none of the first six plans routed under any of the four bands with k = 9 or 10 (scratch runs of 2026-12-21, layout notes, "SABL F X1 as images") |
 | repair_work | 2 | one mending solve (route.Router.repair): a maze route that breaks a pair constraint, routed again by CP-SAT for one group of nets, every other net held. On er_xornor_sabl_x1's floorplan CP-SAT found no first solution in 300 units from an unmended route (scratch runs of 2026-12-21), and the mend by its first group, n2, took 0.055 units (tests/test_route.py, 2026-12-21) |
 | repair_groups | 5 | groups tried before the route goes to CP-SAT unmended: each net with its image, those with most under the unbalanced pair's bars first, then the pair itself. 4 until er_xornor_sablfc_x1, whose maze route mends on the fifth, xt and xf (make search of 2026-12-22); the other slices mend on an earlier group or need none |
 | placements_per_width | 6 placements | placements tried a width before the next width: a placement that does not route is excluded and the placer asked for the next, up to 6 at one width; each solve is listed in the search's report (build/search/CELL.json) |
