@@ -31,9 +31,10 @@ er_inv_x1, er_xornor_static_x1, er_xornor_wddl_x1, er_s2d_x1, er_pcbuf_x4, er_xo
 and the abutted column pass signoff's drc, lvs, pex, lef, original and logic checks. The logic
 check holds each cell to its functional Verilog at tt and ss, with the legal input rails of the
 dual-rail cells and the precharge of SABL. er_xornor_sablfc_x1 is in signoff's library too, and
-signoff/pending lists what it does not meet yet. Every library cell but the two SABL slices
-and the fillers has Liberty at tt and ss, and a Verilog model whose specify block comes from
-the typical Liberty; signoff's liberty, arcs and logic checks pass on both.
+signoff/pending lists what it does not meet yet. Every library cell has Liberty at tt and ss
+(the fillers an area and supplies alone) and a datasheet; every cell with logic has a Verilog
+model whose specify block comes from the typical Liberty. The SABL slices are characterised as
+domino logic: each input rail's rise in evaluation, and the clock's rise and fall.
 
 For the dual-rail cells we hold each rail pair to a balance bound under the CP-SAT pair
 constraint, and z3 proves the pair balanced over the +-20 % box of unit capacitances. Their
@@ -67,7 +68,7 @@ How a slice is made, in short (the layout notes give the whole account):
 ## Set-up and use on a fresh machine
 
     make study     # the main job: the views, one ngspice session per corner, the figures
-    make test      # what CI runs: the views, the routed block, pytest, then signoff
+    make test      # what CI runs: the views, the pictures, the routed block, pytest, signoff
     make search    # outside CI: settle each slice's width and placement
 
 `make test` is the project's test command; `.ci/run` checks that the machine has `signoff`, the
@@ -86,14 +87,14 @@ its pinned dependencies (pyproject.toml).
 | `make build-views` | every view into build/views/ only |
 | `make layout` | the layouts only (.mag and build/place/NAME.json) |
 | `make block` | the routed block into build/block/, its netlist copied to flow/er_block.v (`make build-block` leaves flow/ alone) |
-| `make test` | the views, the routed block, pytest, then signoff (CI's command) |
+| `make test` | the views, the pictures, the routed block, pytest, then signoff (CI's command) |
 | `make sim` | the study's ngspice sessions alone |
 | `make study` | the sessions, the figures, the ranking and docs/study.md |
 | `make extract` | `signoff extract` of every cell |
 | `make signoff` | the routed block, then `signoff run` |
-| `make lib` | outside CI: extraction, the characterisation of each corner, the Liberty, then the views again so that each Verilog model takes its specify block |
-| `make datasheets` | docs/datasheets/NAME.md for every library cell |
-| `make pictures` | every cell's layout picture into docs/img/NAME.png |
+| `make lib` | outside CI: extraction, one characterisation session a cell and corner, the Liberty, then the views again so that each Verilog model takes its specify block |
+| `make datasheets` | the study, then docs/datasheets/NAME.md for every library cell |
+| `make pictures` | every cell's layout picture into build/pictures/ and docs/img/ (`make build-pictures` leaves docs/ alone) |
 | `make clean` | removes build/ |
 
 `make column` says it is not built yet and prints its pending rows. CI reads the committed
@@ -109,9 +110,9 @@ Liberty; only `make lib` writes it.
 - Magic 8.3 with the sky130A tech from `$PDK_ROOT`, for the LEF and GDS views (tcl/views.tcl).
 - OpenROAD, in batch, for the routed block (flow/block.tcl), with the kit's hd tech LEF from
   `$PDK_ROOT`; `.ci/run` checks that it is installed.
-- Python 3.11 or newer with OR-Tools CP-SAT, z3, numpy and pytest (pinned in pyproject.toml).
-- Icarus Verilog for the functional-model test; KLayout's Python module (`$PYTHON_EXE`) for the
-  layout pictures (src/epsilon_rail/picture.py).
+- Python 3.11 or newer with OR-Tools CP-SAT, z3, numpy, pytest, KLayout's module (the layout
+  pictures) and matplotlib (the datasheets' current plots), pinned in pyproject.toml.
+- Icarus Verilog for the functional-model test.
 
 ## Where results are written
 
@@ -139,7 +140,7 @@ clock buffer.
 |---|---|---|
 | sites, area | 11 sites (the kit's X1 W, 0.65 / 1.00 um), 27.526 um2; the kit's nor2_1 + xor2_1 take 12.51 um2, so 2.20 times. The aim of at most 10 sites is not met (signoff/pending `brief:figure:static_x1_sites`) | `make search` and `make views` of 2026-12-21 on the final tree, and signoff's figures in the CI run of 145502a |
 | study at tt / ss | E 46.95 / 37.97 fJ, NSD(E) 0.5718 / 0.5695, rms_dd 17.48 / 13.50 uA, worst delay 286.9 / 409.6 ps | run study-20261222T004601Z of a881b9d |
-| Liberty against signoff's own runs, worst of both corners | delay 2.51 % (3.4 ps), transition 2.05 % (2.4 ps), capacitance 1.166 times | signoff run of 2026-12-21 on the Liberty committed in 9ba798c |
+| Liberty against signoff's own runs, worst of both corners | delay 2.51 % (3.4 ps), transition 2.22 % (2.6 ps), capacitance 1.177 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_xornor_wddl_x1
 
@@ -151,7 +152,7 @@ clock buffer.
 | invariant violations, tt / ss | 0 / 0 | the same, `invariants_er_xornor_wddl_x1` |
 | input rail pairs' pin capacitances (T4 asks 2.0 %) | A/A_N 7.89 %, B/B_N 7.59 %, D/D_N 0.46 % | tests/test_pincap.py, 2026-12-21 |
 | study at tt / ss | E 188.17 / 150.90 fJ, NSD(E) 0.0329 / 0.0334, rms_dd 5.23 / 4.51 uA, worst delay 239.2 / 378.9 ps | run study-20261222T004601Z of a881b9d |
-| Liberty against signoff's own runs, worst of both corners | delay 3.09 % (8.7 ps), transition 1.02 % (0.7 ps), capacitance 1.087 times | signoff run of 2026-12-21 on the Liberty committed in 9ba798c |
+| Liberty against signoff's own runs, worst of both corners | delay 3.09 % (8.7 ps), transition 2.58 % (6.8 ps), capacitance 1.087 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_xornor_sabl_x1
 
@@ -163,7 +164,8 @@ clock buffer.
 | invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
 | input rail pairs' pin capacitances | A/A_N 44.56 %, B/B_N 26.48 %, D/D_N 14.99 % | tests/test_pincap.py, 2026-12-22 |
 | study at tt / ss | E 280.43 / 222.73 fJ (201.46 / 159.61 without the clock buffer), NSD(E) 0.0062 / 0.0063, rms_dd 3.31 / 2.94 uA, worst delay 411.9 / 691.6 ps | run study-20261222T004601Z of a881b9d |
-| Liberty | none yet, since characterise.py refuses a domino cell (signoff/pending `brief:figure:liberty_er_xornor_sabl_x1`) | |
+| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.10 % (0.4 ps), transition 0.74 % (0.8 ps), capacitance 1.148 times, energy 1.043 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
+| A rising to Y (B = 0, D = 1) at the study point, tt, against a deck of its own | 411.666 ps in the Liberty, 411.664 ps in the deck; transition 211.56 / 211.53 ps | tests/test_liberty.py, 2026-12-22 |
 
 ### er_xornor_sablfc_x1
 
@@ -176,7 +178,7 @@ clock buffer.
 | input rail pairs' pin capacitances | A/A_N 10.36 %, B/B_N 1.01 %, D/D_N 15.44 % | tests/test_pincap.py, 2026-12-22 |
 | study at tt | E 289.94 fJ, NSD(E) 0.0122, rms_dd 3.86 uA, worst delay 446.2 ps | run study-20261222T053455Z of d636611 |
 | its in-context NSD(E) over er_xornor_sabl_x1's on one deck, tt / ss (the locked row asks at most 0.5) | 1.964 / 1.936; undischarged DPDN nodes 0 | signoff run of 2026-12-22, `fcsabl` |
-| Liberty | none, a domino cell as er_xornor_sabl_x1 | |
+| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.13 % (0.8 ps), transition 0.69 % (1.6 ps), capacitance 1.149 times, energy 1.029 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_s2d_x1
 
@@ -189,26 +191,26 @@ clock buffer.
 | study at tt / ss | E 142.59 / 113.89 fJ (72.43 / 57.78 without the clock buffer), NSD(E) 0.1438 at both, rms_dd 11.94 / 8.90 uA, worst delay 196.4 / 281.8 ps | run study-20261222T004601Z of a881b9d |
 | D's setup, rising / falling, tt and ss | 16.1 / -16.3 ps and 26.5 / -31.2 ps | make lib's steps of 2026-12-21 |
 | D's hold, rising / falling, tt and ss | -91.0 / -139.9 ps and -135.8 / -204.0 ps | the same |
-| Liberty against signoff's own runs, worst of both corners | delay 1.13 % (3.0 ps), transition 2.72 % (2.8 ps), capacitance 1.130 times | signoff run of 2026-12-21 on the Liberty committed in 9ba798c |
+| Liberty against signoff's own runs, worst of both corners | delay 1.13 % (3.0 ps), transition 2.72 % (2.8 ps), capacitance 1.130 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_inv_x1
 
 | figure | value | run |
 |---|---|---|
 | sites, area | 3 sites, 7.507 um2; the kit's inv_1 takes 3.75 um2, so 2.00 times | `make search` and `make views` of 2026-12-21 on the final tree, and signoff's figures in the CI run of 145502a |
-| Liberty against signoff's own runs, worst of both corners | delay 0.20 % (0.5 ps), transition 0.81 % (0.08 ps), energy 1.003 times | signoff run of 2026-12-21 on the Liberty committed in 9ba798c |
+| Liberty against signoff's own runs, worst of both corners | delay 0.20 % (0.5 ps), transition 0.81 % (0.08 ps), energy 1.003 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_pcbuf_x4
 
 | figure | value | run |
 |---|---|---|
 | sites, area | 7 sites, 17.517 um2; the kit's buf_4 takes 7.51 um2, so 2.33 times | `make search` and `make views` of 2026-12-21 on the final tree, and signoff's figures in the CI run of 145502a |
-| Liberty against signoff's own runs, worst of both corners | delay 0.06 % (0.1 ps), transition 0.42 % (0.3 ps) | signoff run of 2026-12-21 on the Liberty committed in 9ba798c |
+| Liberty against signoff's own runs, worst of both corners | delay 0.07 % (0.1 ps), transition 0.42 % (0.3 ps) | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
 
 ### er_fill_x4, er_fill_x1 and er_abut_column
 
-The fillers have no devices and no logic. Their LEF class is CORE SPACER, and they have no
-Liberty group yet (signoff/pending `brief:figure:liberty_er_fill_x1`).
+The fillers have no devices and no logic. Their LEF class is CORE SPACER, and their Liberty
+group holds the area and the supplies alone, with `dont_use`.
 
 | cell | sites, area | notes | run |
 |---|---|---|---|
@@ -231,6 +233,7 @@ builds as many layouts at a time as there are cores.
 | pytest (538 tests; the SABL route's tests route the floorplan again) | 773.5 s | part of 60 min | same run |
 | signoff, its spec benches (the invariants and the four study benches at both corners) | 126 s | part of 60 min | same run |
 | the drop_balance fault | 67 s | under 5 min | same run |
+| `make lib`: views, extraction, 14 characterisation sessions on 8 cores, the Liberty, the views again | 9 min 21 s | 60 min | make lib run lib-20261222T160922Z of d5bfb8e |
 | `make study` on a fresh clone (no venv): set-up, views, extraction, both sessions, figures | 3 min 50 s | 20 min | clean clone of 90154fa, 2026-12-21 |
 | one CP-SAT routing solve of an imaged slice (20 units of work) | 50.7 s (er_s2d_x1), 56.8 s (er_xornor_wddl_x1) | under 2 min | `make views` of 2026-12-21 |
 
@@ -240,9 +243,8 @@ The history of each part, with every intermediate figure and its run, is kept in
 subject.
 
 - docs/notes/layout.md covers placement and routing in full, the grid router against the first
-  router, rail pairs as images, the second NMOS row, the SABL layouts and the routed block. Its
-  sections carry the titles that comments elsewhere cite as README sections, such as "SABL F X1
-  as images (issue 17)".
+  router, rail pairs as images, the second NMOS row, the SABL layouts and the routed block.
+  Comments elsewhere cite its sections by title, such as "SABL F X1 as images".
 - docs/notes/liberty.md covers how the Liberty is characterised and how it compares with
   signoff's own runs.
 - docs/notes/study.md covers the study's set-up, its figures in short, its checks and the fcsabl

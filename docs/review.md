@@ -37,7 +37,7 @@ full.
 | id | finding, in short | status | shown by |
 |---|---|---|---|
 | R0 | the first router (li1 vertical, met1 horizontal, one NoOverlap2D) found no WDDL F X1 at up to 25 sites and made slices 2.0 to 3.7 times the kit's area; trim balanced er_s2d_x1 but z3 refuted it | partly: the router is the grid graph of architecture section 5 (li1 and met1 both ways, nets as multi-commodity flows, rules as local relations), and every landed cell is built on it, narrower or as wide as before (er_pcbuf_x4 11 -> 7 sites, er_xornor_static_x1 12 -> 11 at the kit's widths); er_xornor_wddl_x1 is in the library at 20 sites, its placement's lower bound, and er_s2d_x1 at 16 (13 before it was laid out as images); the pair constraint is in the model and z3 proves both cells (DR1, T2). The WDDL area aim (the kit-built 40.04 um2) waits for second rows | layout notes, "The grid router against the first" and "Rail pairs as images"; signoff drc, lvs, pex, lef on every cell in `make test`; `brief:cell:er_xornor_wddl_x1`, `brief:figure:pair_constraint`, `brief:figure:proof_er_s2d_x1` |
-| T1 | SABL given setup arcs before CLK | partly: the invariant bench of a SABL slice runs every vector once more with its input rails rising 0.3 ns after CLK (epsilon_rail.bench), judged alike; on er_xornor_sabl_x1's layout, signoff's `invariants_er_xornor_sabl_x1` counts 0 at tt and ss (signoff run of 2026-12-22). The Liberty has no SABL cell: characterise.py refuses a domino cell, whose arcs it does not build; what it builds for the other clocked cell is setup and hold only on the converter's single-rail D, none on rail pairs (characterise.constraints) | tests/test_invariants.py; tests/test_liberty.py (the converter has setup and hold on D, WDDL none; the domino cell refused); `brief:figure:liberty_er_xornor_sabl_x1`, `brief:figure:liberty_er_xornor_sabl_x1` |
+| T1 | SABL given setup arcs before CLK | handled: a SABL slice is characterised as domino logic (characterise.domino_arcs). Each input rail has a rise-only, positive-unate arc to the output rail it raises, taken in evaluation after CLK has risen, one a complete state of the other pairs; CLK has a rise and fall arc to each output rail under each complete state; no rail pair has a setup. The invariant bench runs every vector once more with the rails 0.3 ns after CLK; `invariants_er_xornor_sabl_x1` counts 0 at tt and ss. Setup and hold stay on the converter's single-rail D alone (characterise.constraints) | tests/test_liberty.py (a SABL output falls by the clock alone; a rail is measured only after CLK has risen; a missing CLK arc fails the writer; one SABL arc against a deck of its own); tests/test_invariants.py; signoff's liberty, arcs and logic items on both SABL slices |
 | T2 | images keep y, so pin bars cross one half only | handled: an imaged slice's pins are met2 bars across the whole slice (each its own mirror), reached by via1s whose met1 pads have mirrored pads of the image net, and the output pair's bars stand two tracks apart in a stack of bars symmetric about them, so both rails are crossed alike; a test compares the model terms, term by term, and the drawn halves under the image map. xt/xf of er_xornor_wddl_x1 are equal term by term; its Y/Y_N differ by the other nets' wires under their two bars (met2 over met1 -5.2 aF, over li1 +0.9 aF, met2 area +0.3 aF), listed; er_s2d_x1's Y/Y_N are equal term by term since its search of 2026-12-21 (issue 10) | tests/test_image.py; signoff/pending `brief:figure:images_er_xornor_wddl_x1` |
 | T3 | the conflict limit was per solve, not per slice | handled: `make search` (outside CI) spends one budget of CP-SAT work a slice (solver.search_work) over every width and placement, stops before a routing solve it can't pay for, and records the settled width and placement in cells/NAME.toml with its run; `make views`, and so CI, builds from the record with one routing solve of solver.route_work, the search's own limit, so it repeats the search's result. N2 is built (placer, grid, router); it narrows no library slice, whose P rows set their widths, and P2 does not fit under the one y_nw (make search of every slice, 2026-12-21, layout notes, "Second NMOS row and SABL X1") | tests/test_search.py (one budget; the record replaces the last and loads), tests/test_route.py (same layout twice; a record that no longer fits or routes is a named failure that says to run `make search`); `brief:figure:row_p2`, `brief:figure:wddl_x1_area` |
 | T4 | fc-SABL loads A with two gates and A_N with one | partly: pincap.py measures each input rail's pin capacitance on signoff's extraction (charge over swing in ngspice, tt), checked against a hand calculation of one gate from the kit's model card (within 10 %); a test holds each input pair of the library's dual-rail cells within 2.0 % or lists it. er_xornor_wddl_x1 misses on A/A_N and B/B_N, er_xornor_sabl_x1 on all three pairs, 14.99 to 44.56 %, er_xornor_sablfc_x1 on A/A_N and D/D_N, 10.36 and 15.44 % (tests/test_pincap.py, 2026-12-22; all listed) | tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:pincap_er_xornor_sabl_x1`, `brief:figure:pincap_er_xornor_sablfc_x1` |

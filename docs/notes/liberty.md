@@ -10,10 +10,9 @@ lib/er_ss_100C_1v60.lib (liberty.py) and builds the views again, so that each Ve
 takes a specify block from the typical Liberty. CI reads the committed files: signoff's
 liberty, arcs and logic checks judge them on every cell but the abutment array, and
 tests/test_liberty.py holds each cell's recorded netlist hash to a fresh extraction.
-A domino cell (SABL: a clock and input rail pairs, characterise.domino) is refused: its
-rails may rise after CLK and its outputs hold when they fall, which the arcs here (an
-output that follows each edge of its input) do not describe. Its characterisation is
-pending (`brief:figure:liberty_er_xornor_sabl_x1`).
+A domino cell (SABL: a clock and input rail pairs, characterise.domino) was refused until
+issue 24: its rails may rise after CLK and its outputs hold when they fall, which the arcs
+here (an output that follows each edge of its input) do not describe.
 
 - Session: one ngspice process and one thread a corner, the corners side by side, each cell its
   own circuit sourced in turn. Sources and loads change with `alter`; `alterparam` would need
@@ -59,3 +58,45 @@ loosest is the capacitance of er_xornor_static_x1's B at ss: 3.23 fF in the Libe
 2.77 to 3.68 fF in signoff's runs. B takes a third more charge where it switches Y (A at 0)
 than where it does not. Taken over the arcs' states alone, as in the first Liberty of
 2026-12-21, the figure was 3.68 fF, 1.33 times the low end.
+
+## Domino cells, fillers and one session a cell (issue 24)
+
+The SABL slices are characterised as domino logic (architecture section 6, T1):
+
+- Rail arcs: each input rail rising in evaluation to the output rail it raises, one arc for
+  each complete state of the other pairs, with CLK at 1 and the rail's partner at 0. Each is a
+  positive-unate arc with rise tables alone. The rail falls in precharge, after CLK has already
+  lowered the output, so its fall is no arc. 16 such arcs a slice.
+- The stimulus raises CLK first, at the study edge, and the rail 1 ns after CLK's edge ends. With
+  no path, an evaluating cell's sense nodes have no DC solution, and a rail that moves in
+  precharge is not what the arc describes.
+- Clock arcs: CLK to each output rail under each of the 8 complete states. Its rise evaluates
+  and its fall precharges, so each has both edges. 8 such arcs a slice, 24 arcs in all.
+- Pin capacitance: a rail's charge as it rises in evaluation and as it falls in precharge,
+  under the 4 complete states of the other pairs; CLK's under the 8 states.
+- Leakage: precharge with every rail at 0, then precharge and evaluation under each complete
+  state, 17 states. In evaluation the latch has more than one DC solution, since its two sides
+  meet through the always-on chain. Even with a nodeset on the outputs, the operating point
+  took the wrong state for 4 of the 8 (fully connected) and 3 (plain), and a metastable one
+  (both outputs between 0.09 and 0.33 V, 42 uW) for 2 in each. So the evaluation states run a transient from precharge in the arcs' 2 ps step and
+  take the mean power from 10 to 20 ns. Read at 6 ns, before settling, the figure was off by up
+  to 0.33 nW against signoff's 143.5 pW; the mean from 20 to 40 ns agrees to five digits, as does
+  the operating point wherever it took the right state (scratch runs of 2026-12-22).
+- The Verilog model's specify block gives a rail arc as an edge-sensitive path with one delay,
+  `(posedge A => (Y +: A)) = d`, since the rail's fall moves no output.
+- liberty.py refuses a domino cell whose output has no CLK arc with both edges, or whose rail
+  arc has a fall table or is not positive unate.
+
+The fillers get a Liberty group with their area and supplies, no pins, `dont_use` and
+`dont_touch`. The characterisation runs one ngspice session a cell and corner, each on one
+thread, as many side by side as there are cores, the longest first.
+
+| figure | value | run |
+|---|---|---|
+| `make lib`, whole (views, extraction, 14 sessions on 8 cores, Liberty, views again) | 9 min 21 s, against the plan's 60 minutes | make lib run lib-20261222T160922Z of d5bfb8e |
+| its longest session | er_xornor_wddl_x1 at ss, 543 s; the SABL slices 396 to 412 s each | the same |
+| arcs a corner | 86 over 7 cells, 24 of them each SABL slice's | the same |
+| signoff's liberty, arcs and logic on er_xornor_sabl_x1, both corners | 11, 201 and 8 items passed | signoff run of 2026-12-22 on that Liberty (SIGNOFF OPEN, on the two rows already pending) |
+| the same on er_xornor_sablfc_x1 | 11, 250 and 8 items passed | the same |
+| worst against signoff's runs, er_xornor_sabl_x1 | delay 0.10 % (0.4 ps), transition 0.74 % (0.8 ps), capacitance 1.148, energy 1.043, leakage 1.000 | the same, build/signoff/slices/report.json |
+| worst against signoff's runs, er_xornor_sablfc_x1 | delay 0.13 % (0.8 ps), transition 0.69 % (1.6 ps), capacitance 1.149, energy 1.029, leakage 1.000 | the same |
