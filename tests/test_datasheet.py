@@ -11,7 +11,7 @@ from epsilon_rail import ROOT, characterise, datasheet, liberty, sim, verilog
 
 def lib_root(tmp_path, edit=lambda t: t):
     """A root holding the locked corners and each corner's committed Liberty, edited."""
-    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff").mkdir(parents=True)
     shutil.copy(ROOT / "signoff" / "slices.limits.toml", tmp_path / "signoff")
     (tmp_path / "lib").mkdir()
     for corner in sim.corners():
@@ -23,8 +23,8 @@ def lib_root(tmp_path, edit=lambda t: t):
 def test_a_cell_no_liberty_describes_fails_naming_it(tmp_path):
     libs = datasheet.libraries(lib_root(tmp_path))
     datasheet.group(libs, "er_inv_x1")
-    with pytest.raises(datasheet.DatasheetError, match="er_nokit_x1: the Liberty of"):
-        datasheet.group(libs, "er_nokit_x1")
+    with pytest.raises(datasheet.DatasheetError, match="er_absent_x1: the Liberty of"):
+        datasheet.group(libs, "er_absent_x1")
     renamed = datasheet.libraries(lib_root(tmp_path / "b", lambda t: t.replace(
         "cell (er_inv_x1)", "cell (er_other_x1)")))
     with pytest.raises(datasheet.DatasheetError, match="er_inv_x1: the Liberty of"):
@@ -41,8 +41,9 @@ def test_a_liberty_or_a_study_that_names_no_run_fails(tmp_path):
         datasheet.study(tmp_path)
 
 
-def test_no_study_run_is_no_study_section(tmp_path):
-    assert datasheet.study(tmp_path) is None
+def test_no_study_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no build/study/study.json"):
+        datasheet.study(tmp_path)
 
 
 def library():
