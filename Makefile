@@ -75,15 +75,15 @@ test: $(SETUP)
 # the built cells and their drivers (make sim), then the figures, the ranking and docs/study.md;
 # it ends by listing what is still pending.
 sim: build-views
-	$(PY) -m epsilon_rail.sim
+	$(PY) -m epsilon_rail.characterisation.sim
 
 study: sim
-	$(PY) -m epsilon_rail.study
+	$(PY) -m epsilon_rail.characterisation.study
 
 # A datasheet a library cell, docs/datasheets/NAME.md, from the committed Liberty, the views,
 # the pictures and the study's run.
 datasheets: study
-	$(PY) -m epsilon_rail.datasheet
+	$(PY) -m epsilon_rail.characterisation.datasheet
 
 extract: build-views
 	signoff extract $(CONFIG)
@@ -104,8 +104,8 @@ endef
 # cell, one characterisation session a cell and corner, the Liberty of each corner, then the
 # views again, so that the Verilog models take their specify blocks from it (make views).
 lib: build-views
-	$(PY) -m epsilon_rail.characterise
-	$(PY) -m epsilon_rail.liberty
+	$(PY) -m epsilon_rail.characterisation.characterise
+	$(PY) -m epsilon_rail.characterisation.liberty
 	$(PY) -m epsilon_rail.views --commit
 
 column:

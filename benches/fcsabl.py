@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-from epsilon_rail import measure, study  # noqa: E402  (standard library only)
+from epsilon_rail.characterisation import measure, study  # noqa: E402  (standard library only)
 
 
 def main(argv=None) -> int:

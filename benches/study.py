@@ -9,8 +9,8 @@ _NED_E, _NSD_E and the same of E_eval and E_pre, _rms_uA and _rms_dd_uA; then de
 arc on a line of its own, for a dual-rail cell violations, and for a fully connected cell
 undischarged; last, sigma(E) in fJ of each supply (sigma_cell_fJ, sigma_drivers_A_fJ, ...,
 sigma_clock_fJ) and of the context (sigma_context_fJ). The figures are
-epsilon_rail.study's, which `make study` prints in docs/study.md. A missing, garbled or short
-waveform fails.
+epsilon_rail.characterisation.study's, which `make study` prints in docs/study.md. A missing,
+garbled or short waveform fails.
 """
 
 from __future__ import annotations
@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-from epsilon_rail import measure, study  # noqa: E402  (standard library only)
+from epsilon_rail.characterisation import measure, study  # noqa: E402  (standard library only)
 
 
 def main(argv=None) -> int:

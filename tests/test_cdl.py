@@ -6,14 +6,14 @@ import pytest
 
 from epsilon_rail import ROOT, cdl, topology
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 CELLS = ["er_inv_x1", "er_xornor_static_x1"]
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cdl_equals_fixture(name):
     cell = topology.load(ROOT / "cells" / f"{name}.toml")
-    assert cdl.text(cell) == (FIXTURES / f"{name}.cdl").read_text()
+    assert cdl.text(cell) == (CASES / f"{name}.cdl").read_text()
 
 
 def test_main_writes_each_cell(tmp_path):
@@ -21,7 +21,7 @@ def test_main_writes_each_cell(tmp_path):
     assert cdl.main(paths + ["--out", str(tmp_path)]) == 0
     for n in CELLS:
         text = (tmp_path / f"{n}.cdl").read_text()
-        assert text == (FIXTURES / f"{n}.cdl").read_text()
+        assert text == (CASES / f"{n}.cdl").read_text()
         assert str(ROOT) not in text                  # no machine path in a view
 
 

@@ -8,7 +8,8 @@ import sys
 
 import pytest
 
-from epsilon_rail import ROOT, bench, rules, sim, study, topology
+from epsilon_rail import ROOT, rules, topology
+from epsilon_rail.characterisation import bench, sim, study
 
 R = rules.load()
 FC = {t: topology.load(ROOT / "cells" / f"{n}.toml", R) for t, n in bench.FCSABL.items()}

@@ -11,7 +11,7 @@ from epsilon_rail.grid import Grid, contains
 from epsilon_rail.layout import Layout, Rect, gap_rect, relation, spacing_violations
 from epsilon_rail.place import check_record
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 R = rules.load()
 LI, M1 = R.u("tracks.li1_w"), R.u("tracks.met1_w")      # 34 and 28 grid units
 
@@ -92,7 +92,7 @@ def test_gap_rect_and_contains():
 
 
 def lroute():
-    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    cell = topology.load(CASES / "er_lroute_fixture.toml", R)
     return Grid(cell, R, *check_record(cell, R))
 
 
@@ -168,7 +168,7 @@ SABL_PLACED = {"MPC": (3, 1), "MPCN": (14, 0), "MPX": (2, 0), "MPXN": (15, 1), "
 
 @pytest.fixture(scope="module")
 def sabl():
-    cell = topology.load(FIXTURES / "er_sabl_rows_fixture.toml", R)
+    cell = topology.load(CASES / "er_sabl_rows_fixture.toml", R)
     return Grid(cell, R, 18, SABL_PLACED)
 
 

@@ -19,7 +19,7 @@ from epsilon_rail.place import check_record
 from epsilon_rail.route import Router
 
 R = rules.load()
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 IMAGED = ["er_xornor_wddl_x1", "er_s2d_x1"]
 
 
@@ -232,7 +232,7 @@ def test_pair_constraint_turns_down_routes_that_differ_by_more_than_b():
     """er_pair_fixture's X is a short vertical route, Z runs three columns more: with their
     routes fixed to the maze's, the model without the pair constraint is feasible and with it
     INFEASIBLE."""
-    c = topology.load(FIXTURES / "er_pair_fixture.toml", R)
+    c = topology.load(CASES / "er_pair_fixture.toml", R)
     first = Unbalanced(Grid(c, R, *check_record(c, R)))
     routes, log = Maze(first).route()
     assert routes is not None and check(first.G, routes) == [], log

@@ -1,5 +1,5 @@
 """The invariant bench (R7): the post script on hand-made waveforms, and the committed decks
-equal to what epsilon_rail.bench writes now."""
+equal to what epsilon_rail.characterisation.bench writes now."""
 
 import json
 import subprocess
@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from epsilon_rail import ROOT, bench, rules, topology
+from epsilon_rail import ROOT, rules, topology
+from epsilon_rail.characterisation import bench
 
 POST = ROOT / "benches" / "invariants.py"
 VDD = 1.8

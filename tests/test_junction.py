@@ -14,7 +14,7 @@ from epsilon_rail import ROOT, rules
 from epsilon_rail.junction import (JUNCTION, HierarchicalNetlist, NetlistMissing, NoCapacitance,
                                    UnknownModel, UnparsedLine, balance, within)
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
@@ -39,7 +39,7 @@ PAIR = {"Y": (0.9815782473, 1.000, 1.9815782473), "Y_N": (1.011025594719, 1.030,
 
 @pytest.mark.parametrize("t, f", [("Y", "Y_N"), ("Y_N", "Y")])
 def test_three_percent_either_way(t, f):
-    p = balance(FIXTURES / "junction_pair.spice", t, f)
+    p = balance(CASES / "junction_pair.spice", t, f)
     for rail, name in ((p.t, t), (p.f, f)):
         j, w, total = PAIR[name]
         assert rail.junction_fF == pytest.approx(j, abs=1e-12)
@@ -134,7 +134,7 @@ def cli(*args):
 
 
 def test_command_line_prints_the_figures():
-    r = cli(str(FIXTURES / "junction_pair.spice"), "Y", "Y_N")
+    r = cli(str(CASES / "junction_pair.spice"), "Y", "Y_N")
     assert r.returncode == 0, r.stderr
     got = {k: float(v) for k, v in (line.split(" = ") for line in r.stdout.splitlines())}
     assert got["C_T_junction_fF"] == pytest.approx(PAIR["Y"][0], abs=1e-9)

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from epsilon_rail import ROOT, characterise, liberty, pincap, rules, sim, topology, verilog
+from epsilon_rail import ROOT, rules, topology
+from epsilon_rail.characterisation import characterise, liberty, pincap, sim, verilog
 
 R = rules.load()
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 CORNERS = [c["name"] for c in sim.corners()]
 
 
@@ -48,7 +49,7 @@ def write(m):
 # TABLE WRITER
 
 def test_hand_made_measures_give_the_fixture_group():
-    assert write(measures()) == (FIXTURES / "liberty_fixture.lib").read_text()
+    assert write(measures()) == (CASES / "liberty_fixture.lib").read_text()
 
 
 def test_the_fixture_reads_back():
@@ -398,7 +399,7 @@ def test_the_converter_constraint_against_a_deck_of_its_own(kind, tmp_path):
 def test_the_study_point_is_the_rule_table_s():
     """The grid point the specify delays, the pin capacitances and the constraints are taken
     at is the study's edge and load (rules [study], the benches' 5 fF)."""
-    from epsilon_rail import bench
+    from epsilon_rail.characterisation import bench
     i, j = characterise.STUDY
     assert characterise.SLEWS_NS[i] == R.get("study.edge_ns") == verilog.STUDY_EDGE_NS
     assert characterise.LOADS_PF[j] == bench.LOAD_FF / 1000 == verilog.STUDY_LOAD_PF

@@ -9,7 +9,7 @@ import pytest
 
 from epsilon_rail import ROOT, build, mag, rules, topology, views
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 
 
 def folders(tmp_path):
@@ -37,7 +37,7 @@ def test_inverter_reads_back_and_gives_its_lef(tmp_path):
 def test_bad_mag_is_views_error(tmp_path, case, says):
     magdir, lefdir, gdsdir = folders(tmp_path)
     if case == "garbled":
-        shutil.copy(FIXTURES / "er_garbled.mag", magdir / "er_garbled.mag")
+        shutil.copy(CASES / "er_garbled.mag", magdir / "er_garbled.mag")
     with pytest.raises(views.ViewsError, match=f"VIEWS ERROR er_garbled: .*{says}"):
         views.run_magic("er_garbled", magdir, lefdir, gdsdir)
     assert not (lefdir / "er_garbled.lef").exists()

@@ -8,12 +8,12 @@ from epsilon_rail.grid import Grid
 from epsilon_rail.place import check_record
 from epsilon_rail.route import Router
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 R = rules.load()
 
 
 def router():
-    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    cell = topology.load(CASES / "er_lroute_fixture.toml", R)
     return Router(Grid(cell, R, *check_record(cell, R)))
 
 

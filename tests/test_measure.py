@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from epsilon_rail import measure
+from epsilon_rail.characterisation import measure
 
 VDD, HALF = 1.8, 2e-9
 

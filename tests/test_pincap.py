@@ -8,7 +8,8 @@ import subprocess
 
 import pytest
 
-from epsilon_rail import ROOT, pincap, rules, topology
+from epsilon_rail import ROOT, rules, topology
+from epsilon_rail.characterisation import pincap
 
 R = rules.load()
 BOUND = R.get("bounds.rail_balance_pct")

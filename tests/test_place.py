@@ -8,7 +8,7 @@ import pytest
 from epsilon_rail import ROOT, place, rules, search, topology
 from epsilon_rail.route import solver
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 R = rules.load()
 
 
@@ -18,13 +18,13 @@ R = rules.load()
     (ROOT / "cells" / "er_xornor_static_x1.toml", 11),
     (ROOT / "cells" / "er_s2d_x1.toml", 13),
     # here the N row sets it: two chains of two, 4 + 2 + 2; P needs 7
-    (FIXTURES / "er_unroutable_fixture.toml", 8)])
+    (CASES / "er_unroutable_fixture.toml", 8)])
 def test_lower_bound_sites(path, least):
     assert place.lower_bound_sites(topology.load(path, R)) == least
 
 
 def test_infeasible_slice_is_a_named_failure():
-    cell = topology.load(FIXTURES / "er_infeasible.toml", R)
+    cell = topology.load(CASES / "er_infeasible.toml", R)
     with pytest.raises(search.SearchError) as e:
         search.search(cell, R, widths=[3], attempts=1)
     assert "er_infeasible" in str(e.value) and "3/placement/INFEASIBLE" in str(e.value)
@@ -55,7 +55,7 @@ def _placed(cell, sites):
 
 def test_a_device_named_in_row_n2_is_drawn_there():
     from epsilon_rail.grid import Grid
-    cell = topology.load(FIXTURES / "er_n2_fixture.toml", R)
+    cell = topology.load(CASES / "er_n2_fixture.toml", R)
     g = Grid(cell, R, 4, _placed(cell, 4))
     n2, n1 = R.u("rows.n2_bottom"), R.u("rows.n1_bottom")
     site = {d: s for d, (s, _) in g.placement.items()}
@@ -68,7 +68,7 @@ def test_a_device_named_in_row_n2_is_drawn_there():
 
 
 def test_a_device_in_an_unknown_row_is_a_named_failure(tmp_path):
-    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace("0.42  0.15  N2", "0.42  0.15  N3")
+    text = (CASES / "er_n2_fixture.toml").read_text().replace("0.42  0.15  N2", "0.42  0.15  N3")
     bad = tmp_path / "er_n2_fixture.toml"
     bad.write_text(text)
     with pytest.raises(topology.TopologyError, match="device MNA: row N3 is not one of"):
@@ -80,7 +80,7 @@ def test_a_device_in_an_unknown_row_is_a_named_failure(tmp_path):
 
 def test_n2_takes_no_supply_contact(tmp_path):
     # MNA on VSS in N2: N2's diffusion reaches neither rail, so no placement exists
-    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace(
+    text = (CASES / "er_n2_fixture.toml").read_text().replace(
         "MNA  nfet_01v8  Y   A  pd ", "MNA  nfet_01v8  Y   A  VSS").replace(
         "MNB  nfet_01v8  pd  B  VSS", "MNB  nfet_01v8  Y   B  VSS").replace('nets = ["pd"]', 'nets = []')
     bad = tmp_path / "er_n2_fixture.toml"
@@ -95,7 +95,7 @@ def test_the_same_inputs_give_the_same_layout_twice():
     from epsilon_rail import draw
     from epsilon_rail.grid import Grid
     from epsilon_rail.route import route
-    cell = topology.load(FIXTURES / "er_n2_fixture.toml", R)
+    cell = topology.load(CASES / "er_n2_fixture.toml", R)
     shapes = []
     for _ in range(2):
         pl = _placed(cell, 4)
@@ -110,7 +110,7 @@ def test_the_same_inputs_give_the_same_layout_twice():
 def test_n2_gates_over_n1_gates_keep_a_site_apart(gap, status):
     # each stack: MN1 (N2, gate A) over MN2 (N1, gate B); side by side their N1 gates would
     # both need the lower contact track (0.19 um apart < poly.2): no placement; apart, legal
-    cell = topology.load(FIXTURES / "er_n2_under_fixture.toml", R)
+    cell = topology.load(CASES / "er_n2_under_fixture.toml", R)
     fixed = {"MN1": (1, 0), "MN2": (1, 0), "MN3": (1 + gap, 0), "MN4": (1 + gap, 0),
              "MPA": (1, 0), "MPB": (1 + gap, 1)}
     P = place.Model(cell, R, 2 + gap + 1, fixed=fixed)
@@ -121,7 +121,7 @@ def test_n2_gates_over_n1_gates_keep_a_site_apart(gap, status):
 @pytest.mark.parametrize("row, fet", [("P", "pfet_01v8"), ("N1", "nfet_01v8")])
 def test_a_gate_on_vdd_outside_the_row_under_p_is_a_named_failure(tmp_path, row, fet):
     # only an always-on nfet of the row under P (N2 here) has a tie; elsewhere a named failure
-    text = (FIXTURES / "er_n2_fixture.toml").read_text().replace(
+    text = (CASES / "er_n2_fixture.toml").read_text().replace(
         'nets = ["pd"]', 'nets = ["pd", "k"]').replace(
         '  "MNB  nfet_01v8', f'  "MK   {fet}  k   VDD  pd   {"VDD" if fet[0] == "p" else "VSS"}  '
         f'{"0.50" if row == "N1" else "0.42"}  0.15  {row}",\n  "MNB  nfet_01v8')

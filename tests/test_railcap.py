@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 
 
 def run(*args, env=None):
@@ -29,7 +29,7 @@ def fails(r):
 
 @pytest.mark.parametrize("t, f", [("Y", "Y_N"), ("Y_N", "Y")])
 def test_three_percent_either_way(t, f):
-    got = figures(t, f, "--netlist", str(FIXTURES / "railcap_pair.spice"))
+    got = figures(t, f, "--netlist", str(CASES / "railcap_pair.spice"))
     c = {"Y": 1.000, "Y_N": 1.030}                      # fF, from the fixture's comments
     assert got["C_T_fF"] == pytest.approx(c[t], abs=1e-9)
     assert got["C_F_fF"] == pytest.approx(c[f], abs=1e-9)
@@ -37,7 +37,7 @@ def test_three_percent_either_way(t, f):
 
 
 def test_coupling_between_rails_counts_for_both():
-    got = figures("Y", "Y_N", "--netlist", str(FIXTURES / "railcap_coupling.spice"))
+    got = figures("Y", "Y_N", "--netlist", str(CASES / "railcap_coupling.spice"))
     assert got["C_T_fF"] == pytest.approx(1.2, abs=1e-9)   # 1.0 + 0.2 fF
     assert got["C_F_fF"] == pytest.approx(1.0, abs=1e-9)   # 0.8 + 0.2 fF
     assert got["mismatch_pct"] == pytest.approx(20.0, abs=1e-9)
@@ -45,7 +45,7 @@ def test_coupling_between_rails_counts_for_both():
 
 @pytest.mark.parametrize("fixture", ["railcap_missing.spice", "railcap_badvalue.spice"])
 def test_bad_netlist_fails(fixture):
-    assert fails(run("Y", "Y_N", "--netlist", str(FIXTURES / fixture)))
+    assert fails(run("Y", "Y_N", "--netlist", str(CASES / fixture)))
 
 
 def test_missing_file_fails(tmp_path):

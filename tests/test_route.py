@@ -15,7 +15,7 @@ from epsilon_rail.layout import spacing_violations
 from epsilon_rail.place import check_record
 from epsilon_rail.route import Router, route
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 R = rules.load()
 INV = ROOT / "cells" / "er_inv_x1.toml"
 WORK = 3.0          # units of CP-SAT work: these fixtures are small; the table gives a slice 10
@@ -55,7 +55,7 @@ def test_same_inputs_same_layout():
 
 
 def lroute_grid():
-    cell = topology.load(FIXTURES / "er_lroute_fixture.toml", R)
+    cell = topology.load(CASES / "er_lroute_fixture.toml", R)
     sites, placement, _ = check_record(cell, R)
     return Grid(cell, R, sites, placement)
 
@@ -126,7 +126,7 @@ def test_met1_jog_between_tracks():
 
 
 def test_unroutable_fixture_is_a_named_failure():
-    cell = topology.load(FIXTURES / "er_unroutable_fixture.toml", R)
+    cell = topology.load(CASES / "er_unroutable_fixture.toml", R)
     with pytest.raises(PlaceError, match=r"^er_unroutable_fixture: the recorded placement no "
                                          r"longer routes \(INFEASIBLE.*run `make search`"):
         build.build(cell, R)

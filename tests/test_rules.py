@@ -63,8 +63,17 @@ def test_each_entry_is_required(tmp_path, key):
     raw = real()
     section, name = key.split(".")
     del raw[section][name]
-    with pytest.raises(RulesError, match=rf"^{re.escape(key)}: missing entry"):
+    with pytest.raises(RulesError, match=rf": no entry {re.escape(key)}$"):
         rules.load(write(tmp_path, raw))
+
+
+def test_a_key_the_table_lacks_names_the_table():
+    R = rules.load()
+    with pytest.raises(RulesError, match=r"^rules/slice\.toml: no entry router\.absent$"):
+        R.get("router.absent")
+    with pytest.raises(RulesError, match=r"^rules/slice\.toml: no entry grid\.unit_um\.deeper$"):
+        R.get("grid.unit_um.deeper")
+    assert R.get("grid.unit_um") > 0
 
 
 def test_width_just_below_minimum():

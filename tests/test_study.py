@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from epsilon_rail import ROOT, bench, junction, measure, rules, sim, study, topology
+from epsilon_rail import ROOT, junction, rules, topology
+from epsilon_rail.characterisation import bench, measure, sim, study
 
 R = rules.load()
 VDD = 1.8

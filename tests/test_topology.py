@@ -8,7 +8,7 @@ import pytest
 from epsilon_rail import ROOT
 from epsilon_rail.topology import TopologyError, check_function, load, switch_level, undischarged
 
-FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 INV = ROOT / "cells" / "er_inv_x1.toml"
 XORNOR = ROOT / "cells" / "er_xornor_static_x1.toml"
 SABL = ROOT / "cells" / "er_xornor_sabl_x1.toml"
@@ -108,32 +108,32 @@ def test_switch_level_undriven_or_fighting_node_is_none():
 
 
 def test_wrong_network_fails():
-    errors = check_function(load(FIXTURES / "er_xornor_wrong.toml"))
+    errors = check_function(load(CASES / "er_xornor_wrong.toml"))
     assert errors and all("evaluate" in e and " D=1" in e for e in errors)
 
 
 @pytest.mark.parametrize("name", ["er_and_wddl_fixture", "er_s2d_fixture"])
 def test_dual_rail_fixtures_pass(name):
-    assert check_function(load(FIXTURES / f"{name}.toml")) == []
+    assert check_function(load(CASES / f"{name}.toml")) == []
 
 
 def test_dual_rail_wrong_rail_fails(tmp_path):
     # the false rail's NOR2 pull-up on A instead of A_N: evaluation breaks
-    src = FIXTURES / "er_and_wddl_fixture.toml"
+    src = CASES / "er_and_wddl_fixture.toml"
     errors = check_function(load(variant(tmp_path, "pu   A_N  VDD", "pu   A    VDD", src)))
     assert errors and all(e.startswith("er_and_wddl_fixture: evaluate") for e in errors)
 
 
 def test_dual_rail_precharge_fails(tmp_path):
     # Y_N's inverter on A instead of nf: with every rail 0, Y_N rises in precharge
-    src = FIXTURES / "er_and_wddl_fixture.toml"
+    src = CASES / "er_and_wddl_fixture.toml"
     errors = check_function(load(variant(tmp_path, "Y_N  nf ", "Y_N  A  ", src)))
     assert "er_and_wddl_fixture: precharge A=0 A_N=0 B=0 B_N=0: Y Y_N = 0 1, expected 0 0" in errors
 
 
 def test_clocked_precharge_fails_without_the_clocked_foot(tmp_path):
     # Y's NAND2 foot always on: with D = 1 and CLK = 0 nt fights its pull-up, Y is unknown
-    src = FIXTURES / "er_s2d_fixture.toml"
+    src = CASES / "er_s2d_fixture.toml"
     errors = check_function(load(variant(tmp_path, "pt   CLK  VSS", "pt   VDD  VSS", src)))
     assert errors == ["er_s2d_fixture: precharge D=1 CLK=0: Y Y_N = None 0, expected 0 0"]
 
@@ -144,11 +144,11 @@ def test_clocked_precharge_fails_without_the_clocked_foot(tmp_path):
 ])
 def test_bad_rails_fail(tmp_path, old, new, match):
     with pytest.raises(TopologyError, match=match):
-        load(variant(tmp_path, old, new, FIXTURES / "er_and_wddl_fixture.toml"))
+        load(variant(tmp_path, old, new, CASES / "er_and_wddl_fixture.toml"))
 
 
 def test_bad_clock_and_dpdn_fail(tmp_path):
-    src = FIXTURES / "er_s2d_fixture.toml"
+    src = CASES / "er_s2d_fixture.toml"
     with pytest.raises(TopologyError, match="clock net CLQ"):
         load(variant(tmp_path, 'clock = "CLK"', 'clock = "CLQ"', src))
     with pytest.raises(TopologyError, match="dpdn_nodes net D"):
@@ -229,7 +229,7 @@ def test_sabl_dummy_gates_load_a_and_b_only():
 
 
 def test_a_device_with_drain_on_source_is_only_a_dummy_gate(tmp_path):
-    src = FIXTURES / "er_s2d_fixture.toml"
+    src = CASES / "er_s2d_fixture.toml"
     text = src.read_text()
     line = next(x for x in text.splitlines() if "nfet_01v8" in x)
     name = line.split('"')[1].split()[0]

@@ -33,8 +33,8 @@ from . import ROOT
 from . import function as fn
 from . import rules as rules_mod
 from . import topology
-from . import verilog as verilog_mod
-from .bench import CLOCK_BUFFER, CONVERTER, DRIVER
+from . import ports
+from .characterisation.bench import CLOCK_BUFFER, CONVERTER, DRIVER
 
 NAME = "er_block"
 OUT = "build/block"
@@ -143,7 +143,7 @@ def design(cells: dict) -> Design:
     if left:
         raise BlockError(f"{' '.join(left)}: a row cell the block leaves out")
     for master, name, pins in d.instances:
-        want = set(verilog_mod.directions(cells[master]))
+        want = set(ports.directions(cells[master]))
         if set(pins) != want:
             raise BlockError(f"{name}: {master}'s pins are {' '.join(sorted(want))}, "
                              f"the block wires {' '.join(sorted(pins))}")

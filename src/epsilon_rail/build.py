@@ -109,12 +109,16 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default="build/views/layout")
     ap.add_argument("--report", default="build/place")
     args = ap.parse_args(argv)
-    R = rules_mod.load()
+    try:
+        R = rules_mod.load()
+    except rules_mod.RulesError as e:
+        print(f"build: {e}", file=sys.stderr)
+        return 1
     for path in args.cells:
-        cell = topology.load(path, R)
         try:
+            cell = topology.load(path, R)
             lay, report = build(cell, R)
-        except PlaceError as e:
+        except (PlaceError, topology.TopologyError, rules_mod.RulesError) as e:
             print(f"build: {e}", file=sys.stderr)
             return 1
         Path(args.out).mkdir(parents=True, exist_ok=True)

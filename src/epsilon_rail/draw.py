@@ -12,7 +12,7 @@ from collections import defaultdict
 
 from .geometry import POWER, Geometry, PlaceError
 from .grid import supply_frame
-from . import verilog
+from . import ports
 from .layout import Label, Layout, Rect, holes, spacing_violations
 
 
@@ -90,7 +90,7 @@ def layout(sol, report: dict) -> Layout:
 
     # Labels: the rails, and each pin at the east end of its bar.
     # every rail and the clock by its own direction, as in the Verilog model and the Liberty
-    directions = verilog.directions(cell)
+    directions = ports.directions(cell)
     pins = {G.pieces[pid].net: G.pieces[pid] for pid in sol.nets if G.pieces[pid].kind == "pin"}
     for i, n in enumerate(cell.ports, start=1):
         if n in POWER:

@@ -145,8 +145,9 @@ def row_geoms(cell, g: Geometry) -> dict:
     for r in ("N1", "N2", "P"):
         ws = {d.w_u for d in cell.devices if d.row == r}
         if len(ws) > 1:
-            raise PlaceError(f"{cell.name}: row {r} mixes widths {sorted(ws)}; "
-                             "one width a row is built so far")
+            raise PlaceError(f"{cell.name}: row {r} mixes widths "
+                             f"{', '.join(f'{w / 200:g}' for w in sorted(ws))} um; one width a row "
+                             "is built so far")
         if ws:
             rows[r] = g.row(r, ws.pop())
     for d in cell.devices:

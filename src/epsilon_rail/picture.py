@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from . import ROOT, characterise, sim
+from . import ROOT
+from .characterisation import characterise, sim
 
 GDS = "build/gds"
 OUT = "build/pictures"

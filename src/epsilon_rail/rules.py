@@ -80,10 +80,13 @@ for _k in CAP_KEYS:
 class Rules:
     raw: dict
     unit: Fraction          # um per grid unit
+    source: str = "rules/slice.toml"
 
     def get(self, key: str):
         node = self.raw
         for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise RulesError(f"{self.source}: no entry {key}")
             node = node[part]
         return node
 
@@ -131,19 +134,19 @@ def _kind_ok(value, kind: str) -> bool:
     raise AssertionError(kind)
 
 
-def validate(raw: dict) -> Rules:
+def validate(raw: dict, source: str = "rules/slice.toml") -> Rules:
     for key, kind in REQUIRED.items():
         node = raw
         for part in key.split("."):
             if not isinstance(node, dict) or part not in node:
-                raise RulesError(f"{key}: missing entry")
+                raise RulesError(f"{source}: no entry {key}")
             node = node[part]
         if not _kind_ok(node, kind):
             raise RulesError(f"{key}: {node!r} is not a valid {kind}")
     unit = Fraction(str(raw["grid"]["unit_um"]))
     if unit <= 0:
         raise RulesError("grid.unit_um: must be positive")
-    rules = Rules(raw, unit)
+    rules = Rules(raw, unit, source)
     for key, kind in REQUIRED.items():
         if kind == "len":
             if rules.get(key) < 0:
@@ -187,7 +190,11 @@ def load(path: Path | str = DEFAULT) -> Rules:
         raise RulesError(f"{path}: no such rule table") from None
     except tomllib.TOMLDecodeError as e:
         raise RulesError(f"{path}: not valid TOML: {e}") from None
-    return validate(raw)
+    try:
+        source = path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        source = path.name
+    return validate(raw, source)
 
 
 def check_width(rules: Rules, w_um, where: str) -> int:

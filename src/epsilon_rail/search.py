@@ -19,7 +19,7 @@ A description with a floorplan drawn by hand is searched on that floorplan alone
 band it names or else each of its bands: the floorplan is the designer's placement, and the
 placer is for the cells without one.
 
-    python -m epsilon_rail.search [cells/NAME.toml ...] [--widths 11 12] [--dry-run]
+    python -m epsilon_rail.search [NAME | cells/NAME.toml ...] [--widths 11 12] [--dry-run]
 (default: every cell signoff/slices.toml lists that has a description)
 """
 
@@ -108,9 +108,8 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
         if unproved is None:
             done()
             raise SearchError(report, f"{cell.name}: no placement routed within the slice's "
-                              f"budget of {budget} units of work (used {budget - left:.1f}): "
-                              + ", ".join(f"{x['sites']}/{x['what']}/{x['status']}"
-                                          for x in report["solves"]))
+                              f"budget of {budget} units of work (used {budget - left:.1f}); "
+                              + summary(report["solves"]))
         done(**unproved)
         return report
 
@@ -221,6 +220,29 @@ def write_record(path: Path, report: dict, when: str) -> None:
     path.write_text(text + record_text(report, when))
 
 
+def summary(solves: list) -> str:
+    """The solves as sites/what/status, each with its count where it repeats, and the first
+    cause a solve gave."""
+    counts = {}
+    for x in solves:
+        key = f"{x['sites']}/{x['what']}/{x['status']}"
+        counts[key] = counts.get(key, 0) + 1
+    first = next((x for x in solves if x.get("why")), None)
+    out = (f"{len(solves)} solve(s): "
+           + ", ".join(k + (f" x{n}" if n > 1 else "") for k, n in counts.items())
+           if solves else "no solve")
+    if first is not None:
+        out += f"; first cause, at {first['sites']} sites ({first['what']}): {first['why']}"
+    return out
+
+
+def description(name: str) -> Path:
+    """cells/NAME.toml from a bare name, else the path as given (from the root where relative)."""
+    if "/" not in name and not name.endswith(".toml"):
+        return ROOT / "cells" / f"{name}.toml"
+    return Path(name) if Path(name).is_absolute() else ROOT / name
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m epsilon_rail.search",
                                  description=__doc__.splitlines()[0])
@@ -235,18 +257,27 @@ def main(argv=None) -> int:
     failed = 0
     Path(ROOT / REPORTS).mkdir(parents=True, exist_ok=True)
     for c in args.cells:
-        path = Path(c) if Path(c).is_absolute() else ROOT / c
-        cell = topology.load(path, R)
+        path = description(c)
+        try:
+            cell = topology.load(path, R)
+        except topology.TopologyError as e:
+            print(f"search: {e}", file=sys.stderr)
+            failed += 1
+            continue
         if cell.style == "filler":
             print(f"search: {cell.name}: a filler, {cell.sites} site(s) by its description: "
                   "nothing to place")
             continue
+        warning = topology.function_warning(cell)
+        if warning:
+            print(f"search: {cell.name}: WARNING {warning}; searched all the same", file=sys.stderr)
         out = ROOT / REPORTS / f"{cell.name}.json"
+        print(f"search: {cell.name}: started", flush=True)
         try:
             report = search(cell, R, widths=args.widths)
         except SearchError as e:
             out.write_text(json.dumps(e.report, indent=1) + "\n")
-            print(f"search: {e}", file=sys.stderr)
+            print(f"search: {e} (every solve in {REPORTS}/{cell.name}.json)", file=sys.stderr)
             failed += 1
             continue
         out.write_text(json.dumps(report, indent=1) + "\n")

@@ -123,6 +123,34 @@ def dummy(d: Device) -> bool:
     return not d.pfet and d.row == "N1" and d.d == d.s == "VSS"
 
 
+# Style: (clock, input rail pairs, output rail pairs), each needed (True) or refused (False)
+STYLE_PORTS = {"static": (False, False, False), "buffer": (False, False, False),
+               "wddl": (False, True, True), "sabl": (True, True, True),
+               "sablfc": (True, True, True), "converter": (True, False, True)}
+
+
+def style_fits(style: str, inputs: list, outputs: list, rails: dict, clock, where: str) -> None:
+    """The clock and rail pairs that the style has: WDDL's inputs and outputs are pairs, SABL's
+    are too with a clock, the converter takes single-rail inputs to pairs under a clock, and
+    static CMOS and the buffer have neither."""
+    want_clock, want_in, want_out = STYLE_PORTS[style]
+    problems = []
+    if want_clock and not clock:
+        problems.append("a clock, and names none")
+    elif clock and not want_clock:
+        problems.append(f"no clock, and names {clock}")
+    for what, pins, want in (("inputs", [i for i in inputs if i != clock], want_in),
+                             ("outputs", outputs, want_out)):
+        wrong = [p for p in pins if (p in rails) != want]
+        if wrong:
+            problems.append(f"{what} as rail pairs, and {' '.join(wrong)} "
+                            f"{'is' if len(wrong) == 1 else 'are'} single-rail" if want else
+                            f"single-rail {what}, and {' '.join(wrong)} "
+                            f"{'is a rail pair' if len(wrong) == 1 else 'are rail pairs'}")
+    if problems:
+        raise TopologyError(f"{where}: style {style!r} needs {'; '.join(problems)}")
+
+
 def load(path, rules=None) -> Cell:
     path = Path(path)
     r = rules or rules_mod.load()
@@ -218,6 +246,7 @@ def load(path, rules=None) -> Cell:
     for n, wt in critical.items():
         if isinstance(wt, bool) or not isinstance(wt, (int, float)) or wt <= 0:
             raise TopologyError(f"{where}: critical.{n} weight {wt!r} is not a positive number")
+    style_fits(raw["style"], inputs, outputs, rails, clock, where)
     dpdn = raw.get("dpdn_nodes", [])
     check(dpdn, "dpdn_nodes", set(nets), "an internal net")
     if raw["style"] == "sablfc" and not dpdn:
@@ -452,6 +481,20 @@ def check_function(cell: Cell) -> list[str]:
         got = switch_level(cell, _ports(cell, env, False), pre if cell.clock else None)
         compare("evaluate", env, got, {o: fn.evaluate(trees[o], env) for o in cell.outputs})
     return errors
+
+
+def function_warning(cell: Cell) -> str | None:
+    """Where the network no longer computes the description's function: the first vector and
+    output that differ, and how many differ; None where it does. The flow places such a cell
+    all the same, so that a planted fault is judged on its layout (architecture section 5)."""
+    if cell.style == "filler":
+        return None
+    errors = check_function(cell)
+    if not errors:
+        return None
+    first = errors[0].split(": ", 1)[1]
+    return (f"the network does not compute its function: {first}"
+            + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
 
 
 def dpdn_tops(cell: Cell) -> set[str]:

@@ -24,6 +24,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 import traceback
@@ -34,13 +35,14 @@ from . import ROOT, stack
 from . import cdl as cdl_mod
 from . import rules as rules_mod
 from . import topology
-from . import liberty as liberty_mod
-from . import verilog as verilog_mod
+from . import ports
+from .characterisation import liberty as liberty_mod
+from .characterisation import verilog as verilog_mod
 
 # The package's files that shape a layout: a change to any of them places every cell again.
 LAYOUT_SOURCES = ("geometry.py", "place.py", "grid.py", "route.py", "maze.py", "draw.py",
                   "build.py", "mag.py", "layout.py", "topology.py", "function.py", "rules.py",
-                  "image.py", "capmodel.py", "prove.py", "crossing.py")
+                  "image.py", "capmodel.py", "prove.py", "crossing.py", "ports.py")
 RULES = "rules/slice.toml"
 VIEWS = {"layout": ".mag", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}   # folder: suffix
 BUILD = "build/views"
@@ -105,8 +107,8 @@ def place(cell_toml: str, name: str, root: Path = ROOT) -> bool:
                           "--out", f"{BUILD}/layout", "--report", PLACE_REPORTS],
                          cwd=root, env=env, stdin=subprocess.DEVNULL,
                          capture_output=True, text=True)
-    sys.stdout.write(run.stdout)
-    sys.stderr.write(run.stderr)
+    say(run.stdout)
+    say(run.stderr, err=True)
     if run.returncode != 0:
         mag.unlink(missing_ok=True)
         report.unlink(missing_ok=True)
@@ -122,6 +124,30 @@ def place(cell_toml: str, name: str, root: Path = ROOT) -> bool:
     data["inputs_sha256"] = sha
     report.write_text(json.dumps(data, indent=1) + "\n")
     return False
+
+
+# Stages that print a line as each cell starts and ends
+TIMED = ("place", "magic")
+SAY = threading.Lock()
+
+
+def say(text: str, err: bool = False) -> None:
+    """Whole lines at once: cells build side by side, and their lines must not share one."""
+    if not text:
+        return
+    stream = sys.stderr if err else sys.stdout
+    with SAY:
+        stream.write(text if text.endswith("\n") else text + "\n")
+        stream.flush()
+
+
+def load_description(path: Path, R) -> tuple:
+    """The description, and a warning where its network no longer computes its function: the
+    cell is placed all the same, so that signoff judges a planted fault on its layout."""
+    cell = topology.load(path, R)
+    warning = topology.function_warning(cell)
+    return cell, (f"{cell.name}: WARNING {warning}; placed all the same, for signoff to judge "
+                  "its layout" if warning else None)
 
 
 def library_cells(root: Path = ROOT) -> list[str]:
@@ -294,16 +320,20 @@ def main(argv=None) -> int:
 
     def one(what, work, n):
         t0 = time.perf_counter()
+        if what in TIMED:
+            say(f"views: {n}: {what} started")
         try:
             work(n)
-        except (ViewsError, OSError, topology.TopologyError, verilog_mod.VerilogError) as e:
+        except (ViewsError, OSError, topology.TopologyError, verilog_mod.VerilogError, ports.PortError) as e:
             failed[n] = f"{what}: {e}"
-            print(f"views: {n}: {what} FAILED: {e}", file=sys.stderr)
+            say(f"views: {n}: {what} FAILED: {e}", err=True)
         except Exception as e:          # a crash is a failure of this cell, named as such
-            traceback.print_exc()
+            say(traceback.format_exc(), err=True)
             failed[n] = f"{what}: crashed: {type(e).__name__}: {e}"
-            print(f"views: {n}: {what} CRASHED: {type(e).__name__}: {e}", file=sys.stderr)
+            say(f"views: {n}: {what} CRASHED: {type(e).__name__}: {e}", err=True)
         times["seconds"][what][n] = round(time.perf_counter() - t0, 3)
+        if what in TIMED and n not in failed:
+            say(f"views: {n}: {what} ended in {times['seconds'][what][n]:.1f} s")
 
     def stage(what, todo, work, workers=1):
         """work(n) for each cell not failed yet; with workers > 1, that many cells at a time
@@ -327,12 +357,14 @@ def main(argv=None) -> int:
     array_names = []
 
     def load(n):
-        cells[n] = topology.load(ROOT / tomls[n], R)
+        cells[n], warning = load_description(ROOT / tomls[n], R)
+        if warning:
+            say(f"views: {warning}", err=True)
 
     def do_place(n):
         if place(tomls[n], n):
             times["skipped"]["place"].append(n)
-            print(f"views: {n}: layout current (inputs unchanged), not placed again")
+            say(f"views: {n}: layout current (inputs unchanged), not placed again")
 
     def do_cdl(n):
         out = ROOT / BUILD / "cdl"
@@ -348,9 +380,8 @@ def main(argv=None) -> int:
         count, why = run_magic(n, f"{BUILD}/layout", f"{BUILD}/lef", GDS,
                                log=ROOT / MAGIC_LOGS / f"{n}.log",
                                pins=None if n in array_names else R.get("pins.layer"))
-        print(f"views: {n}: Magic DRC feedback {count} (generation feedback, not sign-off)")
-        for w in why:
-            print(f"views: {n}:   {w}")
+        say("\n".join([f"views: {n}: Magic DRC feedback {count} (generation feedback, not sign-off)"]
+                      + [f"views: {n}:   {w}" for w in why]))
 
     site = (ROOT / BUILD / "lef" / f"{SITE}.lef")
     site.parent.mkdir(parents=True, exist_ok=True)

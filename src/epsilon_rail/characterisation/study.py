@@ -1,5 +1,5 @@
 """The study (architecture section 8; R4-R7): figures from the session's waveforms, the ranking,
-docs/study.md. `make study` runs the session first (epsilon_rail.sim).
+docs/study.md. `make study` runs the session first (epsilon_rail.characterisation.sim).
 
 For each cell and corner, from build/sim/CORNER/NAME.txt and its schedule:
   currents   cell (its own supply), context (the cell, its input drivers and its clock buffer)
@@ -15,7 +15,8 @@ E, worst delay and area (least first), and ranks each column alone too. The deri
 printed only under the line that says what it is. Outputs: build/study/study.json and
 study.csv (with the run id and the commit), docs/study.md.
 
-    python -m epsilon_rail.study [--no-docs] [--against build/signoff/slices/spec/values.csv]
+    python -m epsilon_rail.characterisation.study [--no-docs]
+                                                   [--against build/signoff/slices/spec/values.csv]
 """
 
 from __future__ import annotations
@@ -28,13 +29,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, liberty, measure, sim
+from .. import ROOT
+from . import liberty, measure, report, sim
 
 OUT = "build/study"
 DOC = "docs/study.md"
 CANDIDATES = ["er_xornor_static_x1", "er_xornor_wddl_x1", "er_xornor_sabl_x1", "er_xornor_sablfc_x1"]
 FULLY_CONNECTED = {"er_xornor_sablfc_x1": "er_xornor_sabl_x1"}   # and the plain cell it is judged against
-REFERENCE = "er_xornor_static_x1"          # the DPA ratio's unprotected reference
 CURRENTS = ("cell", "context", "context_noclock")    # the figures' currents, of parts()
 
 
@@ -278,7 +279,7 @@ def pending_rows(root: Path = ROOT) -> list[str]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.study",
+    ap = argparse.ArgumentParser(prog="python -m epsilon_rail.characterisation.study",
                                  description=__doc__.splitlines()[0])
     ap.add_argument("--no-docs", action="store_true", help="leave docs/study.md as it is")
     ap.add_argument("--against", metavar="VALUES_CSV",
@@ -314,13 +315,19 @@ def main(argv=None) -> int:
     data = {**run, "area_um2": area, "figures": result, "ranking": ranks, "flags": flagged}
     (out / "study.json").write_text(json.dumps(data, indent=1) + "\n")
     write_csv(out / "study.csv", data)
-    if not args.no_docs:
-        from . import report
-        (ROOT / DOC).write_text(report.markdown(data))
     print(f"study: {run['run']} of {run['commit']}: {' '.join(names)}")
+    for corner, r in ranks.items():
+        print(f"study: ranking at {corner}: "
+              + ", ".join(f"{k}. {c}" for k, c in enumerate(r["order"], 1)))
     for corner, lines in flagged.items():
         for line in lines:
             print(f"study: flag at {corner}: {line}")
+    print(f"study: wrote {OUT}/study.json and {OUT}/study.csv")
+    if not args.no_docs:
+        if sim.write_if_changed(ROOT / DOC, report.markdown(data)):
+            print(f"study: wrote {DOC}")
+        else:
+            print(f"study: {DOC} left as it is: it differs only in the run's name")
     print("study: still pending:")
     for line in pending_rows():
         print(f"  {line[:160]}")

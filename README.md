@@ -67,7 +67,7 @@ How a slice is made, in short (the layout notes give the whole account):
 
 ## Set-up and use on a fresh machine
 
-    make study     # the main job: the views, one ngspice session per corner, the figures
+    make study     # the main job: the views, one ngspice session a cell and corner, the figures
     make test      # what CI runs: the views, the pictures, the routed block, pytest, signoff
     make search    # outside CI: settle each slice's width and placement
 
@@ -82,7 +82,7 @@ its pinned dependencies (pyproject.toml).
 | target | what it does |
 |---|---|
 | `make setup` | the set-up alone |
-| `make search` | outside CI: each slice's width and placement, recorded in cells/NAME.toml (`CELLS=` names some) |
+| `make search` | outside CI: each slice's width and placement, recorded in cells/NAME.toml (`CELLS=` names some, by bare name or path) |
 | `make views` | every view into build/views/, then copied into the committed layout/, cdl/, lef/ and verilog/ |
 | `make build-views` | every view into build/views/ only |
 | `make layout` | the layouts only (.mag and build/place/NAME.json) |
@@ -256,9 +256,11 @@ subject.
 rules/slice.toml        the rule table (architecture section 3); docs/rules.md describes it
 cells/*.toml            topology descriptions (section 4), each with its recorded placement;
                         cells/arrays/abut.toml: abutted arrays
-src/epsilon_rail/       rules topology function cdl geometry image crossing place grid route
-                        maze search build draw layout mag capmodel prove junction pincap stack
-                        verilog views block bench sim measure study report picture
+src/epsilon_rail/       the generator: rules topology function ports cdl geometry image
+                        crossing place grid route maze search build draw layout mag capmodel
+                        prove junction stack views block picture
+src/epsilon_rail/characterisation/   bench sim measure study report characterise liberty
+                        verilog pincap datasheet
 tcl/views.tcl           Magic batch: DRC count as feedback, LEF (FIXED_BBOX), GDS
 flow/                   the routed block: er_block.v (generated), block.tcl (OpenROAD),
                         merge.tcl (Magic)
@@ -272,5 +274,5 @@ signoff/                slices.toml (the configuration), pending (every open ite
 docs/                   rules.md (the slice rule table), review.md (the project's review table),
                         stacking.md, notes/ (how each part was reached); study.md, datasheets/
                         and img/ (generated)
-tests/                  pytest, fixtures, faults
+tests/                  pytest; cases/ (the inputs the tests are written on), faults/
 ```

@@ -15,12 +15,12 @@ full.
 | DR2 | generators wrote into the committed view folders | handled: generators write build/views/; `make views` copies; signoff's rebuilt check compares the two | `[[rebuilt]]` in signoff/slices.toml, run by `make test` |
 | DR3 | column Verilog from the equations gives complementary outputs | not yet: no column | `brief:cell:er_piccolo_col_*` |
 | DR4 | cut_discharge re-ran the whole study | partly: the fcsabl bench holds er_xornor_sabl_x1 and er_xornor_sablfc_x1 alone and signoff re-simulates it at each corner (nsd_ratio 1.96 at tt, 1.94 at ss; undischarged 0); the study's flag uses the same rule (study.flags). tests/faults/cut_discharge.patch is in signoff's fault list, but fcsabl_nsd_ratio already fails on the clean design, so signoff holds the fault as unable to catch anything until that row passes | tests/test_fcsabl.py, tests/test_study.py (the flag rule), tests/test_faults.py; `slices:faults:cut_discharge`, `slices:spec:fcsabl_nsd_ratio` |
-| DR5 | one circuit a corner for the whole library is 23 times slower | handled: the study (sim.py) and the characterisation (characterise.py) each run one ngspice session a corner, one process and one thread, the corners side by side in their own folders; each cell is its own circuit, sourced in turn and destroyed, on the netlist `signoff extract` writes; the characterisation sets sources and loads with `alter` (alterparam needs reset, which reloads the kit's models, about 8 s a point) | tests/test_study.py; tests/test_liberty.py (the recorded netlist hashes against a fresh extraction; one delay and one transition against a deck of its own); `make study`, `make lib`; signoff arcs on every cell at tt and ss |
+| DR5 | one circuit a corner for the whole library is 23 times slower | handled: the study (sim.py) and the characterisation (characterise.py) run one ngspice session a cell and corner, one process and one thread each, as many side by side as there are cores (sim.run_sessions); each cell is its own circuit, on the netlist `signoff extract` writes; the characterisation sets sources and loads with `alter` (alterparam needs reset, which reloads the kit's models, about 8 s a point) | tests/test_study.py; tests/test_liberty.py (the recorded netlist hashes against a fresh extraction; one delay and one transition against a deck of its own); `make study`, `make lib`; signoff arcs on every cell at tt and ss |
 | DR6 | routing forbade overlap only within a track; pins off the met1 grid | handled on the grid router: every piece (wire, mcon with its pad, gate pad, pin) has its drawn shapes, and every pair of pieces that touch or come closer than a layer's spacing (measured square at corners, as Magic does) may carry one net only; a gap of one net must be filled by a third piece or the two are never both used; mcon.2, licon.2 between two poly contacts (two gates of one net whose pads jog toward each other: Magic's DRC feedback in `make views` found two on the first build of er_xornor_sabl_x1) and via1-on-mcon are never-both rules; rails, taps and contact strips are fixed shapes. The drawn Layout is checked again shape by shape, notches of one net included | tests/test_grid.py (li1 0.16 um fails and 0.17 um passes; met1 0.13 and 0.14 um; poly contacts 0.165 um apart clash and 0.17 um do not, in the grid and in the drawn check; a square corner; a notch; every unrelated pair of grid pieces drawn as two nets passes the check); signoff drc on every cell in `make test` |
 | DR7 | the ntap stripe reached the box edge, where the nwell stops | handled: ntap 0.18 um inside the nwell's west, east and north edges; LEF from FIXED_BBOX | signoff drc and lef on er_inv_x1 and er_xornor_static_x1 |
 | DR8 | two NMOS rows did not fit under y_nw 2.61; pin pads and areas | handled: a second NMOS row N2 above N1 (rows.n2_bottom 2.485 um) leaves N1 a channel of three tracks, so its poly contacts stagger two tracks apart (poly.2 in the router's relations); an N2 gate over an N1 gate of another net hangs its endcap into that channel, and the placer keeps two such sites from standing side by side; y_nw settled at 3.285 um by signoff drc of er_xornor_sabl_x1 (clean; 3.280 um fails diff/tap.9); via1 pads 0.26 x 0.32 um; met2 pad area 0.083 um2 > 0.0676 um2. The SABL slice routes on its floorplan and passes signoff drc and lvs (signoff run of 2026-12-22) | tests/test_place.py (a device named in N2 is drawn there; an unknown row fails; N2 takes no supply contact; the same layout twice), tests/test_grid.py (S1 columns, the VDD tie, no supply contact in N2); scratch signoff drc runs of 2026-12-21 (layout notes, "Second NMOS row and SABL X1"); `brief:figure:row_p2` |
 | DR9 | equal loads and ideal sources hid the input charge | partly: in the study every input rail passes two er_inv_x1 in series on a supply of their own, which the in-context figures count (bench.study_netlist); each output rail carries 5 fF, not a second copy's input pin | tests/test_study.py (inputs through the drivers, CLK through the buffer); docs/study.md; `brief:figure:study_output_load` |
-| DR10 | two different edges under one name | handled: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), the invariant and study benches' sources use that ramp, and the Liberty's index holds it as a grid point (input transition by 20-80 %, a straight ramp, as signoff's arcs check drives it), from which the Verilog specify delays are taken | rules/slice.toml [study]; epsilon_rail.bench; tests/test_invariants.py; tests/test_liberty.py (each specify delay is its table's entry at 0.05 ns and 5 fF); signoff arcs |
+| DR10 | two different edges under one name | handled: the rule table holds one edge (0.05 ns by 20-80 %, a 0.083 ns ramp from 0 to VDD), the invariant and study benches' sources use that ramp, and the Liberty's index holds it as a grid point (input transition by 20-80 %, a straight ramp, as signoff's arcs check drives it), from which the Verilog specify delays are taken | rules/slice.toml [study]; epsilon_rail.characterisation.bench; tests/test_invariants.py; tests/test_liberty.py (each specify delay is its table's entry at 0.05 ns and 5 fF); signoff arcs |
 | DR11 | rounded unit caps; UNKNOWN left no layout | handled: the capacitance constants are exact integers from the tech file and the proof works in exact rationals (prove.py: a layout on the bound is proved, one grid unit past it refuted, a resource limit of 1 unknown); the router's estimate uses the same integer terms, with the sidewall term rounded to the unit and the pair constraint's coefficients rounded to 0.01 aF (route.py: in 2.5e-7 aF they reach 1e16 and CP-SAT's presolve takes minutes), a term and its image alike, so images cancel exactly; the proof reads the drawn layout's exact terms and proves both imaged cells at b = 0.50 %. INFEASIBLE or UNKNOWN is a named failure of the build that says to run `make search` | tests/test_prove.py; tests/test_route.py; tests/test_image.py (the pair constraint turns down fixed routes that differ by more than b); build/proof/*.json checked by tests/test_balance.py |
 | DR12 | budgets added up past the plan | partly: each stage's time on this machine is in the README against section 12 | README, "Measured" |
 

@@ -5,9 +5,9 @@ is on the generated page "The study", which `make study` writes; these notes do 
 
 ## The study (issue 11)
 
-`make study` runs one ngspice session per corner (epsilon_rail.sim: one process, one thread, each
-cell its own circuit, the kit's models and `signoff extract`'s netlists, the kit's spinit beside
-it), measures (measure.py) and ranks (study.py), and writes the page "The study", which holds
+`make study` runs one ngspice session per corner (then epsilon_rail.sim, now
+epsilon_rail.characterisation.sim: one process, one thread, each cell its own circuit, the kit's
+models and `signoff extract`'s netlists, the kit's spinit beside it), measures (measure.py) and ranks (study.py), and writes the page "The study", which holds
 every figure of the built cells at tt and ss with the run that made it. Each input rail of the
 cell passes two er_inv_x1 on a supply of their own, dual-rail pairs come from er_s2d_x1 (its
 supply left out), CLK of a clocked cell comes through er_pcbuf_x4 on a supply of its own, and each
