@@ -2,7 +2,7 @@
 
 # The study
 
-Every figure below is from `make study` run study-20261222T163105Z of commit 724da40: one ngspice session per corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
+Every figure below is from `make study` run study-20261222T170617Z of commit a8479f2: one ngspice session a cell and corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
 
 ## tt_025C_1v80
 
