@@ -57,11 +57,15 @@ def test_a_failed_search_gives_its_first_cause():
     assert "cause" not in search.summary(solves[:1])
 
 
-def test_the_search_of_a_dangling_net_fails_with_its_cause(tmp_path):
-    """The deleted MND2 leaves pd1 on one terminal: the search stops and says so."""
+def test_the_search_of_a_dangling_net_stops_before_any_solve(tmp_path):
+    """The deleted MND2 leaves pd1 on one device terminal: the search stops at once and says
+    so (a scratch run before this stop spent 1003.6 s of solves to reach the same cause)."""
     cell = topology.load(without(tmp_path, STATIC, "MND2"))
-    with pytest.raises(search.SearchError, match="first cause.*net pd1 has 1 terminal"):
-        search.search(cell, topology_rules(), widths=[11])
+    assert topology.dangling(cell) == ["pd1"]
+    with pytest.raises(search.SearchError, match="net pd1 meets fewer than two device terminals") as e:
+        search.search(cell, topology_rules())
+    assert e.value.report["solves"] == []
+    assert topology.dangling(topology.load(STATIC)) == []
 
 
 def topology_rules():

@@ -113,6 +113,11 @@ def search(cell, R, budget=None, widths=None, attempts=None) -> dict:
         done(**unproved)
         return report
 
+    loose = topology.dangling(cell)
+    if loose:
+        done()
+        raise SearchError(report, f"{cell.name}: net {' '.join(loose)} meets fewer than two "
+                          "device terminals, which no placement can route: no solve was run")
     if cell.floorplan is not None:
         NS, placement = floorplan(cell, R)
         if routes(NS, placement, "floorplan", crossing.from_record(cell.floorplan["band"])):
@@ -277,7 +282,7 @@ def main(argv=None) -> int:
             report = search(cell, R, widths=args.widths)
         except SearchError as e:
             out.write_text(json.dumps(e.report, indent=1) + "\n")
-            print(f"search: {e} (every solve in {REPORTS}/{cell.name}.json)", file=sys.stderr)
+            print(f"search: {e} (its report: {REPORTS}/{cell.name}.json)", file=sys.stderr)
             failed += 1
             continue
         out.write_text(json.dumps(report, indent=1) + "\n")

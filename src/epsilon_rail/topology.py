@@ -483,6 +483,17 @@ def check_function(cell: Cell) -> list[str]:
     return errors
 
 
+def dangling(cell: Cell) -> list[str]:
+    """Internal nets that meet fewer than two device terminals (drain, gate, source): no wire
+    can join them to anything, whatever the placement."""
+    count = {n: 0 for n in cell.nets}
+    for d in cell.devices:
+        for n in (d.d, d.g, d.s):
+            if n in count:
+                count[n] += 1
+    return [n for n, k in count.items() if k < 2]
+
+
 def function_warning(cell: Cell) -> str | None:
     """Where the network no longer computes the description's function: the first vector and
     output that differ, and how many differ; None where it does. The flow places such a cell

@@ -249,6 +249,7 @@ subject.
   signoff's own runs.
 - docs/notes/study.md covers the study's set-up, its figures in short, its checks and the fcsabl
   bench.
+- docs/notes/flow.md covers how the make targets report progress, warnings and failures.
 
 ## Repository layout
 
