@@ -74,3 +74,19 @@ def test_the_inverter_sheet_gives_the_liberty_s_delay_at_the_study_point():
     assert f"| {fall:.1f} |" in rows["fall"] and f"| {rise:.1f} |" in rows["rise"]
     assert libs["tt_025C_1v80"][1] in text
     assert verilog.STUDY_EDGE_NS == 0.05
+
+
+def timing(when, delay):
+    return (f'timing () {{ related_pin : "A"; when : "{when}"; cell_rise (t) {{ values ("{delay}"); }} '
+            f'rise_transition (t) {{ values ("0.05"); }} }} '
+            f'internal_power () {{ related_pin : "A"; when : "{when}"; '
+            f'rise_power (t) {{ values ("0.001"); }} }}')
+
+
+@pytest.mark.parametrize("first, second", [(("B", 0.1), ("!B", 0.3)), (("!B", 0.3), ("B", 0.1))])
+def test_the_sheet_takes_the_slowest_side_state_in_either_order(first, second):
+    lib = liberty.read(f"library (l) {{ cell (er_x) {{ pin (Y) {{ {timing(*first)} "
+                       f"{timing(*second)} }} }} }}")
+    (row,) = datasheet.arcs({"tt": lib.find("cell", "er_x")[0]}, {"tt": (0, 0)})
+    assert (row["pin"], row["out"], row["edge"]) == ("A", "Y", "rise")
+    assert row["tt"]["delay"] == pytest.approx(300) and row["tt"]["when"] == "!B"

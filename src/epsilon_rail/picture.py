@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from . import ROOT
-from .characterisation import characterise, sim
+from .characterisation import characterise
 
 GDS = "build/gds"
 OUT = "build/pictures"
@@ -85,7 +85,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--commit", action="store_true", help=f"copy the pictures to {COMMITTED}/")
     args = ap.parse_args(argv)
-    names = args.cells or [c for c in sim.library() if c not in characterise.NOT_CELLS]
+    names = args.cells or characterise.described()
     missing = [n for n in names if not (ROOT / GDS / f"{n}.gds").is_file()]
     if missing:
         print(f"picture: no {GDS}/NAME.gds of {' '.join(missing)}: run make build-views",
@@ -93,11 +93,16 @@ def main(argv=None) -> int:
         return 1
     for n in names:
         png = ROOT / OUT / f"{n}.png"
-        render(ROOT / GDS / f"{n}.gds", png, HEIGHT_PX)
+        try:
+            render(ROOT / GDS / f"{n}.gds", png, HEIGHT_PX)
+        except PictureError as e:
+            print(f"picture: {e}", file=sys.stderr)
+            return 1
         if args.commit:
             (ROOT / COMMITTED).mkdir(parents=True, exist_ok=True)
             shutil.copyfile(png, ROOT / COMMITTED / f"{n}.png")
-        print(f"picture: {n}: {png.relative_to(ROOT)}" + (f" and {COMMITTED}/{n}.png" if args.commit else ""))
+        print(f"picture: {n}: {png.relative_to(ROOT)}"
+              + (f" and {COMMITTED}/{n}.png" if args.commit else ""))
     return 0
 
 

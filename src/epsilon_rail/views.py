@@ -24,14 +24,13 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, stack
+from . import ROOT, say, stack
 from . import cdl as cdl_mod
 from . import rules as rules_mod
 from . import topology
@@ -128,17 +127,6 @@ def place(cell_toml: str, name: str, root: Path = ROOT) -> bool:
 
 # Stages that print a line as each cell starts and ends
 TIMED = ("place", "magic")
-SAY = threading.Lock()
-
-
-def say(text: str, err: bool = False) -> None:
-    """Whole lines at once: cells build side by side, and their lines must not share one."""
-    if not text:
-        return
-    stream = sys.stderr if err else sys.stdout
-    with SAY:
-        stream.write(text if text.endswith("\n") else text + "\n")
-        stream.flush()
 
 
 def load_description(path: Path, R) -> tuple:

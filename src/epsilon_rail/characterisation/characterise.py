@@ -350,8 +350,9 @@ def arc_lines(cell, k: int, arc: Arc, vdd: float) -> list[str]:
 
 def clock_times(slew_ns: float) -> tuple[float, float, float, float, float]:
     """A domino rail's edge after the clock's: (clock ramp, clock rise, rail ramp, rail rise,
-    stop) in seconds. The clock rises first at the study edge, since with no path the sense
-    nodes of an evaluating cell have no DC solution, and a rail moving in precharge is no arc."""
+    stop) in seconds. The clock rises first at the study edge and the rail starts from
+    precharge, since an evaluating cell's latch has more than one DC solution (leak_lines) and
+    a rail moving in precharge is no arc."""
     clock_ramp = SLEWS_NS[STUDY[0]] / (SLEW_HIGH - SLEW_LOW) * 1e-9
     tc = START_NS * 1e-9
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9
@@ -629,6 +630,12 @@ def left_out(root: Path = ROOT) -> dict[str, str]:
         if c not in out and topology.load(root / "cells" / f"{c}.toml", R).style == "filler":
             out[c] = "a filler slice, with no logic: liberty.py writes its group (area, no pins)"
     return out
+
+
+def described(root: Path = ROOT) -> list[str]:
+    """Library cells that the Liberty, the pictures and the datasheets describe: all but the
+    arrays."""
+    return [c for c in sim.library(root) if c not in NOT_CELLS]
 
 
 def library_cells(root: Path = ROOT) -> list[str]:

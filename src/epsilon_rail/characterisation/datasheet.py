@@ -319,7 +319,7 @@ def main(argv=None) -> int:
                                  description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
-    names = args.cells or [c for c in sim.library() if c not in characterise.NOT_CELLS]
+    names = args.cells or characterise.described()
     try:
         written = write(names)
         for p in written:

@@ -266,8 +266,7 @@ def write(root: Path = ROOT) -> list[Path]:
         measures = json.loads(src.read_text())
         names = sorted(measures.get("cells") or {})
         cells = {n: topology.load(root / "cells" / f"{n}.toml", R) for n in names}
-        fillers = tuple(n for n in sim.library(root) if n not in characterise.NOT_CELLS
-                        and topology.load(root / "cells" / f"{n}.toml", R).style == "filler")
+        fillers = tuple(n for n in characterise.left_out(root) if n not in characterise.NOT_CELLS)
         # the LEF signoff compares the area with: the views just built
         areas = {n: lef_area(root / "build" / "views" / "lef" / f"{n}.lef", n)
                  for n in names + list(fillers)}

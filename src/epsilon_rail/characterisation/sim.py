@@ -18,13 +18,12 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import ROOT, rules as rules_mod, topology
+from .. import ROOT, rules as rules_mod, say, topology
 from . import bench
 
 SIM = "build/sim"
@@ -165,12 +164,6 @@ def run_sessions(jobs: list, who: str, workers: int | None = None) -> dict:
     NAME.log, one thread each and as many side by side as workers (default: every core), in
     the order given. A line as each starts and as it ends, with its time. Returns (name,
     corner name) -> ngspice's exit status."""
-    lock = threading.Lock()
-
-    def say(text):
-        with lock:
-            print(text, flush=True)
-
     def one(job):
         folder, name, corner = job
         for old in folder.glob(f"{name}.txt"):

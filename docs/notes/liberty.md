@@ -67,9 +67,9 @@ The SABL slices are characterised as domino logic (architecture section 6, T1):
   each complete state of the other pairs, with CLK at 1 and the rail's partner at 0. Each is a
   positive-unate arc with rise tables alone. The rail falls in precharge, after CLK has already
   lowered the output, so its fall is no arc. 16 such arcs a slice.
-- The stimulus raises CLK first, at the study edge, and the rail 1 ns after CLK's edge ends. With
-  no path, an evaluating cell's sense nodes have no DC solution, and a rail that moves in
-  precharge is not what the arc describes.
+- The stimulus raises CLK first, at the study edge, and the rail 1 ns after CLK's edge ends. An
+  evaluating cell's latch has more than one DC solution (see leakage below), so each transient
+  starts from precharge; and a rail that moves in precharge is not what the arc describes.
 - Clock arcs: CLK to each output rail under each of the 8 complete states. Its rise evaluates
   and its fall precharges, so each has both edges. 8 such arcs a slice, 24 arcs in all.
 - Pin capacitance: a rail's charge as it rises in evaluation and as it falls in precharge,
