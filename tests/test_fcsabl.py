@@ -37,8 +37,9 @@ def test_the_two_contexts_share_only_ground():
 
 def test_tagged_keeps_ground_and_refuses_other_lines():
     assert bench.tagged(["ClY Y 0 5f"], "fc") == ["ClY_fc Y_fc 0 5f"]
-    with pytest.raises(ValueError, match="not a V, C or X element"):
+    with pytest.raises(ValueError, match="not a V, C, R or X element"):
         bench.tagged([".tran 5p 1n"], "fc")
+    assert bench.tagged(["RA A_src A 1000"], "A300") == ["RA_A300 A_src_A300 A_A300 1000"]
 
 
 def test_cells_of_other_ports_are_refused():

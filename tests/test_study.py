@@ -138,15 +138,13 @@ def test_a_candidate_missing_a_figure_is_not_ranked():
 
 
 # -- the session ------------------------------------------------------------------------------------
-def test_a_session_sources_each_cell_as_its_own_circuit_in_turn():
-    names = ["er_xornor_static_x1", "er_xornor_wddl_x1"]
-    sch = {n: bench.study_schedule(cell(n), R) for n in names}
-    text = sim.session(names, sch).splitlines()
+def test_a_session_sources_its_cell_as_a_circuit_of_its_own():
+    n = "er_xornor_wddl_x1"
+    text = sim.session(n, bench.study_vectors(bench.study_schedule(cell(n), R))).splitlines()
     assert "set num_threads=1" in text
-    for n in names:
-        i = text.index(f"source {n}.cir")
-        assert text[i + 1] == "run" and text[i + 2].startswith(f"wrdata {n}.txt i(Vcell)")
-        assert text[i + 3:i + 5] == ["destroy all", "remcirc"]
+    i = text.index(f"source {n}.cir")
+    assert text[i + 1] == "run" and text[i + 2].startswith(f"wrdata {n}.txt i(Vcell)")
+    assert text[i + 3:i + 5] == ["destroy all", "remcirc"]
 
 
 def test_a_circuit_takes_its_corner_and_every_netlist_it_instantiates(tmp_path):

@@ -16,6 +16,9 @@ pair of vectors follows once.
 A SABL slice evaluates like domino logic (architecture section 6, review finding T1): its input
 rails may rise after CLK, and it still gives F. Its bench runs every vector once more after the
 de Bruijn cycles, with the input rails rising LATE_NS after CLK; those cycles are judged alike.
+With --skew, a SABL slice's input-timing bench (benches/skew_NAME.sp and .json): the cell alone,
+each input pair in turn arriving 0.3, 0.5 and 0.7 ns after the other two, judged by
+benches/decisions.py.
 """
 
 from __future__ import annotations
@@ -248,18 +251,18 @@ FCSABL = {"plain": "er_xornor_sabl_x1", "fc": "er_xornor_sablfc_x1"}
 
 
 def tagged(lines: list[str], tag: str) -> list[str]:
-    """Netlist lines (V, C and X elements) with each element and node named apart by _tag;
+    """Netlist lines (V, C, R and X elements) with each element and node named apart by _tag;
     ground (0) is kept. A line of another kind is a ValueError."""
     out = []
     for ln in lines:
         words = ln.split()
         kind = words[0][0].upper()
-        if kind in "VC":
+        if kind in "VCR":
             nodes, rest = words[1:3], words[3:]
         elif kind == "X":
             nodes, rest = words[1:-1], words[-1:]
         else:
-            raise ValueError(f"tagged: {ln[:40]!r} is not a V, C or X element")
+            raise ValueError(f"tagged: {ln[:40]!r} is not a V, C, R or X element")
         out.append(" ".join([f"{words[0]}_{tag}"] + [n if n == "0" else f"{n}_{tag}" for n in nodes]
                             + rest))
     return out
@@ -279,7 +282,7 @@ def fcsabl_schedule(cells: dict, R) -> dict:
     return {"cells": {t: c.name for t, c in cells.items()}, "tclk_ns": sch["tclk_ns"],
             "half_ns": sch["half_ns"], "load_fF": LOAD_FF, "tags": list(FCSABL),
             "currents": sch["currents"], "inputs": sch["inputs"], "outputs": sch["outputs"],
-            "dpdn": dpdn, "columns": columns + dpdn, "cycles": sch["cycles"]}
+            "pairs": sch["pairs"], "dpdn": dpdn, "columns": columns + dpdn, "cycles": sch["cycles"]}
 
 
 def fcsabl_deck(cells: dict, R, sch, drivers) -> str:
@@ -300,11 +303,90 @@ def fcsabl_deck(cells: dict, R, sch, drivers) -> str:
     return "\n".join(lines) + "\n"
 
 
+# -- input timing of a domino cell (architecture section 6, T1) --------------------------------------
+# The cell alone on nominal devices: CLK through er_pcbuf_x4 from the source clock, each input
+# rail from its own source through SOURCE_OHMS with the study edge, 5 fF on each output rail. One
+# copy of that circuit for each input pair and lateness, tagged as PAIR and the lateness in ps
+# (A300): that pair's rails switch LATE_PAIR_NS after the others', which switch ON_TIME_NS
+# after the source clock's edge (about 0.08 ns after the cell's CLK at tt), falling in
+# precharge and rising in evaluation. The copies run side by side over the study's 65 cycles:
+# one transient of 585 cycles stopped ngspice with "timestep too small" near 1990 ns
+# (er_xornor_sablfc_x1 at tt, a scratch run of 2026-12-23), where 65 cycles run clean.
+ON_TIME_NS = 0.2
+LATE_PAIR_NS = (0.3, 0.5, 0.7)
+SOURCE_OHMS = 1000
+
+
+def skew_schedule(cell, R) -> dict:
+    """The input-timing bench's cycles (the study's), its copies (tags, each with its late pair
+    and lateness) and the columns of its waveform file: each copy's CLK, input rails and output
+    rails, tagged."""
+    if cell.style not in DOMINO:
+        raise ValueError(f"{cell.name}: the input-timing bench is for domino cells (SABL)")
+    sch = study_schedule(cell, R)
+    late = {f"{p}{round(ns * 1000)}": [p, ns] for p in cell.inputs for ns in LATE_PAIR_NS}
+    rails = [r for p in cell.inputs for r in cell.rails[p]]
+    columns = [f"{n}_{tag}" for tag in late for n in [cell.clock] + rails + sch["outputs"]]
+    return {"cell": cell.name, "tclk_ns": sch["tclk_ns"], "half_ns": sch["half_ns"],
+            "load_fF": LOAD_FF, "on_time_ns": ON_TIME_NS, "source_ohms": SOURCE_OHMS,
+            "pairs": sch["pairs"], "clock": cell.clock, "inputs": rails,
+            "outputs": sch["outputs"], "tags": list(late), "late": late, "columns": columns,
+            "cycles": sch["cycles"]}
+
+
+def skew_netlist(cell, R, sch, buffer) -> list[str]:
+    """The input-timing circuit as netlist lines (no models, no subcircuits): the supplies and
+    the source clock, then each copy, tagged; buffer is the Cell of er_pcbuf_x4."""
+    half, ramp = R.get("clock.precharge_ns"), R.get("study.ramp_ns")
+    clock = sorted([(c["t_start_ns"], 0) for c in sch["cycles"]]
+                   + [(c["t_start_ns"] + half, 1) for c in sch["cycles"]])
+    lines = ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vclk clk_src 0 {_pwl(clock, ramp)}"]
+    for tag, (late, late_ns) in sch["late"].items():
+        copy = [_inst("buf", buffer, {"A": "clk_src", "Y": cell.clock, "VDD": "VDD", "VSS": "VSS"})]
+        for p in cell.inputs:
+            d = sch["on_time_ns"] + (late_ns if p == late else 0.0)
+            for rail, level in zip(cell.rails[p], (lambda v: v, lambda v: 1 - v)):
+                wave = []
+                for c in sch["cycles"]:
+                    wave += [(c["t_start_ns"] + d, 0), (c["t_start_ns"] + half + d,
+                                                         level(c["vector"][p]))]
+                copy += [f"V{rail} {rail}_src 0 {_pwl(sorted(wave), ramp)}",
+                         f"R{rail} {rail}_src {rail} {sch['source_ohms']}"]
+        copy.append(_inst("1", cell, {p: p for p in cell.ports}))
+        copy += [f"Cl{r} {r} 0 {LOAD_FF}f" for r in sch["outputs"]]
+        keep = {"clk_src", "VDD", "VSS"}
+        lines += [_untag(ln, tag, keep) for ln in tagged(copy, tag)]
+    end = len(sch["cycles"]) * 2 * half
+    lines.append(f".tran 5p {end:.3f}n")
+    return lines
+
+
+def _untag(line: str, tag: str, keep: set) -> str:
+    """A tagged line with the nets of keep given back their own names."""
+    return " ".join(w[:-len(tag) - 1] if w.endswith(f"_{tag}") and w[:-len(tag) - 1] in keep
+                    else w for w in line.split())
+
+
+def skew_vectors(sch) -> str:
+    return " ".join(f"v({n})" for n in sch["columns"])
+
+
+def skew_deck(cell, R, sch, buffer) -> str:
+    """The input-timing bench of a domino cell for signoff (a plain deck, as the study's)."""
+    lines = [f"* input timing of {cell.name}: generated by epsilon_rail.characterisation.bench "
+             f"from cells/{cell.name}.toml; do not edit"] + skew_netlist(cell, R, sch, buffer)
+    lines += [".control", "set num_threads=1", "run", f"wrdata skew.txt {skew_vectors(sch)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--out", default="benches")
     ap.add_argument("--study", action="store_true", help="the study benches instead")
+    ap.add_argument("--skew", action="store_true",
+                    help="the input-timing benches of domino cells instead")
     ap.add_argument("--fcsabl", action="store_true",
                     help="the fcsabl bench of the two SABL cells named (plain, then fully connected)")
     a = ap.parse_args(argv)
@@ -326,7 +408,12 @@ def main(argv=None) -> int:
         return 0
     for path in a.cells:
         cell = topology.load(path, R)
-        if a.study:
+        if a.skew:
+            buffer = topology.load(Path(path).resolve().parent / f"{CLOCK_BUFFER}.toml", R)
+            sch = skew_schedule(cell, R)
+            (out / f"skew_{cell.name}.sp").write_text(skew_deck(cell, R, sch, buffer))
+            kind = "skew"
+        elif a.study:
             root = Path(path).resolve().parent
             drivers = {n: topology.load(root / f"{n}.toml", R)
                        for n in (DRIVER, CONVERTER, CLOCK_BUFFER)}

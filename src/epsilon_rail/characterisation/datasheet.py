@@ -214,6 +214,8 @@ def sheet(cell, groups: dict, libs: dict, size: tuple, data: dict,
     # STUDY
     if name in data.get("cells", []):
         out += study_section(name, data, plot)
+    if any(name in cells for cells in data.get("timing", {}).values()):
+        out += timing_section(name, data)
     if balance is not None:
         t, f, pct = balance
         rails = cell.rails[cell.outputs[0]]
@@ -252,6 +254,39 @@ def study_section(name: str, data: dict, plot: str | None) -> list[str]:
         out += [f"![supply current of {name}](img/{Path(plot).name})", "",
                 f"The cell's own supply current over the first {PLOT_CYCLES} judged cycles at "
                 f"{next(iter(data['figures']))}, same run.", ""]
+    return out
+
+
+def timing_section(name: str, data: dict) -> list[str]:
+    """The input timing a domino cell holds, from the study run's input-timing runs."""
+    held = {c: cells[name] for c, cells in data["timing"].items() if name in cells}
+    if set(held) != set(data["figures"]):
+        raise DatasheetError(f"{name}: the study run has its input timing at "
+                             f"{' '.join(held) or 'no corner'} only")
+    first = next(iter(held.values()))
+    late = ", ".join(f"{x:g}" for x in first["late_ns"])
+    ok = all(f["violations"] == 0 for f in held.values())
+    out = ["## Input timing", "",
+           f"`make study` run {data['run']} of commit {data['commit']}: the cell alone on nominal "
+           "devices, CLK through er_pcbuf_x4, each input rail through 1 kOhm from a source with "
+           f"the study edge; every ordered pair of vectors with each of the pairs "
+           f"{', '.join(first['late'])} in turn {late} ns after the other two, which switch "
+           "0.2 ns after the source clock. "
+           + ("It computes F in every judged cycle at each corner, with its rails held to the "
+              "dual-rail rules over each whole half." if ok else
+              "Some cycles break the dual-rail rules (below): the timing is not held."), "",
+           "| figure | " + " | ".join(held) + " |", "|---|" + "---|" * len(held)]
+
+    def row(label, get):
+        out.append(f"| {label} | " + " | ".join(get(f) for f in held.values()) + " |")
+
+    row("latest input pair after CLK, ps", lambda f: _f(f["latest_ps"], 0))
+    row("widest skew between pairs, ps", lambda f: _f(f["skew_ps"], 0))
+    row("judged cycles", lambda f: str(f["cycles"]))
+    row("wrong outputs", lambda f: str(f["wrong"]))
+    row("cycles breaking the dual-rail rules", lambda f: str(f["violations"]))
+    row("slowest decision after CLK, ps", lambda f: _f(f["slowest_ps"], 0))
+    out.append("")
     return out
 
 

@@ -242,3 +242,118 @@ def violations(schedule: dict, times, volts: dict, vdd: float) -> list[str]:
         if why:
             out.append(f"cycle {k} {c['vector']}: " + "; ".join(why))
     return out
+
+
+# -- decisions of a domino cell (issue 39; architecture section 6, M2) -------------------------------
+def _rise(times, values, level, a, b):
+    """The first time values rise through level within [a, b), or None."""
+    return next((t for t, s in crossings(times, values, level, a, b) if s > 0), None)
+
+
+def _span(times, values, a, b) -> list[float]:
+    """The values over [a, b] in time order, the ends interpolated."""
+    i, j = bisect.bisect_right(times, a), bisect.bisect_left(times, b)
+    return [at(times, values, a)] + list(values[i:j]) + [at(times, values, b)]
+
+
+def _held(times, values, level, a, b) -> bool:
+    """Whether values fall to level within [a, b] and stay at or under it to b."""
+    span = _span(times, values, a, b)
+    first = next((k for k, v in enumerate(span) if v <= level), None)
+    return first is not None and max(span[first:]) <= level
+
+
+def decisions(schedule: dict, times, volts: dict, vdd: float, clock: str = "CLK") -> dict:
+    """Each judged cycle of a domino cell judged over its whole halves (M2): in precharge each
+    output rail falls to 10 % of VDD and stays there; in evaluation exactly one rail of each
+    pair rises past 90 % by the end, it is the function's, and its partner stays under 10 %
+    from the clock edge on. Returns broken (a line a cycle), wrong (cycles where the
+    function's partner rose past 90 %), decided (cycles whose function rail rose past 50 %)
+    and slowest (seconds from the clock's rise through 50 % to the latest such rail's, with
+    its cycle). volts holds the clock and every output rail."""
+    out = {"broken": [], "wrong": 0, "decided": 0, "slowest": None}
+    eps = 1e-12          # judge just before each half ends, never on the next edge
+    for k, c in enumerate(schedule["cycles"]):
+        if not c["judged"]:
+            continue
+        pre_end = c["t_precharge_end_ns"] * 1e-9 - eps
+        eval_end = c["t_evaluate_end_ns"] * 1e-9 - eps
+        pre_start = pre_end - (eval_end - pre_end)
+        why = []
+        for pair in schedule["pairs"]:
+            for r in pair:
+                if not _held(times, volts[r], LOW * vdd, pre_start, pre_end):
+                    why.append(f"{r} not held under 10 % in precharge")
+        edge = _rise(times, volts[clock], vdd / 2, pre_end - (eval_end - pre_end) / 2, eval_end)
+        if edge is None:
+            raise MeasureError(f"cycle {k}: {clock} does not rise through 50 % near "
+                               f"{pre_end * 1e9:.3f} ns")
+        for t, f in schedule["pairs"]:
+            good, other = (t, f) if c["expect"][t] else (f, t)
+            if at(times, volts[other], eval_end) > HIGH * vdd:
+                out["wrong"] += 1
+                why.append(f"{other} up where the function gives {t} = {c['expect'][t]}")
+            elif max(_span(times, volts[other], edge, eval_end)) > LOW * vdd:
+                why.append(f"{other} over 10 % in evaluation")
+            if at(times, volts[good], eval_end) <= HIGH * vdd:
+                why.append(f"{good} not past 90 % at the end of evaluation")
+            up = _rise(times, volts[good], vdd / 2, edge, eval_end)
+            if up is not None:
+                out["decided"] += 1
+                if out["slowest"] is None or up - edge > out["slowest"][0]:
+                    out["slowest"] = (up - edge, k)
+        if why:
+            out["broken"].append(f"cycle {k} {c['vector']}: " + "; ".join(why))
+    if out["slowest"] is None:
+        raise MeasureError("no cycle decided: no output rail rose through 50 % in evaluation")
+    return out
+
+
+def arrivals(schedule: dict, times, volts: dict, vdd: float, rails: list[str],
+             clock: str = "CLK") -> tuple[float, float]:
+    """(latest, widest) in seconds over the judged cycles: the last input rail's rise through
+    50 % after the clock's, and the spread of the rails' rises within one evaluation."""
+    latest = widest = None
+    for k, c in enumerate(schedule["cycles"]):
+        if not c["judged"]:
+            continue
+        pre_end = c["t_precharge_end_ns"] * 1e-9
+        eval_end = c["t_evaluate_end_ns"] * 1e-9
+        edge = _rise(times, volts[clock], vdd / 2, pre_end - (eval_end - pre_end) / 2, eval_end)
+        ups = [u for u in (_rise(times, volts[r], vdd / 2, pre_end - (eval_end - pre_end) / 2,
+                                 eval_end) for r in rails) if u is not None]
+        if edge is None or not ups:
+            raise MeasureError(f"cycle {k}: {clock} or no input rail rises near "
+                               f"{pre_end * 1e9:.3f} ns")
+        late, wide = max(ups) - edge, max(ups) - min(ups)
+        latest = late if latest is None or late > latest else latest
+        widest = wide if widest is None or wide > widest else widest
+    if latest is None:
+        raise MeasureError("no judged cycle")
+    return latest, widest
+
+
+def decision_figures(sch: dict, times, cols: dict, vdd: float, tag: str) -> tuple[dict, list]:
+    """(figures, broken lines) of one tagged copy of a decision bench (the fcsabl deck's plain
+    or fc, an input-timing bench's A300 ...), whose columns end in _tag: wrong, violations and
+    slowest_ps; for a copy of an input-timing bench (the schedule's late) also latest_ps and
+    skew_ps (arrivals)."""
+    suffix = f"_{tag}"
+    pairs = [[r + suffix for r in pair] for pair in sch["pairs"]]
+    cycles = [dict(c, expect={r + suffix: v for r, v in c["expect"].items()}) for c in sch["cycles"]]
+    d = decisions({"cycles": cycles, "pairs": pairs}, times, cols, vdd, "CLK" + suffix)
+    f = {"wrong": d["wrong"], "violations": len(d["broken"]), "slowest_ps": d["slowest"][0] * 1e12}
+    if tag in sch.get("late", {}):
+        latest, widest = arrivals(sch, times, cols, vdd, [r + suffix for r in sch["inputs"]],
+                                  sch["clock"] + suffix)
+        f.update(latest_ps=latest * 1e12, skew_ps=widest * 1e12)
+    return f, d["broken"]
+
+
+def worst_of(copies: dict) -> dict:
+    """The figures of a bench's copies as one: counts added, times the greatest."""
+    out = {}
+    for f in copies.values():
+        for k, v in f.items():
+            out[k] = out.get(k, 0) + v if k in ("wrong", "violations") else max(out.get(k, v), v)
+    return out

@@ -64,6 +64,21 @@ def markdown(data: dict) -> str:
                 "with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context "
                 "NSD(E) not below half of the plain SABL's): "
                 + ("; ".join(flagged) if flagged else "none") + "."]
+        held = data.get("timing", {}).get(corner, {})
+        if held:
+            out += ["", f"Input timing at {corner}: each SABL cell alone on nominal devices, CLK "
+                    "through er_pcbuf_x4, each input rail from a source of its own through 1 kOhm "
+                    "with the study edge; the de Bruijn cycles run once for each input pair and "
+                    "lateness in turn, that pair 0.3, 0.5 or 0.7 ns after the other two, which "
+                    "switch 0.2 ns after the source clock. Each cycle is judged over its whole "
+                    "halves:", "",
+                    "| cell | judged cycles | wrong outputs | cycles breaking the dual-rail rules "
+                    "| latest input rail after CLK ps | widest skew between rails ps "
+                    "| slowest decision after CLK ps |", "|---|---|---|---|---|---|---|"]
+            for cell, f in held.items():
+                out.append(f"| {cell} | {f['cycles']} | {f['wrong']} | {f['violations']} "
+                           f"| {_f(f['latest_ps'], 0)} | {_f(f['skew_ps'], 0)} "
+                           f"| {_f(f['slowest_ps'], 0)} |")
         out += ["", f"Ranking at {corner} (least first: NSD(E) in context, then NED(E), rms, E, "
                 "worst delay, area):", ""]
         out += [f"{i}. {cell} ({NAMES.get(cell, '')})" for i, cell in enumerate(rk["order"], 1)]

@@ -29,7 +29,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, rules as rules_mod
 from . import liberty, measure, report, sim
 
 OUT = "build/study"
@@ -162,11 +162,14 @@ def fcsabl_figures(sch: dict, times, cols: dict) -> dict:
     return out
 
 
-def flags(cells: dict, bounds: dict) -> list[str]:
-    """The study's flags at one corner (section 8): a dual-rail cell that breaks an invariant,
-    and a fully connected cell past a locked fcsabl row against its plain cell's figures."""
+def flags(cells: dict, bounds: dict, held: dict | None = None) -> list[str]:
+    """The study's flags at one corner (section 8): a dual-rail cell that breaks an invariant in
+    the study's context or in its input-timing run (held), and a fully connected cell past a
+    locked fcsabl row against its plain cell's figures."""
     out = [f"{c}: {f['violations']} cycles break the dual-rail rules" for c, f in cells.items()
            if f.get("violations")]
+    out += [f"{c}: {f['violations']} cycles of its input-timing run break the dual-rail rules"
+            for c, f in (held or {}).items() if f["violations"]]
     for fc, plain in FULLY_CONNECTED.items():
         if fc not in cells:
             continue
@@ -244,6 +247,37 @@ def collect(names: list[str], root: Path = ROOT) -> dict:
     return out
 
 
+def timing(names: list[str], root: Path = ROOT) -> dict:
+    """{corner: {cell: figures}} of the domino cells' input-timing runs in build/sim (sim.runs):
+    wrong, violations, slowest_ps, latest_ps and skew_ps over the run's copies
+    (measure.decision_figures, measure.worst_of), the judged cycles, the late pairs and
+    latenesses, and the first broken cycles. A missing run fails."""
+    R = rules_mod.load(root / "rules" / "slice.toml")
+    out = {}
+    for corner in sim.corners(root):
+        folder = root / sim.SIM / corner["name"]
+        out[corner["name"]] = {}
+        for run, (cell, _, skew) in sim.runs(names, R).items():
+            if not skew:
+                continue
+            try:
+                sch = json.loads((folder / f"{run}.json").read_text())
+                times, cols = measure.read(folder / f"{run}.txt", sch["columns"])
+                copies = {t: measure.decision_figures(sch, times, cols, corner["vdd"], t)
+                          for t in sch["tags"]}
+            except (OSError, ValueError) as e:
+                raise StudyError(f"{corner['name']}/{run}: {e}: run `make sim`") from None
+            except measure.MeasureError as e:
+                raise StudyError(f"{corner['name']}/{run}: {e}") from None
+            judged = sum(c["judged"] for c in sch["cycles"]) * len(copies)
+            broken = [f"{t}: {line}" for t, (_, lines) in copies.items() for line in lines]
+            out[corner["name"]][cell.name] = {
+                **measure.worst_of({t: f for t, (f, _) in copies.items()}), "cycles": judged,
+                "broken": broken[:10], "late": sorted({p for p, _ in sch["late"].values()}),
+                "late_ns": sorted({ns for _, ns in sch["late"].values()})}
+    return out
+
+
 def agreement(values_csv: Path, data: dict) -> list[tuple]:
     """signoff's re-simulated study figures (its spec/values.csv: row, where, value) against the
     study's: (relative difference, row, corner, signoff's value, the study's), greatest first.
@@ -299,6 +333,7 @@ def main(argv=None) -> int:
     names = sim.built_cells()
     try:
         result = collect(names)
+        held = timing(names)
         area = {n: area_um2(n) for n in names}
         run = {"run": datetime.datetime.now(datetime.timezone.utc).strftime("study-%Y%m%dT%H%M%SZ"),
                "commit": sim.commit(), "cells": names,
@@ -306,13 +341,15 @@ def main(argv=None) -> int:
         ranks = {corner: ranking(rank_rows({c: f for c, f in cells.items() if c in CANDIDATES},
                                            area))
                  for corner, cells in result.items()}
-        flagged = {corner: flags(cells, fcsabl_bounds()) for corner, cells in result.items()}
+        flagged = {corner: flags(cells, fcsabl_bounds(), held[corner])
+                   for corner, cells in result.items()}
     except StudyError as e:
         print(f"study: {e}", file=sys.stderr)
         return 1
     out = ROOT / OUT
     out.mkdir(parents=True, exist_ok=True)
-    data = {**run, "area_um2": area, "figures": result, "ranking": ranks, "flags": flagged}
+    data = {**run, "area_um2": area, "figures": result, "timing": held, "ranking": ranks,
+            "flags": flagged}
     (out / "study.json").write_text(json.dumps(data, indent=1) + "\n")
     write_csv(out / "study.csv", data)
     print(f"study: {run['run']} of {run['commit']}: {' '.join(names)}")
@@ -322,6 +359,11 @@ def main(argv=None) -> int:
     for corner, lines in flagged.items():
         for line in lines:
             print(f"study: flag at {corner}: {line}")
+    for corner, cells in held.items():
+        for c, f in cells.items():
+            print(f"study: input timing of {c} at {corner}: {f['violations']} of {f['cycles']} "
+                  f"cycles broken, {f['wrong']} wrong; slowest decision {f['slowest_ps']:.0f} ps "
+                  f"after CLK")
     print(f"study: wrote {OUT}/study.json and {OUT}/study.csv")
     if not args.no_docs:
         if sim.write_if_changed(ROOT / DOC, report.markdown(data)):
