@@ -91,11 +91,11 @@ def test_crossings_on_tracks_with_different_outer_neighbours_are_refused():
 # -- named failures ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def sabl_placed():
-    """er_xornor_sabl_x1 on the placer's first placement at 17 sites."""
+    """er_xornor_sabl_x1 on the placer's first placement at 21 sites, its least."""
     from epsilon_rail.place import Model
     from epsilon_rail.route import solver
     c = cell("er_xornor_sabl_x1")
-    P = Model(c, R, 17)
+    P = Model(c, R, 21)
     P.m.Minimize(P.objective())
     s = solver(R, R.get("solver.place_work"))
     assert s.StatusName(s.Solve(P.m)) in ("OPTIMAL", "FEASIBLE")
@@ -105,27 +105,27 @@ def sabl_placed():
 def test_a_slice_that_must_cross_and_names_no_band_fails(sabl_placed):
     c, placement = sabl_placed
     with pytest.raises(PlaceError, match="names no crossing band"):
-        Grid(c, R, 17, placement)
+        Grid(c, R, 21, placement)
 
 
 def test_a_band_on_pieces_the_fixed_shapes_rule_out_fails_naming_it(sabl_placed):
     c, placement = sabl_placed
     # its mcons on track 7 would stand on the N2 row's contacts, which no mcon may cover
     with pytest.raises(PlaceError, match="the band .*'track': 7.*rule out"):
-        Grid(c, R, 17, placement, band=crossing.Band("met1", 7, "xt", 3, 4))
+        Grid(c, R, 21, placement, band=crossing.Band("met1", 7, "xt", 5, 6))
 
 
 def test_a_band_of_a_net_that_does_not_cross_fails(sabl_placed):
     c, placement = sabl_placed
     with pytest.raises(PlaceError, match="not a crossing pair's"):
-        Grid(c, R, 17, placement, band=crossing.Band("met1", 9, "mt", 7, 8))
+        Grid(c, R, 21, placement, band=crossing.Band("met1", 9, "mt", 9, 10))
 
 
 def test_a_band_keeps_its_zone_to_itself(sabl_placed):
     c, placement = sabl_placed
-    band = crossing.Band("met1", 2, "xt", 7, 8)
-    G = Grid(c, R, 17, placement, band=band)
-    assert sorted(set(G.band_pieces.values())) == ["xf", "xt"] and len(G.band_pieces) == 12
+    band = crossing.Band("met1", 4, "xt", 8, 9)
+    G = Grid(c, R, 21, placement, band=band)
+    assert sorted(set(G.band_pieces.values())) == ["xf", "xt"] and len(G.band_pieces) == 16
     x0, y0, x1, y1 = (G.band_zone[0].x0, G.band_zone[0].y0, G.band_zone[0].x1, G.band_zone[0].y1)
     for pid, nets in G.allowed.items():
         if pid in G.band_pieces:

@@ -58,13 +58,13 @@ def test_a_case_that_does_not_fit_its_cell_fails(case, says):
 
 
 def test_dropping_mon2_is_refused_before_any_solve(tmp_path):
-    # Without MON2 nothing stands on the axis, so the floorplan takes 24 sites (an imaged slice
+    # Without MON2 nothing stands on the axis, so the floorplan takes 26 sites (an imaged slice
     # with no axis device takes an even count); MON1 and MON3 then each leave a net of one
     # terminal, which the router refuses before it builds a model.
     case = next(c for c in CASES if c["device"] == "MON2")
     text = mutate((ROOT / "cells" / "er_xornor_sabl_x1.toml").read_text(), case)
     text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("MON2 ="))
-    text = text.replace("[floorplan]\nsites = 23", "[floorplan]\nsites = 24")
+    text = text.replace("[floorplan]\nsites = 25", "[floorplan]\nsites = 26")
     path = tmp_path / "er_xornor_sabl_x1.toml"
     path.write_text(text)
     R = rules.load()

@@ -154,14 +154,14 @@ def test_dummy_gates_stand_in_the_half_opposite_their_nets_other_gate():
     """SABL's MDA (gate A) opposite MA, MDB opposite MB (architecture section 5, U2); and every
     net the map does not fix keeps to one half, the sense nodes' contacts too."""
     cell = topology.load(ROOT / "cells" / "er_xornor_sabl_x1.toml", R)
-    P = place.Model(cell, R, 17)
+    P = place.Model(cell, R, 25)
     P.m.Minimize(P.objective())
     s = solver(R, R.get("solver.place_work"))
     assert s.StatusName(s.Solve(P.m)) in ("OPTIMAL", "FEASIBLE")
     site = {d: v[0] for d, v in P.value(s).items()}
-    west = {d: 2 * x + 1 < 17 for d, x in site.items()}
+    west = {d: 2 * x + 1 < 25 for d, x in site.items()}
     assert west["MDA"] != west["MA"] and west["MDB"] != west["MB"]
-    assert site["MON2"] == 8
+    assert site["MON2"] == 12
     for net in ("mt", "na"):
         sides = {west[d.name] for d in cell.devices if net in (d.d, d.g, d.s)}
         assert len(sides) == 1, net

@@ -137,14 +137,15 @@ def sabl_with(tmp_path, old, new):
 def test_the_sabl_floorplan_is_completed_by_the_map():
     cell = topology.load(SABL, R)
     NS, placement = search.floorplan(cell, R)
-    assert NS == 23 and len(placement) == len(cell.devices) > len(cell.floorplan["devices"])
-    assert placement["MXF"] == (23 - 1 - 9, 0) and placement["MON2"] == (11, 1)
+    assert NS == 25 and len(placement) == len(cell.devices) > len(cell.floorplan["devices"])
+    assert placement["MXF"] == (25 - 1 - 10, 0) and placement["MON2"] == (12, 1)
+    assert placement["MPD2"] == (25 - 1 - 3, 1) and placement["MPD4"] == (25 - 1 - 7, 0)
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("MAN1 = [8, 0]\n", "MAN1 = [8, 0]\nMQ = [1, 0]\n", "MQ, which is no device"),
-    ("MAN1 = [8, 0]\n", "", "leaves MAN1 MBN2 unplaced"),
-    ("MAN1 = [8, 0]\n", "MAN1 = [9, 0]\n", "breaks a placement rule"),
+    ("MAN1 = [10, 0]\n", "MAN1 = [10, 0]\nMQ = [1, 0]\n", "MQ, which is no device"),
+    ("MAN1 = [10, 0]\n", "", "leaves MAN1 MBN2 unplaced"),
+    ("MAN1 = [10, 0]\n", "MAN1 = [11, 0]\n", "breaks a placement rule"),
 ])
 def test_a_floorplan_that_does_not_fit_is_a_named_failure(tmp_path, old, new, says):
     cell = sabl_with(tmp_path, old, new)
@@ -166,12 +167,12 @@ def test_a_floorplan_that_names_its_band_is_searched_under_it_alone(monkeypatch)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("sites = 23\n", "sites = 23\nbend = 4\n"),
-    ("columns = [10, 9] }", "columns = [10] }"),
-    ("track = 9, low", "track = \"9\", low"),
-    ("sites = 23\n#", "sites = \"23\"\n#"),
-    ("MAN1 = [8, 0]\n", "MAN1 = [8]\n"),
-    ("[floorplan]\nsites = 23\n", "[floorplan]\n"),
+    ("sites = 25\n", "sites = 25\nbend = 4\n"),
+    ("columns = [11, 10] }", "columns = [11] }"),
+    ("track = 10, low", "track = \"10\", low"),
+    ("sites = 25\n#", "sites = \"25\"\n#"),
+    ("MAN1 = [10, 0]\n", "MAN1 = [10]\n"),
+    ("[floorplan]\nsites = 25\n", "[floorplan]\n"),
 ])
 def test_a_garbled_floorplan_fails_to_load(tmp_path, old, new):
     with pytest.raises(topology.TopologyError, match="floorplan"):

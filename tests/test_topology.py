@@ -195,7 +195,21 @@ def test_sabl_precharge_gives_zero_whatever_the_inputs():
 
 def test_sabl_without_the_always_on_nfet_still_computes_f():
     cell = _without(load(SABL), "MON1", "MON2", "MON3")
-    assert len(cell.devices) == 24 and check_function(cell) == []
+    assert len(cell.devices) == 28 and check_function(cell) == []
+
+
+@pytest.mark.parametrize("path", [SABL, ROOT / "cells" / "er_xornor_sablfc_x1.toml"])
+def test_sabl_holds_its_dpdn_shared_nodes_at_vdd_in_precharge(path):
+    # issue 39: n1 and n2 at 1 while CLK is 0 and the rails are 0/0, and left to the DPDN in
+    # evaluation, where each falls only along a path to w
+    cell = load(path)
+    rails = {r: 0 for r in ("A", "A_N", "B", "B_N", "D", "D_N")}
+    pre = switch_level(cell, {"CLK": 0, **rails})
+    assert (pre["n1"], pre["n2"]) == (1, 1)
+    ev = switch_level(cell, {"CLK": 1, **rails}, init=pre)
+    assert (ev["n1"], ev["n2"], ev["w"]) == (1, 1, 0)
+    without = _without(cell, "MPD1", "MPD2", "MPD3", "MPD4")
+    assert switch_level(without, {"CLK": 0, **rails})["n1"] is None
 
 
 def test_sabl_with_one_footer_half_still_evaluates():

@@ -19,30 +19,30 @@ module er_xornor_sabl_x1 (A, A_N, B, B_N, D, D_N, CLK, Y, Y_N);
   specify
     // cell_rise, cell_fall of lib/er_tt_025C_1v80.lib at 0.05 ns and 0.005 pF (the study point)
     // a domino rail's arc: its rise, as the output's
-    if (~A_N & ~B & B_N & D & ~D_N & CLK) (posedge A => (Y +: A)) = 0.411666;
-    if (~A & ~B & B_N & ~D & D_N & CLK) (posedge A_N => (Y +: A_N)) = 0.421405;
-    if (~A & A_N & ~B_N & D & ~D_N & CLK) (posedge B => (Y +: B)) = 0.404293;
-    if (~A & A_N & ~B & ~D & D_N & CLK) (posedge B_N => (Y +: B_N)) = 0.420011;
-    if (A & ~A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.334293;
-    if (A & ~A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.371547;
-    if (~A & A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.371547;
-    if (~A & A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y +: D_N)) = 0.355726;
-    if (A & ~A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.37704, 0.376301);
-    if (A & ~A_N & ~B & B_N & D & ~D_N) (CLK => Y) = (0.420632, 0.384565);
-    if (~A & A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.420632, 0.384552);
-    if (~A & A_N & ~B & B_N & ~D & D_N) (CLK => Y) = (0.429528, 0.39234);
-    if (~A_N & ~B & B_N & ~D & D_N & CLK) (posedge A => (Y_N +: A)) = 0.404123;
-    if (~A & ~B & B_N & D & ~D_N & CLK) (posedge A_N => (Y_N +: A_N)) = 0.419723;
-    if (~A & A_N & ~B_N & ~D & D_N & CLK) (posedge B => (Y_N +: B)) = 0.413543;
-    if (~A & A_N & ~B & D & ~D_N & CLK) (posedge B_N => (Y_N +: B_N)) = 0.41967;
-    if (~A & A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y_N +: D)) = 0.360336;
-    if (A & ~A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.339681;
-    if (A & ~A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.379569;
-    if (~A & A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.37957;
-    if (A & ~A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.378765, 0.376708);
-    if (A & ~A_N & ~B & B_N & ~D & D_N) (CLK => Y_N) = (0.422779, 0.385025);
-    if (~A & A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.422779, 0.385025);
-    if (~A & A_N & ~B & B_N & D & ~D_N) (CLK => Y_N) = (0.428641, 0.392527);
+    if (~A_N & ~B & B_N & D & ~D_N & CLK) (posedge A => (Y +: A)) = 0.444857;
+    if (~A & ~B & B_N & ~D & D_N & CLK) (posedge A_N => (Y +: A_N)) = 0.46368;
+    if (~A & A_N & ~B_N & D & ~D_N & CLK) (posedge B => (Y +: B)) = 0.448634;
+    if (~A & A_N & ~B & ~D & D_N & CLK) (posedge B_N => (Y +: B_N)) = 0.455264;
+    if (A & ~A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.354668;
+    if (A & ~A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.388866;
+    if (~A & A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.388891;
+    if (~A & A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y +: D_N)) = 0.38835;
+    if (A & ~A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.411161, 0.210491);
+    if (A & ~A_N & ~B & B_N & D & ~D_N) (CLK => Y) = (0.465093, 0.210151);
+    if (~A & A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.465111, 0.210151);
+    if (~A & A_N & ~B & B_N & ~D & D_N) (CLK => Y) = (0.474526, 0.213586);
+    if (~A_N & ~B & B_N & ~D & D_N & CLK) (posedge A => (Y_N +: A)) = 0.453971;
+    if (~A & ~B & B_N & D & ~D_N & CLK) (posedge A_N => (Y_N +: A_N)) = 0.456117;
+    if (~A & A_N & ~B_N & ~D & D_N & CLK) (posedge B => (Y_N +: B)) = 0.447612;
+    if (~A & A_N & ~B & D & ~D_N & CLK) (posedge B_N => (Y_N +: B_N)) = 0.460156;
+    if (~A & A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y_N +: D)) = 0.385631;
+    if (A & ~A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.356818;
+    if (A & ~A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.391298;
+    if (~A & A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.391271;
+    if (A & ~A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.414135, 0.210972);
+    if (A & ~A_N & ~B & B_N & ~D & D_N) (CLK => Y_N) = (0.468469, 0.210612);
+    if (~A & A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.468452, 0.210612);
+    if (~A & A_N & ~B & B_N & D & ~D_N) (CLK => Y_N) = (0.473233, 0.21389);
   endspecify
 endmodule
 `endcelldefine

@@ -19,30 +19,30 @@ module er_xornor_sablfc_x1 (A, A_N, B, B_N, D, D_N, CLK, Y, Y_N);
   specify
     // cell_rise, cell_fall of lib/er_tt_025C_1v80.lib at 0.05 ns and 0.005 pF (the study point)
     // a domino rail's arc: its rise, as the output's
-    if (~A_N & ~B & B_N & D & ~D_N & CLK) (posedge A => (Y +: A)) = 0.39025;
-    if (~A & ~B & B_N & ~D & D_N & CLK) (posedge A_N => (Y +: A_N)) = 0.430219;
-    if (~A & A_N & ~B_N & D & ~D_N & CLK) (posedge B => (Y +: B)) = 0.398154;
-    if (~A & A_N & ~B & ~D & D_N & CLK) (posedge B_N => (Y +: B_N)) = 0.426751;
-    if (A & ~A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.336832;
-    if (A & ~A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.355305;
-    if (~A & A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.355626;
-    if (~A & A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y +: D_N)) = 0.381225;
-    if (A & ~A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.398192, 0.405814);
-    if (A & ~A_N & ~B & B_N & D & ~D_N) (CLK => Y) = (0.408046, 0.401152);
-    if (~A & A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.4082, 0.401155);
-    if (~A & A_N & ~B & B_N & ~D & D_N) (CLK => Y) = (0.438617, 0.402875);
-    if (~A_N & ~B & B_N & ~D & D_N & CLK) (posedge A => (Y_N +: A)) = 0.39837;
-    if (~A & ~B & B_N & D & ~D_N & CLK) (posedge A_N => (Y_N +: A_N)) = 0.427222;
-    if (~A & A_N & ~B_N & ~D & D_N & CLK) (posedge B => (Y_N +: B)) = 0.386696;
-    if (~A & A_N & ~B & D & ~D_N & CLK) (posedge B_N => (Y_N +: B_N)) = 0.428248;
-    if (~A & A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y_N +: D)) = 0.380175;
-    if (A & ~A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.336653;
-    if (A & ~A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.354798;
-    if (~A & A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.354491;
-    if (A & ~A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.397463, 0.405745);
-    if (A & ~A_N & ~B & B_N & ~D & D_N) (CLK => Y_N) = (0.407466, 0.401138);
-    if (~A & A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.407375, 0.401125);
-    if (~A & A_N & ~B & B_N & D & ~D_N) (CLK => Y_N) = (0.437634, 0.402824);
+    if (~A_N & ~B & B_N & D & ~D_N & CLK) (posedge A => (Y +: A)) = 0.434988;
+    if (~A & ~B & B_N & ~D & D_N & CLK) (posedge A_N => (Y +: A_N)) = 0.465693;
+    if (~A & A_N & ~B_N & D & ~D_N & CLK) (posedge B => (Y +: B)) = 0.436808;
+    if (~A & A_N & ~B & ~D & D_N & CLK) (posedge B_N => (Y +: B_N)) = 0.459545;
+    if (A & ~A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.346707;
+    if (A & ~A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.358535;
+    if (~A & A_N & B & ~B_N & ~D_N & CLK) (posedge D => (Y +: D)) = 0.357558;
+    if (~A & A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y +: D_N)) = 0.382062;
+    if (A & ~A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.443327, 0.220487);
+    if (A & ~A_N & ~B & B_N & D & ~D_N) (CLK => Y) = (0.455523, 0.217133);
+    if (~A & A_N & B & ~B_N & D & ~D_N) (CLK => Y) = (0.454528, 0.217103);
+    if (~A & A_N & ~B & B_N & ~D & D_N) (CLK => Y) = (0.487336, 0.21475);
+    if (~A_N & ~B & B_N & ~D & D_N & CLK) (posedge A => (Y_N +: A)) = 0.447428;
+    if (~A & ~B & B_N & D & ~D_N & CLK) (posedge A_N => (Y_N +: A_N)) = 0.463865;
+    if (~A & A_N & ~B_N & ~D & D_N & CLK) (posedge B => (Y_N +: B)) = 0.442495;
+    if (~A & A_N & ~B & D & ~D_N & CLK) (posedge B_N => (Y_N +: B_N)) = 0.469415;
+    if (~A & A_N & ~B & B_N & ~D_N & CLK) (posedge D => (Y_N +: D)) = 0.385133;
+    if (A & ~A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.353044;
+    if (A & ~A_N & ~B & B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.364186;
+    if (~A & A_N & B & ~B_N & ~D & CLK) (posedge D_N => (Y_N +: D_N)) = 0.365257;
+    if (A & ~A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.451258, 0.221987);
+    if (A & ~A_N & ~B & B_N & ~D & D_N) (CLK => Y_N) = (0.462756, 0.218618);
+    if (~A & A_N & B & ~B_N & ~D & D_N) (CLK => Y_N) = (0.463832, 0.218649);
+    if (~A & A_N & ~B & B_N & D & ~D_N) (CLK => Y_N) = (0.492175, 0.216228);
   endspecify
 endmodule
 `endcelldefine

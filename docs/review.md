@@ -65,3 +65,9 @@ full.
 | V3 | a shield on the band's outer track lies under Y_N's bar and under no Y bar | not yet: built with the shields of R3 (issue 23) | `brief:figure:proof_er_xornor_sabl_x1` |
 | V4 | SYMMETRY X Y let the placer turn cells to MY, two east edges meeting with their pin bars on the same tracks | handled: SYMMETRY X in the site and every slice's LEF; the block's rows alternate N and FS, and its placement holds only N and FS | tests/test_block.py (orientations on hand-made DEFs and on the built block's DEF); tests/test_row.py |
 | V5 | one site can't hold a contacted tap (diff/tap.1, licon.7) | handled: er_fill_x1 has rails, nwell and implants only, er_fill_x4 both tap stripes; draw.filler refuses taps on one site. Both are in signoff's library (drc, lvs, lef, original, abutment) and fill the block's gaps | tests/test_row.py; signoff in every `make test` |
+
+## Issue 39 (filed by a session)
+
+| id | finding, in short | status | shown by |
+|---|---|---|---|
+| I39 | SABL decided wrongly under the kit's mismatch at ss, and with one input pair late | handled: n1 and n2 precharged to VDD; no broken cycle at tt or ss | signoff rows `mismatch_*` and `skew_*` |

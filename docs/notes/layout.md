@@ -338,6 +338,33 @@ Not built yet, each a row of signoff/pending: the VSS shields of the crossing ba
 and the domino Liberty. The review's surviving mutants are cases in tests/cases; what the full
 flow made of each is in the brief:figure:mutants row.
 
+## SABL with its DPDN's shared nodes precharged (issue 39)
+
+Both SABL slices carry MPD1 and MPD2 (n1 to VDD while CLK is 0) and MPD3 and MPD4 (n2), each
+pair two mirrored halves, since n1 and n2 are their own images. Why the nodes are precharged is
+in the cells' descriptions and the study notes, "Decisions of the SABL slices".
+
+The four pfets made both slices 25 sites wide. No P gate can stand over an N2 gate of another
+net: the channel under P has three pad tracks, and with two pads in one column CP-SAT's presolve
+proves the route INFEASIBLE (a pfet over MD2 at 23 sites). At 23 sites the P row has two free
+sites outside N2's gate columns, and MPYN, MPC, MPX and two precharge pfets can't be chained
+into them. The extra site goes between MD2 and MXT: MPD1 stands beside MPYN (VDD shared), MPD3
+beside MPC, and the band moves to met1 track 10. N1's west half differs by cell: in
+er_xornor_sabl_x1 it is one chain, MDB, MF1, MBN1, MAN1 (VSS, w, na, n2), which the placement
+model chose with P and N2 held, since na joins only MBN1 and MAN1 and must be their shared
+diffusion; in er_xornor_sablfc_x1, MF2 and MBN1 then MCA and MAN1, as before.
+
+| figure | er_xornor_sabl_x1 | er_xornor_sablfc_x1 | run |
+|---|---|---|---|
+| sites and area | 25, 62.56 um2 | 25, 62.56 um2 | make search of 2026-12-23 |
+| search | maze route in 109 rounds, mended by routing xt and xf again; CP-SAT FEASIBLE, gap 0.558, 28.37 units | maze route in 188 rounds, mended by routing CLK again; CP-SAT FEASIBLE, gap 0.567, 27.05 units | the same |
+| z3 over the +-20 % box at b = 0.50 % | Y/Y_N and mt/mf proved; xt/xf refuted (3258.75 against 3233.32 aF) | xt/xf and mt/mf proved; Y/Y_N refuted (3277.87 against 3287.37 aF) | make views of 2026-12-23, build/proof |
+| extracted Y/Y_N, xt/xf, mt/mf | 0.65 %, 0.46 %, 0.06 % | 0.41 %, 0.08 %, 0.08 % | benches/railcap.py on `signoff extract` of 2026-12-23 |
+| signoff drc, lvs | clean; 31 devices and 11 ports match | the same | signoff run of 2026-12-23 |
+
+Floorplans that left the maze in conflict after its 240 rounds, at 25 and 27 sites, and the
+23-site attempts are in the commit that laid the slices out.
+
 ## The routed block (issue 22)
 
 Every slice is a row cell on the site er_slice, one hd site wide and a slice tall (0.46 x

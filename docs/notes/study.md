@@ -74,3 +74,35 @@ One driver's energy is checked against a second simulation: in er_xornor_static_
 A's two inverters draw 19.190 fJ in a cycle where A rises, and the same two inverters alone
 driving the cell draw 19.191 fJ (tests/test_study.py, 2026-12-22, within 5 %).
 
+
+## Decisions of the SABL slices (issue 39)
+
+A SABL slice must decide from the path its DPDN closes, whatever the order in which its input
+pairs arrive and whatever the kit's mismatch does to its latch. Two benches hold it to that,
+each cycle judged over its whole halves by benches/decisions.py (architecture section 6, M2):
+in precharge each output rail falls under 10 % of VDD and stays there; in evaluation exactly
+the function's rail rises past 90 % by the end, and its partner stays under 10 % from the
+clock's edge on. Each prints wrong outputs, cycles that break a rule, and the slowest decision,
+CLK's rise to the output rail's, 50 % to 50 %.
+
+- `mismatch`: the fcsabl deck (both slices in the study's context), run by signoff with the
+  kit's local mismatch on every device, 36 samples at each corner.
+- `skew_NAME`: one slice alone on nominal devices, CLK through er_pcbuf_x4, each rail through
+  1 kOhm from a source with the study edge. Nine copies side by side, one for each input pair
+  and lateness: that pair switches 0.3, 0.5 or 0.7 ns after the other two, which switch
+  0.2 ns after the source clock. `make study` runs it too, and each SABL datasheet states the
+  timing it holds.
+
+Both slices precharge the DPDN's shared nodes n1 and n2 to VDD while CLK is 0 (their
+descriptions say why). Signoff run of 2026-12-23:
+
+| figure | er_xornor_sabl_x1, tt / ss | er_xornor_sablfc_x1, tt / ss |
+|---|---|---|
+| mismatch: wrong outputs and broken cycles, every sample | 0 / 0 | 0 / 0 |
+| mismatch: slowest decision over the samples, ps | 638 to 710 / 1024 to 1160 | 637 to 687 / 1023 to 1107 |
+| skew: wrong outputs and broken cycles of 576 | 0 / 0 | 0 / 0 |
+| skew: latest input rail after CLK, ps | 801 / 758 | 800 / 756 |
+| skew: slowest decision after CLK, ps | 1258 / 1504 | 1256 / 1498 |
+
+The widest skew between rails in one evaluation is 703.4 to 703.5 ps in every skew run. A late pair
+decides about 0.46 ns (tt) and 0.75 ns (ss) after it arrives, whichever pair it is.
