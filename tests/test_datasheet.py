@@ -47,6 +47,16 @@ def test_no_study_run_fails(tmp_path):
         datasheet.study(tmp_path)
 
 
+def test_a_sheet_naming_another_liberty_run_is_written_again(tmp_path):
+    sheet = tmp_path / "er_inv_x1.md"
+    assert not datasheet.stale(sheet, ["lib-20261223T081435Z"])
+    sheet.write_text("Liberty of make lib run lib-20261222T160922Z, study run study-1\n")
+    assert datasheet.stale(sheet, ["lib-20261223T081435Z"])
+    assert datasheet.stale(sheet, ["lib-20261222T160922Z", "lib-20261223T081435Z"])
+    assert datasheet.stale(sheet, ["lib-20261223T081435Z", "lib-20261222T160922Z"])
+    assert not datasheet.stale(sheet, ["lib-20261222T160922Z"])
+
+
 def library():
     return [c for c in sim.library() if c not in characterise.NOT_CELLS]
 

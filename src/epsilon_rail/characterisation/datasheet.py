@@ -341,12 +341,22 @@ def write(names: list[str], root: Path = ROOT) -> list[Path]:
             plot = f"{PLOTS}/{n}_current.png"
             current_plot(n, next(iter(data["figures"])), root / plot, root)
         texts[n] = sheet(cell, groups[n], libs, size, data, balance, plot)
+    runs = [run for _, run, _ in libs.values()]
     done = []
     for n, text in texts.items():
         path = root / OUT / f"{n}.md"
-        if sim.write_if_changed(path, text):
+        if stale(path, runs):
+            path.write_text(text)
+            done.append(path)
+        elif sim.write_if_changed(path, text):
             done.append(path)
     return done
+
+
+def stale(path: Path, runs: list[str]) -> bool:
+    """A sheet that names another Liberty than the committed one is written again, even where
+    no figure of its cell changed: its runs' names are what it was read from."""
+    return path.exists() and any(run not in path.read_text() for run in runs)
 
 
 def main(argv=None) -> int:
@@ -361,7 +371,7 @@ def main(argv=None) -> int:
             print(f"datasheet: wrote {p.relative_to(ROOT)}")
         if len(written) < len(names):
             print(f"datasheet: {len(names) - len(written)} sheet(s) left as they are: they "
-                  "differ only in the runs' names")
+                  "differ only in the study runs' names")
     except (DatasheetError, liberty.LibertyError, sim.SimError, topology.TopologyError,
             OSError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
