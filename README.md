@@ -19,7 +19,7 @@ second NMOS row.
 |---|---|
 | er_xornor_static_x1 | F in static CMOS at the kit's X1 widths |
 | er_xornor_wddl_x1 | F in WDDL, dual rail, laid out as one half and its mirror image |
-| er_xornor_sabl_x1 | F in SABL (sense amplifier, DPDN, clocked footer), laid out as images under the A/B map on a floorplan drawn by hand |
+| er_xornor_sabl_x1 | F in SABL (sense amplifier, DPDN with its shared nodes precharged, clocked footer), laid out as images under the A/B map on a floorplan drawn by hand |
 | er_xornor_sablfc_x1 | er_xornor_sabl_x1 with a fully connected DPDN (MCA and MCB in place of the two dummy gates) |
 | er_s2d_x1 | the single-to-dual-rail converter, laid out as images |
 | er_inv_x1 | inverter, the study's input driver |
@@ -39,7 +39,9 @@ domino logic: each input rail's rise in evaluation, and the clock's rise and fal
 For the dual-rail cells we hold each rail pair to a balance bound under the CP-SAT pair
 constraint, and z3 proves the pair balanced over the +-20 % box of unit capacitances. Their
 output rails are judged once more after extraction, against the 2.0 % row. Their invariant
-benches run every vector through precharge and evaluation on the extracted netlist.
+benches run every vector through precharge and evaluation on the extracted netlist. Two more
+benches hold each SABL slice's decisions: the study's context under the kit's local mismatch,
+and each input pair in turn arriving late.
 
 `make block` places and routes every row cell in OpenROAD into one routed block, and signoff's
 abutment and routed checks judge it.
@@ -158,27 +160,31 @@ clock buffer.
 
 | figure | value | run |
 |---|---|---|
-| sites, area | 23 sites, 57.56 um2 | make search of 2026-12-21 |
-| rail pairs under z3 at b = 0.50 % | Y/Y_N and mt/mf proved; xt/xf refuted on the met1 sidewall | make views of 2026-12-22, build/proof |
-| extracted Y/Y_N | 1.10 % | signoff run of 2026-12-22, `railcap_er_xornor_sabl_x1` |
-| invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
-| input rail pairs' pin capacitances | A/A_N 44.56 %, B/B_N 26.48 %, D/D_N 14.99 % | tests/test_pincap.py, 2026-12-22 |
-| study at tt / ss | E 280.43 / 222.73 fJ (201.46 / 159.61 without the clock buffer), NSD(E) 0.0062 / 0.0063, rms_dd 3.31 / 2.94 uA, worst delay 411.9 / 691.6 ps | run study-20261222T004601Z of a881b9d |
-| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.10 % (0.4 ps), transition 0.74 % (0.8 ps), capacitance 1.148 times, energy 1.043 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
-| A rising to Y (B = 0, D = 1) at the study point, tt, against a deck of its own | 411.666 ps in the Liberty, 411.664 ps in the deck; transition 211.56 / 211.53 ps | tests/test_liberty.py, 2026-12-22 |
+| sites, area | 25 sites, 62.56 um2 | make search of 2026-12-23 |
+| rail pairs under z3 at b = 0.50 % | Y/Y_N and mt/mf proved; xt/xf refuted (3258.75 against 3233.32 aF) | make views of 2026-12-23, build/proof |
+| extracted Y/Y_N | 0.65 % | signoff run of 2026-12-23 on 45d5611, `railcap_er_xornor_sabl_x1` |
+| invariant violations, tt / ss, every input rail from an ideal source at CLK's rise, then all 0.3 ns after it, on nominal devices | 0 / 0 | the same, `invariants_er_xornor_sabl_x1` |
+| wrong outputs and broken cycles in the study's context under the kit's mismatch, 36 samples a corner, tt / ss | 0 / 0 in every sample; slowest decision after CLK 638 to 710 ps / 1024 to 1160 ps | the same, `mismatch_er_xornor_sabl_x1_*` |
+| input timing on nominal devices: each pair 0.3, 0.5 and 0.7 ns after the other two, tt / ss | 0 wrong, 0 broken of 576 cycles at each; the latest pair 801 / 758 ps after CLK, a skew of 703 ps; slowest decision 1258 / 1504 ps | the same, `skew_er_xornor_sabl_x1`, and run study-20261223T095919Z (the tree of 45d5611 before its commit) |
+| input rail pairs' pin capacitances | A/A_N 45.96 %, B/B_N 30.78 %, D/D_N 16.94 % | pincap.py, 2026-12-23 |
+| study at tt / ss | E 339.62 / 269.28 fJ (245.32 / 194.13 without the clock buffer), NSD(E) 0.0052 / 0.0063, rms_dd 3.99 / 3.61 uA, worst delay 482.7 / 793.4 ps | run study-20261223T095919Z (the tree of 45d5611 before its commit) |
+| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.29 % (1.8 ps), transition 0.64 % (1.3 ps), capacitance 1.185 times, energy 1.013 times | signoff run of 2026-12-23 on 45d5611 on make lib run lib-20261223T081435Z (the same tree) |
+| A rising to Y (B = 0, D = 1) at the study point, tt, against a deck of its own | 444.857 ps in the Liberty, 444.804 ps in the deck; transition 232.23 / 232.22 ps | tests/test_liberty.py, 2026-12-23 |
 
 ### er_xornor_sablfc_x1
 
 | figure | value | run |
 |---|---|---|
-| sites, area | 23 sites, 57.56 um2 | make search of 2026-12-22 |
-| rail pairs under z3 at b = 0.50 % | Y/Y_N and mt/mf proved; xt/xf refuted, as in er_xornor_sabl_x1 | make views of 2026-12-22, build/proof |
-| extracted Y/Y_N | 0.13 % | signoff run of 2026-12-22, `railcap_er_xornor_sablfc_x1` |
-| invariant violations, tt / ss, inputs on time and 0.3 ns late | 0 / 0 | the same, `invariants_er_xornor_sablfc_x1` |
-| input rail pairs' pin capacitances | A/A_N 10.36 %, B/B_N 1.01 %, D/D_N 15.44 % | tests/test_pincap.py, 2026-12-22 |
-| study at tt | E 289.94 fJ, NSD(E) 0.0122, rms_dd 3.86 uA, worst delay 446.2 ps | run study-20261222T053455Z of d636611 |
-| its in-context NSD(E) over er_xornor_sabl_x1's on one deck, tt / ss (the locked row asks at most 0.5) | 1.964 / 1.936; undischarged DPDN nodes 0 | signoff run of 2026-12-22, `fcsabl` |
-| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.13 % (0.8 ps), transition 0.69 % (1.6 ps), capacitance 1.149 times, energy 1.029 times | signoff run of 2026-12-22 on make lib run lib-20261222T160922Z |
+| sites, area | 25 sites, 62.56 um2 | make search of 2026-12-23 |
+| rail pairs under z3 at b = 0.50 % | xt/xf and mt/mf proved; Y/Y_N refuted (3277.87 against 3287.37 aF) | make views of 2026-12-23, build/proof |
+| extracted Y/Y_N | 0.41 % | signoff run of 2026-12-23 on 45d5611, `railcap_er_xornor_sablfc_x1` |
+| invariant violations, tt / ss, every input rail from an ideal source at CLK's rise, then all 0.3 ns after it, on nominal devices | 0 / 0 | the same, `invariants_er_xornor_sablfc_x1` |
+| wrong outputs and broken cycles in the study's context under the kit's mismatch, 36 samples a corner, tt / ss | 0 / 0 in every sample; slowest decision after CLK 637 to 687 ps / 1023 to 1107 ps | the same, `mismatch_er_xornor_sablfc_x1_*` |
+| input timing on nominal devices: each pair 0.3, 0.5 and 0.7 ns after the other two, tt / ss | 0 wrong, 0 broken of 576 cycles at each; the latest pair 800 / 756 ps after CLK, a skew of 703 ps; slowest decision 1256 / 1498 ps | the same, `skew_er_xornor_sablfc_x1`, and run study-20261223T095919Z (the tree of 45d5611 before its commit) |
+| input rail pairs' pin capacitances | A/A_N 34.31 %, B/B_N 18.96 %, D/D_N 13.15 % | pincap.py, 2026-12-23 |
+| study at tt / ss | E 355.18 / 281.96 fJ (257.28 / 203.97 without the clock buffer), NSD(E) 0.0088 / 0.0089, rms_dd 3.69 / 3.25 uA, worst delay 483.1 / 793.3 ps | run study-20261223T095919Z (the tree of 45d5611 before its commit) |
+| its in-context NSD(E) over er_xornor_sabl_x1's on one deck, tt / ss (the locked row asks at most 0.5) | 1.684 / 1.406; undischarged DPDN nodes 0 | signoff run of 2026-12-23 on 45d5611, `fcsabl` |
+| Liberty, domino (24 arcs), against signoff's own runs, worst of both corners | delay 0.14 % (1.2 ps), transition 0.64 % (1.3 ps), capacitance 1.184 times, energy 1.010 times | signoff run of 2026-12-23 on 45d5611 on make lib run lib-20261223T081435Z (the same tree) |
 
 ### er_s2d_x1
 
@@ -221,20 +227,19 @@ group holds the area and the supplies alone, with `dont_use`.
 ## Measured
 
 Each figure names the run that made it. Machine: this workplace's `chip` machine, 8 cores
-(the plan's budgets are for 2); every CP-SAT solve and Magic run uses one core, and `make views`
-builds as many layouts at a time as there are cores.
+(the plan's budgets are for 2); every CP-SAT solve, Magic run and ngspice session uses one
+core, and `make views` builds as many layouts at a time as there are cores. Side by side the
+sessions slow each other: one mismatch sample takes 99 s alone and 244 to 371 s with seven
+others beside it (2026-12-23).
 
 | what | figure | budget (section 12, 2 cores) | run |
 |---|---|---|---|
-| the whole CI run (`.ci/run` on a clean clone, empty HOME): set-up, views, the routed block, pytest, signoff with its study benches and its two faults | 15 min 22 s with er_xornor_sablfc_x1 (10 min 59 s on 69df46a, the routed block without it; 21 min 46 s on 89a25f8, whose pytest routed SABL's floorplan again) | 60 min, planned to 50 (U4) | clean clone of 5dfdb0f, 2026-12-22 |
-| `make build-block` in that run: OpenROAD (floorplan to routed DEF and ODB) | 83.0 s (30.1 s on 69df46a, four rows) | part of 60 min | same run |
-| pytest in that run (663 tests) | 378 s | part of 60 min | same run |
-| building er_xornor_sabl_x1's layout (161 maze rounds, the mend, one CP-SAT solve, the proof) | 288.7 s | part of 60 min | same run (build/views/times.json) |
-| pytest (538 tests; the SABL route's tests route the floorplan again) | 773.5 s | part of 60 min | same run |
-| signoff, its spec benches (the invariants and the four study benches at both corners) | 126 s | part of 60 min | same run |
-| the drop_balance fault | 67 s | under 5 min | same run |
-| `make lib`: views, extraction, 14 characterisation sessions on 8 cores, the Liberty, the views again | 9 min 21 s | 60 min | make lib run lib-20261222T160922Z of d5bfb8e |
-| `make study` on a fresh clone (no venv): set-up, views, extraction, both sessions, figures | 3 min 50 s | 20 min | clean clone of 90154fa, 2026-12-21 |
+| `signoff run`, whole | 64 min 39 s, of which spec 3505 s and the two faults 373 s; each other check under 1 min | the whole CI run 60 min, planned to 50 (U4): not met (signoff/pending `brief:figure:ci_time`) | signoff run of 2026-12-23 on 45d5611 |
+| its mismatch bench: 36 samples of the fcsabl deck at each corner | about 40 min; 72 samples of 99 s alone are 119 min of one core, 60 min on 2 | part of 60 min | the same, and one sample alone |
+| pytest (744 tests) | 871.6 s, beside `make datasheets` | part of 60 min | pytest of 2026-12-23 on 45d5611's tree |
+| `make build-block`: OpenROAD, floorplan to routed DEF and ODB | 89.3 s | under 5 min | the same day |
+| `make datasheets`: views current, extraction, 14 study and input-timing sessions on 8 cores, figures, sheets | 12 min 58 s, beside pytest; each input-timing session at tt 632 to 650 s | `make study` 20 min | run study-20261223T095919Z |
+| `make lib`: views, extraction, 14 characterisation sessions on 8 cores, the Liberty, the views again | 8 min 36 s | 60 min | make lib run lib-20261223T081435Z |
 | one CP-SAT routing solve of an imaged slice (20 units of work) | 50.7 s (er_s2d_x1), 56.8 s (er_xornor_wddl_x1) | under 2 min | `make views` of 2026-12-21 |
 
 ## How each part was reached
@@ -270,7 +275,7 @@ layout/ cdl/ lef/ verilog/   generated views, committed, each headed as generate
                         lef/er_site.lef the site
 lib/                    the Liberty of each corner (make lib)
 benches/                signoff's bench decks, schedules and post scripts (invariants, study,
-                        railcap, fcsabl)
+                        railcap, fcsabl, decisions and skew)
 signoff/                slices.toml (the configuration), pending (every open item)
 docs/                   rules.md (the slice rule table), review.md (the project's review table),
                         stacking.md, notes/ (how each part was reached); study.md, datasheets/

@@ -51,7 +51,7 @@ full.
 | U1 | the two crossings of the cross-coupled pair lay on different tracks, with different neighbours | partly: crossing.py builds the band (two neighbouring met1 tracks, mirrored spans, li1 across both tracks at each end, a zone of four tracks kept free, bars over both tracks or neither), the search tries bands for each placement and records the one that routes; two crossings built as half turns see equal terms, and a wire beside one of them is refused; the maze keeps the pair's other wires from meeting the band's vertices, whose mirrors would land on the other crossing's track. SABL's layout carries a band (xf low on met1 track 9), but capmodel takes each crossing's sidewall and fringe from the first shape in its line of sight, up to 8 um away, and what the pair draws in the zone, and beyond it, differs for the two crossings: z3 refutes xt/xf (3.33 %, met1 sidewall -111.57 aF; on the route before, +64.83 aF the other way). A zone symmetric about the band's middle line and closed on its outer tracks is not built | tests/test_crossing.py, tests/test_route.py; `brief:figure:proof_er_xornor_sabl_x1` |
 | U2 | A has one gate and A_N two, each with its own stub and via | partly: MDA and MDB give A and B two gates each, the placer puts each dummy in the half opposite its net's other gate, and the pin capacitances are measured (T4). Each gate with its own via to its bar is not built: the router joins a net's gates as it finds cheapest | tests/test_topology.py, tests/test_place.py, tests/test_pincap.py; `brief:figure:pincap_er_xornor_wddl_x1`, `brief:figure:gate_vias` |
 | U3 | fc-SABL's discharge device has no partner under the A/B map | handled: er_xornor_sablfc_x1 has MCA (na to n1, gated by A) and MCB (nb to n1, gated by B), images of each other under the A/B map, in place of the dummy gates, so each input rail carries two gates; every DPDN node is joined to mt or mf in all 8 evaluations, where er_xornor_sabl_x1 leaves na and nb floating for A = B = 1. The slice is laid out as images and in signoff's library | tests/test_topology.py (the discharge rule, two gates a rail, the switch-level function); image.check in every build; signoff in every `make test` |
-| U4 | CI's limit is 60 min, the plan allowed 75 | handled in the plan (section 12); README "Measured" gives each stage's time against 60 min | README "Measured" |
+| U4 | CI's limit is 60 min, the plan allowed 75 | not met since issue 39: signoff alone took 64 min 39 s on 8 cores, most of it the 72 mismatch samples; README "Measured" gives each stage's time | README "Measured"; `brief:figure:ci_time` |
 | U5 | interleaved CP-SAT repeats itself only for fixed workers and batch size | handled: routing solves use CP-SAT's interleaved search with the table's two workers and batches of four (rules/slice.toml [solver]); placement solves stay on one worker. On every slice's recorded placement it routed at least as well as one worker did; the build repeats the search | tests/test_route.py (the same layout twice in one process, and one slice built twice from scratch in two processes with equal .mag bytes); layout notes, "SABL F X1 as images" |
 
 ## Review after the sixth landing (R2, R3, V1-V5)

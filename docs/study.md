@@ -2,7 +2,7 @@
 
 # The study
 
-Every figure below is from `make study` run study-20261222T170617Z of commit a8479f2: one ngspice session a cell and corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
+Every figure below is from `make study` run study-20261223T095919Z of commit 2e57260+changes: one ngspice session a cell and corner on the netlists `signoff extract` wrote, the kit's models, the 65-cycle de Bruijn sequence (64 ordered transitions of the inputs after a warm-up), TCLK 4 ns, the study edge, 5 fF on each output rail (architecture section 8). In context, every input rail passes two er_inv_x1 on its input's drivers' supply (dual-rail rails from er_s2d_x1, whose supply is left out) and CLK of a clocked cell comes through er_pcbuf_x4; the figures in context count the cell, the drivers and the clock buffer.
 
 ## tt_025C_1v80
 
@@ -10,8 +10,8 @@ Every figure below is from `make study` run study-20261222T170617Z of commit a84
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | er_xornor_static_x1 (static CMOS) | 27.53 | 19.12 (0.05 / 19.07) | 46.95 (0.06 / 46.89) | 46.95 (0.06 / 46.89) | 1.0698, 0.9999 | 0.8203, 0.5718 | 0.5725 | 0.8285 | 30.66 | 17.48 | 286.9 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
 | er_xornor_wddl_x1 (WDDL) | 50.05 | 61.52 (41.71 / 19.81) | 188.17 (92.44 / 95.72) | 188.17 (92.44 / 95.72) | 0.2224, 0.1311 | 0.0521, 0.0329 | 0.0619 | 0.0230 | 68.96 | 5.23 | 239.2 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
-| er_xornor_sabl_x1 (SABL) | 57.56 | 83.79 (43.98 / 39.82) | 280.43 (131.23 / 149.20) | 201.46 (96.39 / 105.07) | 0.0632, 0.0274 | 0.0152, 0.0062 | 0.0081 | 0.0117 | 85.42 | 3.31 | 411.9 | D_N rise -> Y_N rise (A=0 B=1 D=0) | 0 |
-| er_xornor_sablfc_x1 (SABL, fully connected) | 57.56 | 85.58 (51.16 / 34.42) | 289.94 (138.86 / 151.08) | 201.94 (103.81 / 98.13) | 0.0720, 0.0485 | 0.0184, 0.0122 | 0.0212 | 0.0106 | 88.77 | 3.86 | 446.2 | B_N rise -> Y_N rise (A=0 B=0 D=1) | 0 |
+| er_xornor_sabl_x1 (SABL) | 62.56 | 121.09 (83.56 / 37.53) | 339.62 (170.03 / 169.59) | 245.32 (134.97 / 110.35) | 0.0239, 0.0202 | 0.0056, 0.0052 | 0.0103 | 0.0026 | 108.54 | 3.99 | 482.7 | B_N rise -> Y rise (A=0 B=0 D=0) | 0 |
+| er_xornor_sablfc_x1 (SABL, fully connected) | 62.56 | 132.81 (91.77 / 41.04) | 355.18 (178.74 / 176.45) | 257.28 (143.62 / 113.67) | 0.0445, 0.0334 | 0.0128, 0.0088 | 0.0141 | 0.0102 | 111.93 | 3.69 | 483.1 | B_N rise -> Y_N rise (A=0 B=0 D=1) | 0 |
 | er_s2d_x1 (converter) | 40.04 | 62.67 (29.92 / 32.75) | 142.59 (74.17 / 68.42) | 72.43 (39.59 / 32.84) | 0.3359, 0.2705 | 0.1774, 0.1438 | 0.0236 | 0.2669 | 52.67 | 11.94 | 196.4 | CLK rise -> Y_N rise (D=0) | 0 |
 
 sigma(E) in fJ over the 64 transitions at tt_025C_1v80, split by supply: the cell, the drivers of each input (their own supply each), the clock buffer, and the context as a whole (the parts' energies add up to it; their sigmas need not):
@@ -20,11 +20,18 @@ sigma(E) in fJ over the 64 transitions at tt_025C_1v80, split by supply: the cel
 |---|---|---|---|---|---|---|
 | er_xornor_static_x1 | 26.848 | 15.687 | 8.801 | 8.559 | 10.969 | 0.000 |
 | er_xornor_wddl_x1 | 6.185 | 3.205 | 2.587 | 2.201 | 1.780 | 0.000 |
-| er_xornor_sabl_x1 | 1.743 | 1.273 | 2.135 | 2.396 | 2.695 | 0.099 |
-| er_xornor_sablfc_x1 | 3.539 | 1.571 | 1.642 | 1.543 | 2.763 | 0.604 |
+| er_xornor_sabl_x1 | 1.777 | 0.676 | 2.239 | 2.667 | 2.090 | 0.505 |
+| er_xornor_sablfc_x1 | 3.132 | 1.703 | 2.708 | 2.723 | 3.240 | 0.372 |
 | er_s2d_x1 | 20.503 | 11.116 |  |  | 9.932 | 1.202 |
 
-Flags at tt_025C_1v80 (section 8: an invariant broken; a fully connected cell with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context NSD(E) not below half of the plain SABL's): er_xornor_sablfc_x1: nsd_ratio 1.96409 over its max 0.5.
+Flags at tt_025C_1v80 (section 8: an invariant broken; a fully connected cell with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context NSD(E) not below half of the plain SABL's): er_xornor_sablfc_x1: nsd_ratio 1.68534 over its max 0.5.
+
+Input timing at tt_025C_1v80: each SABL cell alone on nominal devices, CLK through er_pcbuf_x4, each input rail from a source of its own through 1 kOhm with the study edge; the de Bruijn cycles run once for each input pair and lateness in turn, that pair 0.3, 0.5 or 0.7 ns after the other two, which switch 0.2 ns after the source clock. Each cycle is judged over its whole halves:
+
+| cell | judged cycles | wrong outputs | cycles breaking the dual-rail rules | latest input rail after CLK ps | widest skew between rails ps | slowest decision after CLK ps |
+|---|---|---|---|---|---|---|
+| er_xornor_sabl_x1 | 576 | 0 | 0 | 801 | 704 | 1258 |
+| er_xornor_sablfc_x1 | 576 | 0 | 0 | 800 | 703 | 1256 |
 
 Ranking at tt_025C_1v80 (least first: NSD(E) in context, then NED(E), rms, E, worst delay, area):
 
@@ -44,8 +51,8 @@ Ranking at tt_025C_1v80 (least first: NSD(E) in context, then NED(E), rms, E, wo
 
 Derived, not a pass mark: the current-flattening paper's empirical relation, DPA traces proportional to 1 / rms^2, gives for each candidate (rms_static / rms_candidate)^2 on the in-context rms:
 
-- er_xornor_sabl_x1: 0.129
-- er_xornor_sablfc_x1: 0.119
+- er_xornor_sabl_x1: 0.080
+- er_xornor_sablfc_x1: 0.075
 - er_xornor_wddl_x1: 0.198
 - er_xornor_static_x1: 1.000
 
@@ -55,8 +62,8 @@ Derived, not a pass mark: the current-flattening paper's empirical relation, DPA
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | er_xornor_static_x1 (static CMOS) | 27.53 | 15.44 (0.07 / 15.38) | 37.97 (0.09 / 37.88) | 37.97 (0.09 / 37.88) | 1.0675, 0.9994 | 0.8142, 0.5695 | 0.5708 | 0.6408 | 23.26 | 13.50 | 409.6 | A fall -> Y rise (A=0 B=0 D=0) | n/a (single rail) |
 | er_xornor_wddl_x1 (WDDL) | 50.05 | 49.58 (33.22 / 16.36) | 150.90 (74.00 / 76.90) | 150.90 (74.00 / 76.90) | 0.2313, 0.1338 | 0.0547, 0.0334 | 0.0623 | 0.0251 | 50.27 | 4.51 | 378.9 | D_N rise -> Y_N rise (A=1 B=0 D=0) | 0 |
-| er_xornor_sabl_x1 (SABL) | 57.56 | 65.49 (34.25 / 31.23) | 222.73 (104.08 / 118.66) | 159.61 (76.37 / 83.24) | 0.0641, 0.0291 | 0.0153, 0.0063 | 0.0080 | 0.0124 | 60.76 | 2.94 | 691.6 | D_N rise -> Y_N rise (A=0 B=1 D=0) | 0 |
-| er_xornor_sablfc_x1 (SABL, fully connected) | 57.56 | 66.77 (39.87 / 26.90) | 230.24 (110.12 / 120.12) | 159.93 (82.21 / 77.72) | 0.0731, 0.0487 | 0.0184, 0.0122 | 0.0205 | 0.0114 | 63.12 | 3.49 | 756.6 | B_N rise -> Y_N rise (A=0 B=0 D=1) | 0 |
+| er_xornor_sabl_x1 (SABL) | 62.56 | 95.40 (66.17 / 29.23) | 269.28 (135.26 / 134.02) | 194.13 (107.30 / 86.83) | 0.0254, 0.0236 | 0.0053, 0.0063 | 0.0125 | 0.0035 | 77.28 | 3.61 | 793.4 | B_N rise -> Y rise (A=0 B=0 D=0) | 0 |
+| er_xornor_sablfc_x1 (SABL, fully connected) | 62.56 | 104.94 (73.14 / 31.80) | 281.96 (142.68 / 139.28) | 203.97 (114.66 / 89.31) | 0.0549, 0.0346 | 0.0147, 0.0089 | 0.0135 | 0.0115 | 79.78 | 3.25 | 793.3 | B_N rise -> Y_N rise (A=0 B=0 D=1) | 0 |
 | er_s2d_x1 (converter) | 40.04 | 49.87 (23.73 / 26.14) | 113.89 (58.98 / 54.91) | 57.78 (31.57 / 26.22) | 0.3330, 0.2695 | 0.1758, 0.1438 | 0.0238 | 0.2677 | 39.06 | 8.90 | 281.8 | CLK rise -> Y_N rise (D=0) | 0 |
 
 sigma(E) in fJ over the 64 transitions at ss_100C_1v60, split by supply: the cell, the drivers of each input (their own supply each), the clock buffer, and the context as a whole (the parts' energies add up to it; their sigmas need not):
@@ -65,11 +72,18 @@ sigma(E) in fJ over the 64 transitions at ss_100C_1v60, split by supply: the cel
 |---|---|---|---|---|---|---|
 | er_xornor_static_x1 | 21.623 | 12.573 | 7.128 | 6.928 | 8.824 | 0.000 |
 | er_xornor_wddl_x1 | 5.043 | 2.712 | 2.079 | 1.735 | 1.407 | 0.000 |
-| er_xornor_sabl_x1 | 1.402 | 1.000 | 1.686 | 1.892 | 2.125 | 0.075 |
-| er_xornor_sablfc_x1 | 2.805 | 1.229 | 1.305 | 1.220 | 2.175 | 0.475 |
+| er_xornor_sabl_x1 | 1.702 | 0.510 | 1.779 | 2.113 | 1.627 | 0.392 |
+| er_xornor_sablfc_x1 | 2.507 | 1.545 | 2.130 | 2.136 | 2.498 | 0.240 |
 | er_s2d_x1 | 16.378 | 8.766 |  |  | 8.044 | 0.949 |
 
-Flags at ss_100C_1v60 (section 8: an invariant broken; a fully connected cell with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context NSD(E) not below half of the plain SABL's): er_xornor_sablfc_x1: nsd_ratio 1.93526 over its max 0.5.
+Flags at ss_100C_1v60 (section 8: an invariant broken; a fully connected cell with a DPDN node above 10 % of VDD at the end of an evaluation, or an in-context NSD(E) not below half of the plain SABL's): er_xornor_sablfc_x1: nsd_ratio 1.40663 over its max 0.5.
+
+Input timing at ss_100C_1v60: each SABL cell alone on nominal devices, CLK through er_pcbuf_x4, each input rail from a source of its own through 1 kOhm with the study edge; the de Bruijn cycles run once for each input pair and lateness in turn, that pair 0.3, 0.5 or 0.7 ns after the other two, which switch 0.2 ns after the source clock. Each cycle is judged over its whole halves:
+
+| cell | judged cycles | wrong outputs | cycles breaking the dual-rail rules | latest input rail after CLK ps | widest skew between rails ps | slowest decision after CLK ps |
+|---|---|---|---|---|---|---|
+| er_xornor_sabl_x1 | 576 | 0 | 0 | 758 | 703 | 1504 |
+| er_xornor_sablfc_x1 | 576 | 0 | 0 | 756 | 703 | 1498 |
 
 Ranking at ss_100C_1v60 (least first: NSD(E) in context, then NED(E), rms, E, worst delay, area):
 
@@ -84,12 +98,12 @@ Ranking at ss_100C_1v60 (least first: NSD(E) in context, then NED(E), rms, E, wo
 | NED(E) | er_xornor_sabl_x1, er_xornor_sablfc_x1, er_xornor_wddl_x1, er_xornor_static_x1 |
 | rms | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1, er_xornor_sablfc_x1 |
 | E | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1, er_xornor_sablfc_x1 |
-| worst delay | er_xornor_wddl_x1, er_xornor_static_x1, er_xornor_sabl_x1, er_xornor_sablfc_x1 |
+| worst delay | er_xornor_wddl_x1, er_xornor_static_x1, er_xornor_sablfc_x1, er_xornor_sabl_x1 |
 | area | er_xornor_static_x1, er_xornor_wddl_x1, er_xornor_sabl_x1, er_xornor_sablfc_x1 |
 
 Derived, not a pass mark: the current-flattening paper's empirical relation, DPA traces proportional to 1 / rms^2, gives for each candidate (rms_static / rms_candidate)^2 on the in-context rms:
 
-- er_xornor_sabl_x1: 0.146
-- er_xornor_sablfc_x1: 0.136
+- er_xornor_sabl_x1: 0.091
+- er_xornor_sablfc_x1: 0.085
 - er_xornor_wddl_x1: 0.214
 - er_xornor_static_x1: 1.000

@@ -6,7 +6,7 @@ Filler.
 
 ![layout of er_fill_x1](../img/er_fill_x1.png)
 
-Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261222T160922Z of commit d5bfb8e.
+Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261223T081435Z of commit 2e57260+changes.
 
 
 ## Size

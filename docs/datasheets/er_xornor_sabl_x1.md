@@ -6,7 +6,7 @@ SABL (sense-amplifier based logic), drive X1.
 
 ![layout of er_xornor_sabl_x1](../img/er_xornor_sabl_x1.png)
 
-Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261222T160922Z of commit d5bfb8e.
+Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261223T081435Z of commit 2e57260+changes.
 
 ## Function
 
@@ -21,19 +21,19 @@ Outputs are 0 while CLK is 0 (precharge) and evaluate while it is 1.
 
 | pin | direction | capacitance fF, tt_025C_1v80 | capacitance fF, ss_100C_1v60 |
 |---|---|---|---|
-| A | input | 6.63 | 6.60 |
-| A_N | input | 4.84 | 4.84 |
-| B | input | 6.57 | 6.54 |
-| B_N | input | 5.26 | 5.26 |
-| D | input | 4.62 | 4.61 |
-| D_N | input | 4.79 | 4.78 |
-| CLK | input | 6.89 | 6.79 |
+| A | input | 6.49 | 6.47 |
+| A_N | input | 4.63 | 4.64 |
+| B | input | 6.55 | 6.53 |
+| B_N | input | 5.08 | 5.07 |
+| D | input | 5.40 | 5.37 |
+| D_N | input | 4.82 | 4.79 |
+| CLK | input | 11.15 | 11.04 |
 | Y | output |  |  |
 | Y_N | output |  |  |
 
 ## Size
 
-10.58 x 5.44 um, 57.56 um2 (LEF).
+11.50 x 5.44 um, 62.56 um2 (LEF).
 
 ## Delay, transition and energy at the study point
 
@@ -41,53 +41,66 @@ Input edge 0.05 ns (20 % to 80 %), 5 fF on the output; the slowest side state of
 
 | from | to | edge | condition | delay ps, tt_025C_1v80 | transition ps, tt_025C_1v80 | energy fJ, tt_025C_1v80 | delay ps, ss_100C_1v60 | transition ps, ss_100C_1v60 | energy fJ, ss_100C_1v60 |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y | rise | !A_N & !B & B_N & D & !D_N & CLK | 411.7 | 211.6 | 29.27 | 672.0 | 310.2 | 22.97 |
-| A_N | Y | rise | !A & !B & B_N & !D & D_N & CLK | 421.4 | 209.2 | 30.67 | 701.4 | 308.5 | 24.08 |
-| B | Y | rise | !A & A_N & !B_N & D & !D_N & CLK | 404.3 | 212.1 | 29.15 | 657.6 | 310.7 | 22.88 |
-| B_N | Y | rise | !A & A_N & !B & !D & D_N & CLK | 420.0 | 208.8 | 30.64 | 699.1 | 308.0 | 24.05 |
-| D | Y | rise | A & !A_N & !B & B_N & !D_N & CLK | 371.5 | 198.7 | 29.54 | 608.3 | 287.8 | 23.09 |
-| D_N | Y | rise | !A & A_N & !B & B_N & !D & CLK | 355.7 | 198.5 | 28.87 | 578.7 | 288.6 | 22.59 |
-| CLK | Y | rise | !A & A_N & !B & B_N & !D & D_N | 429.5 | 201.6 | 26.51 | 719.7 | 295.8 | 20.88 |
-| CLK | Y | fall | !A & A_N & !B & B_N & !D & D_N | 392.3 | 105.6 | 53.94 | 547.5 | 157.5 | 41.97 |
-| A | Y_N | rise | !A_N & !B & B_N & !D & D_N & CLK | 404.1 | 211.1 | 28.41 | 657.1 | 309.2 | 22.30 |
-| A_N | Y_N | rise | !A & !B & B_N & D & !D_N & CLK | 419.7 | 209.1 | 30.25 | 697.5 | 308.4 | 23.75 |
-| B | Y_N | rise | !A & A_N & !B_N & !D & D_N & CLK | 413.5 | 210.0 | 29.16 | 676.9 | 308.4 | 22.89 |
-| B_N | Y_N | rise | !A & A_N & !B & D & !D_N & CLK | 419.7 | 208.3 | 30.27 | 698.2 | 307.3 | 23.76 |
-| D | Y_N | rise | !A & A_N & !B & B_N & !D_N & CLK | 360.3 | 198.0 | 28.32 | 586.7 | 288.0 | 22.14 |
-| D_N | Y_N | rise | !A & A_N & B & !B_N & !D & CLK | 379.6 | 197.7 | 30.06 | 623.4 | 286.4 | 23.49 |
-| CLK | Y_N | rise | !A & A_N & !B & B_N & D & !D_N | 428.6 | 201.3 | 26.12 | 717.7 | 295.5 | 20.57 |
-| CLK | Y_N | fall | !A & A_N & !B & B_N & D & !D_N | 392.5 | 105.6 | 54.09 | 548.2 | 157.2 | 42.09 |
+| A | Y | rise | !A_N & !B & B_N & D & !D_N & CLK | 444.9 | 232.2 | 35.25 | 723.7 | 328.4 | 28.04 |
+| A_N | Y | rise | !A & !B & B_N & !D & D_N & CLK | 463.7 | 227.9 | 36.20 | 770.4 | 327.8 | 28.79 |
+| B | Y | rise | !A & A_N & !B_N & D & !D_N & CLK | 448.6 | 231.6 | 35.03 | 730.6 | 327.7 | 27.86 |
+| B_N | Y | rise | !A & A_N & !B & !D & D_N & CLK | 455.3 | 228.1 | 35.73 | 753.8 | 327.5 | 28.42 |
+| D | Y | rise | !A & A_N & B & !B_N & !D_N & CLK | 388.9 | 231.7 | 28.43 | 623.2 | 328.3 | 22.49 |
+| D_N | Y | rise | !A & A_N & !B & B_N & !D & CLK | 388.3 | 228.0 | 31.75 | 622.5 | 327.6 | 25.11 |
+| CLK | Y | rise | !A & A_N & !B & B_N & !D & D_N | 474.5 | 225.7 | 24.46 | 790.2 | 326.8 | 19.87 |
+| CLK | Y | fall | !A & A_N & !B & B_N & !D & D_N | 213.6 | 85.7 | 77.82 | 318.4 | 131.3 | 62.06 |
+| A | Y_N | rise | !A_N & !B & B_N & !D & D_N & CLK | 454.0 | 232.5 | 35.62 | 740.3 | 329.4 | 28.33 |
+| A_N | Y_N | rise | !A & !B & B_N & D & !D_N & CLK | 456.1 | 229.2 | 36.01 | 754.8 | 329.1 | 28.64 |
+| B | Y_N | rise | !A & A_N & !B_N & !D & D_N & CLK | 447.6 | 233.2 | 35.24 | 728.0 | 329.8 | 28.02 |
+| B_N | Y_N | rise | !A & A_N & !B & D & !D_N & CLK | 460.2 | 228.9 | 36.16 | 762.6 | 329.1 | 28.75 |
+| D | Y_N | rise | !A & A_N & !B & B_N & !D_N & CLK | 385.6 | 229.1 | 32.27 | 616.7 | 329.1 | 25.52 |
+| D_N | Y_N | rise | A & !A_N & !B & B_N & !D & CLK | 391.3 | 232.6 | 28.18 | 626.8 | 329.7 | 22.28 |
+| CLK | Y_N | rise | !A & A_N & !B & B_N & D & !D_N | 473.2 | 226.7 | 24.58 | 786.7 | 328.2 | 19.97 |
+| CLK | Y_N | fall | !A & A_N & !B & B_N & D & !D_N | 213.9 | 85.5 | 77.89 | 318.8 | 131.0 | 62.11 |
 
 | leakage nW | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| mean of the states | 0.153 | 0.956 |
-| least state | 0.127 | 0.776 |
-| greatest state | 0.168 | 1.111 |
+| mean of the states | 0.245 | 1.654 |
+| least state | 0.153 | 0.807 |
+| greatest state | 0.326 | 2.583 |
 
 ## Study figures
 
-`make study` run study-20261222T163105Z of commit 724da40 (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
+`make study` run study-20261223T095919Z of commit 2e57260+changes (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| E fJ, cell | 83.79 | 65.49 |
-| E_pre fJ, cell | 43.98 | 34.25 |
-| E_eval fJ, cell | 39.82 | 31.23 |
-| E fJ, in context | 280.43 | 222.73 |
-| NED(E), cell | 0.0632 | 0.0641 |
-| NED(E), in context | 0.0274 | 0.0291 |
-| NSD(E), cell | 0.0152 | 0.0153 |
-| NSD(E), in context | 0.0062 | 0.0063 |
-| rms uA, in context | 85.42 | 60.76 |
-| sigma(E) fJ, cell | 1.273 | 1.000 |
-| sigma(E) fJ, in context | 1.743 | 1.402 |
-| worst delay ps | 411.9 | 691.6 |
+| E fJ, cell | 121.09 | 95.40 |
+| E_pre fJ, cell | 83.56 | 66.17 |
+| E_eval fJ, cell | 37.53 | 29.23 |
+| E fJ, in context | 339.62 | 269.28 |
+| NED(E), cell | 0.0239 | 0.0254 |
+| NED(E), in context | 0.0202 | 0.0236 |
+| NSD(E), cell | 0.0056 | 0.0053 |
+| NSD(E), in context | 0.0052 | 0.0063 |
+| rms uA, in context | 108.54 | 77.28 |
+| sigma(E) fJ, cell | 0.676 | 0.510 |
+| sigma(E) fJ, in context | 1.777 | 1.702 |
+| worst delay ps | 482.7 | 793.4 |
 
 ![supply current of er_xornor_sabl_x1](img/er_xornor_sabl_x1_current.png)
 
 The cell's own supply current over the first 4 judged cycles at tt_025C_1v80, same run.
 
+## Input timing
+
+`make study` run study-20261223T095919Z of commit 2e57260+changes: the cell alone on nominal devices, CLK through er_pcbuf_x4, each input rail through 1 kOhm from a source with the study edge; every ordered pair of vectors with each of the pairs A, B, D in turn 0.3, 0.5, 0.7 ns after the other two, which switch 0.2 ns after the source clock. It computes F in every judged cycle at each corner, with its rails held to the dual-rail rules over each whole half.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| latest input pair after CLK, ps | 801 | 758 |
+| widest skew between pairs, ps | 704 | 703 |
+| judged cycles | 576 | 576 |
+| wrong outputs | 0 | 0 |
+| cycles breaking the dual-rail rules | 0 | 0 |
+| slowest decision after CLK, ps | 1258 | 1504 |
+
 ## Rail balance
 
-Wiring capacitance of the output rails, by benches/railcap.py on the netlist `signoff extract` wrote for study run study-20261222T163105Z: Y 3.534 fF, Y_N 3.496 fF, mismatch 1.10 %.
+Wiring capacitance of the output rails, by benches/railcap.py on the netlist `signoff extract` wrote for study run study-20261223T095919Z: Y 3.678 fF, Y_N 3.702 fF, mismatch 0.65 %.
 

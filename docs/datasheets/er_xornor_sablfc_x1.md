@@ -6,7 +6,7 @@ SABL with a fully connected pull-down network, drive X1.
 
 ![layout of er_xornor_sablfc_x1](../img/er_xornor_sablfc_x1.png)
 
-Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261222T160922Z of commit d5bfb8e.
+Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261223T081435Z of commit 2e57260+changes.
 
 ## Function
 
@@ -21,19 +21,19 @@ Outputs are 0 while CLK is 0 (precharge) and evaluate while it is 1.
 
 | pin | direction | capacitance fF, tt_025C_1v80 | capacitance fF, ss_100C_1v60 |
 |---|---|---|---|
-| A | input | 5.58 | 5.58 |
-| A_N | input | 5.27 | 5.28 |
-| B | input | 5.63 | 5.63 |
-| B_N | input | 5.65 | 5.65 |
-| D | input | 4.72 | 4.71 |
-| D_N | input | 4.91 | 4.90 |
-| CLK | input | 9.39 | 9.30 |
+| A | input | 6.44 | 6.44 |
+| A_N | input | 4.66 | 4.66 |
+| B | input | 6.44 | 6.44 |
+| B_N | input | 5.24 | 5.23 |
+| D | input | 5.00 | 4.98 |
+| D_N | input | 5.13 | 5.10 |
+| CLK | input | 12.38 | 12.27 |
 | Y | output |  |  |
 | Y_N | output |  |  |
 
 ## Size
 
-10.58 x 5.44 um, 57.56 um2 (LEF).
+11.50 x 5.44 um, 62.56 um2 (LEF).
 
 ## Delay, transition and energy at the study point
 
@@ -41,53 +41,66 @@ Input edge 0.05 ns (20 % to 80 %), 5 fF on the output; the slowest side state of
 
 | from | to | edge | condition | delay ps, tt_025C_1v80 | transition ps, tt_025C_1v80 | energy fJ, tt_025C_1v80 | delay ps, ss_100C_1v60 | transition ps, ss_100C_1v60 | energy fJ, ss_100C_1v60 |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y | rise | !A_N & !B & B_N & D & !D_N & CLK | 390.2 | 208.7 | 29.25 | 635.0 | 304.2 | 22.96 |
-| A_N | Y | rise | !A & !B & B_N & !D & D_N & CLK | 430.2 | 217.3 | 29.95 | 711.3 | 319.1 | 23.51 |
-| B | Y | rise | !A & A_N & !B_N & D & !D_N & CLK | 398.2 | 208.6 | 29.51 | 650.4 | 304.4 | 23.17 |
-| B_N | Y | rise | !A & A_N & !B & !D & D_N & CLK | 426.8 | 217.7 | 29.95 | 704.5 | 319.6 | 23.51 |
-| D | Y | rise | !A & A_N & B & !B_N & !D_N & CLK | 355.6 | 197.3 | 28.87 | 575.6 | 284.4 | 22.52 |
-| D_N | Y | rise | !A & A_N & !B & B_N & !D & CLK | 381.2 | 203.3 | 29.47 | 623.7 | 295.0 | 22.99 |
-| CLK | Y | rise | !A & A_N & !B & B_N & !D & D_N | 438.6 | 209.4 | 19.86 | 732.9 | 308.1 | 15.66 |
-| CLK | Y | fall | A & !A_N & B & !B_N & D & !D_N | 405.8 | 110.0 | 64.78 | 565.2 | 163.7 | 50.48 |
-| A | Y_N | rise | !A_N & !B & B_N & !D & D_N & CLK | 398.4 | 208.4 | 29.40 | 651.0 | 304.4 | 23.09 |
-| A_N | Y_N | rise | !A & !B & B_N & D & !D_N & CLK | 427.2 | 218.1 | 29.54 | 704.4 | 320.1 | 23.19 |
-| B | Y_N | rise | !A & A_N & !B_N & !D & D_N & CLK | 386.7 | 208.4 | 28.39 | 627.2 | 303.9 | 22.29 |
-| B_N | Y_N | rise | !A & A_N & !B & D & !D_N & CLK | 428.2 | 216.3 | 29.54 | 707.8 | 318.1 | 23.19 |
-| D | Y_N | rise | !A & A_N & !B & B_N & !D_N & CLK | 380.2 | 203.1 | 28.62 | 620.6 | 294.9 | 22.32 |
-| D_N | Y_N | rise | A & !A_N & !B & B_N & !D & CLK | 354.8 | 197.1 | 28.93 | 573.6 | 284.2 | 22.58 |
-| CLK | Y_N | rise | !A & A_N & !B & B_N & D & !D_N | 437.6 | 209.1 | 19.45 | 730.6 | 307.9 | 15.35 |
-| CLK | Y_N | fall | A & !A_N & B & !B_N & !D & D_N | 405.7 | 110.2 | 64.99 | 565.6 | 163.9 | 50.65 |
+| A | Y | rise | !A_N & !B & B_N & D & !D_N & CLK | 435.0 | 221.9 | 39.25 | 713.9 | 314.3 | 31.16 |
+| A_N | Y | rise | !A & !B & B_N & !D & D_N & CLK | 465.7 | 235.9 | 40.02 | 770.8 | 331.9 | 31.78 |
+| B | Y | rise | !A & A_N & !B_N & D & !D_N & CLK | 436.8 | 222.0 | 39.21 | 717.1 | 314.3 | 31.13 |
+| B_N | Y | rise | !A & A_N & !B & !D & D_N & CLK | 459.5 | 236.0 | 39.72 | 758.8 | 331.6 | 31.54 |
+| D | Y | rise | A & !A_N & !B & B_N & !D_N & CLK | 358.5 | 222.0 | 30.25 | 569.8 | 314.7 | 23.91 |
+| D_N | Y | rise | !A & A_N & !B & B_N & !D & CLK | 382.1 | 235.6 | 35.35 | 609.3 | 331.9 | 27.95 |
+| CLK | Y | rise | !A & A_N & !B & B_N & !D & D_N | 487.3 | 235.0 | 27.50 | 810.6 | 332.1 | 22.29 |
+| CLK | Y | fall | A & !A_N & B & !B_N & D & !D_N | 220.5 | 83.4 | 88.48 | 325.5 | 127.9 | 70.93 |
+| A | Y_N | rise | !A_N & !B & B_N & !D & D_N & CLK | 447.4 | 221.8 | 39.71 | 738.4 | 314.8 | 31.53 |
+| A_N | Y_N | rise | !A & !B & B_N & D & !D_N & CLK | 463.9 | 236.0 | 39.88 | 767.2 | 332.0 | 31.68 |
+| B | Y_N | rise | !A & A_N & !B_N & !D & D_N & CLK | 442.5 | 221.5 | 39.19 | 728.4 | 314.2 | 31.12 |
+| B_N | Y_N | rise | !A & A_N & !B & D & !D_N & CLK | 469.4 | 236.1 | 40.08 | 777.8 | 332.3 | 31.83 |
+| D | Y_N | rise | !A & A_N & !B & B_N & !D_N & CLK | 385.1 | 235.7 | 34.97 | 614.9 | 332.2 | 27.65 |
+| D_N | Y_N | rise | !A & A_N & B & !B_N & !D & CLK | 365.3 | 221.8 | 30.79 | 583.5 | 314.9 | 24.35 |
+| CLK | Y_N | rise | !A & A_N & !B & B_N & D & !D_N | 492.2 | 235.1 | 27.61 | 820.0 | 332.5 | 22.39 |
+| CLK | Y_N | fall | A & !A_N & B & !B_N & !D & D_N | 222.0 | 83.9 | 88.63 | 328.1 | 128.5 | 71.05 |
 
 | leakage nW | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| mean of the states | 0.158 | 0.964 |
-| least state | 0.127 | 0.776 |
-| greatest state | 0.177 | 1.111 |
+| mean of the states | 0.252 | 1.663 |
+| least state | 0.159 | 0.816 |
+| greatest state | 0.326 | 2.583 |
 
 ## Study figures
 
-`make study` run study-20261222T163105Z of commit 724da40 (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
+`make study` run study-20261223T095919Z of commit 2e57260+changes (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| E fJ, cell | 85.58 | 66.77 |
-| E_pre fJ, cell | 51.16 | 39.87 |
-| E_eval fJ, cell | 34.42 | 26.90 |
-| E fJ, in context | 289.94 | 230.24 |
-| NED(E), cell | 0.0720 | 0.0731 |
-| NED(E), in context | 0.0485 | 0.0487 |
-| NSD(E), cell | 0.0184 | 0.0184 |
-| NSD(E), in context | 0.0122 | 0.0122 |
-| rms uA, in context | 88.77 | 63.12 |
-| sigma(E) fJ, cell | 1.571 | 1.229 |
-| sigma(E) fJ, in context | 3.539 | 2.805 |
-| worst delay ps | 446.2 | 756.6 |
+| E fJ, cell | 132.81 | 104.94 |
+| E_pre fJ, cell | 91.77 | 73.14 |
+| E_eval fJ, cell | 41.04 | 31.80 |
+| E fJ, in context | 355.18 | 281.96 |
+| NED(E), cell | 0.0445 | 0.0549 |
+| NED(E), in context | 0.0334 | 0.0346 |
+| NSD(E), cell | 0.0128 | 0.0147 |
+| NSD(E), in context | 0.0088 | 0.0089 |
+| rms uA, in context | 111.93 | 79.78 |
+| sigma(E) fJ, cell | 1.703 | 1.545 |
+| sigma(E) fJ, in context | 3.132 | 2.507 |
+| worst delay ps | 483.1 | 793.3 |
 
 ![supply current of er_xornor_sablfc_x1](img/er_xornor_sablfc_x1_current.png)
 
 The cell's own supply current over the first 4 judged cycles at tt_025C_1v80, same run.
 
+## Input timing
+
+`make study` run study-20261223T095919Z of commit 2e57260+changes: the cell alone on nominal devices, CLK through er_pcbuf_x4, each input rail through 1 kOhm from a source with the study edge; every ordered pair of vectors with each of the pairs A, B, D in turn 0.3, 0.5, 0.7 ns after the other two, which switch 0.2 ns after the source clock. It computes F in every judged cycle at each corner, with its rails held to the dual-rail rules over each whole half.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| latest input pair after CLK, ps | 800 | 756 |
+| widest skew between pairs, ps | 703 | 703 |
+| judged cycles | 576 | 576 |
+| wrong outputs | 0 | 0 |
+| cycles breaking the dual-rail rules | 0 | 0 |
+| slowest decision after CLK, ps | 1256 | 1498 |
+
 ## Rail balance
 
-Wiring capacitance of the output rails, by benches/railcap.py on the netlist `signoff extract` wrote for study run study-20261222T163105Z: Y 3.619 fF, Y_N 3.615 fF, mismatch 0.13 %.
+Wiring capacitance of the output rails, by benches/railcap.py on the netlist `signoff extract` wrote for study run study-20261223T095919Z: Y 3.707 fF, Y_N 3.691 fF, mismatch 0.41 %.
 

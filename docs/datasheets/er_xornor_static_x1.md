@@ -6,7 +6,7 @@ Static CMOS, drive X1.
 
 ![layout of er_xornor_static_x1](../img/er_xornor_static_x1.png)
 
-Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261222T160922Z of commit d5bfb8e.
+Liberty: lib/er_tt_025C_1v80.lib, lib/er_ss_100C_1v60.lib, make lib run lib-20261223T081435Z of commit 2e57260+changes.
 
 ## Function
 
@@ -48,7 +48,7 @@ Input edge 0.05 ns (20 % to 80 %), 5 fF on the output; the slowest side state of
 
 ## Study figures
 
-`make study` run study-20261222T163105Z of commit 724da40 (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
+`make study` run study-20261223T095919Z of commit 2e57260+changes (architecture section 8: the de Bruijn sequence, TCLK 4 ns, the study edge and load; in context with the input drivers and clock buffer).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|

@@ -93,10 +93,10 @@ thread, as many side by side as there are cores, the longest first.
 
 | figure | value | run |
 |---|---|---|
-| `make lib`, whole (views, extraction, 14 sessions on 8 cores, Liberty, views again) | 9 min 21 s, against the plan's 60 minutes | make lib run lib-20261222T160922Z of d5bfb8e |
-| its longest session | er_xornor_wddl_x1 at ss, 543 s; the SABL slices 396 to 412 s each | the same |
-| arcs a corner | 86 over 7 cells, 24 of them each SABL slice's | the same |
-| signoff's liberty, arcs and logic on er_xornor_sabl_x1, both corners | 11, 201 and 8 items passed | signoff run of 2026-12-22 on that Liberty (SIGNOFF OPEN, on the two rows already pending) |
+| `make lib`, whole (views, extraction, 14 sessions on 8 cores, Liberty, views again) | 8 min 36 s, against the plan's 60 minutes | make lib run lib-20261223T081435Z, on the tree committed as 45d5611 |
+| its longest session | er_xornor_wddl_x1 at ss, 543 s; the SABL slices 396 to 412 s each | make lib run lib-20261222T160922Z of d5bfb8e |
+| timing groups a corner | 88 over 7 cells, 24 of them each SABL slice's | lib-20261223T081435Z, counted in lib/er_tt_025C_1v80.lib |
+| signoff's liberty, arcs and logic on er_xornor_sabl_x1, both corners | 11, 249 and 8 items passed | signoff run of 2026-12-23 on 45d5611 (SIGNOFF OPEN, on rows already pending) |
 | the same on er_xornor_sablfc_x1 | 11, 250 and 8 items passed | the same |
-| worst against signoff's runs, er_xornor_sabl_x1 | delay 0.10 % (0.4 ps), transition 0.74 % (0.8 ps), capacitance 1.148, energy 1.043, leakage 1.000 | the same, build/signoff/slices/report.json |
-| worst against signoff's runs, er_xornor_sablfc_x1 | delay 0.13 % (0.8 ps), transition 0.69 % (1.6 ps), capacitance 1.149, energy 1.029, leakage 1.000 | the same |
+| worst against signoff's runs, er_xornor_sabl_x1 | delay 0.29 % (1.8 ps), transition 0.64 % (1.3 ps), capacitance 1.185, energy 1.013 | the same, build/signoff/slices/report.json |
+| worst against signoff's runs, er_xornor_sablfc_x1 | delay 0.14 % (1.2 ps), transition 0.64 % (1.3 ps), capacitance 1.184, energy 1.010 | the same |
